@@ -1,0 +1,135 @@
+* dac_settle: bp_dac settling to 1/2 LSB after EN rises (code 16), code 0 -> 31 and 31 -> 0
+*
+* tools/hsim CORNER benches/dac_settle.sp  (the header supplies models, .temp, vdd and vref)
+* Two DACs on the same inputs: xdac drives the nominal VCTRL load (30 shunt-switch gates, kit nMOS
+* w=2u l=0.13u, plus 50 fF cap_cmim of wire), xdac2 twice the gates (60) and the same wire.
+* Inputs: sources with 100 ps edges through 1 kOhm. VREF: one source, 100 Ohm to each DAC.
+* Timeline: EN rises at 20 ns (code 16); code 0 at 220 ns; code 31 at 420 ns; code 0 at 620 ns.
+* Final values: mean of the last 20 ns of each 200 ns window. LSB = (v(code 31) - v(code 0))/31.
+* Settling time: from the start of the input edge to the last time |VCTRL - final| = LSB/2.
+* Prints: settle_en_ns settle_up_ns settle_down_ns (nominal load), the same with _2x, lsb_mv,
+* cload_ff (charge into the nominal load over the 0 -> 31 step / the step), cload2_ff.
+
+.options method=gear reltol=1e-4
+.param tr=100p
+
+VVDD vdd 0 {vdd}
+VVSS vss 0 0
+VREFS vrefs 0 {vref}
+RREF vrefs vref 100
+RREF2 vrefs vref2 100
+
+* EN: low, rises at 20 ns
+VEN ens 0 pwl(0 0 20n 0 {20n+tr} {vdd})
+REN ens en 1k
+* D4 (code 16 -> 0 -> 31 -> 0)
+VD4 d4s 0 pwl(0 {vdd} 220n {vdd} {220n+tr} 0 420n 0 {420n+tr} {vdd} 620n {vdd} {620n+tr} 0)
+* D3..D0 (0 until 420 ns, 1 until 620 ns, then 0)
+VDL dls 0 pwl(0 0 420n 0 {420n+tr} {vdd} 620n {vdd} {620n+tr} 0)
+RD4 d4s d4 1k
+RD3 dls d3 1k
+RD2 dls d2 1k
+RD1 dls d1 1k
+RD0 dls d0 1k
+
+XDAC vref en d0 d1 d2 d3 d4 vctrl vdd vss bp_dac
+XDAC2 vref2 en d0 d1 d2 d3 d4 vctrl2 vdd vss bp_dac
+
+* VCTRL loads; VML and VML2 are ammeters (0 V) to read the charge into each load
+VML vctrl vl 0
+XL1 vl vss gates30
+XCW vl vss cap_cmim w=5.77u l=5.77u
+VML2 vctrl2 vl2 0
+XL2A vl2 vss gates30
+XL2B vl2 vss gates30
+XCW2 vl2 vss cap_cmim w=5.77u l=5.77u
+
+* 30 shunt-switch gates of the delay line (drain, source, bulk at VSS)
+.subckt gates30 G VSS
+XG1 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG2 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG3 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG4 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG5 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG6 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG7 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG8 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG9 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG10 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG11 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG12 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG13 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG14 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG15 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG16 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG17 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG18 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG19 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG20 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG21 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG22 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG23 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG24 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG25 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG26 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG27 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG28 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG29 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XG30 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+.ends gates30
+
+.control
+save v(vctrl) v(vctrl2) i(vml) i(vml2) v(en)
+tran 0.2n 820n
+let fail = 0
+meas tran v16 avg v(vctrl) from=200n to=220n
+meas tran v0 avg v(vctrl) from=400n to=420n
+meas tran v31 avg v(vctrl) from=600n to=620n
+meas tran v0b avg v(vctrl) from=800n to=820n
+meas tran w16 avg v(vctrl2) from=200n to=220n
+meas tran w0 avg v(vctrl2) from=400n to=420n
+meas tran w31 avg v(vctrl2) from=600n to=620n
+meas tran w0b avg v(vctrl2) from=800n to=820n
+let lsb = (v31 - v0)/31
+let hl = lsb/2
+let lsb_mv = lsb*1000
+print lsb_mv
+let e_en = abs(v(vctrl) - v16)
+let e_up = abs(v(vctrl) - v31)
+let e_dn = abs(v(vctrl) - v0b)
+let f_en = abs(v(vctrl2) - w16)
+let f_up = abs(v(vctrl2) - w31)
+let f_dn = abs(v(vctrl2) - w0b)
+let t_en = -1
+let t_up = -1
+let t_dn = -1
+let u_en = -1
+let u_up = -1
+let u_dn = -1
+meas tran t_en when e_en=$&hl cross=last from=20n to=220n
+meas tran t_up when e_up=$&hl cross=last from=420n to=620n
+meas tran t_dn when e_dn=$&hl cross=last from=620n to=820n
+meas tran u_en when f_en=$&hl cross=last from=20n to=220n
+meas tran u_up when f_up=$&hl cross=last from=420n to=620n
+meas tran u_dn when f_dn=$&hl cross=last from=620n to=820n
+let settle_en_ns = (t_en - 20n)*1e9
+let settle_up_ns = (t_up - 420n)*1e9
+let settle_down_ns = (t_dn - 620n)*1e9
+let settle_en_2x_ns = (u_en - 20n)*1e9
+let settle_up_2x_ns = (u_up - 420n)*1e9
+let settle_down_2x_ns = (u_dn - 620n)*1e9
+meas tran q1 integ i(vml) from=420n to=600n
+meas tran q2 integ i(vml2) from=420n to=600n
+let cload_ff = q1/(v31 - v0)*1e15
+let cload2_ff = q2/(w31 - w0)*1e15
+let vctrl_16 = v16
+let vctrl_0 = v0
+let vctrl_31 = v31
+print vctrl_16 vctrl_0 vctrl_31 cload_ff cload2_ff
+print settle_en_ns settle_up_ns settle_down_ns
+print settle_en_2x_ns settle_up_2x_ns settle_down_2x_ns
+if t_en < 0 or t_up < 0 or t_dn < 0 or u_en < 0 or u_up < 0 or u_dn < 0
+  echo "Error: a settling measurement found no crossing"
+end
+.endc
+.end

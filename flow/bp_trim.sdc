@@ -1,0 +1,29 @@
+# bp_trim: timing constraints (REFCLK 32 MHz; ring tap 5 up to 250 MHz).
+current_design bp_trim
+
+set ref_period 31.25
+set io_frac    0.2
+
+# REFCLK; the search runs on it through the clock gate sg13g2_lgcp_1.
+create_clock -name refclk -period $ref_period [get_ports clk]
+# Tap 5 of the ring: about 110 MHz at the trim point, below 250 MHz at code 0 at every corner.
+create_clock -name ring_clk -period 4.0 [get_ports ring_clk]
+# The start catcher is clocked by the start edge itself.
+create_clock -name start -period $ref_period [get_ports start]
+# The three clocks are unrelated: req enters REFCLK through two flops, the stop request the
+# ring_clk domain through two flops and back through two, and the count is read 4 REFCLK
+# cycles after the ring has stopped.
+set_clock_groups -asynchronous -group {refclk} -group {ring_clk} -group {start}
+
+# rst_n and en clear the logic asynchronously; they are released while the gated clock is stopped.
+set_false_path -from [get_ports {rst_n en}]
+
+set_input_delay  [expr {$ref_period * $io_frac}] -clock refclk [get_ports {target[*]}]
+set_output_delay [expr {$ref_period * $io_frac}] -clock refclk \
+    [get_ports {code[*] ring mute busy done range_err}]
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+set_load 0.01 [all_outputs]
+
+# 5 % derate, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05

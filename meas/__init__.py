@@ -1,0 +1,1 @@
+"""Measurements on bospulse simulation output."""

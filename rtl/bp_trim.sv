@@ -1,0 +1,218 @@
+// bp_trim: ring-count trim of the bospulse code {CS[1:0], D[4:0]}.
+//
+// Each step: clear the 12-bit saturating ring counter (2 REFCLK cycles, ring stopped), RING
+// high for WIN REFCLK cycles, stop request retimed into the ring_clk domain so that RING falls
+// on a rising edge of ring_clk (tap 5 high, so the line's loopback input ~C4 is 0, the level
+// TRIG is held at: no runt, no injected edge), hold 4 cycles, read the count (the ring has
+// stopped), compare with the target. The count is higher when the ring is faster.
+// Search: MSB first over the 7 bits (bit kept when count > target: more delay), then the
+// found code and its neighbour on the other side of the target are measured and the nearer
+// count wins (a tie keeps the found code). 7 + 2 steps of about 266 cycles: about 75 us.
+//
+// Clocks and resets
+//  * clk is REFCLK through the kit's clock gate sg13g2_lgcp_1; the gate is enabled by
+//    req | busy. req is a one-flop catcher clocked by start itself, so a start of any width
+//    from the microcontroller is caught while the clock is gated; it then passes a two-flop
+//    synchroniser on the gated clock. No flop toggles while idle (power-down, R9). A late
+//    GATE may give one short gated pulse; while idle every flop but the first synchroniser
+//    stage has D == Q, so such a pulse changes nothing.
+//  * rst_n and en are both asynchronous clears of the search state (arst_n); en low stops the
+//    ring at once (RING, busy, done, mute low; the ring_clk-domain stop flops and counter
+//    cleared) because with en low no ring_clk edge will come. The held code and range_err are
+//    cleared by rst_n only. Both clears are released while the gated clock is stopped
+//    (busy and req are cleared with them); the first gated edge after a release follows a
+//    start edge and finds the idle state, where every flop but the first synchroniser stage
+//    has D equal to its cleared value.
+//  * The ring_clk-domain flops are cleared asynchronously by the REFCLK-domain clear flop,
+//    only while the ring is stopped.
+//  * A stop not acknowledged from the ring_clk domain within 8 REFCLK cycles (ring_clk
+//    absent: a broken ring) forces RING low, waits the 4 hold cycles with mute high, and ends
+//    the trim with done = 1, range_err = 1 and the held code unchanged.
+//
+// code drives CS/D: the trial code while busy, else the held code. The held code changes only
+// when a search completes. range_err: the last trim ended at an end code because the target
+// lies outside what codes 0..127 reach (count at code 0 <= target, or count at code 127 >
+// target; code = that end code), or its ring did not stop.
+// mute = req | mute_q: high from the start edge until the trim ends, which is at least 5
+// REFCLK cycles after the last RING fall (hold 4 cycles, compare).
+
+`timescale 1ns/1ps
+
+module bp_trim #(
+  parameter int         WIN        = 256,    // REFCLK cycles a ring window (count ~ 900 at 110 MHz)
+  parameter logic [6:0] RESET_CODE = 7'd64   // band 2, D = 0: a mid-range code after reset
+) (
+  input  logic        clk,        // REFCLK, 32 MHz
+  input  logic        rst_n,      // asynchronous, active low
+  input  logic        en,         // macro enable; low aborts a trim at once
+  input  logic        start,      // rising edge starts a trim (ignored while busy or en low)
+  input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK; sampled at start
+  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered)
+  output logic [6:0]  code,       // {CS[1:0], D[4:0]}
+  output logic        ring,       // ring mode of the line
+  output logic        mute,       // output devices off
+  output logic        busy,
+  output logic        done,
+  output logic        range_err
+);
+
+  localparam int CW = (WIN > 8) ? $clog2(WIN) : 3;  // phase cycle counter width
+
+  typedef enum logic [2:0] {IDLE, CLEAR, RUN, STOP, HOLD, CMP} phase_t;
+  typedef enum logic [1:0] {S_BITS, S_FOUND, S_NEIGH} stage_t;
+
+  wire arst_n = rst_n & en;
+
+  // ---------------- start catcher and clock gate ----------------
+  logic busy_q, req;
+  wire  req_clr_n = arst_n & ~busy_q;           // start is ignored while busy or en low
+  always_ff @(posedge start or negedge req_clr_n)
+    if (!req_clr_n) req <= 1'b0;
+    else            req <= 1'b1;
+
+  logic gclk;
+  sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk), .GATE(req | busy_q));
+
+  logic req_s1, req_s2;                          // req into the gated REFCLK domain
+  always_ff @(posedge gclk or negedge arst_n)
+    if (!arst_n) {req_s2, req_s1} <= 2'b00;
+    else         {req_s2, req_s1} <= {req_s1, req};
+
+  // ---------------- ring_clk domain: counter and stop retiming ----------------
+  logic        clr_q, go, stop_req;
+  logic        stop_s1, stop_s2;
+  logic [11:0] cnt;
+  wire rclr_n = arst_n & ~clr_q;                // async clear: the ring is stopped then
+  always_ff @(posedge ring_clk or negedge rclr_n)
+    if (!rclr_n) begin
+      stop_s1 <= 1'b0;
+      stop_s2 <= 1'b0;
+      cnt     <= '0;
+    end else begin
+      stop_s1 <= stop_req;
+      stop_s2 <= stop_s1;                        // rises on a ring_clk rising edge
+      if (cnt != 12'hFFF) cnt <= cnt + 12'd1;    // saturates, never wraps
+    end
+
+  // RING rises with go (REFCLK domain, ring stopped, stop flops cleared) and falls with
+  // stop_s2 (ring_clk rising edge), or with go when en, reset or the stop time-out clears it.
+  assign ring = go & ~stop_s2;
+
+  logic ack_s1, ack_s2;                          // ring stopped, seen in the REFCLK domain
+  always_ff @(posedge gclk or negedge arst_n)
+    if (!arst_n) {ack_s2, ack_s1} <= 2'b00;
+    else         {ack_s2, ack_s1} <= {ack_s1, stop_s2};
+
+  // ---------------- search (gated REFCLK domain) ----------------
+  phase_t      ph;
+  stage_t      stage;
+  logic [CW-1:0] cyc;
+  logic [2:0]  bitn;
+  logic [6:0]  trial, acc;
+  logic [11:0] tgt, cnt_rd, cnt_f;
+  logic        fail, done_q, mute_q;
+  logic [6:0]  code_q;
+  logic        rerr_q;
+
+  // decision of a compare step
+  wire        above  = cnt_rd > tgt;                       // ring too fast: keep more delay
+  wire [6:0]  acc_n  = above ? trial : acc;                // S_BITS: keep or clear the bit
+  wire [11:0] dist_f = (cnt_f  > tgt) ? cnt_f  - tgt : tgt - cnt_f;
+  wire [11:0] dist_n = (cnt_rd > tgt) ? cnt_rd - tgt : tgt - cnt_rd;
+
+  // completion: the value written into the held code and range_err
+  logic       fin, fin_err;
+  logic [6:0] fin_code;
+  always_comb begin
+    fin      = 1'b0;
+    fin_err  = 1'b0;
+    fin_code = code_q;
+    if (ph == HOLD && cyc == CW'(3) && fail) begin
+      fin = 1'b1; fin_err = 1'b1;                           // ring did not stop: code kept
+    end else if (ph == CMP) begin
+      if (stage == S_FOUND && above && acc == 7'd127) begin
+        fin = 1'b1; fin_err = 1'b1; fin_code = 7'd127;      // slowest code still too fast
+      end else if (stage == S_FOUND && !above && acc == 7'd0) begin
+        fin = 1'b1; fin_err = 1'b1; fin_code = 7'd0;        // fastest code still too slow
+      end else if (stage == S_NEIGH) begin
+        fin = 1'b1; fin_code = (dist_n < dist_f) ? trial : acc;
+      end
+    end
+  end
+
+  always_ff @(posedge gclk or negedge arst_n)
+    if (!arst_n) begin
+      ph <= IDLE; stage <= S_BITS; cyc <= '0; bitn <= 3'd0;
+      trial <= 7'd0; acc <= 7'd0; tgt <= '0; cnt_rd <= '0; cnt_f <= '0;
+      busy_q <= 1'b0; done_q <= 1'b0; mute_q <= 1'b0; fail <= 1'b0;
+      clr_q <= 1'b0; go <= 1'b0; stop_req <= 1'b0;
+    end else begin
+      case (ph)
+        IDLE: if (req_s2) begin
+          busy_q <= 1'b1; done_q <= 1'b0; mute_q <= 1'b1; fail <= 1'b0;
+          tgt <= target; stage <= S_BITS; bitn <= 3'd6; acc <= 7'd0; trial <= 7'd64;
+          clr_q <= 1'b1; cyc <= '0; ph <= CLEAR;
+        end
+        CLEAR: if (cyc == CW'(1)) begin                     // 2 cycles: trial code settles too
+          clr_q <= 1'b0; go <= 1'b1; cyc <= '0; ph <= RUN;
+        end else cyc <= cyc + 1'b1;
+        RUN: if (cyc == CW'(WIN - 1)) begin                 // go high for WIN cycles
+          stop_req <= 1'b1; cyc <= '0; ph <= STOP;
+        end else cyc <= cyc + 1'b1;
+        STOP: if (ack_s2) begin
+          go <= 1'b0; stop_req <= 1'b0; cyc <= '0; ph <= HOLD;
+        end else if (cyc == CW'(7)) begin                   // 8 cycles, no ring_clk: force RING low
+          go <= 1'b0; stop_req <= 1'b0; fail <= 1'b1; cyc <= '0; ph <= HOLD;
+        end else cyc <= cyc + 1'b1;
+        HOLD: if (cyc == CW'(3)) begin
+          cyc <= '0;
+          if (fail) begin
+            busy_q <= 1'b0; done_q <= 1'b1; mute_q <= 1'b0; ph <= IDLE;
+          end else begin
+            cnt_rd <= cnt;                                  // ring stopped 4+ cycles: stable
+            ph <= CMP;
+          end
+        end else cyc <= cyc + 1'b1;
+        CMP: begin
+          if (fin) begin
+            busy_q <= 1'b0; done_q <= 1'b1; mute_q <= 1'b0; ph <= IDLE;
+          end else begin
+            clr_q <= 1'b1; cyc <= '0; ph <= CLEAR;
+            case (stage)
+              S_BITS: begin
+                acc <= acc_n;
+                if (bitn == 3'd0) begin
+                  trial <= acc_n; stage <= S_FOUND;
+                end else begin
+                  trial <= acc_n | (7'd1 << (bitn - 3'd1)); bitn <= bitn - 3'd1;
+                end
+              end
+              S_FOUND: begin                                // neighbour across the target
+                cnt_f <= cnt_rd;
+                trial <= above ? acc + 7'd1 : acc - 7'd1;
+                stage <= S_NEIGH;
+              end
+              default: ;
+            endcase
+          end
+        end
+        default: ph <= IDLE;
+      endcase
+    end
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      code_q <= RESET_CODE;
+      rerr_q <= 1'b0;
+    end else if (fin) begin
+      code_q <= fin_code;
+      rerr_q <= fin_err;
+    end
+
+  assign code      = busy_q ? trial : code_q;
+  assign busy      = busy_q;
+  assign done      = done_q;
+  assign mute      = mute_q | req;
+  assign range_err = rerr_q;
+
+endmodule

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Run bp_trim's search once on a ring curve, in Icarus Verilog.
+
+    scripts/trim_search.py --curve FILE --target N [--build DIR]
+
+FILE: 128 lines `code f_ring_mhz` (codes 0..127 once each, frequencies > 0; blank lines and
+lines starting with # are skipped). The curve drives the ring model of tb/bp_ring_model.sv;
+rtl/bp_trim.sv runs one trim with REFCLK at 32 MHz and WIN = 256 (tb/bp_trim_run.sv).
+Prints `code = N`, `count = N` (the count read at the chosen code), `range_err = 0|1`.
+Exits non-zero on a bad curve or target, when iverilog or vvp fails, when the search does not
+end within 4000 REFCLK cycles, or when an output is unknown. Builds in DIR, or in a fresh
+folder under build/ that is removed afterwards.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+SOURCES = [ROOT / "rtl/bp_trim.sv", ROOT / "tb/bp_ring_model.sv", ROOT / "tb/bp_trim_run.sv"]
+TIMEOUT_S = 60
+
+
+def read_curve(path):
+    """Return the 128 frequencies (MHz) by code; raise ValueError on any flaw."""
+    text = Path(path).read_text()
+    f = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        parts = s.split()
+        if len(parts) != 2:
+            raise ValueError(f"{path}:{n}: wants `code f_ring_mhz`, got {s!r}")
+        try:
+            code, mhz = int(parts[0]), float(parts[1])
+        except ValueError:
+            raise ValueError(f"{path}:{n}: not numbers: {s!r}") from None
+        if not 0 <= code <= 127:
+            raise ValueError(f"{path}:{n}: code {code} outside 0..127")
+        if code in f:
+            raise ValueError(f"{path}:{n}: code {code} twice")
+        if not (math.isfinite(mhz) and mhz > 0):
+            raise ValueError(f"{path}:{n}: frequency {mhz} not positive")
+        f[code] = mhz
+    if len(f) != 128:
+        raise ValueError(f"{path}: {len(f)} codes, wants 128")
+    return [f[c] for c in range(128)]
+
+
+def run(curve, target, build):
+    build.mkdir(parents=True, exist_ok=True)
+    table = build / "curve.txt"
+    table.write_text("".join(f"{c} {mhz:.9g}\n" for c, mhz in enumerate(curve)))
+    vvp = build / "bp_trim_run.vvp"
+    for p in [CELLS / "sg13g2_udp.v", CELLS / "sg13g2_stdcell.v", *SOURCES]:
+        if not p.is_file():
+            raise RuntimeError(f"missing {p}")
+    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", "bp_trim_run",
+           "-l", str(CELLS / "sg13g2_udp.v"), "-l", str(CELLS / "sg13g2_stdcell.v"),
+           *map(str, SOURCES)]
+    r = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    if r.returncode != 0:
+        err = "\n".join(l for l in r.stderr.splitlines() if "sorry: ifnone" not in l)
+        raise RuntimeError(f"iverilog failed:\n{err}")
+    r = subprocess.run(["vvp", "-n", str(vvp), f"+curve={table}", f"+target={target}"],
+                       capture_output=True, text=True, timeout=TIMEOUT_S, cwd=build)
+    (build / "bp_trim_run.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or "FATAL" in r.stdout + r.stderr:
+        raise RuntimeError(f"vvp failed (exit {r.returncode}):\n{r.stdout}{r.stderr}")
+    out = {}
+    for key in ("code", "count", "range_err"):
+        m = re.search(rf"^{key} = (\S+)$", r.stdout, re.M)
+        if not m or not re.fullmatch(r"\d+", m.group(1)):
+            raise RuntimeError(f"no valid `{key} =` line:\n{r.stdout}")
+        out[key] = int(m.group(1))
+    if out["code"] > 127 or out["count"] > 4095 or out["range_err"] > 1:
+        raise RuntimeError(f"output out of range: {out}")
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--curve", required=True, help="128 lines `code f_ring_mhz`")
+    ap.add_argument("--target", required=True, type=int, help="target count, 0..4095")
+    ap.add_argument("--build", help="build folder (default: a fresh one under build/)")
+    a = ap.parse_args(argv)
+    try:
+        if not 0 <= a.target <= 4095:
+            raise ValueError(f"target {a.target} outside 0..4095")
+        curve = read_curve(a.curve)
+        if a.build:
+            out = run(curve, a.target, Path(a.build))
+        else:
+            (ROOT / "build").mkdir(exist_ok=True)
+            with tempfile.TemporaryDirectory(prefix="trim_search_", dir=ROOT / "build") as d:
+                out = run(curve, a.target, Path(d))
+    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as e:
+        print(f"trim_search: {e}", file=sys.stderr)
+        return 1
+    for key in ("code", "count", "range_err"):
+        print(f"{key} = {out[key]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

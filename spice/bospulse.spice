@@ -1,0 +1,37 @@
+* bospulse: the macro's top level (not a listed cell: benches .include it).
+* The five leaves and the estimated wire loads between them. Every C element below is an
+* estimated wire load (marked WIRE), about 0.1 fF per um of Metal2/Metal3 over the plan's
+* floorplan (line and taps about 60 um, taps to combiner about 80 um, combiner to bias and
+* DC block about 100 um of a wide strap); they go once the core is extracted.
+*
+* Ports: VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 RING_OUT PORT
+
+.subckt bospulse VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 RING_OUT PORT
+xdac VREF EN D0 D1 D2 D3 D4 vctrl VDD VSS bp_dac
+xvcdl TRIG EN RING vctrl CS0 CS1 t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b RING_OUT VDD VSS bp_vcdl
+xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 VDD VSS bp_edge
+xcomb p1b p2 p3b p4 EN MUTE RING outd VDD VSS bp_comb
+xbias outd PORT EN VDD VSS bp_bias
+* WIRE: VCTRL from the DAC along the line (about 200 um)
+cw_vctrl vctrl VSS 20f
+* WIRE: taps to the edge combiner (about 60 um each)
+cw_t1 t1 VSS 6f
+cw_t2 t2 VSS 6f
+cw_t3 t3 VSS 6f
+cw_t4 t4 VSS 6f
+cw_t5 t5 VSS 6f
+cw_t1b t1b VSS 6f
+cw_t2b t2b VSS 6f
+cw_t3b t3b VSS 6f
+cw_t4b t4b VSS 6f
+cw_t5b t5b VSS 6f
+* WIRE: pulses to the combiner (about 80 um each)
+cw_p1 p1b VSS 8f
+cw_p2 p2 VSS 8f
+cw_p3 p3b VSS 8f
+cw_p4 p4 VSS 8f
+* WIRE: drain node strap to the DC block (about 100 um, 10 um wide)
+cw_outd outd VSS 50f
+* WIRE: RING_OUT to the trim logic (about 100 um)
+cw_ro RING_OUT VSS 10f
+.ends bospulse
