@@ -128,6 +128,14 @@ let vctrl_31 = v31
 print vctrl_16 vctrl_0 vctrl_31 cload_ff cload2_ff
 print settle_en_ns settle_up_ns settle_down_ns
 print settle_en_2x_ns settle_up_2x_ns settle_down_2x_ns
+let settle_max_ns = settle_en_ns
+if settle_up_ns > settle_max_ns
+  let settle_max_ns = settle_up_ns
+end
+if settle_down_ns > settle_max_ns
+  let settle_max_ns = settle_down_ns
+end
+print settle_max_ns
 if t_en < 0 or t_up < 0 or t_dn < 0 or u_en < 0 or u_up < 0 or u_dn < 0
   echo "Error: a settling measurement found no crossing"
 end

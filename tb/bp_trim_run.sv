@@ -29,6 +29,7 @@ module bp_trim_run;
   always @(posedge ring) begin
     if (nwin > 0 && nwin <= 32) w_read[nwin-1] = dut.cnt_rd;
     if (nwin < 32) w_code[nwin] = code;
+    $display("window %0d code %0d", nwin, code);
     nwin++;
   end
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run an ngspice deck by hand at one of the project's corners, outside signoff.
 
-    tools/hsim CORNER DECK [RUNDIR] [--seed N]
+    tools/hsim.py CORNER DECK [RUNDIR] [--seed N]
 
 Writes RUNDIR (default build/hsim/<deck>-<corner>) with a .spiceinit (one thread, the kit's
 OSDI models) and the deck with the kit's model sections for that corner, .temp, and the
@@ -23,6 +23,8 @@ CORNERS = {  # name: (process, vdd, temp, passives, vref)
     "ff_hot": ("ff", 1.32, 85, "bcs", 1.02),
 }
 LEAVES = ["bp_dac", "bp_vcdl", "bp_edge", "bp_comb", "bp_bias"]
+# the same simulator options as signoff/bospulse.toml's [spice] options
+OPTIONS = "gmin=1e-11"
 
 
 def header(corner, seed=None):
@@ -30,7 +32,7 @@ def header(corner, seed=None):
     mm = "_mismatch" if seed else ""
     m = PDK / "models"
     lines = [f".lib {m}/cornerMOSlv.lib mos_{proc}{mm}", f".lib {m}/cornerRES.lib res_{pas}{mm}",
-             f".lib {m}/cornerCAP.lib cap_{pas}{mm}", f".option seed={seed or 1}",
+             f".lib {m}/cornerCAP.lib cap_{pas}{mm}", f".option seed={seed or 1} {OPTIONS}",
              f".temp {temp}", f".param vdd={vdd}", f".param vref={vref}"]
     for leaf in LEAVES:
         f = ROOT / "spice" / f"{leaf}.spice"

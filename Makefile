@@ -1,0 +1,58 @@
+# bospulse: trimmed sub-GHz IR-UWB pulse generator macro, IHP SG13G2.
+# Every target runs from the project's root. Simulations use one ngspice thread each.
+
+PYTHON ?= python3
+CONFIG := signoff/bospulse.toml
+CORNER ?= tt
+BENCH ?= pulse
+
+.PHONY: help test unit signoff pulse bench trim fring tb reset flow dac clean
+
+help:
+	@echo "make pulse              trim at tt and one wavelet of each edge: f0, Vpp, bandwidth, code"
+	@echo "make test               unit tests, then signoff run on every configuration in signoff/"
+	@echo "make bench BENCH=ring CORNER=ss_hot   one bench at one corner (signoff sim)"
+	@echo "make trim CORNER=tt     the trim alone at a corner (hand run)"
+	@echo "make fring              find f_ring* at tt and write signoff/fring_mhz.txt"
+	@echo "make tb | reset | flow  trim logic: self-checking bench, reset test, stock flow"
+	@echo "make dac                write spice/bp_dac.spice from tools/gen_bp_dac.py"
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# The verdict is signoff's last line; the open items are printed whatever it says.
+signoff:
+	@status=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  signoff run $$c || status=1; \
+	done; \
+	echo "--- signoff/pending (open items) ---"; cat signoff/pending; exit $$status
+
+pulse:
+	$(PYTHON) scripts/bp_bench.py pulse --corner tt
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+trim:
+	$(PYTHON) scripts/bp_bench.py trim --corner $(CORNER)
+
+fring:
+	$(PYTHON) scripts/bp_bench.py fring --corner tt
+
+tb:
+	bash tb/run_tb.sh
+
+reset:
+	bash tb/run_reset.sh
+
+flow:
+	bash flow/run_flow.sh
+
+dac:
+	$(PYTHON) tools/gen_bp_dac.py > spice/bp_dac.spice
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* modes: no wavelet at PORT on entering or leaving ring mode, nor on EN rising or falling
+* (design review R1). Two copies of the whole macro, at codes 0 (fastest ring) and 127
+* (slowest). MUTE is held LOW, so only bp_comb's RING hold-off keeps the output quiet, and RING
+* falls at a moment not retimed to the ring (harder than the trim logic, which retimes it and
+* holds MUTE high as well).
+*   10 ns   EN rises (TRIG low)
+*   40 ns   RING rises, TRIG low           100 ns  RING falls
+*   130 ns  TRIG rises: the reference wavelet
+*   170 ns  RING rises, TRIG high          230 ns  RING falls
+*   260 ns  EN falls
+* spurious_frac = peak-to-peak at PORT inside 5..125 ns and 160..300 ns, over the peak-to-peak
+* of the reference wavelet of the same copy.
+.include spice/bospulse.spice
+.param vdd=1.2 vref=1.0
+vdd vdd 0 {vdd}
+vref vref_s 0 {vref}
+rref vref_s vref 10
+ven en_s 0 pwl(0 0 10n 0 10.1n {vdd} 260n {vdd} 260.1n 0)
+ren en_s en 1k
+vring ring_s 0 pwl(0 0 40n 0 40.1n {vdd} 100n {vdd} 100.1n 0 170n 0 170.1n {vdd} 230n {vdd} 230.1n 0)
+rring ring_s ring 100
+vtrig trig_s 0 pwl(0 0 130n 0 130.1n {vdd})
+rtrig trig_s trig 100
+vlo lo_s 0 0
+rlo lo_s lo 1k
+vhi hi_s 0 {vdd}
+rhi hi_s hi 1k
+x0 vdd 0 vref en lo ring trig lo lo lo lo lo lo lo ro0 port0 bospulse
+x127 vdd 0 vref en lo ring trig hi hi hi hi hi hi hi ro127 port127 bospulse
+rl0 port0 0 50
+cp0 port0 0 0.3p
+rl127 port127 0 50
+cp127 port127 0 0.3p
+.save v(port0) v(port127)
+.tran 0.1n 300n
+.meas tran ref0 pp v(port0) from=129n to=145n
+.meas tran ref127 pp v(port127) from=129n to=145n
+.meas tran s0a pp v(port0) from=5n to=125n
+.meas tran s0b pp v(port0) from=160n to=300n
+.meas tran s127a pp v(port127) from=5n to=125n
+.meas tran s127b pp v(port127) from=160n to=300n
+.meas tran spurious_frac param='max(max(s0a, s0b)/ref0, max(s127a, s127b)/ref127)'
