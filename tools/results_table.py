@@ -5,7 +5,10 @@
 
 Reads build/signoff/bospulse/spec/table.md, which `signoff run signoff/bospulse.toml` (or
 `signoff sim`) leaves, and writes it under README.md's "## Results" with a line that names the
-run and says where the figures come from. Fails when the table is missing or empty.
+run and says where the figures come from; then a table of the benches' own figures by corner,
+read from each run's log in build/signoff/bospulse/spec/BENCH/CORNER/ (a row that fails at one
+corner has no worst value in signoff's table, but its other corners' figures are here). Fails
+when the table is missing or empty.
 """
 import re
 import sys
@@ -13,6 +16,53 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "build/signoff/bospulse/spec/table.md"
+SPEC = TABLE.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+# (bench, figure, label): figures printed twice (rising, then falling edge) get two columns' worth
+FIGURES = [("pulse", "code", "trim code"), ("pulse", "range_err", "trim range_err"),
+           ("pulse", "f0_mhz", "f0 rise / fall (MHz)"), ("pulse", "vpp_v", "Vpp rise / fall (V)"),
+           ("pulse", "bw10_mhz", "-10 dB bandwidth rise / fall (MHz)"), ("burst", "wavelets", "burst: good wavelets of 8"),
+           ("burst", "energy_pj", "energy per pulse (pJ)"), ("wake", "settle_ns", "wake (ns)"),
+           ("ring", "f_lowest_mhz", "ring at code 0 (MHz)"), ("ring", "f_middle_mhz", "ring at code 64 (MHz)"),
+           ("ring", "f_highest_mhz", "ring at code 127 (MHz)"), ("ring", "range_ratio", "ring range"),
+           ("ring", "max_step_pct", "fine step near code 64 (%)"), ("ring", "start_periods", "ring start-up (periods)"),
+           ("modes", "spurious_frac", "spurious at PORT (of Vpp)"), ("sleep", "idd_ua", "power-down (uA)"),
+           ("idle", "history_pct", "cell delay history (%)"), ("dac", "settle_max_ns", "DAC settling (ns)")]
+
+
+def bench_figures(bench, corner):
+    """The figures a run printed, or None when it has no log; 'fails' when it ended in an error."""
+    folder = SPEC / bench / corner
+    logs = [folder / "command.log", folder / "run.log"]
+    text = "".join(p.read_text(errors="replace") for p in logs if p.is_file())
+    if not text:
+        return None
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eEna]+)", text):
+        found.setdefault(name.lower(), []).append(value)
+    if re.search(r"(?m)^bp_bench: |Error: ", text) and not found:
+        return "fails"
+    return found
+
+
+def by_corner():
+    rows = ["| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for bench, name, label in FIGURES:
+        cells = []
+        for corner in CORNERS:
+            got = bench_figures(bench, corner)
+            if got is None:
+                cells.append("")
+            elif got == "fails" or name not in got:
+                cells.append("no figure")
+            else:
+                vals = list(dict.fromkeys(got[name])) if name in ("code", "range_err") else got[name]
+                cells.append(" / ".join(f"{float(v):.4g}" if v != "nan" else "nan" for v in vals[:2]))
+        if any(cells):
+            rows.append(f"| {label} | " + " | ".join(cells) + " |")
+    return rows
+
+
 BEGIN, END = "<!-- results: begin (tools/results_table.py) -->", "<!-- results: end -->"
 
 
@@ -29,7 +79,10 @@ def main(argv):
                       "schematic (the transistor netlists of spice/ with estimated wire loads): none is from the",
                       "real-number model or from an extracted layout yet. Logic figures are from Icarus and the",
                       "stock flow. 'Where' is the corner (or mismatch sample) of the worst value.", "",
-                      *rows, "", END])
+                      *rows, "",
+                      "Figures by corner, as each bench printed them (blank: not run at that corner; 'no figure':",
+                      "the run ended in an error, see signoff/pending):", "",
+                      *by_corner(), "", END])
     readme = (ROOT / "README.md").read_text()
     if BEGIN in readme:
         readme = re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda m: text, readme, flags=re.S)
