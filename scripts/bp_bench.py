@@ -32,6 +32,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import hsim  # noqa: E402  (tools/hsim.py: corners, header, ngspice start-up and its error lines)
 
 F_REF_MHZ = 32.0          # REFCLK of bp_trim
 WIN = 256                 # REFCLK cycles in a ring window
@@ -64,19 +65,16 @@ class Ctx:
             self.corner = os.environ.get("SIGNOFF_CORNER", "?")
             self.env = dict(os.environ)
         else:
-            import hsim
             corner = corner or "tt"
             self.corner = corner
             self.dir = Path(os.environ.get("BP_BENCH_DIR", ROOT / "build" / "bench" / corner))
             self.dir.mkdir(parents=True, exist_ok=True)
             _, self.vdd, _, _, self.vref = hsim.CORNERS[corner]
             self.header = self.dir / "header.spice"
-            self.header.write_text(_hand_header(hsim, corner))
+            self.header.write_text(hsim.header(corner, blocks=False))
             self.netlist = self.dir / "cells.spice"
             self.netlist.write_text("".join((ROOT / "spice" / f"{leaf}.spice").read_text() + "\n" for leaf in hsim.LEAVES))
-            osdi = "\n".join(f"osdi {p}" for p in sorted((hsim.PDK / "osdi").glob("*.osdi")))
-            (self.dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n{osdi}\n")
-            self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2")
+            self.env = hsim.environment(self.dir)
 
     def spice(self, name, body):
         """Run one ngspice deck in its own folder; return the log text. Raises on any error."""
@@ -87,15 +85,10 @@ class Ctx:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env, capture_output=True, text=True, timeout=1800)
         log = done.stdout + done.stderr
         (folder / "run.log").write_text(log)
-        bad = re.search(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*|Timestep too small.*|simulation\(s\) aborted", log)
+        bad = hsim.ERRORS.search(log)
         if done.returncode != 0 or bad:
             raise BenchError(f"ngspice failed in {folder}: {bad.group(0) if bad else 'exit ' + str(done.returncode)}")
         return log
-
-
-def _hand_header(hsim, corner):
-    """tools/hsim's header without its block includes (the netlist carries the blocks)."""
-    return "\n".join(l for l in hsim.header(corner).splitlines() if not l.startswith(".include")) + "\n"
 
 
 def meas_value(log, name):
@@ -132,7 +125,7 @@ def pwl_edges(name, node, r, times, start, vdd, tr=100e-12):
     pts, level = [(0.0, start)], start
     for t in times:
         pts.append((t, level))
-        level = vdd - level if vdd else 0
+        level = vdd - level
         pts.append((t + tr, level))
     body = " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
     return f"v{name} {node}_s 0 pwl({body})\nr{name} {node}_s {node} {r}"
@@ -140,7 +133,13 @@ def pwl_edges(name, node, r, times, start, vdd, tr=100e-12):
 
 # ---------------------------------------------------------------- ring runs and the trim
 
-def ring_deck(ctx, code, t_ring, t_stop):
+RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=3 targ v(ro) val={h} rise=5\n.meas tran f_ring_mhz param='2/tper/1e6'"
+
+
+def ring_deck(ctx, code, t_ring, t_stop, meas=None):
+    """Ring run of bp_dac + bp_vcdl (taps on bp_edge) at a code; RING rises at t_ring. meas:
+    the deck's .meas lines (default: the period from the 3rd to the 5th rise and f_ring_mhz)."""
+    meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
     return f"""{supplies(ctx)}
 {static_inputs(ctx, code)}
 ven en_s 0 pwl(0 0 1n 0 1.1n {ctx.vdd})
@@ -156,22 +155,28 @@ cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
 .save v(ro)
 .tran 0.05n {t_stop:.4g}
-.meas tran tper trig v(ro) val={ctx.vdd / 2} rise=3 targ v(ro) val={ctx.vdd / 2} rise=5
-.meas tran f_ring_mhz param='2/tper/1e6'
+{meas}
 """
 
 
-def ring_mhz(ctx, code, guess_mhz=100.0):
-    """Transistor ring frequency at a code, from the 3rd to the 5th rising edge of RING_OUT."""
-    t_ring = 40e-9                               # DAC settled (<= 30 ns at ss_cold)
-    for stretch in (1.0, 2.5):
-        t_stop = t_ring + stretch * 6.5 / (guess_mhz * 1e6)
+def measured_ring(ctx, name, code, windows, meas, names):
+    """Run the ring at a code with each transient length in turn until every measure in names
+    is found (a slow ring needs a longer window); return their values. Other failures raise."""
+    for t_stop in windows:
         try:
-            return meas_value(ctx.spice(f"ring/code{code:03d}", ring_deck(ctx, code, t_ring, t_stop)), "f_ring_mhz")
+            log = ctx.spice(name, ring_deck(ctx, code, 40e-9, t_stop, meas))
+            return [meas_value(log, n) for n in names]
         except BenchError as e:
             if "measure" not in str(e).lower() and "no figure" not in str(e):
                 raise
-    raise BenchError(f"the ring at code {code} gave no period")
+    raise BenchError(f"the ring at code {code} gave too few edges in {windows[-1] * 1e9:.0f} ns")
+
+
+def ring_mhz(ctx, code, guess_mhz=100.0):
+    """Transistor ring frequency at a code, from the 3rd to the 5th rising edge of RING_OUT.
+    RING rises at 40 ns, once the DAC has settled (<= 30 ns at ss_cold)."""
+    windows = [40e-9 + stretch * 6.5 / (guess_mhz * 1e6) for stretch in (1.0, 2.5)]
+    return measured_ring(ctx, f"ring/code{code:03d}", code, windows, None, ["f_ring_mhz"])[0]
 
 
 def target_count():
@@ -353,20 +358,10 @@ def bench_ring(ctx):
     (64 to 65 to 66), and the start-up at code 127: periods from RING rising until the period
     at tap 5 (RING_OUT) is within 1 % of its settled value (the mean of periods 9 and 10)."""
     f = {c: ring_mhz(ctx, c, g) for c, g in ((0, 230.0), (64, 110.0), (65, 110.0), (66, 110.0))}
-    t_ring = 40e-9
     meas = "\n".join(f".meas tran q{k} trig v(ro) val={ctx.vdd / 2} rise={k} targ v(ro) val={ctx.vdd / 2} rise={k + 1}"
                      for k in range(1, 11))
-    for f_guess in (70e6, 35e6, 18e6):          # slowest code: the window grows until 11 edges fit
-        deck = ring_deck(ctx, 127, t_ring, t_ring + 11.5 / f_guess).split(".meas")[0] + meas
-        try:
-            log = ctx.spice("ring/start127", deck)
-            q = [meas_value(log, f"q{k}") for k in range(1, 11)]
-            break
-        except BenchError as e:
-            if "measure" not in str(e).lower() and "no figure" not in str(e):
-                raise
-    else:
-        raise BenchError("the ring at code 127 gave fewer than 11 rising edges in 650 ns")
+    windows = [40e-9 + 11.5 / f_guess for f_guess in (70e6, 35e6, 18e6)]   # until 11 edges fit
+    q = measured_ring(ctx, "ring/start127", 127, windows, meas, [f"q{k}" for k in range(1, 11)])
     settled = 0.5 * (q[8] + q[9])
     start = max((k + 1 for k in range(10) if abs(q[k] / settled - 1) > 0.01), default=0)
     steps = [abs(f[65] / f[64] - 1), abs(f[66] / f[65] - 1)]

@@ -27,18 +27,32 @@ LEAVES = ["bp_dac", "bp_vcdl", "bp_edge", "bp_comb", "bp_bias"]
 OPTIONS = "gmin=1e-11"
 
 
-def header(corner, seed=None):
+# a line of an ngspice log that makes the run worthless
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*|Timestep too small.*|simulation\(s\) aborted")
+
+
+def header(corner, seed=None, blocks=True):
+    """Model sections, options, .temp, vdd and vref of a corner; with blocks, .includes of spice/."""
     proc, vdd, temp, pas, vref = CORNERS[corner]
     mm = "_mismatch" if seed else ""
     m = PDK / "models"
     lines = [f".lib {m}/cornerMOSlv.lib mos_{proc}{mm}", f".lib {m}/cornerRES.lib res_{pas}{mm}",
              f".lib {m}/cornerCAP.lib cap_{pas}{mm}", f".option seed={seed or 1} {OPTIONS}",
              f".temp {temp}", f".param vdd={vdd}", f".param vref={vref}"]
-    for leaf in LEAVES:
+    for leaf in LEAVES if blocks else []:
         f = ROOT / "spice" / f"{leaf}.spice"
         if f.exists():
             lines.append(f".include {f}")
     return "\n".join(lines) + "\n"
+
+
+def environment(run):
+    """Write run/.spiceinit (one thread, the kit's OSDI models, the project on the source path)
+    and return the environment that makes ngspice read it."""
+    osdi = "\n".join(f"osdi {p}" for p in sorted((PDK / "osdi").glob("*.osdi")))
+    (run / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n{osdi}\n"
+                                    f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(run), PDK="ihp-sg13g2", ROOT=str(ROOT))
 
 
 def main(argv):
@@ -50,17 +64,14 @@ def main(argv):
     corner, deck = argv[0], Path(argv[1]).resolve()
     run = Path(argv[2]) if len(argv) > 2 else ROOT / "build/hsim" / f"{deck.stem}-{corner}"
     run.mkdir(parents=True, exist_ok=True)
-    osdi = "\n".join(f"osdi {p}" for p in sorted((PDK / "osdi").glob("*.osdi")))
-    (run / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n{osdi}\n"
-                                    f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    env = environment(run)
     text = deck.read_text().split("\n", 1)
     (run / "deck.sp").write_text(text[0] + "\n" + header(corner, seed) + (text[1] if len(text) > 1 else ""))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(run), PDK="ihp-sg13g2", ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, env=env, capture_output=True, text=True)
     out = done.stdout + done.stderr
     (run / "run.log").write_text(out)
     print(out)
-    bad = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", out)
+    bad = ERRORS.search(out)
     sys.exit(1 if bad or done.returncode else 0)
 
 
