@@ -5,17 +5,21 @@ PYTHON ?= python3
 CONFIG := signoff/bospulse.toml
 CORNER ?= tt
 BENCH ?= pulse
+JOBS ?= 4
 
-.PHONY: help test unit signoff pulse bench trim fring tb reset flow dac clean
+.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy clean
 
 help:
 	@echo "make pulse              trim at tt and one wavelet of each edge: f0, Vpp, bandwidth, code"
+	@echo "                        (each ring run's code, frequency and seconds as it goes)"
 	@echo "make test               unit tests, then signoff run on every configuration in signoff/"
 	@echo "make bench BENCH=ring CORNER=ss_hot   one bench at one corner (signoff sim)"
 	@echo "make trim CORNER=tt     the trim alone at a corner (hand run)"
 	@echo "make fring              find f_ring* at tt and write signoff/fring_mhz.txt"
 	@echo "make tb | reset | flow  trim logic: self-checking bench, reset test, stock flow"
-	@echo "make dac                write spice/bp_dac.spice from tools/gen_bp_dac.py"
+	@echo "make crossings          each block's shortest bench at the crossings (outside CI)"
+	@echo "make mismatch           pulse at tt on 30 mismatch samples (outside CI)"
+	@echo "make accuracy           F12: ring and wavelets at tt with 4x smaller time steps"
 
 test: unit signoff
 
@@ -51,8 +55,14 @@ reset:
 flow:
 	bash flow/run_flow.sh
 
-dac:
-	$(PYTHON) tools/gen_bp_dac.py > spice/bp_dac.spice
+crossings:
+	$(PYTHON) tools/crossings.py -j $(JOBS)
+
+mismatch:
+	$(PYTHON) tools/mismatch.py -n 30 -j $(JOBS)
+
+accuracy:
+	$(PYTHON) scripts/bp_bench.py accuracy --corner tt
 
 clean:
 	rm -rf build

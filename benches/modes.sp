@@ -1,5 +1,5 @@
 * modes: no wavelet at PORT on entering or leaving ring mode, nor on EN rising or falling
-* (design review R1). Two copies of the whole macro, at codes 0 (fastest ring) and 127
+* (design review R1). Two copies of the whole macro, at codes 0 (fastest ring) and 255
 * (slowest). MUTE is held LOW, so only bp_comb's RING hold-off keeps the output quiet, and RING
 * falls at a moment not retimed to the ring (harder than the trim logic, which retimes it and
 * holds MUTE high as well).
@@ -25,18 +25,18 @@ vlo lo_s 0 0
 rlo lo_s lo 1k
 vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
-x0 vdd 0 vref en lo ring trig lo lo lo lo lo lo lo ro0 port0 bospulse
-x127 vdd 0 vref en lo ring trig hi hi hi hi hi hi hi ro127 port127 bospulse
+x0 vdd 0 vref en lo ring trig lo lo lo lo lo lo lo lo ro0 port0 bospulse
+x255 vdd 0 vref en lo ring trig hi hi hi hi hi hi hi hi ro255 port255 bospulse
 rl0 port0 0 50
 cp0 port0 0 0.3p
-rl127 port127 0 50
-cp127 port127 0 0.3p
-.save v(port0) v(port127)
+rl255 port255 0 50
+cp255 port255 0 0.3p
+.save v(port0) v(port255)
 .tran 0.1n 300n
 .meas tran ref0 pp v(port0) from=129n to=145n
-.meas tran ref127 pp v(port127) from=129n to=145n
+.meas tran ref255 pp v(port255) from=129n to=145n
 .meas tran s0a pp v(port0) from=5n to=125n
 .meas tran s0b pp v(port0) from=160n to=300n
-.meas tran s127a pp v(port127) from=5n to=125n
-.meas tran s127b pp v(port127) from=160n to=300n
-.meas tran spurious_frac param='max(max(s0a, s0b)/ref0, max(s127a, s127b)/ref127)'
+.meas tran s255a pp v(port255) from=5n to=125n
+.meas tran s255b pp v(port255) from=160n to=300n
+.meas tran spurious_frac param='max(max(s0a, s0b)/ref0, max(s255a, s255b)/ref255)'

@@ -18,16 +18,16 @@ vlo lo_s 0 0
 rlo lo_s lo 1k
 vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
-* case A: everything still, EN low
-xa vdda 0 vrefa lo lo lo lo lo lo lo hi lo hi lo roa porta bospulse
+* case A: everything still, EN low, code 128
+xa vdda 0 vrefa lo lo lo lo lo lo lo lo lo lo lo hi roa porta bospulse
 rla porta 0 50
 cpa porta 0 0.3p
-* case B: EN high, RING rises at 20 ns (code 64), EN falls at 100 ns with RING still high
+* case B: EN high, RING rises at 20 ns (code 128), EN falls at 100 ns with RING still high
 venb enb_s 0 pwl(0 0 5n 0 5.1n {vdd} 100n {vdd} 100.1n 0)
 renb enb_s enb 1k
 vringb ringb_s 0 pwl(0 0 20n 0 20.1n {vdd})
 rringb ringb_s ringb 100
-xb vddb 0 vrefb enb lo ringb lo lo lo lo lo lo lo hi rob portb bospulse
+xb vddb 0 vrefb enb lo ringb lo lo lo lo lo lo lo lo hi rob portb bospulse
 rlb portb 0 50
 cpb portb 0 0.3p
 .save i(va) i(vb) i(vrefa) i(vrefb) v(rob)

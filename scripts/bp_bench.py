@@ -5,8 +5,11 @@
     python3 scripts/bp_bench.py pulse    # trim, long idle, one rising and one falling TRIG edge
     python3 scripts/bp_bench.py burst    # trim, 8 TRIG edges at 100 MHz (4 rising, 4 falling)
     python3 scripts/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns
-    python3 scripts/bp_bench.py ring     # test-mode ring at codes 0, 64, 65, 66, 127; start-up at 127
+    python3 scripts/bp_bench.py ring     # ring at codes 0, 128, 255 and both sides of every band
+                                         # boundary; start-up at 255
+    python3 scripts/bp_bench.py range    # the core alone: ring at the window's ends, target margin
     python3 scripts/bp_bench.py fring    # f_ring*: sweep codes at tt, ring and wavelet, interpolate
+    python3 scripts/bp_bench.py accuracy # F12: ring and wavelets with 4x smaller time steps
 
 Under signoff (a [[bench]] command) the corner comes from $SIGNOFF_HEADER (models, .temp, vdd,
 vref), the blocks from $SIGNOFF_NETLIST, and every run goes into $SIGNOFF_DIR. By hand
@@ -16,9 +19,15 @@ The trim (one procedure for every bench that needs a code, no result shared betw
 transistor ring runs of bp_dac + bp_vcdl (taps loaded by bp_edge, RING_OUT by its wire) give
 the ring frequency at a code; rtl/bp_trim.sv searches the code-to-ring curve in Icarus against
 TARGET (scripts/trim_search.py). The curve is measured where the search needs it: the search
-runs on a curve interpolated from the codes measured so far; each code it visited and that was
-not yet measured is run on transistors, and the search runs again, until every code it visits
-is a transistor figure. Its answer is then the answer of bp_trim on the transistor curve.
+runs on a curve interpolated from the codes measured so far; the first code on its path (in
+the order it visited them) that is not yet measured is run on transistors, and the search runs
+again, until every code it visits is a transistor figure. Its answer is then the answer of
+bp_trim on the transistor curve. Each ring run's code, frequency and seconds are printed to
+stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
+
+A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
+RING rises at 1 ns; the period is taken from the 2nd to the 4th rising edge of RING_OUT. A run
+whose operating point fell back to a transient one is a failed run (design review F1).
 
 Exit status is non-zero when any simulation, measurement or search fails.
 """
@@ -28,6 +37,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +53,16 @@ F_RING_STAR_MHZ = float((ROOT / "signoff/fring_mhz.txt").read_text().split()[0])
 F0_MIN, F0_MAX = 474.2, 524.2      # centre frequency, MHz (the specification's limits)
 VPP_MIN, VPP_MAX = 0.55, 0.90      # V
 BW_MIN = 400.0                     # MHz
-MAX_RUNS = 40                      # ring runs in one trim, at most
+MAX_RUNS = 24                      # ring runs in one trim, at most
+NBITS = 8                          # code {CS2 CS1 CS0 D4..D0}
+NCODES = 1 << NBITS
+BAND = 32                          # codes in one coarse band (the DAC's 5 bits)
+RING_DIV = 2                       # bp_trim counts ring_clk divided by two in its first flop
+COUNT_OFFSET = 0                   # counts the stop retiming adds to a window (rtl/bp_trim.sv)
+# bp_dac's window as fractions of VREF (tap 0 and tap 31) and its largest tap resistance, for
+# the core's bench `range` (spice/bp_dac.spice)
+DAC_WINDOW = (0.699, 1.0)
+DAC_TAP_OHM = 12.9e3
 
 
 class BenchError(Exception):
@@ -55,7 +74,8 @@ class BenchError(Exception):
 class Ctx:
     """Where a run's files go, and the header and netlist of this corner."""
 
-    def __init__(self, corner=None):
+    def __init__(self, corner=None, seed=None, tstep_div=1):
+        self.tstep_div = tstep_div       # hand runs only: time steps divided by this (F12)
         if os.environ.get("SIGNOFF_HEADER"):
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -71,23 +91,33 @@ class Ctx:
             self.dir.mkdir(parents=True, exist_ok=True)
             _, self.vdd, _, _, self.vref = hsim.CORNERS[corner]
             self.header = self.dir / "header.spice"
-            self.header.write_text(hsim.header(corner, blocks=False))
+            self.header.write_text(hsim.header(corner, seed, blocks=False))
             self.netlist = self.dir / "cells.spice"
             self.netlist.write_text("".join((ROOT / "spice" / f"{leaf}.spice").read_text() + "\n" for leaf in hsim.LEAVES))
             self.env = hsim.environment(self.dir)
+
+    def loads(self):
+        """The taps' next stage, bp_edge, from spice/ where the netlist does not hold it (the
+        core's own configuration lists bp_vcdl alone)."""
+        if re.search(r"(?mi)^\.subckt\s+bp_edge\s", self.netlist.read_text()):
+            return ""
+        return f".include {ROOT / 'spice/bp_edge.spice'}\n"
 
     def spice(self, name, body):
         """Run one ngspice deck in its own folder; return the log text. Raises on any error."""
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "deck.sp"
-        deck.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        deck.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
+                        f"{self.loads()}{body}\n.end\n")
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env, capture_output=True, text=True, timeout=1800)
         log = done.stdout + done.stderr
         (folder / "run.log").write_text(log)
         bad = hsim.ERRORS.search(log)
         if done.returncode != 0 or bad:
             raise BenchError(f"ngspice failed in {folder}: {bad.group(0) if bad else 'exit ' + str(done.returncode)}")
+        if hsim.TRANSIENT_OP.search(log):
+            raise BenchError(f"the operating point fell back to a transient one in {folder} (F1)")
         return log
 
 
@@ -101,9 +131,9 @@ def meas_value(log, name):
 # ---------------------------------------------------------------- stimulus
 
 def code_bits(code):
-    if not 0 <= code <= 127:
-        raise BenchError(f"code {code} outside 0..127")
-    return {f"d{i}": (code >> i) & 1 for i in range(5)} | {"cs0": (code >> 5) & 1, "cs1": (code >> 6) & 1}
+    if not 0 <= code < NCODES:
+        raise BenchError(f"code {code} outside 0..{NCODES - 1}")
+    return {f"d{i}": (code >> i) & 1 for i in range(5)} | {f"cs{i}": (code >> (5 + i)) & 1 for i in range(NBITS - 5)}
 
 
 def static_inputs(ctx, code):
@@ -133,85 +163,116 @@ def pwl_edges(name, node, r, times, start, vdd, tr=100e-12):
 
 # ---------------------------------------------------------------- ring runs and the trim
 
-RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=3 targ v(ro) val={h} rise=5\n.meas tran f_ring_mhz param='2/tper/1e6'"
+T_RING = 1e-9             # RING rises here; EN is high from DC, so VCTRL has settled in the op
+RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=4\n.meas tran f_ring_mhz param='2/tper/1e6'"
 
 
-def ring_deck(ctx, code, t_ring, t_stop, meas=None):
-    """Ring run of bp_dac + bp_vcdl (taps on bp_edge) at a code; RING rises at t_ring. meas:
-    the deck's .meas lines (default: the period from the 3rd to the 5th rise and f_ring_mhz)."""
+def dac_source(ctx, code):
+    """VCTRL from bp_dac at the code's D bits (the macro's own path)."""
+    return "xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac"
+
+
+def window_source(ctx, code):
+    """VCTRL from an ideal source through the DAC's tap resistance, at the window's bottom for
+    D = 0 and its top for D = 31 (the core alone, bench `range` of bp_vcdl.toml)."""
+    d = code % BAND
+    if d not in (0, BAND - 1):
+        raise BenchError(f"the window source serves D = 0 or 31, not {d}")
+    v = ctx.vref * (DAC_WINDOW[0] if d == 0 else DAC_WINDOW[1])
+    return f"vwin vwin_s 0 {v:.6g}\nrwin vwin_s vctrl {DAC_TAP_OHM:g}"
+
+
+def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
+    """Ring run of bp_vcdl (taps on bp_edge) at a code, VCTRL from `vctrl` (bp_dac by default):
+    EN high from DC, RING rising at T_RING. meas: the deck's .meas lines (default: the period
+    from the 2nd to the 4th rise of RING_OUT, and f_ring_mhz)."""
     meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
     return f"""{supplies(ctx)}
 {static_inputs(ctx, code)}
-ven en_s 0 pwl(0 0 1n 0 1.1n {ctx.vdd})
+ven en_s 0 {ctx.vdd}
 ren en_s en 1k
 vtrig trig_s 0 0
 rtrig trig_s trig 1k
-vring ring_s 0 pwl(0 0 {t_ring:.4g} 0 {t_ring + 1e-10:.4g} {ctx.vdd})
+vring ring_s 0 pwl(0 0 {T_RING:.4g} 0 {T_RING + 1e-10:.4g} {ctx.vdd})
 rring ring_s ring 100
-xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
-xvcdl trig en ring vctrl cs0 cs1 t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b ro vdd 0 bp_vcdl
+{vctrl(ctx, code)}
+xvcdl trig en ring vctrl {" ".join(f"cs{i}" for i in range(NBITS - 5))} t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b ro vdd 0 bp_vcdl
 xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
 .save v(ro)
-.tran 0.05n {t_stop:.4g}
+.tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
 {meas}
 """
 
 
-def measured_ring(ctx, name, code, windows, meas, names):
-    """Run the ring at a code with each transient length in turn until every measure in names
-    is found (a slow ring needs a longer window); return their values. Other failures raise."""
-    for t_stop in windows:
+class Progress:
+    """Each ring run's code, frequency and seconds, printed to stderr as it ends."""
+
+    def __init__(self):
+        self.runs = []
+
+    def add(self, code, mhz, seconds):
+        self.runs.append((code, mhz, seconds))
+        print(f"ring run {len(self.runs)}: code {code} {mhz:.3f} MHz {seconds:.1f} s", file=sys.stderr, flush=True)
+
+    def print_figures(self):
+        print(f"ring_runs = {len(self.runs)}")
+        print(f"ring_seconds = {sum(r[2] for r in self.runs):.1f}")
+
+
+PROGRESS = Progress()
+
+
+def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_source):
+    """Run the ring at a code for T_RING + `periods` periods of the guess, then 2.5 times
+    longer if a measure found too few edges (a slower ring than guessed); return the values of
+    the measures in names. Other failures raise."""
+    for stretch in (1.0, 2.5):
+        t_stop = T_RING + stretch * periods / (guess_mhz * 1e6)
+        t0 = time.monotonic()
         try:
-            log = ctx.spice(name, ring_deck(ctx, code, 40e-9, t_stop, meas))
-            return [meas_value(log, n) for n in names]
+            log = ctx.spice(name, ring_deck(ctx, code, t_stop, meas, vctrl))
+            return [meas_value(log, n) for n in names], time.monotonic() - t0
         except BenchError as e:
             if "measure" not in str(e).lower() and "no figure" not in str(e):
                 raise
-    raise BenchError(f"the ring at code {code} gave too few edges in {windows[-1] * 1e9:.0f} ns")
+    raise BenchError(f"the ring at code {code} gave too few edges in {t_stop * 1e9:.0f} ns")
 
 
-def ring_mhz(ctx, code, guess_mhz=100.0):
-    """Transistor ring frequency at a code, from the 3rd to the 5th rising edge of RING_OUT.
-    RING rises at 40 ns, once the DAC has settled (<= 30 ns at ss_cold)."""
-    windows = [40e-9 + stretch * 6.5 / (guess_mhz * 1e6) for stretch in (1.0, 2.5)]
-    return measured_ring(ctx, f"ring/code{code:03d}", code, windows, None, ["f_ring_mhz"])[0]
+def ring_mhz(ctx, code, guess_mhz=130.0, vctrl=dac_source):
+    """Transistor ring frequency at a code, from the 2nd to the 4th rising edge of RING_OUT."""
+    (f,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, 5.5, guess_mhz, None, ["f_ring_mhz"], vctrl)
+    PROGRESS.add(code, f, seconds)
+    return f
 
 
 def target_count():
+    """TARGET = f_ring* x WIN / f_REFCLK / RING_DIV, plus the stop retiming's count offset."""
     if F_RING_STAR_MHZ is None:
         raise BenchError("signoff/fring_mhz.txt is missing: run `make fring` first")
-    return round(F_RING_STAR_MHZ * WIN / F_REF_MHZ)
+    return round(F_RING_STAR_MHZ * WIN / F_REF_MHZ / RING_DIV) + COUNT_OFFSET
 
 
-# Prior shape of the code-to-ring curve (MHz at tt, VCTRL 0.70 0.75 0.80 0.85 0.90 1.00 V in each
-# coarse band), from the ring sweeps of bp_vcdl made while sizing it (docs/design-notes.md). It
-# only steers which codes the first searches visit; every code the final search visits is run
-# on transistors.
-PRIOR_V = [0.70, 0.75, 0.80, 0.85, 0.90, 1.00]
-PRIOR_MHZ = [[235.3, 193.4, 172.8, 160.1, 152.3, 143.5],
-             [142.6, 131.8, 123.8, 118.6, 115.3, 111.4],
-             [108.5, 102.5, 98.2, 95.5, 93.8, 91.7],
-             [88.4, 84.5, 82.0, 80.4, 79.4, 78.3]]
+# Prior shape of the code-to-ring curve: the ring period grows with the line's load, a fixed part
+# plus a coarse unit per band and a fine part over the DAC's 32 codes a little wider than one
+# unit (the bands overlap). It only steers which codes the first searches visit; every code the
+# final search visits is run on transistors, and measured codes rescale it (interpolated_curve).
+PRIOR_UNIT = 0.43          # one coarse unit, in units of the fixed part (about 4.5:1 over 0..255)
+PRIOR_FINE = 0.49          # the fine span over D = 0..31, in the same units
 
 
 def prior_mhz(code):
-    v = 0.699 + 0.00971 * (code & 31)        # bp_dac's tap voltage at VREF = 1 V
-    row = PRIOR_MHZ[code >> 5]
-    for (v1, f1), (v2, f2) in zip(zip(PRIOR_V, row), zip(PRIOR_V[1:], row[1:])):
-        if v <= v2:
-            return f1 + (f2 - f1) * (v - v1) / (v2 - v1)
-    return row[-1]
+    return 130.0 * (1 + 3.5 * PRIOR_UNIT) / (1 + PRIOR_UNIT * (code // BAND) + PRIOR_FINE * (code % BAND) / (BAND - 1))
 
 
 def interpolated_curve(measured):
-    """128 frequencies: measured codes as they are; the rest the prior shape, scaled by the ratio
-    measured/prior of the measured codes (linear in code between them, held beyond)."""
+    """NCODES frequencies: measured codes as they are; the rest the prior shape, scaled by the
+    ratio measured/prior of the measured codes (linear in code between them, held beyond)."""
     known = sorted(measured)
     ratio = {c: math.log(measured[c] / prior_mhz(c)) for c in known}
     curve = []
-    for c in range(128):
+    for c in range(NCODES):
         if c in measured:
             curve.append(measured[c])
             continue
@@ -226,6 +287,8 @@ def interpolated_curve(measured):
 
 
 def search(ctx, curve, target, tag):
+    """One run of bp_trim's search in Icarus; returns its figures and the codes its windows
+    visited, in the order visited."""
     folder = ctx.dir / "trim" / tag
     folder.mkdir(parents=True, exist_ok=True)
     cfile = folder / "curve.txt"
@@ -236,37 +299,35 @@ def search(ctx, curve, target, tag):
         raise BenchError(f"trim search failed: {done.stderr.strip()[:300]}")
     out = {k: int(v) for k, v in re.findall(r"(?m)^(\w+) = (\d+)$", done.stdout)}
     log = (folder / "bp_trim_run.log").read_text()
-    visited = sorted({int(c) for c in re.findall(r"(?m)^window \d+ code (\d+)", log)})
+    visited = list(dict.fromkeys(int(c) for c in re.findall(r"(?m)^window \d+ code (\d+)", log)))
     if not visited or "code" not in out:
         raise BenchError(f"the search printed no windows or no code: {done.stdout[:200]}")
     return out, visited
 
 
-def trim(ctx):
-    """Returns (code, f_ring at code in MHz, count, range_err, runs)."""
+def trim(ctx, measured=None):
+    """Returns (code, f_ring at code in MHz, count, range_err). measured: ring figures already
+    taken in this bench (code: MHz), added to."""
     target = target_count()
-    f_guess = F_RING_STAR_MHZ
-    measured = {}
-    for step in range(MAX_RUNS):
+    measured = {} if measured is None else measured
+    for step in range(MAX_RUNS + 1):
         out, visited = search(ctx, interpolated_curve(measured), target, f"pass{step}")
         todo = [c for c in visited if c not in measured]
         if not todo:
             code = out["code"]
-            return code, measured[code], out["count"], out["range_err"], len(measured)
-        for c in todo:
-            measured[c] = ring_mhz(ctx, c, f_guess)
-        if len(measured) > MAX_RUNS:
-            break
+            return code, measured[code], out["count"], out["range_err"]
+        guess = interpolated_curve(measured)[todo[0]]
+        measured[todo[0]] = ring_mhz(ctx, todo[0], guess)
     raise BenchError(f"the trim needed more than {MAX_RUNS} ring runs")
 
 
-def print_trim(code, f, count, err, runs, target):
+def print_trim(code, f, count, err, target):
     print(f"code = {code}")
     print(f"f_ring_mhz = {f:.3f}")
     print(f"count = {count}")
     print(f"target = {target}")
     print(f"range_err = {err}")
-    print(f"ring_runs = {runs}")
+    PROGRESS.print_figures()
 
 
 # ---------------------------------------------------------------- the whole circuit
@@ -281,7 +342,7 @@ def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
              "* PORT: 50 ohm antenna and 0.3 pF of pad",
              "rload port 0 50\ncpad port 0 0.3p",
              f".save v(port) i(vdd) i(vref)",
-             f".tran 0.1n {t_stop:.4g}",
+             f".tran {0.1e-9 / ctx.tstep_div:.4g} {t_stop:.4g}",
              ".control\nrun\nwrdata port.txt v(port)"]
     if save_supply:
         lines.append("wrdata supply.txt i(vdd) i(vref)")
@@ -300,28 +361,51 @@ def figures(text):
     return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text)}
 
 
+def trimmed(ctx, measured=None):
+    """Trim at this corner, print the trim's figures, return the code."""
+    code, f, count, err = trim(ctx, measured)
+    print_trim(code, f, count, err, target_count())
+    return code
+
+
+WAVELET_KEYS = ("f0_mhz", "bw10_mhz", "vpp_v", "polarity")
+
+
+def wavelet(wave, t, edge):
+    """pulse.py's figures of the wavelet of the edge at t; a wavelet that can't be measured is a
+    failed figure, printed as nan, not a skip."""
+    try:
+        return figures(pulse_py([wave, "--from", t - 1e-9, "--to", t + 15e-9]))
+    except BenchError as e:
+        print(f"# {edge} edge not measured: {str(e).replace('pulse.py: ', '')}")
+        return dict.fromkeys(WAVELET_KEYS, math.nan)
+
+
 def bench_pulse(ctx):
-    code, f, count, err, runs = trim(ctx)
-    print_trim(code, f, count, err, runs, target_count())
-    t_en, t_rise, t_fall = 5e-9, 500e-9, 600e-9        # 0.5 us idle before the first edge (R5: the
-    # idle bench shows the delay after 10 ns and after 10 us equal within 0.12 %)
+    """Trim, the steps to both neighbours of the found code, then one rising and one falling
+    TRIG edge after a long idle (R5)."""
+    measured = {}
+    code = trimmed(ctx, measured)
+    f = measured[code]
+    steps = [abs(ring_mhz(ctx, c, f) / f - 1) if c not in measured else abs(measured[c] / f - 1)
+             for c in (code - 1, code + 1) if 0 <= c < NCODES]
+    print(f"step_pct = {100 * max(steps):.3f}")
+    t_en, t_rise, t_fall = 5e-9, 500e-9, 600e-9
     ctx.spice("pulse", top_deck(ctx, code, [t_rise, t_fall], t_en, t_fall + 20e-9))
     wave = ctx.dir / "pulse" / "port.txt"
+    got = {}
     for edge, t in (("rise", t_rise), ("fall", t_fall)):
         print(f"# {edge} edge")
-        try:
-            got = figures(pulse_py([wave, "--from", t - 1e-9, "--to", t + 15e-9]))
-        except BenchError as e:
-            # a wavelet that can't be measured is a failed figure, printed as nan, not a skip
-            print(f"# {edge} edge not measured: {str(e).replace('pulse.py: ', '')}")
-            got = dict.fromkeys(("f0_mhz", "bw10_mhz", "vpp_v", "polarity"), math.nan)
-        for key in ("f0_mhz", "bw10_mhz", "vpp_v", "polarity"):
-            print(f"{key} = {got[key]:g}")
+        got[edge] = wavelet(wave, t, edge)
+        for key, value in got[edge].items():
+            print(f"{key} = {value:g}")
+        if "net_area_frac" in got[edge]:
+            print(f"net_area_pct = {100 * abs(got[edge]['net_area_frac']):.3f}")
+    print(f"split_mhz = {abs(got['rise']['f0_mhz'] - got['fall']['f0_mhz']):g}")
 
 
 def bench_burst(ctx):
-    code, f, count, err, runs = trim(ctx)
-    print_trim(code, f, count, err, runs, target_count())
+    code = trimmed(ctx)
     t_en, t0, period, n = 5e-9, 300e-9, 10e-9, 8
     edges = [t0 + k * period for k in range(n)]
     ctx.spice("burst", top_deck(ctx, code, edges, t_en, t0 + n * period + 10e-9, save_supply=True))
@@ -344,8 +428,7 @@ def bench_burst(ctx):
 
 
 def bench_wake(ctx):
-    code, f, count, err, runs = trim(ctx)
-    print_trim(code, f, count, err, runs, target_count())
+    code = trimmed(ctx)
     t_en, period, n = 100e-9, 10e-9, 40
     edges = [t_en + 1e-9 + k * period for k in range(n)]
     ctx.spice("wake", top_deck(ctx, code, edges, t_en, t_en + n * period + 1e-9))
@@ -354,32 +437,58 @@ def bench_wake(ctx):
 
 
 def bench_ring(ctx):
-    """Ring frequency at the lowest, middle and highest codes, range, fine steps near the middle
-    (64 to 65 to 66), and the start-up at code 127: periods from RING rising until the period
-    at tap 5 (RING_OUT) is within 1 % of its settled value (the mean of periods 9 and 10)."""
-    f = {c: ring_mhz(ctx, c, g) for c, g in ((0, 230.0), (64, 110.0), (65, 110.0), (66, 110.0))}
+    """Ring frequency at the lowest, middle and highest codes; the range; the step across every
+    coarse band boundary (code 32k-1 to 32k) and the bands' overlap there; the start-up at the
+    slowest code: periods from RING rising until the period at tap 5 (RING_OUT) is within 1 %
+    of its settled value (the mean of periods 9 and 10)."""
+    bounds = [BAND * k for k in range(1, NCODES // BAND)]
+    codes = sorted({0, NCODES // 2, *bounds, *(c - 1 for c in bounds)})
+    f = {c: ring_mhz(ctx, c, prior_mhz(c)) for c in codes}
     meas = "\n".join(f".meas tran q{k} trig v(ro) val={ctx.vdd / 2} rise={k} targ v(ro) val={ctx.vdd / 2} rise={k + 1}"
                      for k in range(1, 11))
-    windows = [40e-9 + 11.5 / f_guess for f_guess in (70e6, 35e6, 18e6)]   # until 11 edges fit
-    q = measured_ring(ctx, "ring/start127", 127, windows, meas, [f"q{k}" for k in range(1, 11)])
+    q, seconds = measured_ring(ctx, "ring/start_slowest", NCODES - 1, 11.5, f[NCODES - BAND] / 1.6, meas,
+                               [f"q{k}" for k in range(1, 11)])
     settled = 0.5 * (q[8] + q[9])
+    PROGRESS.add(NCODES - 1, 1e-6 / settled, seconds)
     start = max((k + 1 for k in range(10) if abs(q[k] / settled - 1) > 0.01), default=0)
-    steps = [abs(f[65] / f[64] - 1), abs(f[66] / f[65] - 1)]
+    # across a boundary the ring speeds up by the overlap (the next band's fastest code is
+    # faster than this band's slowest): step = |f(32k) / f(32k-1) - 1|, overlap = its signed value
+    steps = [f[c] / f[c - 1] - 1 for c in bounds]
     print(f"f_lowest_mhz = {f[0]:.3f}")
-    print(f"f_middle_mhz = {f[64]:.3f}")
+    print(f"f_middle_mhz = {f[NCODES // 2]:.3f}")
     print(f"f_highest_mhz = {1e-6 / settled:.3f}")
     print(f"range_ratio = {f[0] * settled * 1e6:.4f}")
-    print(f"max_step_pct = {100 * max(steps):.3f}")
+    print(f"max_step_pct = {100 * max(abs(x) for x in steps):.3f}")
+    print(f"overlap_min_pct = {100 * min(steps):.3f}")
     print(f"start_periods = {start}")
+    PROGRESS.print_figures()
+
+
+def bench_range(ctx):
+    """The core alone (bp_vcdl.toml): the ring at the fastest code (VCTRL at the window's bottom)
+    and at the slowest (its top), VCTRL through the DAC's tap resistance; target_margin_pct is
+    the smaller of f(0)/f_ring* and f_ring*/f(255), less 1, in percent."""
+    if F_RING_STAR_MHZ is None:
+        raise BenchError("signoff/fring_mhz.txt is missing: run `make fring` first")
+    fast = ring_mhz(ctx, 0, prior_mhz(0), window_source)
+    slow = ring_mhz(ctx, NCODES - 1, prior_mhz(NCODES - 1), window_source)
+    print(f"f_fastest_mhz = {fast:.3f}")
+    print(f"f_slowest_mhz = {slow:.3f}")
+    print(f"target_margin_pct = {100 * (min(fast / F_RING_STAR_MHZ, F_RING_STAR_MHZ / slow) - 1):.3f}")
+    PROGRESS.print_figures()
 
 
 def bench_fring(ctx):
-    """f_ring*: at this corner, the ring and the wavelets of a rising and a falling TRIG edge at
-    codes around the target; the mean f0 of the two edges is interpolated to 499.2 MHz in
-    log(ring frequency). Returns f_ring* in MHz."""
+    """f_ring*: trim at this corner with the committed f_ring*, then the ring and the wavelets of
+    a rising and a falling TRIG edge at codes around the found one (same band where it can);
+    the mean f0 of the two edges is interpolated to 499.2 MHz in log(ring frequency). Returns
+    f_ring* in MHz."""
+    measured = {}
+    found = trim(ctx, measured)[0]
+    lo = max(0, min(found - 8, NCODES - 17))
     rows = []
-    for code in (24, 31, 36, 40, 48):
-        fr = ring_mhz(ctx, code, 130.0)
+    for code in range(lo, lo + 17, 4):
+        fr = measured[code] if code in measured else ring_mhz(ctx, code, measured[found])
         name = f"fring/code{code:03d}"
         ctx.spice(name, top_deck(ctx, code, [300e-9, 400e-9], 5e-9, 420e-9))
         wave = ctx.dir / name / "port.txt"
@@ -387,7 +496,7 @@ def bench_fring(ctx):
         f0 = 0.5 * (got[0]["f0_mhz"] + got[1]["f0_mhz"])
         rows.append((code, fr, f0))
         print(f"code {code} ring {fr:.3f} MHz f0 rise {got[0]['f0_mhz']:.2f} fall {got[1]['f0_mhz']:.2f} "
-              f"mean {f0:.2f} MHz vpp {got[0]['vpp_v']:.3f} {got[1]['vpp_v']:.3f} V")
+              f"mean {f0:.2f} MHz vpp {got[0]['vpp_v']:.3f} {got[1]['vpp_v']:.3f} V", flush=True)
     rows.sort(key=lambda r: r[1])
     for (c1, r1, f1), (c2, r2, f2) in zip(rows, rows[1:]):
         if (f1 - 499.2) * (f2 - 499.2) <= 0 and f1 != f2:
@@ -398,23 +507,47 @@ def bench_fring(ctx):
     raise BenchError("499.2 MHz is not inside the swept codes")
 
 
+def bench_accuracy(ctx, code):
+    """F12, a hand run: the ring at a code and the wavelets of both edges, with the benches' time
+    steps and with steps four times smaller; prints both and the differences."""
+    got = []
+    for div in (1, 4):
+        ctx.tstep_div = div
+        fr = ring_mhz(ctx, code, prior_mhz(code)) if div == 1 else ring_mhz(ctx, code, got[0][0])
+        name = f"accuracy/div{div}"
+        ctx.spice(name, top_deck(ctx, code, [300e-9, 400e-9], 5e-9, 420e-9))
+        w = [wavelet(ctx.dir / name / "port.txt", t, e) for t, e in ((300e-9, "rise"), (400e-9, "fall"))]
+        got.append((fr, w))
+        print(f"# step / {div}: ring {fr:.4f} MHz; f0 {w[0]['f0_mhz']:.2f} / {w[1]['f0_mhz']:.2f} MHz; "
+              f"vpp {w[0]['vpp_v']:.4f} / {w[1]['vpp_v']:.4f} V", flush=True)
+    (f1, w1), (f4, w4) = got
+    print(f"ring_change_pct = {100 * abs(f4 / f1 - 1):.4f}")
+    print(f"f0_change_mhz = {max(abs(a['f0_mhz'] - b['f0_mhz']) for a, b in zip(w1, w4)):.3f}")
+    print(f"vpp_change_mv = {1000 * max(abs(a['vpp_v'] - b['vpp_v']) for a, b in zip(w1, w4)):.3f}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "fring"])
+    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "range", "fring", "accuracy"])
     ap.add_argument("--corner", help="hand runs only (signoff gives the corner itself)")
+    ap.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
+    ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
     a = ap.parse_args(argv)
     try:
-        ctx = Ctx(a.corner)
+        ctx = Ctx(a.corner, a.seed)
         if a.bench == "trim":
-            print_trim(*trim(ctx), target_count())
+            trimmed(ctx)
         elif a.bench == "fring":
             star = bench_fring(ctx)
             if not os.environ.get("SIGNOFF_HEADER"):
                 (ROOT / "signoff/fring_mhz.txt").write_text(
                     f"{star:.3f}\n# f_ring* in MHz: written by `make fring` (python3 scripts/bp_bench.py fring --corner tt),\n"
                     f"# the schematic at tt with estimated wire loads.\n")
+        elif a.bench == "accuracy":
+            bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0])
         else:
-            {"pulse": bench_pulse, "burst": bench_burst, "wake": bench_wake, "ring": bench_ring}[a.bench](ctx)
+            {"pulse": bench_pulse, "burst": bench_burst, "wake": bench_wake, "ring": bench_ring,
+             "range": bench_range}[a.bench](ctx)
     except (BenchError, OSError, subprocess.TimeoutExpired, KeyError, ValueError) as e:
         print(f"bp_bench: {e}", file=sys.stderr)
         return 1

@@ -4,11 +4,11 @@
 * floorplan (line and taps about 60 um, taps to combiner about 80 um, combiner to bias and
 * DC block about 100 um of a wide strap); they go once the core is extracted.
 *
-* Ports: VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 RING_OUT PORT
+* Ports: VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 CS2 RING_OUT PORT
 
-.subckt bospulse VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 RING_OUT PORT
+.subckt bospulse VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 CS2 RING_OUT PORT
 xdac VREF EN D0 D1 D2 D3 D4 vctrl VDD VSS bp_dac
-xvcdl TRIG EN RING vctrl CS0 CS1 t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b RING_OUT VDD VSS bp_vcdl
+xvcdl TRIG EN RING vctrl CS0 CS1 CS2 t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b RING_OUT VDD VSS bp_vcdl
 xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 VDD VSS bp_edge
 xcomb p1b p2 p3b p4 EN MUTE RING outd VDD VSS bp_comb
 xbias outd PORT EN VDD VSS bp_bias

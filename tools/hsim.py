@@ -21,6 +21,11 @@ CORNERS = {  # name: (process, vdd, temp, passives, vref)
     "ss_hot": ("ss", 1.08, 85, "wcs", 0.98),
     "ff_cold": ("ff", 1.32, -40, "bcs", 1.02),
     "ff_hot": ("ff", 1.32, 85, "bcs", 1.02),
+    # crossings, outside CI (tools/crossings.py): fast and hot at low supply; passives against
+    # transistors (slow MOS with best-case passives, fast MOS with worst-case ones)
+    "ff_hot_lowv": ("ff", 1.08, 85, "bcs", 0.98),
+    "ss_hot_bcs": ("ss", 1.08, 85, "bcs", 0.98),
+    "ff_cold_wcs": ("ff", 1.32, -40, "wcs", 1.02),
 }
 LEAVES = ["bp_dac", "bp_vcdl", "bp_edge", "bp_comb", "bp_bias"]
 # the same simulator options as signoff/bospulse.toml's [spice] options
@@ -29,6 +34,8 @@ OPTIONS = "gmin=1e-11"
 
 # a line of an ngspice log that makes the run worthless
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*|Timestep too small.*|simulation\(s\) aborted")
+# an operating point that failed and fell back to a transient one (design review F1)
+TRANSIENT_OP = re.compile(r"Transient op started")
 
 
 def header(corner, seed=None, blocks=True):
@@ -71,7 +78,7 @@ def main(argv):
     out = done.stdout + done.stderr
     (run / "run.log").write_text(out)
     print(out)
-    bad = ERRORS.search(out)
+    bad = ERRORS.search(out) or TRANSIENT_OP.search(out)
     sys.exit(1 if bad or done.returncode else 0)
 
 

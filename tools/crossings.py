@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Crossings, outside CI: each block's shortest bench once at the corners that the
+specification's ranges allow beyond signoff's five, and at ss_cold.
+
+    python3 tools/crossings.py [-j JOBS] [--corners C ...] [--benches B ...]
+
+Corners (tools/hsim.py): ss_cold (slow and cold), ff_hot_lowv (fast, 85 C, 1.08 V), ss_hot_bcs
+(slow MOS with best-case resistors and capacitors), ff_cold_wcs (fast MOS with worst-case
+ones). Benches, by block: bp_dac `dac` (benches/dac_settle.sp); bp_vcdl `idle`
+(benches/vcdl_idle.sp) and `range` (the core at the window's ends); bp_edge, bp_comb and
+bp_bias `pulse` (trim, then one wavelet of each edge) and `wake`; the macro in power-down
+`sleep`; ring entry and exit `modes`. Each run has its own folder under build/crossings/, one
+ngspice thread, JOBS runs at once (default 4). Every figure is held to its row in
+signoff/bospulse.toml or its included limits (signoff/bp_vcdl.limits.toml for range);
+a run that fails is a failed case. Prints the table in Markdown; docs/crossings.md keeps it
+with the run that made it.
+"""
+import argparse
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ff_cold_wcs"]
+DECKS = {"dac": "benches/dac_settle.sp", "idle": "benches/vcdl_idle.sp", "sleep": "benches/sleep.sp",
+         "modes": "benches/modes.sp"}
+COMMANDS = ["range", "pulse", "wake"]
+FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan)\b")
+
+
+def rows():
+    """figure -> (row name, min, max) of every binding row, from the configurations."""
+    out = {}
+    for cfg in ("signoff/bospulse.toml", "signoff/bp_vcdl.toml"):
+        doc = tomllib.loads((ROOT / cfg).read_text())
+        specs = list(doc.get("spec", []))
+        inc = doc.get("include")
+        for f in [inc] if isinstance(inc, str) else inc or []:
+            specs += tomllib.loads((ROOT / f).read_text()).get("spec", [])
+        for r in specs:
+            if not r.get("stretch") and "samples" not in r:
+                out.setdefault(r["figure"], []).append((r["name"], r.get("min"), r.get("max")))
+    return out
+
+
+def run(bench, corner):
+    folder = ROOT / "build/crossings" / corner / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    if bench in DECKS:
+        cmd = [sys.executable, str(ROOT / "tools/hsim.py"), corner, str(ROOT / DECKS[bench]), str(folder)]
+        env = None
+    else:
+        cmd = [sys.executable, str(ROOT / "scripts/bp_bench.py"), bench, "--corner", corner]
+        env = dict(__import__("os").environ, BP_BENCH_DIR=str(folder))
+    done = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=3600)
+    figs = [(k, float(v)) for k, v in FIGURE.findall(done.stdout)]
+    err = "" if done.returncode == 0 else (done.stderr.strip().splitlines() or ["exit %d" % done.returncode])[-1]
+    return bench, corner, figs, err, time.monotonic() - t0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("-j", type=int, default=4)
+    ap.add_argument("--corners", nargs="+", default=CORNERS)
+    ap.add_argument("--benches", nargs="+", default=list(DECKS) + COMMANDS)
+    a = ap.parse_args(argv)
+    limits = rows()
+    with ThreadPoolExecutor(a.j) as pool:
+        results = list(pool.map(lambda bc: run(*bc), [(b, c) for b in a.benches for c in a.corners]))
+    print("| bench | corner | figure | value | row | limit | result |")
+    print("|---|---|---|---|---|---|---|")
+    bad = 0
+    for bench, corner, figs, err, secs in results:
+        if err:
+            bad += 1
+            print(f"| {bench} | {corner} | (run) | | | | failed: {err[:120]} ({secs:.0f} s) |")
+            continue
+        for name, value in figs:
+            for row, lo, hi in limits.get(f"{bench}.{name}", [("", None, None)]):
+                ok = not (value != value or (lo is not None and value < lo) or (hi is not None and value > hi))
+                lim = " ".join(x for x in (f">= {lo}" if lo is not None else "", f"<= {hi}" if hi is not None else "") if x)
+                res = ("met" if ok else "missed") if row else ""
+                bad += row != "" and not ok
+                print(f"| {bench} | {corner} | {name} | {value:g} | {row} | {lim} | {res} |")
+    print(f"\n{bad} failed runs or missed rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
