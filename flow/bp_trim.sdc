@@ -1,4 +1,4 @@
-# bp_trim: timing constraints (REFCLK 32 MHz; ring tap 5 up to 250 MHz).
+# bp_trim: timing constraints (REFCLK 32 MHz; ring tap 5 up to 600 MHz, timed at 660 MHz).
 current_design bp_trim
 
 set ref_period 31.25
@@ -6,14 +6,20 @@ set io_frac    0.2
 
 # REFCLK; the search runs on it through the clock gate sg13g2_lgcp_1.
 create_clock -name refclk -period $ref_period [get_ports clk]
-# Tap 5 of the ring: about 110 MHz at the trim point, below 250 MHz at code 0 at every corner.
-create_clock -name ring_clk -period 4.0 [get_ports ring_clk]
+# Tap 5 of the ring: about 130 MHz at the trim point, up to about 600 MHz at code 0 at the
+# fast corners; timed at 600 MHz + 10 %. It clocks the toggle flop u_rdiv and the two stop
+# retiming flops.
+set ring_period [expr {1000.0 / 660.0}]
+create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
+# The toggle flop's output clocks the counter at half the ring frequency.
+create_generated_clock -name ring_div -source [get_ports ring_clk] -divide_by 2 \
+    [get_pins u_rdiv/Q]
 # The start catcher is clocked by the start edge itself.
 create_clock -name start -period $ref_period [get_ports start]
 # The three clocks are unrelated: req enters REFCLK through two flops, the stop request the
 # ring_clk domain through two flops and back through two, and the count is read 4 REFCLK
-# cycles after the ring has stopped.
-set_clock_groups -asynchronous -group {refclk} -group {ring_clk} -group {start}
+# cycles after the ring has stopped. ring_div belongs to ring_clk (no path joins the two).
+set_clock_groups -asynchronous -group {refclk} -group {ring_clk ring_div} -group {start}
 
 # rst_n and en clear the logic asynchronously; they are released while the gated clock is stopped.
 set_false_path -from [get_ports {rst_n en}]

@@ -1,13 +1,30 @@
-// bp_trim: ring-count trim of the bospulse code {CS[1:0], D[4:0]}.
+// bp_trim: ring-count trim of the bospulse code {CS[2:0], D[4:0]}.
 //
-// Each step: clear the 12-bit saturating ring counter (2 REFCLK cycles, ring stopped), RING
-// high for WIN REFCLK cycles, stop request retimed into the ring_clk domain so that RING falls
-// on a rising edge of ring_clk (tap 5 high, so the line's loopback input ~C4 is 0, the level
-// TRIG is held at: no runt, no injected edge), hold 4 cycles, read the count (the ring has
-// stopped), compare with the target. The count is higher when the ring is faster.
-// Search: MSB first over the 7 bits (bit kept when count > target: more delay), then the
+// Code 0 is the fastest ring, 255 the slowest, 128 the middle (band 4, D = 0).
+// Each step: clear the ring-side flops and the 12-bit saturating counter (2 REFCLK cycles,
+// ring stopped), RING high for WIN REFCLK cycles, stop request retimed into the ring_clk
+// domain so that RING falls on a rising edge of the undivided ring_clk (tap 5 high, so the
+// line's loopback input ~C4 is 0, the level TRIG is held at: no runt, no injected edge), hold
+// 4 cycles, read the count (the ring has stopped), compare with the target. The count is
+// higher when the ring is faster.
+// Search: MSB first over the 8 bits (bit kept when count > target: more delay), then the
 // found code and its neighbour on the other side of the target are measured and the nearer
-// count wins (a tie keeps the found code). 7 + 2 steps of about 266 cycles: about 75 us.
+// count wins (a tie keeps the found code). 8 + 2 steps of about 266 cycles: about 83 us.
+//
+// Ring clock, divider and count (the ring reaches about 600 MHz at code 0 at the fast
+// corners): the first ring_clk flop is a toggle flop (u_rdiv, the kit's sg13g2_dfrbp_1 with
+// Q_N into D, cleared like the other ring-side flops); the counter counts rising edges of its
+// output rdiv, half the ring frequency. The two stop flops stay on the undivided ring_clk, so
+// RING still falls on a ring_clk rising edge. With R the number of ring_clk rising edges
+// while RING is high, the count is ceil(R / 2): rdiv rises on the 1st, 3rd, 5th ... edge.
+//   R = f_ring x (WIN x T_REF - t0) + 2 (+/- 1/2)
+// where t0 is the start latency (RING rising to the first edge entering the line; the first
+// rise at tap 5 follows half a period later) and the 2 are the stop retiming's edges: stop_s1 takes the request on the first ring_clk rise after it,
+// stop_s2 on the second, and RING falls there. So
+//   count = f_ring x WIN / f_REFCLK / 2 + 1 (+ 1/4 on average from the ceiling, - f_ring x
+//   t0 / 2, about 0.1 at 130 MHz with t0 = 1.5 ns), within +/- 1/2 count;
+// the stop retiming's count offset is +1 count of the divided clock, and
+//   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (518.9, so 519, at f_ring* = 129.471 MHz).
 //
 // Clocks and resets
 //  * clk is REFCLK through the kit's clock gate sg13g2_lgcp_1; the gate is enabled by
@@ -17,21 +34,21 @@
 //    GATE may give one short gated pulse; while idle every flop but the first synchroniser
 //    stage has D == Q, so such a pulse changes nothing.
 //  * rst_n and en are both asynchronous clears of the search state (arst_n); en low stops the
-//    ring at once (RING, busy, done, mute low; the ring_clk-domain stop flops and counter
-//    cleared) because with en low no ring_clk edge will come. The held code and range_err are
-//    cleared by rst_n only. Both clears are released while the gated clock is stopped
-//    (busy and req are cleared with them); the first gated edge after a release follows a
-//    start edge and finds the idle state, where every flop but the first synchroniser stage
-//    has D equal to its cleared value.
-//  * The ring_clk-domain flops are cleared asynchronously by the REFCLK-domain clear flop,
-//    only while the ring is stopped.
+//    ring at once (RING, busy, done, mute low; the ring_clk-domain stop flops, the toggle
+//    flop and the counter cleared) because with en low no ring_clk edge will come. The held
+//    code and range_err are cleared by rst_n only. Both clears are released while the gated
+//    clock is stopped (busy and req are cleared with them); the first gated edge after a
+//    release follows a start edge and finds the idle state, where every flop but the first
+//    synchroniser stage has D equal to its cleared value.
+//  * The ring_clk-domain flops (stop flops, toggle flop, counter) are cleared asynchronously
+//    by the REFCLK-domain clear flop, only while the ring is stopped.
 //  * A stop not acknowledged from the ring_clk domain within 8 REFCLK cycles (ring_clk
 //    absent: a broken ring) forces RING low, waits the 4 hold cycles with mute high, and ends
 //    the trim with done = 1, range_err = 1 and the held code unchanged.
 //
 // code drives CS/D: the trial code while busy, else the held code. The held code changes only
 // when a search completes. range_err: the last trim ended at an end code because the target
-// lies outside what codes 0..127 reach (count at code 0 <= target, or count at code 127 >
+// lies outside what codes 0..255 reach (count at code 0 <= target, or count at code 255 >
 // target; code = that end code), or its ring did not stop.
 // mute = req | mute_q: high from the start edge until the trim ends, which is at least 5
 // REFCLK cycles after the last RING fall (hold 4 cycles, compare).
@@ -39,16 +56,16 @@
 `timescale 1ns/1ps
 
 module bp_trim #(
-  parameter int         WIN        = 256,    // REFCLK cycles a ring window (count ~ 900 at 110 MHz)
-  parameter logic [6:0] RESET_CODE = 7'd64   // band 2, D = 0: a mid-range code after reset
+  parameter int         WIN        = 256,    // REFCLK cycles a ring window (count ~ 520 at 130 MHz)
+  parameter logic [7:0] RESET_CODE = 8'd128  // band 4, D = 0: the middle code after reset
 ) (
   input  logic        clk,        // REFCLK, 32 MHz
   input  logic        rst_n,      // asynchronous, active low
   input  logic        en,         // macro enable; low aborts a trim at once
   input  logic        start,      // rising edge starts a trim (ignored while busy or en low)
-  input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK; sampled at start
-  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered)
-  output logic [6:0]  code,       // {CS[1:0], D[4:0]}
+  input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK / 2 + 1; sampled at start
+  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 600 MHz
+  output logic [7:0]  code,       // {CS[2:0], D[4:0]}
   output logic        ring,       // ring mode of the line
   output logic        mute,       // output devices off
   output logic        busy,
@@ -78,20 +95,28 @@ module bp_trim #(
     if (!arst_n) {req_s2, req_s1} <= 2'b00;
     else         {req_s2, req_s1} <= {req_s1, req};
 
-  // ---------------- ring_clk domain: counter and stop retiming ----------------
+  // ---------------- ring_clk domain: divider, counter and stop retiming ----------------
   logic        clr_q, go, stop_req;
   logic        stop_s1, stop_s2;
+  logic        rdiv, rdiv_n;
   logic [11:0] cnt;
   wire rclr_n = arst_n & ~clr_q;                // async clear: the ring is stopped then
-  always_ff @(posedge ring_clk or negedge rclr_n)
+
+  // Toggle flop, the first flop on ring_clk: a kit cell so that the flow's constraints can
+  // name its output as the divided clock (flow/bp_trim.sdc); Q_N into D, no gate in the loop.
+  sg13g2_dfrbp_1 u_rdiv (.CLK(ring_clk), .RESET_B(rclr_n), .D(rdiv_n), .Q(rdiv), .Q_N(rdiv_n));
+
+  always_ff @(posedge rdiv or negedge rclr_n)     // half the ring frequency
+    if (!rclr_n)             cnt <= '0;
+    else if (cnt != 12'hFFF) cnt <= cnt + 12'd1;  // saturates, never wraps
+
+  always_ff @(posedge ring_clk or negedge rclr_n)  // stop retiming on the undivided clock
     if (!rclr_n) begin
       stop_s1 <= 1'b0;
       stop_s2 <= 1'b0;
-      cnt     <= '0;
     end else begin
       stop_s1 <= stop_req;
-      stop_s2 <= stop_s1;                        // rises on a ring_clk rising edge
-      if (cnt != 12'hFFF) cnt <= cnt + 12'd1;    // saturates, never wraps
+      stop_s2 <= stop_s1;                          // rises on a ring_clk rising edge
     end
 
   // RING rises with go (REFCLK domain, ring stopped, stop flops cleared) and falls with
@@ -108,21 +133,21 @@ module bp_trim #(
   stage_t      stage;
   logic [CW-1:0] cyc;
   logic [2:0]  bitn;
-  logic [6:0]  trial, acc;
+  logic [7:0]  trial, acc;
   logic [11:0] tgt, cnt_rd, cnt_f;
   logic        fail, done_q, mute_q;
-  logic [6:0]  code_q;
+  logic [7:0]  code_q;
   logic        rerr_q;
 
   // decision of a compare step
   wire        above  = cnt_rd > tgt;                       // ring too fast: keep more delay
-  wire [6:0]  acc_n  = above ? trial : acc;                // S_BITS: keep or clear the bit
+  wire [7:0]  acc_n  = above ? trial : acc;                // S_BITS: keep or clear the bit
   wire [11:0] dist_f = (cnt_f  > tgt) ? cnt_f  - tgt : tgt - cnt_f;
   wire [11:0] dist_n = (cnt_rd > tgt) ? cnt_rd - tgt : tgt - cnt_rd;
 
   // completion: the value written into the held code and range_err
   logic       fin, fin_err;
-  logic [6:0] fin_code;
+  logic [7:0] fin_code;
   always_comb begin
     fin      = 1'b0;
     fin_err  = 1'b0;
@@ -130,10 +155,10 @@ module bp_trim #(
     if (ph == HOLD && cyc == CW'(3) && fail) begin
       fin = 1'b1; fin_err = 1'b1;                           // ring did not stop: code kept
     end else if (ph == CMP) begin
-      if (stage == S_FOUND && above && acc == 7'd127) begin
-        fin = 1'b1; fin_err = 1'b1; fin_code = 7'd127;      // slowest code still too fast
-      end else if (stage == S_FOUND && !above && acc == 7'd0) begin
-        fin = 1'b1; fin_err = 1'b1; fin_code = 7'd0;        // fastest code still too slow
+      if (stage == S_FOUND && above && acc == 8'd255) begin
+        fin = 1'b1; fin_err = 1'b1; fin_code = 8'd255;      // slowest code still too fast
+      end else if (stage == S_FOUND && !above && acc == 8'd0) begin
+        fin = 1'b1; fin_err = 1'b1; fin_code = 8'd0;        // fastest code still too slow
       end else if (stage == S_NEIGH) begin
         fin = 1'b1; fin_code = (dist_n < dist_f) ? trial : acc;
       end
@@ -143,14 +168,14 @@ module bp_trim #(
   always_ff @(posedge gclk or negedge arst_n)
     if (!arst_n) begin
       ph <= IDLE; stage <= S_BITS; cyc <= '0; bitn <= 3'd0;
-      trial <= 7'd0; acc <= 7'd0; tgt <= '0; cnt_rd <= '0; cnt_f <= '0;
+      trial <= 8'd0; acc <= 8'd0; tgt <= '0; cnt_rd <= '0; cnt_f <= '0;
       busy_q <= 1'b0; done_q <= 1'b0; mute_q <= 1'b0; fail <= 1'b0;
       clr_q <= 1'b0; go <= 1'b0; stop_req <= 1'b0;
     end else begin
       case (ph)
         IDLE: if (req_s2) begin
           busy_q <= 1'b1; done_q <= 1'b0; mute_q <= 1'b1; fail <= 1'b0;
-          tgt <= target; stage <= S_BITS; bitn <= 3'd6; acc <= 7'd0; trial <= 7'd64;
+          tgt <= target; stage <= S_BITS; bitn <= 3'd7; acc <= 8'd0; trial <= 8'd128;
           clr_q <= 1'b1; cyc <= '0; ph <= CLEAR;
         end
         CLEAR: if (cyc == CW'(1)) begin                     // 2 cycles: trial code settles too
@@ -184,12 +209,12 @@ module bp_trim #(
                 if (bitn == 3'd0) begin
                   trial <= acc_n; stage <= S_FOUND;
                 end else begin
-                  trial <= acc_n | (7'd1 << (bitn - 3'd1)); bitn <= bitn - 3'd1;
+                  trial <= acc_n | (8'd1 << (bitn - 3'd1)); bitn <= bitn - 3'd1;
                 end
               end
               S_FOUND: begin                                // neighbour across the target
                 cnt_f <= cnt_rd;
-                trial <= above ? acc + 7'd1 : acc - 7'd1;
+                trial <= above ? acc + 8'd1 : acc - 8'd1;
                 stage <= S_NEIGH;
               end
               default: ;

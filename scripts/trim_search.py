@@ -3,10 +3,12 @@
 
     scripts/trim_search.py --curve FILE --target N [--build DIR]
 
-FILE: 128 lines `code f_ring_mhz` (codes 0..127 once each, frequencies > 0; blank lines and
+FILE: 256 lines `code f_ring_mhz` (codes 0..255 once each, frequencies > 0; blank lines and
 lines starting with # are skipped). The curve drives the ring model of tb/bp_ring_model.sv;
-rtl/bp_trim.sv runs one trim with REFCLK at 32 MHz and WIN = 256 (tb/bp_trim_run.sv).
-Prints `code = N`, `count = N` (the count read at the chosen code), `range_err = 0|1`.
+rtl/bp_trim.sv runs one trim with REFCLK at 32 MHz and WIN = 256 (tb/bp_trim_run.sv), so a
+window counts about f_ring x 256 / 32 MHz / 2 + 1 (the ring clock is divided by two).
+Prints `code = N`, `count = N` (the count read at the chosen code), `range_err = 0|1`,
+`windows = N` and one line `window K code C count N` for each window the search visited.
 Exits non-zero on a bad curve or target, when iverilog or vvp fails, when the search does not
 end within 4000 REFCLK cycles, or when an output is unknown. Builds in DIR, or in a fresh
 folder under build/ that is removed afterwards.
@@ -22,12 +24,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SOURCES = [ROOT / "rtl/bp_trim.sv", ROOT / "tb/bp_ring_model.sv", ROOT / "tb/bp_trim_run.sv"]
+SOURCES = [ROOT / "rtl/bp_trim.sv", ROOT / "tb/bp_ring_model.sv", ROOT / "tb/bp_trim_bed.sv",
+           ROOT / "tb/bp_trim_run.sv"]
+NCODES = 256
 TIMEOUT_S = 60
 
 
 def read_curve(path):
-    """Return the 128 frequencies (MHz) by code; raise ValueError on any flaw."""
+    """Return the 256 frequencies (MHz) by code; raise ValueError on any flaw."""
     text = Path(path).read_text()
     f = {}
     for n, line in enumerate(text.splitlines(), 1):
@@ -41,16 +45,16 @@ def read_curve(path):
             code, mhz = int(parts[0]), float(parts[1])
         except ValueError:
             raise ValueError(f"{path}:{n}: not numbers: {s!r}") from None
-        if not 0 <= code <= 127:
-            raise ValueError(f"{path}:{n}: code {code} outside 0..127")
+        if not 0 <= code < NCODES:
+            raise ValueError(f"{path}:{n}: code {code} outside 0..{NCODES - 1}")
         if code in f:
             raise ValueError(f"{path}:{n}: code {code} twice")
         if not (math.isfinite(mhz) and mhz > 0):
             raise ValueError(f"{path}:{n}: frequency {mhz} not positive")
         f[code] = mhz
-    if len(f) != 128:
-        raise ValueError(f"{path}: {len(f)} codes, wants 128")
-    return [f[c] for c in range(128)]
+    if len(f) != NCODES:
+        raise ValueError(f"{path}: {len(f)} codes, wants {NCODES}")
+    return [f[c] for c in range(NCODES)]
 
 
 def run(curve, target, build):
@@ -74,19 +78,24 @@ def run(curve, target, build):
     if r.returncode != 0 or "FATAL" in r.stdout + r.stderr:
         raise RuntimeError(f"vvp failed (exit {r.returncode}):\n{r.stdout}{r.stderr}")
     out = {}
-    for key in ("code", "count", "range_err"):
+    for key in ("code", "count", "range_err", "windows"):
         m = re.search(rf"^{key} = (\S+)$", r.stdout, re.M)
         if not m or not re.fullmatch(r"\d+", m.group(1)):
             raise RuntimeError(f"no valid `{key} =` line:\n{r.stdout}")
         out[key] = int(m.group(1))
-    if out["code"] > 127 or out["count"] > 4095 or out["range_err"] > 1:
+    if out["code"] >= NCODES or out["count"] > 4095 or out["range_err"] > 1:
         raise RuntimeError(f"output out of range: {out}")
+    visited = [tuple(map(int, m)) for m in
+               re.findall(r"(?m)^window (\d+) code (\d+) count (\d+)$", r.stdout)]
+    if len(visited) != out["windows"] or [k for k, _, _ in visited] != list(range(len(visited))):
+        raise RuntimeError(f"window lines do not match `windows = {out['windows']}`:\n{r.stdout}")
+    out["visited"] = visited
     return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--curve", required=True, help="128 lines `code f_ring_mhz`")
+    ap.add_argument("--curve", required=True, help="256 lines `code f_ring_mhz`")
     ap.add_argument("--target", required=True, type=int, help="target count, 0..4095")
     ap.add_argument("--build", help="build folder (default: a fresh one under build/)")
     a = ap.parse_args(argv)
@@ -103,8 +112,10 @@ def main(argv=None):
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as e:
         print(f"trim_search: {e}", file=sys.stderr)
         return 1
-    for key in ("code", "count", "range_err"):
+    for key in ("code", "count", "range_err", "windows"):
         print(f"{key} = {out[key]}")
+    for k, code, count in out["visited"]:
+        print(f"window {k} code {code} count {count}")
     return 0
 
 

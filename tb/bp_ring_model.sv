@@ -15,10 +15,10 @@ module bp_ring_model #(
 ) (
   input  logic       ring,
   input  logic       en,
-  input  logic [6:0] code,
+  input  logic [7:0] code,
   output logic       ring_clk
 );
-  real f_mhz [0:127];
+  real f_mhz [0:255];
   bit  broken = 1'b0;
 
   real hp, t0, tn, t_off;

@@ -1,8 +1,9 @@
-// One trim of bp_trim around the ring model, for scripts/trim_search.py.
-// +curve=FILE: 128 lines `code f_ring_mhz` (codes 0..127, each once); +target=N (0..4095).
-// REFCLK 32 MHz, WIN 256. Prints `code = N`, `count = N` (the count read at the chosen code,
-// last window at that code), `range_err = 0|1`, `windows = N`. Ends with $fatal on a bad
-// table, a trim that does not end within 4000 REFCLK cycles, or an unknown output.
+// One trim of bp_trim around the ring model (tb/bp_trim_bed.sv), for scripts/trim_search.py.
+// +curve=FILE: 256 lines `code f_ring_mhz` (codes 0..255, each once); +target=N (0..4095).
+// REFCLK 32 MHz, WIN 256. Prints `window K code C` as each window starts, then `code = N`,
+// `count = N` (the count read at the chosen code, last window at that code), `range_err =
+// 0|1`, `windows = N` and `window K code C count N` for each window visited. Ends with $fatal
+// on a bad table, a trim that does not end within 4000 REFCLK cycles, or an unknown output.
 
 `timescale 1ns/1fs
 
@@ -12,14 +13,12 @@ module bp_trim_run;
   logic        clk = 1'b0, rst_n = 1'b1, en = 1'b1, start = 1'b0;
   logic [11:0] target = '0;
   wire         ring_clk, ring, mute, busy, done, range_err;
-  wire  [6:0]  code;
+  wire  [7:0]  code;
 
-  bp_trim dut (
+  bp_trim_bed bed (
     .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target),
     .ring_clk(ring_clk), .code(code), .ring(ring), .mute(mute), .busy(busy),
     .done(done), .range_err(range_err));
-
-  bp_ring_model rm (.ring(ring), .en(en), .code(code), .ring_clk(ring_clk));
 
   always #(T_REF / 2) clk = ~clk;
 
@@ -27,7 +26,7 @@ module bp_trim_run;
   int nwin = 0;
   int w_code[0:31], w_read[0:31];
   always @(posedge ring) begin
-    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = dut.cnt_rd;
+    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = bed.dut.cnt_rd;
     if (nwin < 32) w_code[nwin] = code;
     $display("window %0d code %0d", nwin, code);
     nwin++;
@@ -37,7 +36,7 @@ module bp_trim_run;
     string fname;
     int    fd, r, c, t, n, cnt;
     real   f;
-    bit    seen[0:127];
+    bit    seen[0:255];
     if (!$value$plusargs("curve=%s", fname)) $fatal(1, "no +curve=FILE");
     if (!$value$plusargs("target=%d", t)) $fatal(1, "no +target=N");
     if (t < 0 || t > 4095) $fatal(1, "target %0d outside 0..4095", t);
@@ -50,13 +49,13 @@ module bp_trim_run;
         if ($feof(fd)) break;
         $fatal(1, "garbled line %0d in %s", n + 1, fname);
       end
-      if (c < 0 || c > 127 || seen[c] || !(f > 0.0)) $fatal(1, "bad entry %0d %f", c, f);
+      if (c < 0 || c > 255 || seen[c] || !(f > 0.0)) $fatal(1, "bad entry %0d %f", c, f);
       seen[c] = 1'b1;
-      rm.f_mhz[c] = f;
+      bed.rm.f_mhz[c] = f;
       n++;
     end
     $fclose(fd);
-    if (n != 128) $fatal(1, "%0d codes in %s, wants 128", n, fname);
+    if (n != 256) $fatal(1, "%0d codes in %s, wants 256", n, fname);
 
     #10 rst_n = 1'b0;
     #50 rst_n = 1'b1;
@@ -72,7 +71,7 @@ module bp_trim_run;
     end
     if (!(done === 1'b1 && busy === 1'b0)) $fatal(1, "the trim did not end within 4000 cycles");
     #1;
-    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = dut.cnt_rd;
+    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = bed.dut.cnt_rd;
     cnt = -1;
     for (int i = 0; i < nwin && i < 32; i++) if (w_code[i] == code) cnt = w_read[i];
     if ((^{code, range_err}) === 1'bx) $fatal(1, "unknown output");
@@ -81,6 +80,8 @@ module bp_trim_run;
     $display("count = %0d", cnt);
     $display("range_err = %0d", range_err);
     $display("windows = %0d", nwin);
+    for (int i = 0; i < nwin && i < 32; i++)
+      $display("window %0d code %0d count %0d", i, w_code[i], w_read[i]);
     $finish;
   end
 endmodule

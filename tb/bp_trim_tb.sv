@@ -1,13 +1,19 @@
-// Self-checking bench of bp_trim around the ring model (tb/bp_ring_model.sv).
+// Self-checking bench of bp_trim around the ring model (tb/bp_trim_bed.sv: rtl/bp_trim.sv and
+// tb/bp_ring_model.sv).
 //
-// Curves (ring frequency per code, MHz): linear; S-shaped; four overlapping coarse bands with
-// an S-shaped fine curve each (slowest of band k slower than fastest of band k+1); the banded
-// curve with small non-monotonic steps at the fine MSB and the band edges; a fast curve whose
-// counts saturate the 12-bit counter. Targets inside, near both ends and outside the range.
+// Codes 0..255 ({CS[2:0], D[4:0]}). Curves (ring frequency per code, MHz): linear, 600 to 60;
+// S-shaped, 520 to 80; eight overlapping coarse bands with an S-shaped fine curve each
+// (slowest of band k slower than fastest of band k+1), 520 to 81; the banded curve with small
+// non-monotonic steps at the fine MSB and the band edges; a fast curve, 1500 to 700, whose
+// counts saturate the 12-bit counter. Targets inside, near both ends (codes 0, 128, 255),
+// at every band boundary and outside the range.
 //
-// Reference: cref[code] = f * WIN * T_REF - f * D0 + 2 is the count a window gives (RING
-// high WIN cycles plus two ring edges of stop retiming, first edge D0 + half a period after
-// RING rises); the DUT's count lies within 1/2 of it. ref_search runs the search on cref and
+// Reference: ring_clk is divided by two in bp_trim's first flop and the counter counts the
+// divided clock. redge[code] = f * WIN * T_REF - f * D0 + 2 is the number of ring_clk rising
+// edges a window gives (RING high WIN cycles plus two ring edges of stop retiming, first edge
+// D0 + half a period after RING rises); the bench counts them itself, within 1/2 (+1/2) of
+// redge. The count is ceil(edges / 2), so cref[code] = redge / 2 + 1/4 (saturated at 4095)
+// and the DUT's count lies within 1/2 of it. ref_search runs the search on cref and
 // gives the expected code where every decision clears the count noise by REF_MARGIN; targets
 // are nudged until they do. Each trim is also replayed on the counts the bench counted
 // itself: trial sequence, decisions, neighbour rule (ties keep the found code), range flag.
@@ -25,22 +31,21 @@ module bp_trim_tb;
   localparam real    T_REF      = 31.25;       // ns, 32 MHz
   localparam real    D0         = 1.5;         // ring model start latency, ns
   localparam real    REF_MARGIN = 1.5;         // counts
-  localparam longint MAX_TICKS  = 2_000_000;   // REFCLK half periods (31 ms)
+  localparam longint MAX_TICKS  = 5_000_000;   // REFCLK half periods (78 ms)
   localparam int     TRIM_BOUND = 4000;        // REFCLK cycles a trim may take
-  localparam logic [6:0] RESET_CODE = 7'd64;
+  localparam logic [7:0] RESET_CODE = 8'd128;
+  localparam int     NC         = 256;         // codes
 
   // Power-up: inputs known, flops unknown; rst_n then falls (a real edge, not a time-0 one).
   logic        clk = 1'b0, rst_n = 1'b1, en = 1'b1, start = 1'b0;
   logic [11:0] target = '0;
   wire         ring_clk, ring, mute, busy, done, range_err;
-  wire  [6:0]  code;
+  wire  [7:0]  code;
 
-  bp_trim #(.WIN(WIN)) dut (
+  bp_trim_bed #(.D0_NS(D0)) bed (
     .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target),
     .ring_clk(ring_clk), .code(code), .ring(ring), .mute(mute), .busy(busy),
     .done(done), .range_err(range_err));
-
-  bp_ring_model #(.D0_NS(D0)) rm (.ring(ring), .en(en), .code(code), .ring_clk(ring_clk));
 
   // ---------------- bookkeeping ----------------
   int failures = 0, checks = 0;
@@ -89,7 +94,7 @@ module bp_trim_tb;
   // ---------------- monitors ----------------
   // Samples between clock edges: unknown outputs, held code (changes only at completion).
   bit         mon_on   = 1'b0;
-  logic [6:0] held_ref = RESET_CODE;
+  logic [7:0] held_ref = RESET_CODE;
   initial begin
     #5.0;
     forever begin
@@ -123,7 +128,7 @@ module bp_trim_tb;
   bit  async_stop_ok = 1'b0;     // cases that stop RING on purpose without ring_clk
   always @(posedge ring) begin
     t_ring_rise = $realtime;
-    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = dut.cnt_rd;
+    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
     if (nwin < NW) begin
       w_code[nwin]  = code;
       w_edges[nwin] = 0;
@@ -140,7 +145,7 @@ module bp_trim_tb;
   always @(negedge ring) begin
     t_ring_fall = $realtime;
     if (!async_stop_ok && en === 1'b1 && rst_n === 1'b1) begin
-      if (!(ring_clk === 1'b1 && ($realtime - t_last_rck) < 0.25 * rm.hp)) begin
+      if (!(ring_clk === 1'b1 && ($realtime - t_last_rck) < 0.25 * bed.rm.hp)) begin
         r1_viol++;
         $display("R1 %0.3f ns: RING fell with ring_clk=%b, %0.3f ns after its rise",
                  $realtime, ring_clk, $realtime - t_last_rck);
@@ -159,11 +164,11 @@ module bp_trim_tb;
 
   // Idle: no gated-clock edge and no ring edge.
   bit idle_watch = 1'b0;
-  always @(posedge dut.gclk) if (idle_watch) idle_edges++;
+  always @(posedge bed.dut.gclk) if (idle_watch) idle_edges++;
   always @(posedge ring_clk) if (idle_watch) idle_edges++;
 
   // ---------------- curves and reference ----------------
-  real cref[0:127];
+  real cref[0:NC-1], redge[0:NC-1];
 
   function automatic real s_curve(input real x);   // 0..1, S-shaped
     return ($tanh(3.0 * (x - 0.5)) / $tanh(1.5) + 1.0) / 2.0;
@@ -171,14 +176,15 @@ module bp_trim_tb;
 
   task automatic set_curve(input int cv);
     real f, c;
-    real fast[0:3];
+    real fast[0:7];
     int  b, d;
-    fast[0] = 180.0; fast[1] = 140.0; fast[2] = 108.0; fast[3] = 84.0;
-    for (int i = 0; i < 128; i++) begin
+    fast[0] = 520.0;
+    for (int k = 1; k < 8; k++) fast[k] = 0.8 * fast[k-1];
+    for (int i = 0; i < NC; i++) begin
       b = i >> 5; d = i & 31;
       case (cv)
-        0: f = 180.0 - 115.0 * i / 127.0;                                   // linear
-        1: f = 120.0 - 57.0 * $tanh((i - 64.0) / 30.0) / $tanh(64.0 / 30.0); // S-shaped
+        0: f = 600.0 - 540.0 * i / 255.0;                                    // linear
+        1: f = 300.0 - 220.0 * $tanh((i - 128.0) / 60.0) / $tanh(128.0 / 60.0); // S-shaped
         2: f = fast[b] * (1.0 - 0.26 * s_curve(d / 31.0));                    // overlapping bands
         3: begin                                                             // bands, steps
              f = fast[b] * (1.0 - 0.26 * s_curve(d / 31.0));
@@ -186,10 +192,11 @@ module bp_trim_tb;
              if (d == 31) f = f * 1.004;      // band edge
              if (d == 0 && b > 0) f = f * 0.997;
            end
-        default: f = 700.0 - 400.0 * i / 127.0;                             // saturates
+        default: f = 1500.0 - 800.0 * i / 255.0;                            // saturates
       endcase
-      rm.f_mhz[i] = f;
-      c = f * 1.0e-3 * (WIN * T_REF - D0) + 2.0;
+      bed.rm.f_mhz[i] = f;
+      redge[i] = f * 1.0e-3 * (WIN * T_REF - D0) + 2.0;
+      c = redge[i] / 2.0 + 0.25;
       cref[i] = (c > 4095.0) ? 4095.0 : c;
     end
   endtask
@@ -204,15 +211,15 @@ module bp_trim_tb;
     real c, cf, cn, tt;
     tt = tgt + 0.5;           // an integer count decides "> tgt" at tgt + 1/2
     acc = 0; margin = 1.0e9;
-    for (int i = 0; i < 7; i++) begin
-      trial = acc | (1 << (6 - i));
+    for (int i = 0; i < 8; i++) begin
+      trial = acc | (1 << (7 - i));
       c = cref[trial];
       if (c < 4095.0 && absr(c - tt) < margin) margin = absr(c - tt);   // 4095: exact
       if (c > tt) acc = trial;
     end
     cf = cref[acc];
     if (cf < 4095.0 && absr(cf - tt) < margin) margin = absr(cf - tt);
-    if (cf > tt && acc == 127) begin rcode = 127; rerr = 1'b1; return; end
+    if (cf > tt && acc == 255) begin rcode = 255; rerr = 1'b1; return; end
     if (cf < tt && acc == 0)   begin rcode = 0;   rerr = 1'b1; return; end
     nb = (cf > tt) ? acc + 1 : acc - 1;
     cn = cref[nb];
@@ -243,30 +250,30 @@ module bp_trim_tb;
     int acc, trial, nb, df, dn;
     ok = 1'b1; why = ""; rcode = -1; rerr = 1'b0; rp_tie = 0;
     acc = 0;
-    for (int i = 0; i < 7; i++) begin
-      trial = acc | (1 << (6 - i));
+    for (int i = 0; i < 8; i++) begin
+      trial = acc | (1 << (7 - i));
       if (nwin <= i) begin ok = 0; why = $sformatf("only %0d windows", nwin); return; end
       if (w_code[i] != trial) begin
         ok = 0; why = $sformatf("window %0d at code %0d, search wants %0d", i, w_code[i], trial); return;
       end
       if (w_read[i] > tgt) acc = trial;
     end
-    if (nwin < 8 || w_code[7] != acc) begin
-      ok = 0; why = $sformatf("found-code window: %0d windows, code %0d, wants %0d", nwin, w_code[7], acc);
+    if (nwin < 9 || w_code[8] != acc) begin
+      ok = 0; why = $sformatf("found-code window: %0d windows, code %0d, wants %0d", nwin, w_code[8], acc);
       return;
     end
-    if ((w_read[7] > tgt && acc == 127) || (w_read[7] <= tgt && acc == 0)) begin
+    if ((w_read[8] > tgt && acc == 255) || (w_read[8] <= tgt && acc == 0)) begin
       rcode = acc; rerr = 1'b1;
-      if (nwin != 8) begin ok = 0; why = $sformatf("%0d windows at an end code, wants 8", nwin); end
+      if (nwin != 9) begin ok = 0; why = $sformatf("%0d windows at an end code, wants 9", nwin); end
       return;
     end
-    nb = (w_read[7] > tgt) ? acc + 1 : acc - 1;
-    if (nwin != 9 || w_code[8] != nb) begin
-      ok = 0; why = $sformatf("neighbour window: %0d windows, code %0d, wants %0d", nwin, w_code[8], nb);
+    nb = (w_read[8] > tgt) ? acc + 1 : acc - 1;
+    if (nwin != 10 || w_code[9] != nb) begin
+      ok = 0; why = $sformatf("neighbour window: %0d windows, code %0d, wants %0d", nwin, w_code[9], nb);
       return;
     end
-    df = (w_read[7] > tgt) ? w_read[7] - tgt : tgt - w_read[7];
-    dn = (w_read[8] > tgt) ? w_read[8] - tgt : tgt - w_read[8];
+    df = (w_read[8] > tgt) ? w_read[8] - tgt : tgt - w_read[8];
+    dn = (w_read[9] > tgt) ? w_read[9] - tgt : tgt - w_read[9];
     rp_tie = (df == dn);
     rcode = (dn < df) ? nb : acc;
     rerr  = 1'b0;
@@ -295,7 +302,7 @@ module bp_trim_tb;
     if (n > trim_cycles_max) trim_cycles_max = n;
     trims++;
     #1;
-    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = dut.cnt_rd;
+    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
   endtask
 
   // After a completed trim: outputs, R6 counts, window length, replay, reference, idle.
@@ -304,25 +311,29 @@ module bp_trim_tb;
     check(done === 1'b1 && busy === 1'b0 && ring === 1'b0 && mute === 1'b0,
           $sformatf("%s: done=%b busy=%b ring=%b mute=%b after the trim", name, done, busy, ring, mute));
     for (int i = 0; i < nwin && i < NW; i++) begin
-      check(w_read[i] == ((w_edges[i] > 4095) ? 4095 : w_edges[i]) && w_read[i] != 0,
+      // the divided count: ceil(edges / 2), saturated
+      check(w_read[i] == (((w_edges[i] + 1) / 2 > 4095) ? 4095 : (w_edges[i] + 1) / 2) && w_read[i] != 0,
             $sformatf("%s: window %0d read %0d, ring gave %0d edges", name, i, w_read[i], w_edges[i]));
       if (win_len) begin
-        if (cref[w_code[i]] < 4095.0 && absr(w_edges[i] - cref[w_code[i]]) > dev_max)
-          dev_max = absr(w_edges[i] - cref[w_code[i]]);
-        check(cref[w_code[i]] >= 4095.0 ? w_edges[i] >= 4095 : absr(w_edges[i] - cref[w_code[i]]) <= 1.0,
+        check(absr(w_edges[i] - redge[w_code[i]]) <= 1.0,
+              $sformatf("%s: window %0d at code %0d gave %0d ring edges, expected %0.2f", name, i,
+                        w_code[i], w_edges[i], redge[w_code[i]]));
+        if (cref[w_code[i]] < 4095.0 && absr(w_read[i] - cref[w_code[i]]) > dev_max)
+          dev_max = absr(w_read[i] - cref[w_code[i]]);
+        check(cref[w_code[i]] >= 4095.0 ? w_read[i] == 4095 : absr(w_read[i] - cref[w_code[i]]) <= 0.75,
               $sformatf("%s: window %0d at code %0d counted %0d, expected %0.2f", name, i, w_code[i],
-                        w_edges[i], cref[w_code[i]]));
+                        w_read[i], cref[w_code[i]]));
       end
     end
     replay(tgt, rc, re, ok, why);
     check(ok, $sformatf("%s: search sequence: %s", name, why));
-    check(code === rc[6:0] && range_err === re,
+    check(code === rc[7:0] && range_err === re,
           $sformatf("%s: code %0d range_err %b, replay gives %0d %b", name, code, range_err, rc, re));
     if (use_ref) begin
       ref_search(tgt, pc, pe, m);
       if (m >= REF_MARGIN) begin                 // exact
         n_exact++;
-        check(code === pc[6:0] && range_err === pe,
+        check(code === pc[7:0] && range_err === pe,
               $sformatf("%s: target %0d: code %0d range_err %b, reference %0d %b", name, tgt, code,
                         range_err, pc, pe));
       end else begin                             // within the count noise of the reference
@@ -373,13 +384,13 @@ module bp_trim_tb;
     // ---- curves x targets ----
     for (int cv = 0; cv < 5; cv++) begin
       set_curve(cv);
-      lo = $rtoi($ceil(cref[127]));
+      lo = $rtoi($ceil(cref[255]));
       hi = $rtoi($floor(cref[0]));
       if (cv < 4) trim_and_verify(hi + 25, $sformatf("curve %0d above code 0", cv));
       else        trim_and_verify(4095, $sformatf("curve %0d target 4095", cv));
-      trim_and_verify(lo - 25, $sformatf("curve %0d below code 127", cv));
+      trim_and_verify(lo - 25, $sformatf("curve %0d below code 255", cv));
       trim_and_verify(pick_target(hi - 2, -1), $sformatf("curve %0d near code 0", cv));
-      trim_and_verify(pick_target(lo + 2, 1), $sformatf("curve %0d near code 127", cv));
+      trim_and_verify(pick_target(lo + 2, 1), $sformatf("curve %0d near code 255", cv));
       for (int k = 0; k < 5; k++) begin
         t = lo + 10 + (rnd() % (hi - lo - 20));
         trim_and_verify(pick_target(t, 1), $sformatf("curve %0d target %0d", cv, k));
@@ -387,6 +398,51 @@ module bp_trim_tb;
       if (cv == 0) begin
         trim_and_verify(0, "curve 0 target 0");
         trim_and_verify(4095, "curve 0 target 4095");
+      end
+    end
+
+    // ---- targets at codes near 0, 128 and 255, at band boundaries, and the range ends ----
+    // Each target is a code's own reference count (nudged clear of the count noise); the found
+    // code is checked against the reference search (through trim_and_verify) and must lie
+    // within half a local step of the target. Curves: linear, banded, banded with steps.
+    begin : code_targets
+      int cl[$];
+      int cvs[3];
+      real st;
+      cvs = '{0, 2, 3};
+      cl = '{1, 2, 3, 126, 127, 128, 129, 130, 252, 253, 254};
+      for (int bb = 1; bb < 8; bb++) begin cl.push_back(32 * bb - 1); cl.push_back(32 * bb); end
+      foreach (cvs[j]) begin
+        set_curve(cvs[j]);
+        foreach (cl[i]) begin
+          t = pick_target($rtoi(cref[cl[i]] + 0.5), 1);
+          trim_and_verify(t, $sformatf("curve %0d at code %0d", cvs[j], cl[i]));
+          st = 0.0;
+          if (code > 0)   st = absr(cref[code] - cref[code - 1]);
+          if (code < 255 && absr(cref[code] - cref[code + 1]) > st) st = absr(cref[code] - cref[code + 1]);
+          check(absr(cref[code] - t) <= st / 2.0 + 1.0 && range_err === 1'b0,
+                $sformatf("curve %0d at code %0d: target %0d, code %0d (%0.2f), step %0.2f, range_err %b",
+                          cvs[j], cl[i], t, code, cref[code], st, range_err));
+        end
+        // range ends: just inside and just outside at code 0 and at code 255
+        lo = $rtoi($ceil(cref[255]));
+        hi = $rtoi($floor(cref[0]));
+        t = pick_target(hi - 1, -1);
+        trim_and_verify(t, $sformatf("curve %0d just inside code 0", cvs[j]));
+        check(absr(cref[code] - t) <= absr(cref[0] - t) + 1.0 && range_err === 1'b0,
+              $sformatf("curve %0d just inside code 0 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
+        t = pick_target(hi + 1, 1);
+        trim_and_verify(t, $sformatf("curve %0d just outside code 0", cvs[j]));
+        check(code === 8'd0 && range_err === 1'b1,
+              $sformatf("curve %0d just outside code 0 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
+        t = pick_target(lo + 1, 1);
+        trim_and_verify(t, $sformatf("curve %0d just inside code 255", cvs[j]));
+        check(absr(cref[code] - t) <= absr(cref[255] - t) + 1.0 && range_err === 1'b0,
+              $sformatf("curve %0d just inside code 255 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
+        t = pick_target(lo - 2, -1);
+        trim_and_verify(t, $sformatf("curve %0d just outside code 255", cvs[j]));
+        check(code === 8'd255 && range_err === 1'b1,
+              $sformatf("curve %0d just outside code 255 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
       end
     end
 
@@ -399,14 +455,14 @@ module bp_trim_tb;
       for (k = 0; k < 12 && !tied; k++) begin
         t = pick_target(500 + 61 * k, 1);
         run_trim(t, ended);
-        if (!ended || nwin != 9) continue;
-        nf = w_read[7]; nn = w_read[8];
+        if (!ended || nwin != 10) continue;
+        nf = w_read[8]; nn = w_read[9];
         if (((nf + nn) % 2) != 0) continue;
         run_trim((nf + nn) / 2, ended);
         if (!ended) continue;
         verify((nf + nn) / 2, 1'b0, "tie");
         tied = (rp_tie != 0);
-        if (tied) check(code === w_code[7][6:0], "tie keeps the found code");
+        if (tied) check(code === w_code[8][7:0], "tie keeps the found code");
       end
       check(tied, "a neighbour tie was exercised");
     end
@@ -415,7 +471,7 @@ module bp_trim_tb;
     set_curve(0);
     t = pick_target(900, 1);
     run_trim(t, ended);
-    check(ended && nwin >= 8 && w_read[0] > 500, "R6: first window's count read, not 0");
+    check(ended && nwin >= 9 && w_read[0] > 500, "R6: first window's count read, not 0");
     if (ended) verify(t, 1'b1, "R6");
 
     // ---- R7 / second review: en low mid-window, then wake without a trim ----
@@ -438,7 +494,7 @@ module bp_trim_tb;
     #0.01;
     check(ring === 1'b0 && busy === 1'b0 && done === 1'b0 && mute === 1'b0,
           $sformatf("en low: ring=%b busy=%b done=%b mute=%b at once", ring, busy, done, mute));
-    check(code === old_code[6:0], "en low: the held code is back on code");
+    check(code === old_code[7:0], "en low: the held code is back on code");
     #30;
     check(ring_clk === 1'b0, "en low: the ring has stopped");
     idle_watch = 1'b1;                               // power-down: nothing toggles
@@ -446,7 +502,7 @@ module bp_trim_tb;
     en = 1'b1;                                       // wake, no trim
     repeat (100) @(posedge clk);
     check(ring === 1'b0 && mute === 1'b0 && busy === 1'b0 && done === 1'b0 &&
-          code === old_code[6:0], "wake after abort: RING 0, MUTE 0, old code held");
+          code === old_code[7:0], "wake after abort: RING 0, MUTE 0, old code held");
     check(idle_edges == 0, "abort, power-down and wake: no gated-clock or ring edge");
     async_stop_ok = 1'b0;
     trim_and_verify(t_b, "after abort");
@@ -474,7 +530,7 @@ module bp_trim_tb;
     #3 start = 1'b1; #100 start = 1'b0;
     n = 0;
     while (busy !== 1'b0 && n < TRIM_BOUND) begin @(posedge clk); n++; end
-    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = dut.cnt_rd;
+    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
     check(busy === 1'b0, "start while busy: the trim ends");
     verify(t, 1'b1, "start while busy");
     repeat (300) @(posedge clk);
@@ -513,7 +569,7 @@ module bp_trim_tb;
     clk_run = 1'b1;
     n = 0;
     while (busy !== 1'b0 && n < TRIM_BOUND) begin @(posedge clk); n++; end
-    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = dut.cnt_rd;
+    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
     check(busy === 1'b0 && done === 1'b1 && ring === 1'b0, "REFCLK resumed: the trim ends");
     verify(t, 1'b0, "REFCLK stop and resume", 1'b0);
     trim_and_verify(t, "after REFCLK stop and resume");
@@ -530,11 +586,11 @@ module bp_trim_tb;
     async_stop_ok = 1'b1;
     en = 1'b0;
     #0.01;
-    check(ring === 1'b0 && busy === 1'b0 && mute === 1'b0 && code === old_code[6:0],
+    check(ring === 1'b0 && busy === 1'b0 && mute === 1'b0 && code === old_code[7:0],
           "REFCLK stopped, en low: RING, busy, mute low at once, held code");
     #50;
     #1000;
-    check(ring_clk === 1'b0 && rm.running == 0, "REFCLK stopped, en low: ring stopped");
+    check(ring_clk === 1'b0 && bed.rm.running == 0, "REFCLK stopped, en low: ring stopped");
     clk_run = 1'b1;
     idle_watch = 1'b1;
     repeat (20) @(posedge clk);
@@ -546,12 +602,12 @@ module bp_trim_tb;
 
     // ---- broken ring: no ring_clk; the stop times out ----
     old_code = code;
-    rm.broken = 1'b1;
+    bed.rm.broken = 1'b1;
     async_stop_ok = 1'b1;
     idle_watch = 1'b0;
     t = pick_target(700, 1);
     run_trim(t, ended);
-    check(ended && done === 1'b1 && range_err === 1'b1 && code === old_code[6:0] &&
+    check(ended && done === 1'b1 && range_err === 1'b1 && code === old_code[7:0] &&
           ring === 1'b0 && mute === 1'b0, $sformatf(
           "broken ring: done=%b range_err=%b code=%0d (held %0d) ring=%b", done, range_err, code,
           old_code, ring));
@@ -559,7 +615,7 @@ module bp_trim_tb;
           (t_ring_fall - t_ring_rise) <= (WIN + 8 + 3) * T_REF,
           $sformatf("broken ring: RING high %0.1f ns", t_ring_fall - t_ring_rise));
     repeat (3) @(posedge clk);
-    rm.broken = 1'b0;
+    bed.rm.broken = 1'b0;
     async_stop_ok = 1'b0;
     trim_and_verify(t, "after broken ring");
     check(range_err === 1'b0, "range_err cleared by a good trim");

@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts/trim_search.py"
 LINEAR = ROOT / "tests/cases/trim_curve_linear.txt"
+BANDED = ROOT / "tests/cases/trim_curve_banded.txt"
 
 
 def run(curve, target, tmp_path):
@@ -17,10 +18,14 @@ def figures(out):
     return {k: int(v) for k, v in (line.split(" = ") for line in out.splitlines() if " = " in line)}
 
 
+def expected_count(f_mhz):
+    """A window's count: f * 256 / 32 MHz / 2 (ring clock divided by two) + 1 (stop retiming)."""
+    return f_mhz * 4 + 1
+
+
 def expected_code(curve_mhz, target):
-    """The code whose count f * 256 / 32 MHz is nearest the target (the neighbour compare's aim)."""
-    counts = [f * 8 for f in curve_mhz]
-    return min(range(128), key=lambda c: (abs(counts[c] - target), c))
+    """The code whose count is nearest the target (the neighbour compare's aim)."""
+    return min(range(len(curve_mhz)), key=lambda c: (abs(expected_count(curve_mhz[c]) - target), c))
 
 
 def curve_of(path):
@@ -33,14 +38,14 @@ def test_linear_curve_known_code(tmp_path):
     got = figures(done.stdout)
     assert got["range_err"] == 0
     assert abs(got["code"] - expected_code(curve_of(LINEAR), 900)) <= 1
-    assert abs(got["count"] - 900) <= 8            # one code's step on this curve is about 7 counts
+    assert abs(got["count"] - 900) <= 6            # one code's step on this curve is about 8.5 counts
 
 
 def test_targets_outside_the_range_flag_it(tmp_path):
     fast = figures(run(LINEAR, 4095, tmp_path).stdout)
     slow = figures(run(LINEAR, 0, tmp_path).stdout)
     assert (fast["code"], fast["range_err"]) == (0, 1)
-    assert (slow["code"], slow["range_err"]) == (127, 1)
+    assert (slow["code"], slow["range_err"]) == (255, 1)
 
 
 def test_truncated_curve_fails(tmp_path):
@@ -52,7 +57,8 @@ def test_truncated_curve_fails(tmp_path):
 
 def test_garbled_curve_fails(tmp_path):
     lines = LINEAR.read_text().splitlines(keepends=True)
-    lines[40] = "40 1x7.5\n"
+    k = next(i for i, line in enumerate(lines) if line.startswith("40 "))
+    lines[k] = "40 1x7.5\n"
     bad = tmp_path / "garbled.txt"
     bad.write_text("".join(lines))
     done = run(bad, 900, tmp_path)
@@ -62,3 +68,41 @@ def test_garbled_curve_fails(tmp_path):
 def test_missing_curve_fails(tmp_path):
     done = run(tmp_path / "none.txt", 900, tmp_path)
     assert done.returncode != 0 and "code =" not in done.stdout
+
+
+def test_windows_follow_the_msb_first_search(tmp_path):
+    """Eight bit trials from code 128, the found code, its neighbour; counts as the ring gives."""
+    curve = curve_of(LINEAR)
+    done = run(LINEAR, 900, tmp_path)
+    assert done.returncode == 0, done.stderr
+    wins = [tuple(map(int, line.split()[1::2])) for line in done.stdout.splitlines()
+            if line.startswith("window ")]
+    assert [k for k, _, _ in wins] == list(range(10)) and figures(done.stdout)["windows"] == 10
+    acc = 0
+    for bit in range(8):
+        trial = acc | (128 >> bit)
+        assert wins[bit][1] == trial
+        if wins[bit][2] > 900:
+            acc = trial
+    assert wins[8][1] == acc and abs(wins[9][1] - acc) == 1
+    for _, code, count in wins:
+        assert abs(count - expected_count(curve[code])) <= 1
+
+
+def test_banded_curve_boundary_and_ends(tmp_path):
+    """Eight overlapping coarse bands (three coarse bits): targets at band-boundary codes, the
+    middle code and both ends end within half a fine step; outside the range the flag is set."""
+    curve = curve_of(BANDED)
+    for c in (0, 31, 32, 127, 128, 159, 160, 255):
+        # inside the range: a count at code 0 must exceed the target, one at code 255 not
+        t = round(expected_count(curve[c])) + {0: -2, 255: 2}.get(c, 0)
+        got = figures(run(BANDED, t, tmp_path).stdout)
+        assert got["range_err"] == 0, (c, got)
+        # the search may land in the overlapping band: within half a fine step there (plus noise)
+        k = got["code"]
+        step = max(abs(expected_count(curve[k]) - expected_count(curve[j])) for j in (k - 1, k + 1) if 0 <= j < 256)
+        assert abs(got["count"] - t) <= step / 2 + 1, (c, got, step)
+    fast = figures(run(BANDED, round(expected_count(curve[0])) + 5, tmp_path).stdout)
+    slow = figures(run(BANDED, round(expected_count(curve[255])) - 5, tmp_path).stdout)
+    assert (fast["code"], fast["range_err"]) == (0, 1)
+    assert (slow["code"], slow["range_err"]) == (255, 1)

@@ -70,3 +70,23 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 14. **Flat ends of an S-shaped curve.** Adjacent codes there differ by less than one count, so the
     bench's reference and the search may pick neighbours; the bench compares those within the
     count's noise.
+
+## Trim logic, 8-bit code
+
+50. **A target equal to code 0's count flagged range_err.** The first banded case of
+    tests/test_trim_search.py set the target to the count at code 0 (2081, curve
+    tests/cases/trim_curve_banded.txt) and expected no flag. Cause: the rule is "count at code
+    0 <= target: out of range", so that target lies just outside. Fix: targets at the end codes
+    sit 2 counts inside (code 0: count - 2; code 255: count + 2); the cases just outside are
+    separate (tb/bp_trim_tb.sv, "just outside code 0/255").
+51. **A target at a band's slowest code was found in the next band.** Target 1540, the count at
+    code 31 of the banded curve, gave code 43 (count 1547), 6.6 counts off where code 31 is 0.2
+    off. Cause: with overlapping bands the MSB-first search keeps the coarse bit of the slower
+    band whose fastest code (32) still counts above the target, and finishes inside it; the
+    result is within half of that band's fine step (23 counts there), not the global nearest.
+    Fix: the test and the bench check the found count against half the local step (plus the
+    count's noise), and the exact code against the reference search.
+52. **"Just inside code 255" asked for code 254 or 255 on a flat S-curve end.** Banded curve,
+    target 343: code 247. Cause: the fine S-curve is flat at its slow end, codes 247 to 255 lie
+    within one count of each other. Fix: the check compares counts (no farther from the target
+    than code 255's count, plus one), not codes.
