@@ -21,6 +21,22 @@ One wavelet in a window [T0, T1]:
   - f0 = midpoint of the band, bw10 = its width, Vpp = max - min of the samples in the
     window, polarity = 1 when the most negative sample comes before the most positive one
     (the order of lobes -1, +1 in the nominal +0.26, -1, +1, -0.26), else -1.
+  - lobes: the baseline-free record x is cut at its zero crossings into segments of one sign;
+    a segment's area is the integral of x over it. The main pair is the two adjacent segments
+    whose summed |area| is largest (the -1, +1 lobes); lobe 2 and lobe 3 are that pair, lobe 1
+    the segment just before it and lobe 4 the segment just after it. The wavelet is lobes 1 to
+    4; the DC block's slow tail after lobe 4 is not part of it (over a long window the port's
+    integral is zero by construction, whatever the wavelet). lobeK_frac = |area of lobe K| over
+    the largest |area| of the four. Where the window holds no segment before (after) the main
+    pair, lobe 1 (lobe 4) is missing: its area is 0 and the wavelet starts (ends) at the pair.
+  - net_area_frac = integral of x over lobes 1 to 4 (signed) over the integral of its positive
+    part there; 0 for a zero-mean wavelet.
+  - mask_margin_db: the IEEE 802.15.4 HRP UWB channel-0 transmit mask (IEEE Std 802.15.4, HRP
+    UWB PHY, "Transmit power spectral density mask", Tp = 2.00 ns), relative to the energy
+    spectrum's own peak: at most -10 dBr for 0.65/Tp <= |f - 499.2 MHz| < 0.8/Tp and -18 dBr
+    for |f - 499.2 MHz| >= 0.8/Tp. The margin is min(mask - spectrum) over every bin from DC
+    to 4 GHz with |f - 499.2 MHz| >= 0.65/Tp (325 MHz), i.e. 0 to 174.2 MHz and 824.2 MHz to
+    4 GHz; negative where the spectrum is over the mask.
 
 Burst: window k is [T_FIRST + k*PERIOD, T_FIRST + (k+1)*PERIOD), k = 0..N-1. Each window is
 measured as above; with --good, a wavelet counts when its polarity is 1 and f0, Vpp and bw10
@@ -31,7 +47,8 @@ Wake: windows as in burst with T_FIRST = T_EN. The settled reference is the mean
 mean f0 of the last two windows. A window is settled when its Vpp is within 10 % of the
 settled Vpp and its f0 within 25 MHz of the settled f0; a window below 10 % of the settled
 Vpp, or whose spectrum has no -10 dB band, is not settled. settle_ns is the time from T_EN to
-the start of the first window from which every later window is settled.
+the start of the first window from which every later window is settled. early_frac = the
+largest Vpp of the windows before that one over the settled Vpp (0 when window 0 is settled).
 
 Exit code 0 with the figures on stdout; on any failure (missing, empty, truncated or garbled
 file, NaN, wrong column count, column out of range, short or flat window, a spectrum with no
@@ -52,6 +69,10 @@ FLAT_V = 1e-3       # a window with Vpp below this holds no wavelet, V
 T_TOL = 1e-12       # a window may reach this far past the first or last time point, s
 WAKE_VPP = 0.10     # wake: relative Vpp band around the settled Vpp
 WAKE_F0 = 25e6      # wake: f0 band around the settled f0, Hz
+MASK_FC = 499.2e6   # channel 0 centre, Hz (IEEE Std 802.15.4 HRP UWB)
+MASK_TP = 2.00e-9   # channel-0 pulse duration Tp, s
+MASK = ((0.65 / MASK_TP, -10.0), (0.8 / MASK_TP, -18.0))   # (|f - fc| from, limit dBr)
+MASK_FMAX = 4e9     # highest frequency the margin looks at, Hz
 
 _CHARS = re.compile(r"[^0-9eE+\-.\s]")
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
@@ -164,12 +185,16 @@ def _cut(t, v, a, b, closed):
     return x, vpp
 
 
-def band(x, dt=DT):
-    """-10 dB band (f_lo, f_hi) in Hz of the energy spectrum of x, baseline removed first."""
+def spectrum(x, dt=DT):
+    """Energy spectrum |X(f)|^2 of x, baseline (median) removed, and its bin spacing in Hz."""
     x = x - np.median(x)
     nfft = 1 << int(np.ceil(np.log2(max(len(x), 1.0 / (dt * DF_MAX)))))
-    e = np.abs(np.fft.rfft(x, nfft)) ** 2
-    df = 1.0 / (nfft * dt)
+    return np.abs(np.fft.rfft(x, nfft)) ** 2, 1.0 / (nfft * dt)
+
+
+def band(x, dt=DT):
+    """-10 dB band (f_lo, f_hi) in Hz of the energy spectrum of x, baseline removed first."""
+    e, df = spectrum(x, dt)
     p = int(np.argmax(e))
     if e[p] <= 0:
         raise MeasError("the window's spectrum is empty")
@@ -190,6 +215,56 @@ def band(x, dt=DT):
     return float(f_lo), float(f_hi)
 
 
+def mask_margin(x, dt=DT):
+    """Smallest margin in dB of the energy spectrum (relative to its peak) to the channel-0
+    transmit mask, over 0..MASK_FMAX outside |f - 499.2 MHz| < 0.65/Tp."""
+    e, df = spectrum(x, dt)
+    if e.max() <= 0:
+        raise MeasError("the window's spectrum is empty")
+    f = np.arange(len(e)) * df
+    db = 10 * np.log10(np.maximum(e / e.max(), 1e-30))
+    limit = np.full(len(e), np.nan)
+    for off, lim in MASK:
+        limit[np.abs(f - MASK_FC) >= off] = lim
+    use = np.isfinite(limit) & (f <= MASK_FMAX)
+    return float(np.min(limit[use] - db[use]))
+
+
+def lobes(x, dt=DT):
+    """Signed areas (V s) of lobes 1..4 (0 for a missing one) and the wavelet's first and
+    past-the-end sample indices."""
+    x = x - np.median(x)
+    s = np.sign(x)
+    nz = np.flatnonzero(s)
+    if nz.size == 0:
+        raise MeasError("no lobes: the window is flat")
+    s = s[nz[np.maximum(np.searchsorted(nz, np.arange(len(x)), side="right") - 1, 0)]]  # zeros take the sign before
+    cut = np.flatnonzero(np.diff(s)) + 1
+    starts = np.concatenate([[0], cut])
+    ends = np.concatenate([cut, [len(x)]])
+    areas = np.array([x[a:b].sum() * dt for a, b in zip(starts, ends)])
+    if len(areas) < 2:
+        raise MeasError("no lobes: the window never changes sign")
+    pair = int(np.argmax(np.abs(areas[:-1]) + np.abs(areas[1:])))
+    four = np.zeros(4)
+    lo, hi = max(pair - 1, 0), min(pair + 3, len(areas))
+    four[lo - (pair - 1):hi - (pair - 1)] = areas[lo:hi]
+    return four, starts[lo], ends[hi - 1]
+
+
+def _shape(x):
+    areas, a, b = lobes(x)
+    xx = x[a:b] - np.median(x)
+    pos = float(np.clip(xx, 0, None).sum())
+    if pos <= 0:
+        raise MeasError("the wavelet has no positive part")
+    big = np.abs(areas).max()
+    out = {"net_area_frac": float(xx.sum()) / pos}
+    out.update({f"lobe{k + 1}_frac": float(abs(areas[k]) / big) for k in range(4)})
+    out["mask_margin_db"] = mask_margin(x)
+    return out
+
+
 def _polarity(x):
     return 1 if int(np.argmin(x)) < int(np.argmax(x)) else -1
 
@@ -200,8 +275,12 @@ def _figures(x, vpp):
             "polarity": _polarity(x), "f_lo_mhz": f_lo / 1e6, "f_hi_mhz": f_hi / 1e6}
 
 
-def measure(t, v, t0=None, t1=None, closed=True):
-    """Figures of the one wavelet in [t0, t1] (default: all of t): a dict, or raise MeasError."""
+SHAPE_KEYS = ("net_area_frac", "lobe1_frac", "lobe2_frac", "lobe3_frac", "lobe4_frac", "mask_margin_db")
+
+
+def measure(t, v, t0=None, t1=None, closed=True, shape=True):
+    """Figures of the one wavelet in [t0, t1] (default: all of t): a dict, or raise MeasError.
+    shape=False leaves out the lobes, net area and mask margin (bursts print none of them)."""
     a = t[0] if t0 is None else t0
     b = t[-1] if t1 is None else t1
     if b <= a:
@@ -209,7 +288,10 @@ def measure(t, v, t0=None, t1=None, closed=True):
     x, vpp = _cut(t, v, a, b, closed)
     if vpp < FLAT_V:
         raise MeasError(f"flat window {a:.4g} to {b:.4g} s (Vpp {vpp:.3g} V): no wavelet")
-    return _figures(x, vpp)
+    r = _figures(x, vpp)
+    if shape:
+        r.update(_shape(x))
+    return r
 
 
 # ----------------------------------------------------------------------------------------
@@ -231,7 +313,7 @@ def burst(t, v, t_first, period, n):
     rows = []
     for k, (a, b) in enumerate(_windows(t, t_first, period, n)):
         try:
-            rows.append(measure(t, v, a, b, closed=False))
+            rows.append(measure(t, v, a, b, closed=False, shape=False))
         except MeasError as exc:
             raise MeasError(f"wavelet {k}: {exc}")
     return rows
@@ -290,7 +372,8 @@ def wake(t, v, t_en, period, n):
     k = n - 1
     while k > 0 and rows[k - 1]["settled"]:
         k -= 1
-    return rows, ref_vpp, ref_f0, (wins[k][0] - t_en) * 1e9
+    early = max((rows[j]["vpp_v"] for j in range(k)), default=0.0) / ref_vpp
+    return rows, ref_vpp, ref_f0, (wins[k][0] - t_en) * 1e9, early
 
 
 # ----------------------------------------------------------------------------------------
@@ -367,15 +450,18 @@ def run(argv):
                 f"vpp_max_v = {max(r['vpp_v'] for r in rows):.4f}",
                 f"bw10_min_mhz = {min(r['bw10_mhz'] for r in rows):.1f}"]
     elif a.wake:
-        rows, ref_vpp, ref_f0, settle = wake(t, v, *a.wake)
+        rows, ref_vpp, ref_f0, settle, early = wake(t, v, *a.wake)
         out.append("# k f0_mhz bw10_mhz vpp_v polarity settled")
         out += [f"{_row(k, r)} {int(r['settled'])}" for k, r in enumerate(rows)]
         out += [f"settled_vpp_v = {ref_vpp:.4f}", f"settled_f0_mhz = {ref_f0:.2f}",
-                f"settle_ns = {settle:.1f}"]
+                f"settle_ns = {settle:.1f}", f"early_frac = {early:.4f}"]
     else:
         r = measure(t, v, a.t0, a.t1)
         out += [f"f0_mhz = {r['f0_mhz']:.2f}", f"bw10_mhz = {r['bw10_mhz']:.1f}",
-                f"vpp_v = {r['vpp_v']:.4f}", f"polarity = {r['polarity']}"]
+                f"vpp_v = {r['vpp_v']:.4f}", f"polarity = {r['polarity']}",
+                f"net_area_frac = {r['net_area_frac']:.4f}"]
+        out += [f"lobe{k}_frac = {r[f'lobe{k}_frac']:.4f}" for k in range(1, 5)]
+        out += [f"mask_margin_db = {r['mask_margin_db']:.2f}"]
     return out
 
 

@@ -1,85 +1,168 @@
 * bp_comb: the push-pull pulse combiner.
 * Four branches on the drain node OUTD (held at VDD/2 by bp_bias), in the wavelet's order:
-*   MP1 (P1B) +0.26   pMOS from VDD, rppd 280 ohm
-*   MN2 (P2)  -1      nMOS to VSS,  rppd 30 ohm
-*   MP3 (P3B) +1      pMOS from VDD, rppd 30 ohm
-*   MN4 (P4)  -0.26   nMOS to VSS,  rppd 280 ohm
-* Each branch is a MOS switch at the rail in series with rppd toward OUTD; the MOS is sized to
-* at most about 20 % of its branch (R10), so the weights are set by the resistor ratio and the
-* swing moves with rppd and VDD rather than with the MOS corner. A branch of about 38 ohm into
-* 50 ohm (through 40 pF) from the 0.6 V half-supply gives about 0.35 V peak: 0.70 V peak to
-* peak. Weights: (R_main + 47.6)/(R_weak + 47.6) = 0.26.
-* Weak buffers (NAND or NOR, then a sized inverter) drive each output gate with 150 to 250 ps
-* edges, which rounds the elementary pulses.
-* Enable (R1): the output devices switch only while EN=1, MUTE=0 and RING has been low for at
-* least 10 ns: RING is delayed by rppd 20 kOhm into a 1.1 pF cap_cmim (tau 22 ns, about 15 ns to
-* the inverter's threshold at typical); ON = EN & ~MUTE & ~RING & ~RING_delayed. RING rising
-* turns the branches off at once; RING falling turns them on only after the delay. A branch
-* gate is held off (nMOS gate low, pMOS gate high) whenever ON is low, so turning off cannot
-* make a pulse.
+*   MP1 (P1B) +0.26   pMOS from VDD, rppd about 273 ohm
+*   MN2 (P2)  -1      nMOS to VSS,  rppd about 31 ohm
+*   MP3 (P3B) +1      pMOS from VDD, rppd about 31 ohm
+*   MN4 (P4)  -0.26   nMOS to VSS,  rppd about 273 ohm
+* Each branch is a MOS switch at the rail in series with rppd toward OUTD. The weak branches use
+* the same MOS as the main branch of their polarity (pMOS 360u, nMOS 140u), so each pair has the
+* same gate load and the same driver chain (design review F5): the +0.26 and +1 lobes, and the
+* -1 and -0.26 lobes, switch through identical chains. The MOS is at most about 20 % of a main
+* branch (R10) and about 2 % of a weak one, so the weights are set by the rppd values (contacts
+* included: rppd = rsh l / w plus two heads of 35 ohm um / w) and the swing moves with rppd and
+* VDD rather than with the MOS corner. Weights: (R_main + 47.6)/(R_weak + 47.6) with 47.6 ohm
+* = 50 ohm port || 1 kOhm bias; the lengths below are set by lobe AREA at PORT
+* (tools/wavelet.py at tt), not by this formula alone.
+* Driver chains: the P line enters a NOR2 (pMOS branches, with ~ON) or a NAND2 (nMOS branches,
+* with ON) of the same input capacitance (4.4 um of gate on every P line), then two inverters
+* and a weak inverter whose slow edges (150 to 250 ps) round each lobe (F6).
+* Enable: the output devices switch only while
+*   - EN has been high for the hold-off: EN is delayed by rppd 50 kOhm into a 2.2 pF cap_cmim
+*     (RC about 110 ns, about 75 ns to the inverter's threshold at tt), so VCTRL (settled to
+*     1/2 LSB within 50 ns) and OUTD have settled before the first wavelet (F10). An nMOS empties
+*     the cap while EN is low, so every wake waits the whole hold-off;
+*   - MUTE = 0;
+*   - RING has been low for at least 10 ns: RING is delayed by rppd 20 kOhm into a 1.1 pF
+*     cap_cmim (tau 22 ns, about 15 ns to the inverter's threshold at tt) (R1).
+* ON = EN & EN_delayed & ~MUTE & ~RING & ~RING_delayed, taking effect between wavelets only
+* (no runt when a hold-off ends mid-wavelet). EN falling or RING rising turns the branches off
+* at once; EN or RING only turn them on after their delay. A branch gate is held off
+* (nMOS gate low, pMOS gate high) whenever ON is low, so turning off cannot make a pulse.
 *
 * Ports: P1B P2 P3B P4 EN MUTE RING OUTD VDD VSS
 
 .subckt bp_comb P1B P2 P3B P4 EN MUTE RING OUTD VDD VSS
-* --- ring hold-off and enable ---
+* --- ring hold-off ---
 xrd RING rc VSS rppd w=0.5u l=38u b=0 m=1
 xcd rc VSS cap_cmim w=27u l=27u
 xi1 rcb rc VDD VSS bp_comb_inv
 xi2 rd rcb VDD VSS bp_comb_inv
+* --- enable hold-off: 0.5u x 96u rppd (50 kOhm), 38.3u x 38.3u cap_cmim (2.2 pF) ---
+xre EN ec VSS rppd w=0.5u l=96u b=0 m=1
+xce ec VSS cap_cmim w=38.3u l=38.3u
+xenb enb EN VDD VSS bp_comb_inv
+* discharge while EN = 0 (1u: empties 2.2 pF in a few ns; off while EN = 1)
+xde ec enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xi3 ecb ec VDD VSS bp_comb_inv
+xi4 ed ecb VDD VSS bp_comb_inv
+* --- ON ---
+* raw enable: onr = EN & EN_delayed & ~MUTE & ~RING & ~RING_delayed
 xno x RING rd MUTE VDD VSS bp_comb_nor3
-xna onb x EN VDD VSS bp_comb_nand2
-xon on onb VDD VSS bp_comb_inv
-* --- gating: nMOS branches take P & ON, pMOS branches take P1B | ~ON ---
-xg1 h1 P1B onb VDD VSS bp_comb_nor2
-xg2 h2 P2 on VDD VSS bp_comb_nand2
-xg3 h3 P3B onb VDD VSS bp_comb_nor2
-xg4 h4 P4 on VDD VSS bp_comb_nand2
-* --- weak buffers: sized for 150 to 250 ps edges into each output gate ---
-* g1 = ~h1 (low while P1B active): small pMOS gate (90u), 3u/7u inverter
-xw1p g1 h1 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2
-xw1n g1 h1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-* g2 = ~h2 (high while P2 active): 140u nMOS gate, 5u/12u inverter
-xw2p g2 h2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
-xw2n g2 h2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* g3: 360u pMOS gate, 12u/28u inverter
-xw3p g3 h3 VDD VDD sg13_lv_pmos w=28u l=0.13u ng=4
-xw3n g3 h3 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
-* g4: 36u nMOS gate, 1.5u/3.5u inverter
-xw4p g4 h4 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1
-xw4n g4 h4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* --- output branches ---
-* MP1 +0.26: 90u pMOS (about 26 ohm at typical, under 20 % of 280 ohm + its share)
-xmp1 d1 g1 VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18
-xr1 d1 OUTD VSS rppd w=2u l=2.1u b=0 m=1
-* MN2 -1: 140u nMOS (about 6.7 ohm), rppd 20u wide: 30 ohm
-xr2 OUTD d2 VSS rppd w=20u l=2.1u b=0 m=1
-xmn2 d2 g2 VSS VSS sg13_lv_nmos w=140u l=0.13u ng=28
-* MP3 +1: 360u pMOS (about 7 ohm)
-xmp3 d3 g3 VDD VDD sg13_lv_pmos w=360u l=0.13u ng=72
-xr3 d3 OUTD VSS rppd w=20u l=2.1u b=0 m=1
-* MN4 -0.26: 36u nMOS
-xr4 OUTD d4 VSS rppd w=2u l=2.1u b=0 m=1
-xmn4 d4 g4 VSS VSS sg13_lv_nmos w=36u l=0.13u ng=8
+xna onrb x EN ed VDD VSS bp_comb_nand3
+xnr onr onrb VDD VSS bp_comb_inv
+* A hold-off that ends while a wavelet is in flight would cut a runt out of it. So onr takes
+* effect only while no lobe is active: q = SR latch, set by onr & idle, reset by ~onr (at
+* once); ON = onr & q. idle = P1B & ~P2 & P3B & ~P4, each P line loaded by one small inverter.
+xq1 q1 P1B VDD VSS bp_comb_inv
+xq2 q2 P2 VDD VSS bp_comb_inv
+xq3 q3 P3B VDD VSS bp_comb_inv
+xq4 q4 P4 VDD VSS bp_comb_inv
+xi13 n13 q1 q3 VDD VSS bp_comb_nor2
+xid idleb n13 q2 q4 VDD VSS bp_comb_nand3
+xsi idle idleb VDD VSS bp_comb_inv
+xss setb onr idle VDD VSS bp_comb_nand2
+xsr set setb VDD VSS bp_comb_inv
+xl1 q onrb qb VDD VSS bp_comb_nor2
+xl2 qb set q VDD VSS bp_comb_nor2
+xna2 onb onr q VDD VSS bp_comb_nand2
+xon on onb VDD VSS bp_comb_invx4
+* --- pMOS chains: g = P1B | ~ON (low while the lobe is active); two gates a, b ---
+xc1 P1B onb g1a g1b VDD VSS bp_comb_pchain
+xc3 P3B onb g3a g3b VDD VSS bp_comb_pchain
+* --- nMOS chains: g = P & ON (high while the lobe is active) ---
+xc2 P2 on g2a g2b VDD VSS bp_comb_nchain
+xc4 P4 on g4a g4b VDD VSS bp_comb_nchain
+* --- output branches: each is two equal halves, half b switching about 220 ps after half a ---
+* The current of a lobe then rises and falls in two steps; two equal steps Delta apart weight
+* the spectrum by |cos(pi f Delta)|: -0.5 dB at 500 MHz, about -10 dB at 1.8 GHz, where
+* flat-topped lobes with 100 ps current edges put the spectrum over the -18 dBr mask (F6).
+* MP1 +0.26: 2 x (180u pMOS, rppd 2u x 3.94u: 511 + 35 = 546 ohm), 273 ohm in parallel
+xmp1a d1a g1a VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
+xr1a d1a OUTD VSS rppd w=2u l=2.9u b=0 m=1
+xmp1b d1b g1b VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
+xr1b d1b OUTD VSS rppd w=2u l=2.9u b=0 m=1
+* MN2 -1: 2 x (70u nMOS, about 13 ohm, rppd 10u x 2.1u: 54.6 + 7 = 61.6 ohm)
+xr2a OUTD d2a VSS rppd w=14u l=2.1u b=0 m=1
+xmn2a d2a g2a VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
+xr2b OUTD d2b VSS rppd w=14u l=2.1u b=0 m=1
+xmn2b d2b g2b VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
+* MP3 +1: 2 x (180u pMOS, about 14 ohm, rppd as MN2's)
+xmp3a d3a g3a VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
+xr3a d3a OUTD VSS rppd w=9u l=2.1u b=0 m=1
+xmp3b d3b g3b VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
+xr3b d3b OUTD VSS rppd w=9u l=2.1u b=0 m=1
+* MN4 -0.26: 2 x (70u nMOS, rppd as MP1's)
+xr4a OUTD d4a VSS rppd w=2u l=3.22u b=0 m=1
+xmn4a d4a g4a VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
+xr4b OUTD d4b VSS rppd w=2u l=3.22u b=0 m=1
+xmn4b d4b g4b VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
 .ends bp_comb
+
+* pMOS branch chain: NOR2 (P, ~ON) -> inverter -> inverter h2 -> weak inverter -> gate a;
+* h2 -> two slow inverters (about 220 ps at tt) -> weak inverter -> gate b. Fan-out about 2.5 a
+* stage up to the weak inverters, which drive 180u of pMOS gate each with 300 ps edges.
+.subckt bp_comb_pchain p onb ga gb vdd vss
+xpa n p vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1
+xpb h onb n vdd sg13_lv_pmos w=3.6u l=0.13u ng=1
+xna h p vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xnb h onb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xp1 h1 h vdd vdd sg13_lv_pmos w=2.9u l=0.13u ng=1
+xn1 h1 h vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xp2 h2 h1 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+xn2 h2 h1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xd h2 h4 vdd vss bp_comb_dly
+xpwa ga h2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xnwa ga h2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xpwb gb h4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xnwb gb h4 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+.ends bp_comb_pchain
+
+* nMOS branch chain: NAND2 (P, ON) -> inverter -> inverter h2 -> weak inverter -> gate a;
+* h2 -> the same delay -> weak inverter -> gate b.
+.subckt bp_comb_nchain p on ga gb vdd vss
+xpa h p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xpb h on vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xna h p m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnb m on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xp1 h1 h vdd vdd sg13_lv_pmos w=2.9u l=0.13u ng=1
+xn1 h1 h vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xp2 h2 h1 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+xn2 h2 h1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xd h2 h4 vdd vss bp_comb_dly
+xpwa ga h2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xnwa ga h2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpwb gb h4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xnwb gb h4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends bp_comb_nchain
+
+* Step delay: two inverters with 0.3u long devices, the second sized as a weak inverter's
+* input stage so that gate b's edge has the shape of gate a's.
+.subckt bp_comb_dly a y vdd vss
+xp1 m a vdd vdd sg13_lv_pmos w=1.5u l=0.6u ng=1
+xn1 m a vss vss sg13_lv_nmos w=0.5u l=0.6u ng=1
+xp2 y m vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+xn2 y m vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends bp_comb_dly
 
 .subckt bp_comb_inv y a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bp_comb_inv
 
-.subckt bp_comb_nand2 y a b vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xna y a n vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xnb n b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-.ends bp_comb_nand2
+* ON drives four gate inputs and a wire
+.subckt bp_comb_invx4 y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends bp_comb_invx4
 
-.subckt bp_comb_nor2 y a b vdd vss
-xpa n a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xpb y b n vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xna y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xnb y b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-.ends bp_comb_nor2
+.subckt bp_comb_nand3 y a b c vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xpc y c vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xna y a n1 vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xnb n1 b n2 vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xnc n2 c vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+.ends bp_comb_nand3
 
 .subckt bp_comb_nor3 y a b c vdd vss
 xpa n1 a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
@@ -89,3 +172,17 @@ xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bp_comb_nor3
+
+.subckt bp_comb_nand2 y a b vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xna y a n vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnb n b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends bp_comb_nand2
+
+.subckt bp_comb_nor2 y a b vdd vss
+xpa n a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xpb y b n vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends bp_comb_nor2

@@ -201,8 +201,10 @@ def test_output_format(tmp_path):
     t = grid(10e-9)
     res = cli(write(tmp_path / "w.dat", t, wavelet(t, 2e-9)))
     lines = res.stdout.splitlines()
-    assert [ln.split(" = ")[0] for ln in lines] == ["f0_mhz", "bw10_mhz", "vpp_v", "polarity"]
-    assert [len(ln.split(" = ")[1].partition(".")[2]) for ln in lines] == [2, 1, 4, 0]
+    assert [ln.split(" = ")[0] for ln in lines] == ["f0_mhz", "bw10_mhz", "vpp_v", "polarity",
+                                                    "net_area_frac", "lobe1_frac", "lobe2_frac",
+                                                    "lobe3_frac", "lobe4_frac", "mask_margin_db"]
+    assert [len(ln.split(" = ")[1].partition(".")[2]) for ln in lines] == [2, 1, 4, 0, 4, 4, 4, 4, 4, 2]
 
 
 def test_real_ngspice_file(tmp_path):
@@ -227,6 +229,115 @@ def test_real_ngspice_file(tmp_path):
     assert (src["polarity"], port["polarity"]) == (1, 1)
     assert 0.65 < port["vpp_v"] < 0.80           # half of the source, plus the droop of a 4 ns high-pass
     assert port["f0_mhz"] == pytest.approx(src["f0_mhz"], abs=15)
+
+
+# ---------------------------------------------------------------------------- lobes, net area, mask
+
+def half_sines(t, start, weights, width=1.0e-9, amp=0.35):
+    """Abutting half-sine lobes: lobe k is w_k amp sin(pi u / width) on [start + k width, +width].
+    Zero crossings fall exactly on the lobe boundaries, so lobe k's area is w_k amp 2 width / pi."""
+    x = np.zeros_like(t)
+    for k, w in enumerate(weights):
+        u = t - start - k * width
+        inside = (u >= 0) & (u <= width)
+        x[inside] += w * amp * np.sin(np.pi * u[inside] / width)
+    return x
+
+
+@pytest.mark.parametrize("weights", [(0.26, -1, 1, -0.26), (0.30, -1, 0.8, -0.20), (0.20, -0.8, 1, -0.30),
+                                     (0.52, -1, 1, -0.26), (-0.26, 1, -1, 0.26)])
+def test_lobes_known(tmp_path, weights):
+    # Lobe fractions are |area| over the largest, in time order; unequal main lobes in both
+    # orders (the largest is picked either way); a doubled first lobe; the sign-flipped wavelet.
+    t = grid(12e-9)
+    x = 0.6 + half_sines(t, 3e-9, weights)          # on a mid-supply level: removed as baseline
+    got = ok(cli(write(tmp_path / "l.dat", t, x)))
+    big = max(abs(w) for w in weights)
+    for k, w in enumerate(weights):
+        assert got[f"lobe{k + 1}_frac"] == pytest.approx(abs(w) / big, abs=2e-3)
+    pos = sum(w for w in weights if w > 0)
+    assert got["net_area_frac"] == pytest.approx(sum(weights) / pos, abs=2e-3)
+
+
+@pytest.mark.parametrize("weights, net", [((0.26, -1, 1, -0.13), 0.13 / 1.26),
+                                          ((-0.26, 1, -1, 0.13), -0.13 / 1.13),
+                                          ((0.26, -0.5, 1, -0.26), 0.5 / 1.26)])
+def test_net_area_sign(tmp_path, weights, net):
+    # A light last lobe leaves a positive net area; the same wavelet flipped a negative one.
+    t = grid(12e-9)
+    got = ok(cli(write(tmp_path / "n.dat", t, half_sines(t, 3e-9, weights))))
+    assert got["net_area_frac"] == pytest.approx(net, abs=2e-3)
+
+
+def test_net_area_ignores_tail(tmp_path):
+    # Behind the DC block the window's whole integral is zero; the net area is taken over the
+    # four lobes only. A lopsided wavelet followed by a slow tail that cancels its area over
+    # the window keeps its own net area, and the tail is no lobe.
+    t = grid(40e-9)
+    weights = (0.26, -1, 0.6, -0.26)                 # net -0.4 of 0.86 positive
+    x = half_sines(t, 15e-9, weights)
+    u = np.clip(t - 19e-9, 0, None)                  # the tail ends at 27 ns: the median stays 0
+    tail = (t > 19e-9) * (u < 8e-9) * np.exp(-u / 1e-9) * (1 - np.exp(-u / 0.2e-9))
+    tail *= -np.trapezoid(x, t) / np.trapezoid(tail, t)      # cancels x's integral over the window
+    got = ok(cli(write(tmp_path / "tail.dat", t, x + tail)))
+    assert got["net_area_frac"] == pytest.approx(-0.4 / 0.86, abs=3e-3)
+    assert got["lobe4_frac"] == pytest.approx(0.26, abs=3e-3)
+
+
+def mask_expected(f, s, t0=10e-9):
+    """Margin of exp(-((t - t0)/s)^2) sin(2 pi f t) to the channel-0 mask. Its transform is
+    (G(nu - f) - G(nu + f)) / 2j with G(nu) = s sqrt(pi) exp(-(pi s nu)^2) exp(-2j pi nu t0)
+    (the image term matters near DC); the spectrum falls away from f on both sides, so the
+    margin is the smallest at the mask's four corners, 499.2 -/+ 325 MHz (-10 dBr) and
+    -/+ 400 MHz (-18 dBr)."""
+    def e(nu):
+        g = lambda v: np.exp(-(np.pi * s * v) ** 2 - 2j * np.pi * v * t0)
+        return np.abs(g(nu - f) - g(nu + f)) ** 2
+    peak = e(np.linspace(f - 100e6, f + 100e6, 200001)).max()
+    marg = []
+    for off, lim in ((325e6, -10), (400e6, -18)):
+        for side in (-1, 1):
+            nu = 499.2e6 + side * off
+            marg.append(lim - 10 * math.log10(e(nu) / peak))
+    return min(marg)
+
+
+@pytest.mark.parametrize("f, s", [(499.2e6, 1.14e-9), (499.2e6, 1.0e-9), (499.2e6, 1.3e-9),
+                                  (520e6, 1.3e-9), (478e6, 1.3e-9)])
+def test_mask_margin_gaussian(tmp_path, f, s):
+    # Known answer; a margin taken on |X| instead of |X|^2 would halve every dB figure, and an
+    # off-centre wavelet loses margin on the side it moved to (both directions tried).
+    t = grid(20e-9)
+    got = ok(cli(write(tmp_path / "m.dat", t, gauss_sine(t, f, s, 10e-9))))
+    assert got["mask_margin_db"] == pytest.approx(mask_expected(f, s), abs=0.1)
+
+
+def test_mask_margin_rectangular_lobes_over(tmp_path):
+    # Four flat lobes with sharp edges: the third harmonic near 1.5 GHz is about -9.5 dB
+    # (sinc(1.5)/sinc(0.5) with the lobes' array factor equal at both): over the -18 dBr mask.
+    t = grid(12e-9)
+    got = ok(cli(write(tmp_path / "r.dat", t, wavelet(t, 3e-9, width=1.0e-9, tr=20e-12))))
+    assert -10 < got["mask_margin_db"] < -7
+
+
+def test_missing_outer_lobes(tmp_path):
+    # A window that starts on the main pair has no lobe 1: 0, not a noise segment; the same
+    # for a wavelet that ends on it (no lobe 4). The net area then spans the lobes present.
+    t = grid(12e-9)
+    got = ok(cli(write(tmp_path / "cut.dat", t, half_sines(t, 0.0, (-1, 1, -0.26)))))
+    assert [got[f"lobe{k}_frac"] for k in range(1, 5)] == [0, 1, 1, pytest.approx(0.26, abs=2e-3)]
+    assert got["net_area_frac"] == pytest.approx(-0.26, abs=2e-3)
+    got = ok(cli(write(tmp_path / "cut2.dat", t, half_sines(t, 3e-9, (0.26, -1, 1)))))
+    assert [got[f"lobe{k}_frac"] for k in range(1, 5)] == [pytest.approx(0.26, abs=2e-3), 1, 1, 0]
+
+
+def test_shape_figures_absent_on_garbled(tmp_path):
+    # A garbled line fails the whole measurement: no lobe, net area or mask figure is printed.
+    t = grid(12e-9)
+    text = wrdata_text(t, half_sines(t, 3e-9, (0.26, -1, 1, -0.26)))
+    f = tmp_path / "g.dat"
+    f.write_text(edit_line(text, 500, lambda s: s.replace("e", "#", 1)))
+    assert_fails(cli(f), "line 501")
 
 
 # ---------------------------------------------------------------------------- burst
@@ -344,6 +455,18 @@ def test_wake(tmp_path, seq, settle):
     assert got["settle_ns"] == settle
     assert got["settled_vpp_v"] == pytest.approx(0.70, abs=2e-4)
     assert len(rows(res.stdout)) == len(seq)
+
+
+@pytest.mark.parametrize("seq, early", [
+    ([None, TINY, NEAR] + [FULL] * 5, 0.05),                       # only the 5 % runt before
+    ([None, (0.3, 0.88e-9), (0.1, 0.88e-9)] + [FULL] * 5, 0.3),    # the larger of two, first
+    ([None, (0.1, 0.88e-9), (0.3, 0.88e-9)] + [FULL] * 5, 0.3),    # ... and second
+    ([None, TINY, FULL, FAST, LOW, NEAR] + [FULL] * 4, 1.0),       # a full wavelet before settling
+    ([FULL] * 8, 0.0),                                             # settled from window 0
+])
+def test_wake_early(tmp_path, seq, early):
+    got = ok(cli(wake_file(tmp_path, seq), "--wake", T_EN, PERIOD, len(seq)))
+    assert got["early_frac"] == pytest.approx(early, abs=2e-3)
 
 
 def test_wake_never_settles(tmp_path):
