@@ -99,8 +99,10 @@ xcu y vss cap_cmim w=3.3u l=3.3u
 * The TG (0.7u/2.4u) is sized so that y and z cross at the same time: splitter deck
 * (build/tap, input ramp 300 ps, t and tb each loaded by two XOR inputs and 6 fF): t minus tb
 * crossing 0.5 / 1.0 ps (rising / falling input) at tt, 3.6 / -0.1 ps at ss_hot, 1.0 / 1.8 ps
-* at ff_cold; 150 to 500 ps input ramps move it by less than 3 ps. Small cross-coupled
-* inverters (0.3u/0.7u) between t and tb pull the two crossings together.
+* at ff_cold; 150 to 500 ps input ramps move it by less than 3 ps. In the whole circuit the
+* XOR inputs load t and tb unequally while they switch (Miller), and skews of up to 10 ps
+* remained; cross-coupled inverters of 0.6u/1.4u (0.3u/0.7u left 5 % of net area at tt, code
+* 41, tools/wavelet.py) pull the two crossings together.
 * Devices are 2x to 4x the old minimum ones (matching, design review F7): the input inverter
 * 1u/2.4u is still a small load next to the cell's 72 fF shunt.
 .subckt bp_vcdl_tap in t tb vdd vss
@@ -116,11 +118,11 @@ xpz z x vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xnz z x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpb tb z vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1
 xnb tb z vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-* cross-coupled pair: a fifth of the output inverters, aligns without slowing them much
-xpc1 tb t vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
-xnc1 tb t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpc2 t tb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
-xnc2 t tb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* cross-coupled pair: 40 % of the output inverters
+xpc1 tb t vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xnc1 tb t vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xpc2 t tb vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xnc2 t tb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends bp_vcdl_tap
 
 * Plain inverter, 0.5u/1.2u: control lines, loopback, phantoms.

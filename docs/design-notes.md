@@ -70,3 +70,55 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 14. **Flat ends of an S-shaped curve.** Adjacent codes there differ by less than one count, so the
     bench's reference and the search may pick neighbours; the bench compares those within the
     count's noise.
+
+## Wavelet (bp_vcdl_tap, spice/bp_edge.spice, spice/bp_comb.spice, meas/pulse.py)
+
+Runs: `python3 tools/wavelet.py CORNER CODE [--wake]` (the whole circuit through
+spice/bospulse.spice as scripts/bp_bench.py's top_deck, today's delay line at a fixed code,
+TRIG rising at 300 ns and falling at 400 ns, PORT into 50 ohm and 0.3 pF; each wavelet
+measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / falling edge.
+
+30. **Rise/fall split and falling-edge net area (review F4).** The first landing at tt, code 39:
+    f0 490.06 / 500.18 MHz, net area -0.043 / +0.283, mask margin -4.45 / -6.20 dB. Cause: the
+    tap buffer gave the complement one inverter before the true output, so each XOR/XNOR
+    switched on whichever input came first, and the old 8-transistor XOR put input A at the
+    output end of its stacks and B at the rail end. Fix: a phase splitter in bp_vcdl_tap
+    (inverter-inverter beside TG-inverter from one input inverter, cross-coupled pair between
+    the outputs) and one symmetric XOR (each stack twice, in both orders) for all four pulses,
+    the XNORs by swapping the second input's true and complement. With only these two changes:
+    494.67 / 495.54 MHz (split 0.9 MHz), net area 0.111 / 0.162, the same for both edges.
+31. **Slow gate edges did not round the lobes (F6).** Equal driver chains whose weak inverters
+    gave 300 to 380 ps gate edges (tt, code 39) left the mask margin at -5.53 / -5.74 dB, the
+    worst near 1.8 GHz; the PORT lobes stayed flat-topped with about 100 ps current edges.
+    Cause: a MOS switch in series with rppd is fully on after about 0.2 V of overdrive, so the
+    branch current follows only a sixth of the gate's swing. Fix: each branch is two equal
+    halves, the second switched a step later (bp_comb_dly); two equal steps Delta apart weight
+    the spectrum by |cos(pi f Delta)|. Delta about 130 ps (0.3u long first inverter): -3.12 /
+    -2.98 dB (code 44); about 250 ps (0.6u): +0.84 / -0.97 dB.
+32. **A symmetric step delay, or an RC one, made it worse.** The 0.6u delay is about 210 ps on
+    one gate edge and 290 ps on the other (tt, code 42), so the second half's lobe is wider.
+    Made symmetric (0.7u, pMOS 2.3u): net area -0.154 / -0.156 and margin +0.05 / +0.18 dB at
+    code 41, against -0.049 / +0.002 and +1.00 / +1.25 dB. An rppd 12 kOhm / 20 fF delay: f0
+    down to 464 MHz, net area -0.24 / -0.19. Both dropped; the asymmetric 0.6u delay stays.
+33. **The -1 lobe is light at PORT.** With equal main branches the PORT lobes were
+    0.24 / 0.88 / 1 / 0.24 (tt, code 44): the 40 pF DC block into 50 ohm takes area from the
+    second lobe (a synthetic four-lobe half-sine wavelet through a 2 ns high-pass gives
+    0.20 / 0.83 / 1 / 0.36 in tests/test_pulse.py's helpers). Fix: weights by lobe area at PORT,
+    as the review asked: MN2's halves 14u wide, MP3's 9u, the 0.26 halves 2.9u (MP1) and 3.22u
+    (MN4) long; tt code 41 then gives 0.26 / 1 / 0.97 / 0.25.
+34. **Skew between t and tb in the whole circuit.** The splitter sized alone (tools/tap_split.py,
+    0.3u/0.7u cross-coupled pair) skewed by under 4 ps, but in the whole circuit tap crossings
+    differed by up to 11 ps (the XOR inputs load t and tb unequally while they switch) and the
+    rising edge at code 41 kept a net area of -0.049. Fix: cross-coupled pair 0.6u/1.4u:
+    -0.017 / -0.004 (tt, code 41). Skews of up to 11 ps on falling edges remain.
+35. **A runt when the enable hold-off ended mid-wavelet (F10).** With the EN hold-off alone
+    (rppd 50 kOhm, 2.2 pF) the wake run (tt, code 39, TRIG every 10 ns) put out nothing until
+    80 ns and then a cut 0.42 V wavelet (early_frac 0.61). Cause: ON rising while a lobe is
+    active cuts the lobe. Fix: ON takes effect only while every P line is idle (an SR latch set
+    by ON_raw & idle, reset at once by ~ON_raw): tt code 44 then emits nothing before 90 ns,
+    early_frac 0.023 (the 16 mV step of the bias divider at EN), settle_ns 90.
+36. **rppd model warnings.** Every whole-circuit run prints "V(i1,c) voltage is greater than
+    specified by vmax" for the -0.26 branch's rppd (xr4, and xr4a/xr4b now) before the first
+    transient point. The model card's vmax is 9.9e9 V (listed by a one-rppd `.op` at 0.3 to
+    1.3 V, which warns at no voltage), so the warning comes from an operating-point iterate,
+    not from a circuit voltage. Not yet found why only that branch; open.
