@@ -10,7 +10,9 @@ measured in [edge - 1 ns, edge + 15 ns].
 Wake (--wake): EN rises at 100 ns, TRIG toggles every 10 ns from 101 ns, 30 edges; measured
 with pulse.py --wake.
 The deck is scripts/bp_bench.py's top_deck (same sources, loads and spice/bospulse.spice);
-the run goes to build/wavelet/<corner>-<code>[-wake] unless --dir is given. Also saves the
+the run goes to build/wavelet/<corner>-<code>[-wake] unless --dir is given. Pulse mode also
+prints energy_pj per edge: VDD and VREF power integrated over [edge - 0.5 ns, edge + 9.5 ns]
+(one period at 100 MHz, bias and idle current included). Also saves the
 output-device gates (xdut.xcomb.g1a..g4a, g1b, g2b) and OUTD in gates.txt for inspection.
 """
 import argparse
@@ -22,6 +24,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import bp_bench as bb  # noqa: E402
+
+
+def energy(ctx, t0):
+    """Supply energy in J over [t0 - 0.5 ns, t0 + 9.5 ns] from the run's supply.txt."""
+    import numpy as np
+    d = np.loadtxt(ctx.dir / "run" / "supply.txt")
+    t, p = d[:, 0], -(d[:, 1] * ctx.vdd + d[:, 3] * ctx.vref)
+    m = (t >= t0 - 0.5e-9) & (t <= t0 + 9.5e-9)
+    return float(np.sum(0.5 * (p[m][1:] + p[m][:-1]) * np.diff(t[m])))
 
 
 def main(argv=None):
@@ -45,7 +56,7 @@ def main(argv=None):
     else:
         t_en, edges = 5e-9, [300e-9, 400e-9]
         t_stop = 420e-9
-    deck = bb.top_deck(ctx, a.code, edges, t_en, t_stop)
+    deck = bb.top_deck(ctx, a.code, edges, t_en, t_stop, save_supply=True)
     deck = deck.replace(".save v(port)", ".save v(port) v(xdut.xcomb.g1a) v(xdut.xcomb.g2a) "
                         "v(xdut.xcomb.g3a) v(xdut.xcomb.g4a) v(xdut.xcomb.g1b) v(xdut.xcomb.g2b) v(xdut.outd) v(xdut.vctrl)")
     deck = deck.replace(".endc", "wrdata gates.txt v(xdut.xcomb.g1a) v(xdut.xcomb.g2a) v(xdut.xcomb.g3a) "
@@ -76,6 +87,7 @@ def main(argv=None):
         print(f"# {edge}")
         print(out.stdout + out.stderr, end="")
         rc |= out.returncode
+        print(f"energy_pj = {energy(ctx, t) * 1e12:.2f}")
     return rc
 
 
