@@ -122,3 +122,23 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     transient point. The model card's vmax is 9.9e9 V (listed by a one-rppd `.op` at 0.3 to
     1.3 V, which warns at no voltage), so the warning comes from an operating-point iterate,
     not from a circuit voltage. Not yet found why only that branch; open.
+37. **Rise/fall split under mismatch comes from the line.** Five mismatch seeds at tt, code 41
+    (`tools/wavelet.py tt 41 --seed N`): splits 1.1, 9.6, 31.4, 2.3 and 7.2 MHz, net area down
+    to -0.171 (seed 4, rising edge). With the taps and P lines saved, seed 3's cell intervals
+    C0..C4 were 804 / 781 / 791 / 795 ps on a rising edge and 800 / 827 / 847 / 839 ps on a
+    falling one, and seed 4's T3 to T4 interval 716 ps against 814 to 855 ps for the others;
+    the P line widths followed the tap intervals within 12 ps, and the tap buffers' delays
+    spread by about 7 ps (one sigma) within a seed. So the delay line's cells (rise and fall
+    through different devices, and shunt switches biased near threshold) set most of the
+    spread; the edge path's part is about a tenth of a lobe's 800 ps. Open, for the line.
+38. **Wider nMOS branches unbalanced the lobes.** The nMOS halves measure 9.9 ohm against
+    44 ohm of rppd at tt (18 % of the branch; a 70u device and a 14u x 2.1u rppd alone at
+    VDD/2, build/ron) and 24 % at ss_hot, above R10's 20 %. 100u halves with their chain
+    scaled (and rppd 13.2u) moved the net area to -0.056 / -0.006 at tt and -0.113 / -0.046 at
+    ss_hot (code 41 / 0): the gates' timing moved, not only the weights. Kept at 70u; the
+    share at ss_hot stays open.
+39. **Where the wavelet still misses.** With today's line the fixed codes leave f0 at 430 to
+    436 MHz at ss_hot (code 0) and 537 to 540 MHz at ff_cold (code 127), outside the line's
+    range (review F2), so the mask margin there (-1.5 and -3.9 dB) is mostly the centre's
+    offset; the rising edge at ss_hot has a net area of -0.061 (over 5 %); ss_hot and ff_hot
+    splits are 5.1 and 5.0 MHz (at the 5 MHz goal).
