@@ -1,18 +1,21 @@
 * bp_comb: the push-pull pulse combiner.
 * Four branches on the drain node OUTD (held at VDD/2 by bp_bias), in the wavelet's order:
-*   MP1 (P1B) +0.26   pMOS from VDD, rppd about 273 ohm
-*   MN2 (P2)  -1      nMOS to VSS,  rppd about 31 ohm
-*   MP3 (P3B) +1      pMOS from VDD, rppd about 31 ohm
-*   MN4 (P4)  -0.26   nMOS to VSS,  rppd about 273 ohm
+*   MP1 (P1B) +0.26   pMOS from VDD, two halves of rppd 412 ohm
+*   MN2 (P2)  -1      nMOS to VSS,  two halves of rppd 46 ohm
+*   MP3 (P3B) +1      pMOS from VDD, two halves of rppd 68 ohm
+*   MN4 (P4)  -0.26   nMOS to VSS,  two halves of rppd 452 ohm
 * Each branch is a MOS switch at the rail in series with rppd toward OUTD. The weak branches use
-* the same MOS as the main branch of their polarity (pMOS 360u, nMOS 140u), so each pair has the
+* the same MOS as the main branch of their polarity (pMOS 2 x 180u, nMOS 2 x 70u), so each pair has the
 * same gate load and the same driver chain (design review F5): the +0.26 and +1 lobes, and the
 * -1 and -0.26 lobes, switch through identical chains. The MOS is at most about 20 % of a main
-* branch (R10) and about 2 % of a weak one, so the weights are set by the rppd values (contacts
+* branch at tt (R10: nMOS half 9.9 ohm against 46, pMOS half 11.9 against 68, each alone at
+* VDD/2; 24 % and 19 % at ss_hot) and about 3 % of a weak one, so the weights are set by the
+* rppd values (contacts
 * included: rppd = rsh l / w plus two heads of 35 ohm um / w) and the swing moves with rppd and
 * VDD rather than with the MOS corner. Weights: (R_main + 47.6)/(R_weak + 47.6) with 47.6 ohm
-* = 50 ohm port || 1 kOhm bias; the lengths below are set by lobe AREA at PORT
-* (tools/wavelet.py at tt), not by this formula alone.
+* = 50 ohm port || 1 kOhm bias. The sizes below are set by lobe AREA at PORT (tools/wavelet.py
+* tt 41: 0.26 / 1 / 0.97 / 0.25), not by this formula alone: the DC block takes area from the
+* second lobe, so MN2 is stronger than MP3.
 * Driver chains: the P line enters a NOR2 (pMOS branches, with ~ON) or a NAND2 (nMOS branches,
 * with ON) of the same input capacitance (4.4 um of gate on every P line), then two inverters
 * and a weak inverter whose slow edges (150 to 250 ps) round each lobe (F6).
@@ -72,26 +75,28 @@ xc3 P3B onb g3a g3b VDD VSS bp_comb_pchain
 * --- nMOS chains: g = P & ON (high while the lobe is active) ---
 xc2 P2 on g2a g2b VDD VSS bp_comb_nchain
 xc4 P4 on g4a g4b VDD VSS bp_comb_nchain
-* --- output branches: each is two equal halves, half b switching about 220 ps after half a ---
+* --- output branches: each is two equal halves, half b switching a step Delta after half a ---
 * The current of a lobe then rises and falls in two steps; two equal steps Delta apart weight
-* the spectrum by |cos(pi f Delta)|: -0.5 dB at 500 MHz, about -10 dB at 1.8 GHz, where
-* flat-topped lobes with 100 ps current edges put the spectrum over the -18 dBr mask (F6).
-* MP1 +0.26: 2 x (180u pMOS, rppd 2u x 3.94u: 511 + 35 = 546 ohm), 273 ohm in parallel
+* the spectrum by |cos(pi f Delta)|: with Delta = 250 ps, -0.7 dB at 500 MHz and -12 dB near
+* 1.7 GHz, where flat-topped lobes with 100 ps current edges put the spectrum over the -18 dBr
+* mask (F6). Delta at tt is about 210 ps on the lobe's leading edge and 290 ps on its trailing
+* one (gate crossings, tools/wavelet.py tt 42), 135 / 205 ps at ff_cold, 337 / 438 at ss_hot.
+* MP1 +0.26: 2 x (180u pMOS, rppd 2u x 2.9u: 376 + 35 = 411 ohm)
 xmp1a d1a g1a VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
 xr1a d1a OUTD VSS rppd w=2u l=2.9u b=0 m=1
 xmp1b d1b g1b VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
 xr1b d1b OUTD VSS rppd w=2u l=2.9u b=0 m=1
-* MN2 -1: 2 x (70u nMOS, about 13 ohm, rppd 10u x 2.1u: 54.6 + 7 = 61.6 ohm)
-xr2a OUTD d2a VSS rppd w=14u l=2.1u b=0 m=1
+* MN2 -1: 2 x (70u nMOS, about 10 ohm, rppd 13.4u x 2.1u: 40.7 + 5.2 = 46 ohm)
+xr2a OUTD d2a VSS rppd w=13.4u l=2.1u b=0 m=1
 xmn2a d2a g2a VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
-xr2b OUTD d2b VSS rppd w=14u l=2.1u b=0 m=1
+xr2b OUTD d2b VSS rppd w=13.4u l=2.1u b=0 m=1
 xmn2b d2b g2b VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
-* MP3 +1: 2 x (180u pMOS, about 14 ohm, rppd as MN2's)
+* MP3 +1: 2 x (180u pMOS, about 12 ohm, rppd 9u x 2.1u: 60.7 + 7.8 = 68.5 ohm)
 xmp3a d3a g3a VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
 xr3a d3a OUTD VSS rppd w=9u l=2.1u b=0 m=1
 xmp3b d3b g3b VDD VDD sg13_lv_pmos w=180u l=0.13u ng=36
 xr3b d3b OUTD VSS rppd w=9u l=2.1u b=0 m=1
-* MN4 -0.26: 2 x (70u nMOS, rppd as MP1's)
+* MN4 -0.26: 2 x (70u nMOS, rppd 2u x 3.22u: 417 + 35 = 452 ohm)
 xr4a OUTD d4a VSS rppd w=2u l=3.22u b=0 m=1
 xmn4a d4a g4a VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
 xr4b OUTD d4b VSS rppd w=2u l=3.22u b=0 m=1
@@ -99,7 +104,7 @@ xmn4b d4b g4b VSS VSS sg13_lv_nmos w=70u l=0.13u ng=14
 .ends bp_comb
 
 * pMOS branch chain: NOR2 (P, ~ON) -> inverter -> inverter h2 -> weak inverter -> gate a;
-* h2 -> two slow inverters (about 220 ps at tt) -> weak inverter -> gate b. Fan-out about 2.5 a
+* h2 -> step delay bp_comb_dly -> weak inverter -> gate b. Fan-out about 2.5 a
 * stage up to the weak inverters, which drive 180u of pMOS gate each with 300 ps edges.
 .subckt bp_comb_pchain p onb ga gb vdd vss
 xpa n p vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1
@@ -135,8 +140,9 @@ xpwb gb h4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xnwb gb h4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends bp_comb_nchain
 
-* Step delay: two inverters with 0.3u long devices, the second sized as a weak inverter's
-* input stage so that gate b's edge has the shape of gate a's.
+* Step delay: a 0.6u long inverter, then one sized as h2's driver so that gate b's edge has the
+* shape of gate a's. Its two edges differ (about 210 and 290 ps at tt); a symmetric one (0.7u,
+* pMOS 2.3u) and an rppd/cap_cmim one both did worse (docs/design-notes.md, 32).
 .subckt bp_comb_dly a y vdd vss
 xp1 m a vdd vdd sg13_lv_pmos w=1.5u l=0.6u ng=1
 xn1 m a vss vss sg13_lv_nmos w=0.5u l=0.6u ng=1

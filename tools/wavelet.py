@@ -2,7 +2,7 @@
 """Hand run of the whole circuit at one corner and a fixed code: the wavelet of a rising and of
 a falling TRIG edge, or a wake, measured by meas/pulse.py.
 
-    python3 tools/wavelet.py CORNER CODE [--wake] [--dir RUNDIR] [--seed N]
+    python3 tools/wavelet.py CORNER CODE [--wake] [--dir RUNDIR] [--seed N] [--tmax S] [--save NODES]
 
 Pulse (default): EN rises at 5 ns; TRIG rises at 300 ns and falls at 400 ns (a long idle
 before each edge, as scripts/bp_bench.py pulse); PORT into 50 ohm and 0.3 pF. Each wavelet is
@@ -10,13 +10,16 @@ measured in [edge - 1 ns, edge + 15 ns].
 Wake (--wake): EN rises at 100 ns, TRIG toggles every 10 ns from 101 ns, 30 edges; measured
 with pulse.py --wake.
 The deck is scripts/bp_bench.py's top_deck (same sources, loads and spice/bospulse.spice);
-the run goes to build/wavelet/<corner>-<code>[-wake] unless --dir is given. Pulse mode also
+the run goes to build/wavelet/<corner>-<code>[-wake] unless --dir is given. --tmax caps the
+time step (the bench leaves it to ngspice; 20e-12 moves f0 by about 3 MHz and the net area by
+up to 0.035 at tt, docs/design-notes.md 40); --seed takes the kit's mismatch sections. Pulse mode also
 prints energy_pj per edge: VDD and VREF power integrated over [edge - 0.5 ns, edge + 9.5 ns]
 (one period at 100 MHz, bias and idle current included). Also saves the
 output-device gates (xdut.xcomb.g1a..g4a, g1b, g2b) and OUTD in gates.txt for inspection.
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -42,6 +45,7 @@ def main(argv=None):
     ap.add_argument("--wake", action="store_true")
     ap.add_argument("--dir")
     ap.add_argument("--seed", type=int)
+    ap.add_argument("--tmax", type=float, help="largest time step in s (default: ngspice's own)")
     ap.add_argument("--save", default="", help="more top-level nodes to write into extra.txt, e.g. 'p1b p2'")
     a = ap.parse_args(argv)
     name = f"{a.corner}-{a.code}" + ("-wake" if a.wake else "") + (f"-s{a.seed}" if a.seed else "")
@@ -61,6 +65,8 @@ def main(argv=None):
                         "v(xdut.xcomb.g3a) v(xdut.xcomb.g4a) v(xdut.xcomb.g1b) v(xdut.xcomb.g2b) v(xdut.outd) v(xdut.vctrl)")
     deck = deck.replace(".endc", "wrdata gates.txt v(xdut.xcomb.g1a) v(xdut.xcomb.g2a) v(xdut.xcomb.g3a) "
                         "v(xdut.xcomb.g4a) v(xdut.xcomb.g1b) v(xdut.xcomb.g2b) v(xdut.outd) v(xdut.vctrl)\n.endc")
+    if a.tmax:
+        deck = re.sub(r"(?m)^(\.tran \S+ \S+)$", lambda m: f"{m.group(1)} 0 {a.tmax:g}", deck)
     if a.save:
         nodes = " ".join(f"v(xdut.{n})" for n in a.save.split())
         deck = deck.replace(".save v(port)", f".save {nodes} v(port)")

@@ -104,8 +104,9 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     0.24 / 0.88 / 1 / 0.24 (tt, code 44): the 40 pF DC block into 50 ohm takes area from the
     second lobe (a synthetic four-lobe half-sine wavelet through a 2 ns high-pass gives
     0.20 / 0.83 / 1 / 0.36 in tests/test_pulse.py's helpers). Fix: weights by lobe area at PORT,
-    as the review asked: MN2's halves 14u wide, MP3's 9u, the 0.26 halves 2.9u (MP1) and 3.22u
-    (MN4) long; tt code 41 then gives 0.26 / 1 / 0.97 / 0.25.
+    as the review asked: MN2's halves 13.4u wide, MP3's 9u, the 0.26 halves 2.9u (MP1) and
+    3.22u (MN4) long; tt code 41 (--tmax 20e-12) then gives 0.26 / 1 / 0.98 / 0.26 and
+    0.27 / 0.97 / 1 / 0.26.
 34. **Skew between t and tb in the whole circuit.** The splitter sized alone (tools/tap_split.py,
     0.3u/0.7u cross-coupled pair) skewed by under 4 ps, but in the whole circuit tap crossings
     differed by up to 11 ps (the XOR inputs load t and tb unequally while they switch) and the
@@ -142,3 +143,11 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     range (review F2), so the mask margin there (-1.5 and -3.9 dB) is mostly the centre's
     offset; the rising edge at ss_hot has a net area of -0.061 (over 5 %); ss_hot and ff_hot
     splits are 5.1 and 5.0 MHz (at the 5 MHz goal).
+40. **Net area within the simulator's step error.** With ngspice's own step (the bench's
+    `.tran 0.1n`), the same circuit (MN2 halves 14u, tt, code 41) gave f0 497.12 / 498.75 MHz
+    and net area -0.017 / -0.004; with a 20 ps cap (`tools/wavelet.py --tmax 20e-12`)
+    500.07 / 500.67 MHz and -0.022 / +0.030. Cause: 24 to 100 ps steps inside the wavelet
+    (review F12). So tuning the weights by a point or two of net area on default-step runs
+    chased step noise; the final weights (MN2 13.4u, between 14u and 12.9u) were chosen on
+    20 ps runs at tt, ss_hot and ff_cold. The benches' figures keep this error until F12 is
+    settled.
