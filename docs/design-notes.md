@@ -138,11 +138,14 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     scaled (and rppd 13.2u) moved the net area to -0.056 / -0.006 at tt and -0.113 / -0.046 at
     ss_hot (code 41 / 0): the gates' timing moved, not only the weights. Kept at 70u; the
     share at ss_hot stays open.
-39. **Where the wavelet still misses.** With today's line the fixed codes leave f0 at 430 to
-    436 MHz at ss_hot (code 0) and 537 to 540 MHz at ff_cold (code 127), outside the line's
-    range (review F2), so the mask margin there (-1.5 and -3.9 dB) is mostly the centre's
-    offset; the rising edge at ss_hot has a net area of -0.061 (over 5 %); ss_hot and ff_hot
-    splits are 5.1 and 5.0 MHz (at the 5 MHz goal).
+39. **Where the wavelet still misses.** With today's line the fixed codes leave f0 at 438 to
+    443 MHz at ss_hot (code 0) and 541 to 543 MHz at ff_cold (code 127), outside the line's
+    range (review F2), so the mask margin there (-0.22 / +0.13 and -4.26 / -3.95 dB,
+    `tools/wavelet.py CORNER CODE --tmax 20e-12`) is mostly the centre's offset; ff_hot (code
+    114, f0 511 to 514 MHz) sits on the mask (+0.04 / -0.03 dB). The split at ss_hot is
+    4.8 MHz, at the 5 MHz goal. Energy per 10 ns period rose from 15.8 / 16.7 pJ (first
+    landing, tt, code 39) to 20.9 / 21.1 pJ (tt, code 41): the weak branches carry full-size
+    switches and both halves' chains.
 40. **Net area within the simulator's step error.** With ngspice's own step (the bench's
     `.tran 0.1n`), the same circuit (MN2 halves 14u, tt, code 41) gave f0 497.12 / 498.75 MHz
     and net area -0.017 / -0.004; with a 20 ps cap (`tools/wavelet.py --tmax 20e-12`)
