@@ -58,7 +58,7 @@ NBITS = 8                          # code {CS2 CS1 CS0 D4..D0}
 NCODES = 1 << NBITS
 BAND = 32                          # codes in one coarse band (the DAC's 5 bits)
 RING_DIV = 2                       # bp_trim counts ring_clk divided by two in its first flop
-COUNT_OFFSET = 0                   # counts the stop retiming adds to a window (rtl/bp_trim.sv)
+COUNT_OFFSET = 1                   # the stop retiming adds one divided count to a window (rtl/bp_trim.sv)
 # bp_dac's window as fractions of VREF (tap 0 and tap 31) and its largest tap resistance, for
 # the core's bench `range` (spice/bp_dac.spice)
 DAC_WINDOW = (0.699, 1.0)
