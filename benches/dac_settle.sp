@@ -1,11 +1,13 @@
 * dac_settle: bp_dac settling to 1/2 LSB after EN rises (code 16), code 0 -> 31 and 31 -> 0
 *
 * tools/hsim CORNER benches/dac_settle.sp  (the header supplies models, .temp, vdd and vref)
-* Two DACs on the same inputs: xdac drives the nominal VCTRL load (30 shunt-switch gates, kit nMOS
-* w=2u l=0.13u, plus 50 fF cap_cmim of wire), xdac2 twice the gates (60) and the same wire.
+* Two DACs on the same inputs: xdac drives the nominal VCTRL load (the delay line's VCTRL gates:
+* ten halves, each one 0.3u/0.13u, one 0.3u/0.3u and seven 0.3u/1u kit nMOS, plus 50 fF cap_cmim
+* of wire), xdac2 twice the gates and the same wire.
 * Inputs: sources with 100 ps edges through 1 kOhm. VREF: one source, 100 Ohm to each DAC.
 * Timeline: EN rises at 20 ns (code 16); code 0 at 220 ns; code 31 at 420 ns; code 0 at 620 ns.
-* Final values: mean of the last 20 ns of each 200 ns window. LSB = (v(code 31) - v(code 0))/31.
+* Final values: mean of the last 20 ns of each 200 ns window. The DAC's steps are non-uniform;
+* LSB is its smallest, one string unit: LSB = (v(code 31) - v(code 0))/63 (63 units, bp_dac).
 * Settling time: from the start of the input edge to the last time |VCTRL - final| = LSB/2.
 * Prints: settle_en_ns settle_up_ns settle_down_ns (nominal load), the same with _2x, lsb_mv,
 * cload_ff (charge into the nominal load over the 0 -> 31 step / the step), cload2_ff.
@@ -37,46 +39,37 @@ XDAC2 vref2 en d0 d1 d2 d3 d4 vctrl2 vdd vss bp_dac
 
 * VCTRL loads; VML and VML2 are ammeters (0 V) to read the charge into each load
 VML vctrl vl 0
-XL1 vl vss gates30
+XL1 vl vss line_gates
 XCW vl vss cap_cmim w=5.77u l=5.77u
 VML2 vctrl2 vl2 0
-XL2A vl2 vss gates30
-XL2B vl2 vss gates30
+XL2A vl2 vss line_gates
+XL2B vl2 vss line_gates
 XCW2 vl2 vss cap_cmim w=5.77u l=5.77u
 
-* 30 shunt-switch gates of the delay line (drain, source, bulk at VSS)
-.subckt gates30 G VSS
-XG1 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG2 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG3 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG4 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG5 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG6 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG7 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG8 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG9 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG10 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG11 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG12 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG13 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG14 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG15 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG16 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG17 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG18 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG19 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG20 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG21 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG22 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG23 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG24 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG25 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG26 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG27 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG28 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG29 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XG30 VSS G VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-.ends gates30
+* the delay line's VCTRL gates: ten halves (drain, source, bulk at VSS)
+.subckt half_gates G VSS
+XA VSS G VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XB VSS G VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
+XU0 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU1 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU2 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU3 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU4 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU5 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU6 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+.ends half_gates
+.subckt line_gates G VSS
+X1 G VSS half_gates
+X2 G VSS half_gates
+X3 G VSS half_gates
+X4 G VSS half_gates
+X5 G VSS half_gates
+X6 G VSS half_gates
+X7 G VSS half_gates
+X8 G VSS half_gates
+X9 G VSS half_gates
+X10 G VSS half_gates
+.ends line_gates
 
 .control
 save v(vctrl) v(vctrl2) i(vml) i(vml2) v(en)
@@ -90,7 +83,7 @@ meas tran w16 avg v(vctrl2) from=200n to=220n
 meas tran w0 avg v(vctrl2) from=400n to=420n
 meas tran w31 avg v(vctrl2) from=600n to=620n
 meas tran w0b avg v(vctrl2) from=800n to=820n
-let lsb = (v31 - v0)/31
+let lsb = (v31 - v0)/63
 let hl = lsb/2
 let lsb_mv = lsb*1000
 print lsb_mv

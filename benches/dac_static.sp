@@ -2,13 +2,15 @@
 *
 * tools/hsim CORNER benches/dac_static.sp  (the header supplies models, .temp, vdd and vref)
 * Inputs: sources with 100 ps edges through 1 kOhm; VREF through 100 Ohm (reference source).
-* VCTRL loaded as in the delay line: 30 shunt-switch gates (kit nMOS w=2u l=0.13u) + 50 fF cap_cmim.
+* VCTRL loaded as in the delay line: its VCTRL gates (ten halves, each one 0.3u/0.13u, one
+* 0.3u/0.3u and seven 0.3u/1u kit nMOS) + 50 fF cap_cmim.
 * Timeline: EN rises at 10 ns with code 0; code k holds from 10 + 80k ns for 80 ns (codes counted
 * up 0..31, every bit pattern driven through the decoder); VCTRL(k) is the mean of the last 10 ns
 * of its window. EN falls at 2570 ns; power-down current is the mean of VREF + VDD supply current
 * over 2720..2770 ns (a transient, not an operating point).
-* Prints: vctrl_0 vctrl_31 (V), lsb_mv, max_step_mv min_step_mv (monotonic: min_step_mv > 0),
-* dnl_max_lsb (largest |step/LSB - 1|), string_ua (VREF current at code 16), pd_ua, pd_vref_ua, pd_vdd_ua,
+* Prints: vctrl_0 vctrl_31 (V), lsb_mv (one string unit: (vctrl_31 - vctrl_0)/63; the steps are
+* 1, 2, 3 and 4 units, bp_dac), max_step_mv min_step_mv (monotonic: min_step_mv > 0),
+* dnl_max_lsb (largest |step/designed step - 1|), string_ua (VREF current at code 16), pd_ua, pd_vref_ua, pd_vdd_ua,
 * vctrl_pd_mv (VCTRL in power-down).
 
 .options method=gear reltol=1e-4
@@ -63,38 +65,32 @@ RD4 d4s d4 1k
 
 XDAC vref en d0 d1 d2 d3 d4 vctrl vdd vss bp_dac
 
-* VCTRL load: 30 shunt-switch gates of the delay line (drain, source, bulk at VSS) and the wire
-XG1 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG2 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG3 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG4 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG5 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG6 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG7 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG8 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG9 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG10 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG11 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG12 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG13 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG14 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG15 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG16 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG17 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG18 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG19 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG20 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG21 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG22 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG23 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG24 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG25 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG26 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG27 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG28 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG29 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XG30 vss vctrl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* VCTRL load: the delay line's VCTRL gates (drain, source, bulk at VSS) and the wire
+XL vctrl vss line_gates
 XCW vctrl vss cap_cmim w=5.77u l=5.77u
+.subckt half_gates G VSS
+XA VSS G VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XB VSS G VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
+XU0 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU1 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU2 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU3 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU4 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU5 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XU6 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+.ends half_gates
+.subckt line_gates G VSS
+X1 G VSS half_gates
+X2 G VSS half_gates
+X3 G VSS half_gates
+X4 G VSS half_gates
+X5 G VSS half_gates
+X6 G VSS half_gates
+X7 G VSS half_gates
+X8 G VSS half_gates
+X9 G VSS half_gates
+X10 G VSS half_gates
+.ends line_gates
 
 .control
 save v(vctrl) i(vrefs) i(vvdd)
@@ -118,10 +114,26 @@ while k < 31
 end
 let vctrl_0 = vk[0]
 let vctrl_31 = vk[31]
-let lsb_mv = (vk[31] - vk[0])/31*1000
+let lsb_mv = (vk[31] - vk[0])/63*1000
 let max_step_mv = vecmax(dv)*1000
 let min_step_mv = vecmin(dv)*1000
-let dnl_max_lsb = vecmax(abs(dv*1000/lsb_mv - 1))
+* designed steps in units: codes 1..13 one, 14..21 two, 22..27 three, 28..31 four
+let units = vector(31)
+let k = 0
+while k < 31
+  let units[k] = 1
+  if k > 12
+    let units[k] = 2
+  end
+  if k > 20
+    let units[k] = 3
+  end
+  if k > 26
+    let units[k] = 4
+  end
+  let k = k + 1
+end
+let dnl_max_lsb = vecmax(abs(dv*1000/lsb_mv/units - 1))
 let i16 = -1
 let ipr = -1
 let ipd = -1

@@ -70,3 +70,66 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 14. **Flat ends of an S-shaped curve.** Adjacent codes there differ by less than one count, so the
     bench's reference and the search may pick neighbours; the bench compares those within the
     count's noise.
+
+## Delay line and DAC, second cut: three coarse bits (spice/bp_vcdl.spice, spice/bp_dac.spice)
+
+Figures below are from ring runs of bp_dac + bp_vcdl with taps on bp_edge
+(`tools/ring_sweep.py CORNER CODES`, the deck form of that script) unless an ideal VCTRL source
+is named: the sizing sweeps drove VCTRL from a voltage source through the same ring deck (scratch
+decks, not committed).
+
+15. **Operating point by source stepping, with every plate tied.** Once every MIM plate had a DC
+    path (off coarse unit: plate to VSS by an nMOS on the complement of its CS line; base and
+    unit switch nodes: an nMOS on enb while EN = 0, F1), the ring deck's operating point still
+    failed dynamic and true gmin stepping and converged by source stepping (about 3 s, tt,
+    ideal VCTRL). bp_vcdl alone converged, and so did bp_edge alone with ideal taps. Cause: the
+    static inverter chains of line, taps and edge gates from an all-zero first guess; no option
+    tried (itl1, gminsteps, gmin, rshunt, abstol) helped. Fix: the deck gives the line's static
+    state as `.nodeset` (TRIG low: lin and every cell output low, the inner inverter outputs
+    and lb high); the operating point then converges by dynamic gmin stepping. In the committed
+    sweep runs one run in 61 still used source stepping (ss_hot, code 33); none fell back to a
+    transient operating point.
+16. **Fine span collapsed in the slow bands.** With additive coarse units (a transmission gate
+    and a MIM to VSS) the absolute fine span of a band shrank as the coarse load slowed the
+    edges (the slower edge sees the base MIM even through a weak switch): ideal VCTRL 0.70 to
+    1.0 V, tt, 9.4 fF units: band 0 280 to 152 MHz, band 7 84 to 75 MHz, and band 6's slowest
+    was only 3.7 % below band 7's fastest; at ss_hot 1.5 %. The old 1u/2u gates also left 25 fF
+    of junctions per node with seven units off. Fix: each coarse unit is a small copy of a base
+    half behind a minimum transmission gate, with its own weak VCTRL switch (0.3u/1u), so VCTRL
+    trims the added delay as well and a band's fine span grows with its coarse code. With
+    0.3u/0.4u and 0.3u/0.5u switches band 6's top was still faster than band 7's bottom at tt
+    (gaps of 0.1 and 5.6 %); 0.3u/1u gave a 1.4 % overlap (ideal VCTRL at 0.76 and 1.0 V).
+17. **A cliff in the delay against VCTRL.** Near the point where a base switch's RC matches the
+    edge the ring jumps: ideal VCTRL, band 0, ss_hot: 241 MHz at 0.66 V and 137 MHz at 0.68 V
+    with 0.66u/0.13u base switches and 44 fF halves; a weaker switch (0.3u/0.13u) moved the
+    cliff to 0.72 to 0.75 V (230 to 132 MHz) without softening it. The hidden MIM speeds the
+    edge, which hides it more: the transition feeds itself. Fix, partly: bp_dac's window starts
+    at 0.746 VREF, above the cliff at tt and the fast corners, and its bottom steps are the
+    finest (4 mV). Not fixed: at ss_hot and ss_cold the window's bottom sits on the cliff's
+    shoulder, where the trim lands (item 19).
+18. **Code 0 too slow at ss_hot with the window at 0.70 V.** With 0.66u base switches code 0 was
+    114 MHz at ss_hot (ideal 0.70 V) against 146 MHz needed (8 % above f_ring* = 135 MHz);
+    ss_hot and ff_cold differ 3.2:1 at one code, and the window's bottom moves the fast end
+    only. Fix: weaker base switches and the window's bottom at 0.746 VREF: code 0 at ss_hot
+    is 158.4 MHz at 0.734 V (VREF 0.98).
+19. **Steps above 2 % where the slow corners trim.** The trim lands where the ring crosses
+    f_ring*; at ss_hot that is band 0, codes 3 to 7, and at ss_cold band 0, codes 9 to 12, or
+    code 32 to 33: both on the cliff's shoulder (item 17). Steps there: ss_hot 3.8, 3.2, 2.6,
+    2.2, 1.9 % (codes 2 to 7), ss_cold 3.5, 3.2, 3.0 % (codes 9 to 12) and 4.6 % (32 to 33).
+    tt and the fast corners meet 2 % where they trim (largest 1.81 % tt, 1.01 % ff_cold).
+    Cause: the 4 mV bottom step of bp_dac is still coarse against the cliff, which moves with
+    the corner (about 0.73 V at ss, below 0.70 V at ff). Not fixed in this cut; ways out: a
+    finer bottom (2 mV, more taps than 32 allow unless the top gets coarser, where ff trims),
+    or base switches that stay in strong inversion across the window.
+20. **DAC steps finer at the bottom.** bp_dac is now hand-written (F13): a 4 mV unit step
+    (rppd 2u/1u, 164 Ohm tt) repeated 1, 2, 3 or 4 times per code (codes 1 to 13, 14 to 21,
+    22 to 27, 28 to 31), window 0.746 to 0.995 VREF; the old uniform 9.7 mV steps from 0.70 V
+    would have put codes 3 % apart where tt trims (band 2 of the new line moves 1.2 to 1.9 %
+    per 4 to 12 mV there).
+21. **Ring runs slower than 10 s.** One ring run of bp_dac + bp_vcdl (about 410 MOS and 90
+    MIM in the line, 350 MOS in the DAC) took 17 to 24 s at tt near 130 MHz (three runs at a
+    time on this machine) against the 10 s budget (F8): the seven coarse units with their own
+    switches more than doubled the line's devices. Not fixed.
+22. **One operating point fell back to a transient one.** ss_cold, code 8 (tools/ring_sweep.py
+    ss_cold 0-20): gmin and source stepping both failed; its neighbours converged by gmin
+    stepping. Cause not found yet; the run is counted as failed.
