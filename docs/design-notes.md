@@ -86,9 +86,9 @@ decks, not committed).
     static inverter chains of line, taps and edge gates from an all-zero first guess; no option
     tried (itl1, gminsteps, gmin, rshunt, abstol) helped. Fix: the deck gives the line's static
     state as `.nodeset` (TRIG low: lin and every cell output low, the inner inverter outputs
-    and lb high); the operating point then converges by dynamic gmin stepping. In the committed
-    sweep runs one run in 61 still used source stepping (ss_hot, code 33); none fell back to a
-    transient operating point.
+    and lb high); the operating point then converges by dynamic gmin stepping. Of the 206 ring runs
+    of tools/ring_sweep.py over the five corners, one still used source stepping (ss_hot, code
+    33) and one fell back to a transient operating point (item 22).
 16. **Fine span collapsed in the slow bands.** With additive coarse units (a transmission gate
     and a MIM to VSS) the absolute fine span of a band shrank as the coarse load slowed the
     edges (the slower edge sees the base MIM even through a weak switch): ideal VCTRL 0.70 to
@@ -133,3 +133,17 @@ decks, not committed).
 22. **One operating point fell back to a transient one.** ss_cold, code 8 (tools/ring_sweep.py
     ss_cold 0-20): gmin and source stepping both failed; its neighbours converged by gmin
     stepping. Cause not found yet; the run is counted as failed.
+23. **DAC bench's operating point failed at ss_cold.** benches/dac_settle.sp starts with EN
+    low; at ss_cold gmin and source stepping failed and the transient operating point stopped
+    with 'timestep too small' (tools/hsim.py ss_cold). Every node has a DC path in that state
+    (string to VSS, VCTRL by its pull-down). Fix: the bench gives the power-down state as
+    `.nodeset` (VCTRL at VSS, enb high, en low): operating point by dynamic gmin stepping;
+    settling 28.8 ns after EN, 3.1 ns up and 25.4 ns down (31 -> 0), 43.8 ns with twice the
+    load (ss_cold); tt 23.4 / 2.6 / 22.2 ns.
+24. **Idle history grew to 3.3 %.** benches/vcdl_idle.sp at tt, code 97 (D = 1, VCTRL 0.747 V):
+    cell delay 0.798 ns; the falling edge 4 ns after a rising one is 3.3 % faster than after
+    10 ns or 10 us (rising edges within 0.6 %), against 1 % (R5). Cause: the weak switches
+    (unit 0.3u/1u, base b 0.3u/0.3u) near the bottom of the window do not return their nodes
+    to VSS within 4 ns; they were made weak to keep the slow bands overlapping (item 16).
+    Not fixed: the ring (half-periods of about 4 ns near f_ring*) calibrates the short-idle
+    delay while a wavelet after a long idle sees the other.
