@@ -2,12 +2,13 @@
 # Every target runs from the project's root. Simulations use one ngspice thread each.
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/bospulse.toml
 CORNER ?= tt
 BENCH ?= pulse
 JOBS ?= 4
 
-.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy clean
+.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy layout clean
 
 help:
 	@echo "make pulse              trim at tt and one wavelet of each edge: f0, Vpp, bandwidth, code"
@@ -20,6 +21,7 @@ help:
 	@echo "make crossings          each block's shortest bench at the crossings (outside CI)"
 	@echo "make mismatch           pulse at tt on 30 mismatch samples (outside CI)"
 	@echo "make accuracy           F12: ring and wavelets at tt with 4x smaller time steps"
+	@echo "make layout             draw the core bp_vcdl with the kit's PCells: build/layout/bp_vcdl.gds"
 
 test: unit signoff
 
@@ -63,6 +65,10 @@ mismatch:
 
 accuracy:
 	$(PYTHON) scripts/bp_bench.py accuracy --corner tt
+
+# The core's layout: a klayout.db script run by KLayout with the kit's PCell library (SG13_dev).
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bp_vcdl.py
 
 clean:
 	rm -rf build
