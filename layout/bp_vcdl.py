@@ -20,9 +20,21 @@ import klayout.db as db
 ROOT = os.getcwd()
 OUT = os.path.join(ROOT, "build", "layout", "bp_vcdl.gds")
 
-# Units per coarse bit of one loaded inverter: unit i is switched by bit UNITS[i].
+# The schematic drawn (spice/bp_vcdl.spice): the coarse bit of each unit of a loaded inverter,
+# and whether the plates have tie-down nMOS (base plates on enb, unit plates on the unit's onb).
 UNITS = [0, 1, 1]
+TIE = False
 NBITS = max(UNITS) + 1
+
+
+def check_schematic():
+    """Stop when the schematic has other units or ports than the constants above."""
+    text = open(os.path.join(ROOT, "spice", "bp_vcdl.spice")).read().lower()
+    half = text.split(".subckt bp_vcdl_half")[1].split(".ends")[0]
+    bits = [int(line.split()[2][1:]) for line in half.splitlines() if line.strip().endswith("bp_vcdl_unit")]
+    tie = " enb " in half.splitlines()[0] + " "
+    if bits != UNITS or tie != TIE:
+        raise SystemExit("spice/bp_vcdl.spice has units %s, tie-downs %s: set UNITS and TIE" % (bits, tie))
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -85,7 +97,12 @@ class Pen:
 RAIL = 0.45          # VSS rail half height
 YN = 0.95            # nMOS Activ bottom
 YGN = 2.45           # nMOS gate contacts (0.5 above the widest nMOS, 1.0 um)
-NT = 14              # channel tracks
+# main-band track rows, bottom up: nMOS-gate buses, the half's own nets, pMOS-gate buses (a
+# column's nMOS stubs end below its pMOS stubs unless they share a net)
+ROWS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)] + \
+    ["in_", "xba", "xbb", "out"] + ["y%d" % i for i in range(len(UNITS))] + ["c%db" % b for b in range(NBITS)]
+R = {net: i for i, net in enumerate(ROWS)}
+NT = len(ROWS)       # channel tracks
 TY = [2.95 + 0.6 * i for i in range(NT)]   # Metal3 track centres, 0.3 wide at 0.6 pitch
 YGP = TY[-1] + 0.5   # pMOS gate contacts
 YPT = YGP + 0.5 + 2.4                      # pMOS Activ top (the widest pMOS is 2.4 um)
@@ -166,19 +183,16 @@ def nand2(pen, x, a, b, y, nint, tr):
 
 
 # ---- the loaded inverter (half of a delay cell) ----
-WH = 12.8            # pitch of the halves
-# main-band track rows: buses first (whole row), then the half's own nets
-R = dict(vctrl=0, in_=3, xba=4, xbb=5, out=6, c0b=10)
-for b in range(NBITS):
-    R["c%d" % b] = 1 + b
-    R["c%db" % b] = 10 + b
-YROWS = [7 + i for i in range(len(UNITS))]
+# device columns: inverter, base switches (and tie-downs), then per unit its transmission gate
+# (and tie-down); 1.7 um a column, 1.97 for the 0.4 um switch
+XINV, XSBA, XSBB = 0.5, 2.2, 3.9
+XPDA, XPDB = 5.9, 7.6
+XU0 = 9.3 if TIE else 5.9
+XUC = [XU0 + (3.4 if TIE else 1.7) * i for i in range(len(UNITS))]
+WH = max(12.8, XUC[-1] + (3.4 if TIE else 1.7) + 0.6)    # pitch of the halves
 XU = [0.45 + 1.65 + 4.2 * i for i in range(len(UNITS))]   # unit capacitor centres
 XOUT, XBA, XBB = 4.0, 1.2, 8.0                            # risers: out, base plates a and b
-XTAP = 11.5                                               # riser of a cell output to its tap slot
-# device columns: inverter; base switches; units (transmission gates)
-XINV, XSBA, XSBB = 0.5, 2.2, 3.9
-XUC = [5.9 + 1.7 * i for i in range(len(UNITS))]
+XTAP = WH - 1.3                                           # riser of a cell output to its tap slot
 
 
 def caps(pen, dummy):
@@ -208,7 +222,7 @@ def caps(pen, dummy):
         pen.box("m5", 0.3, y0 - 0.1, WH, y0 + 14.32)
     else:
         for (x, y), net in zip(ends, ["out", "xba", "xbb"] + ["y%d" % i for i in range(len(UNITS))]):
-            row = R[net] if net in R else YROWS[int(net[1:])]
+            row = R[net]
             riser(pen, x, TY[row], y)
             pen.via(3, x, TY[row])
             pen.sq("v4", x, y, 0.095)
@@ -216,17 +230,21 @@ def caps(pen, dummy):
 
 def half(cell, dummy=False):
     pen = Pen(cell)
-    tr = dict(R)
-    tr.update({"y%d" % i: r for i, r in enumerate(YROWS)})
+    tr = R
     def N(net, kind):
         return RAILNET[kind] if dummy else net
     mos(pen, "n", XINV, 0.6, 0.13, "VSS", N("out", "n"), N("in_", "n"), tr)
     mos(pen, "p", XINV, 1.5, 0.13, "VDD", N("out", "p"), N("in_", "p"), tr)
     mos(pen, "n", XSBA, 0.66, 0.13, "VSS", N("xba", "n"), N("vctrl", "n"), tr)
     mos(pen, "n", XSBB, 0.3, 0.4, "VSS", N("xbb", "n"), N("vctrl", "n"), tr)
+    if TIE:
+        mos(pen, "n", XPDA, 0.3, 0.13, "VSS", N("xba", "n"), N("enb", "n"), tr)
+        mos(pen, "n", XPDB, 0.3, 0.13, "VSS", N("xbb", "n"), N("enb", "n"), tr)
     for i, (xc, bit) in enumerate(zip(XUC, UNITS)):
         mos(pen, "n", xc, 1.0, 0.13, N("out", "n"), N("y%d" % i, "n"), N("c%d" % bit, "n"), tr)
         mos(pen, "p", xc, 2.0, 0.13, N("out", "p"), N("y%d" % i, "p"), N("c%db" % bit, "p"), tr)
+        if TIE:
+            mos(pen, "n", xc + 1.7, 0.3, 0.13, "VSS", N("y%d" % i, "n"), N("c%db" % bit, "n"), tr)
     caps(pen, dummy)
     if dummy:
         return
@@ -237,10 +255,11 @@ def half(cell, dummy=False):
     riser(pen, 0.0, TY[R["in_"]], TY[R["out"]])
     pen.via(3, 0.0, TY[R["out"]])
     track(pen, R["out"], XINV + 0.66, WH + 0.3)
-    track(pen, R["xba"], XBA, XSBA + 0.66)
-    track(pen, R["xbb"], XSBB + 0.93, XBB)
+    track(pen, R["xba"], XBA, (XPDA if TIE else XSBA) + 0.66)
+    track(pen, R["xbb"], XSBB + 0.93, max(XBB, XPDB + 0.66 if TIE else 0))
     for i, (xc, xu) in enumerate(zip(XUC, XU)):
-        track(pen, YROWS[i], xc + 0.66, xu)
+        ends = [xc + 0.66, xu] + ([xc + 1.7 + 0.66] if TIE else [])
+        track(pen, R["y%d" % i], min(ends), max(ends))
 
 
 # ---- tap slot: tap buffer (complement then true) and the phantom inverter ----
@@ -284,47 +303,54 @@ def build():
     tapslot(tc)
     main, tap = Pen(top), Pen(top, flip=True)
 
-    # ---- left end: coarse-line buffers, ring select, mux (main band) ----
+    # ---- left end: coarse-line buffers, (enb), ring select, mux (main band) ----
+    # logic nets borrow rows that the halves use only further right
     XL = 1.0
-    col = [XL + 1.7 * i for i in range(13)]
-    tr = dict(R, CS0=1, CS1=2, RING=3, EN=4, TRIG=5, selb=7, ns1=6, sel=8, m1=9, nm1=3,
-              lb=4, m2=5, nm2=3, lin=6, nm3=4)
-    if NBITS > 2:
-        raise SystemExit("draw the CS2 buffers before a third coarse bit")
-    inv(main, col[0], "CS0", "c0b", 0.5, 1.2, tr)
-    inv(main, col[1], "c0b", "c0", 0.5, 1.2, tr)
-    inv(main, col[2], "CS1", "c1b", 0.5, 1.2, tr)
-    inv(main, col[3], "c1b", "c1", 0.5, 1.2, tr)
-    nand2(main, col[4], "RING", "EN", "selb", "ns1", tr)
-    inv(main, col[6], "selb", "sel", 0.5, 1.2, tr)
-    nand2(main, col[7], "TRIG", "selb", "m1", "nm1", tr)
-    nand2(main, col[9], "lb", "sel", "m2", "nm2", tr)
-    nand2(main, col[11], "m1", "m2", "lin", "nm3", tr)
-    S, D, G = 0.15, 0.66, 1.2
-    X0 = col[12] + 2.5                     # left dummy
+    ncol = 2 * NBITS + (1 if TIE else 0) + 9
+    col = [XL + 1.7 * i for i in range(ncol)]
+    X0 = col[-1] + 2.5                     # left dummy
     XC = [X0 + WH * (1 + 2 * k) for k in range(5)]   # cell origins
     XEND = X0 + WH * 12                    # right end of the right dummy
+    tr = dict(R, EN=R["in_"], RING=R["xba"], TRIG=R["xbb"], selb=R["y0"], ns1=R["out"], sel=R["y1"],
+              m1=R["y2"], nm1=R["in_"], lb=R["xba"], m2=R["xbb"], nm2=R["in_"], lin=R["out"], nm3=R["xba"])
+    S, D, G = 0.15, 0.66, 1.2
+    ports = []
+    for b in range(NBITS):
+        tr["CS%d" % b] = R["c%d" % b]
+        inv(main, col[2 * b], "CS%d" % b, "c%db" % b, 0.5, 1.2, tr)
+        inv(main, col[2 * b + 1], "c%db" % b, "c%d" % b, 0.5, 1.2, tr)
+        ports.append(("CS%d" % b, col[2 * b] + G))
+        track(main, R["c%db" % b], col[2 * b] + D, XEND)      # buses run the whole row
+        track(main, R["c%d" % b], col[2 * b + 1] + D, XEND)
+    c = 2 * NBITS
+    if TIE:
+        inv(main, col[c], "EN", "enb", 0.5, 1.2, tr)
+        track(main, R["enb"], col[c] + D, XEND)
+        c += 1
+    csel, cm1, cm2, cm3 = c, c + 3, c + 5, c + 7
+    nand2(main, col[csel], "RING", "EN", "selb", "ns1", tr)
+    inv(main, col[csel + 2], "selb", "sel", 0.5, 1.2, tr)
+    nand2(main, col[cm1], "TRIG", "selb", "m1", "nm1", tr)
+    nand2(main, col[cm2], "lb", "sel", "m2", "nm2", tr)
+    nand2(main, col[cm3], "m1", "m2", "lin", "nm3", tr)
     XE = 0.0
-    for name, row, xg in (("CS0", 1, col[0] + G), ("CS1", 2, col[2] + G), ("RING", 3, col[4] + G),
-                          ("EN", 4, col[5] + G), ("TRIG", 5, col[7] + G)):
-        track(main, row, XE + 0.2, xg)
-        main.text("m3", XE + 0.2, TY[row], name)
+    ports += [("RING", col[csel] + G), ("EN", col[csel + 1] + G), ("TRIG", col[cm1] + G)]
+    for name, xg in ports:
+        track(main, tr[name], XE + 0.2, xg)
+        main.text("m3", XE + 0.2, TY[tr[name]], name)
     track(main, R["vctrl"], XE + 0.2, XEND)
     main.text("m3", XE + 0.2, TY[R["vctrl"]], "VCTRL")
-    for b, (xb, xt) in enumerate(((col[0], col[1]), (col[2], col[3]))):
-        track(main, R["c%db" % b], xb + D, XEND)
-        track(main, R["c%d" % b], xt + D, XEND)
-    track(main, tr["selb"], col[4] + D, col[8] + G)
-    track(main, tr["ns1"], col[4] + S, col[5] + D)
-    track(main, tr["sel"], col[6] + D, col[10] + G)
-    track(main, tr["m1"], col[7] + D, col[11] + G)
-    track(main, tr["nm1"], col[7] + S, col[8] + D)
-    xlb = col[9] + 1.6
-    track(main, tr["lb"], col[9] + G, xlb)
-    track(main, tr["m2"], col[9] + D, col[12] + G)
-    track(main, tr["nm2"], col[9] + S, col[10] + D)
-    track(main, tr["nm3"], col[11] + S, col[12] + D)
-    track(main, tr["lin"], col[11] + D, X0 + WH + 0.3)   # into C0's first half (its jumper)
+    track(main, tr["selb"], col[csel] + D, col[cm1 + 1] + G)
+    track(main, tr["ns1"], col[csel] + S, col[csel + 1] + D)
+    track(main, tr["sel"], col[csel + 2] + D, col[cm2 + 1] + G)
+    track(main, tr["m1"], col[cm1] + D, col[cm3] + G)
+    track(main, tr["nm1"], col[cm1] + S, col[cm1 + 1] + D)
+    xlb = col[cm2] + 1.6
+    track(main, tr["lb"], col[cm2] + G, xlb)
+    track(main, tr["m2"], col[cm2] + D, col[cm3 + 1] + G)
+    track(main, tr["nm2"], col[cm2] + S, col[cm2 + 1] + D)
+    track(main, tr["nm3"], col[cm3] + S, col[cm3 + 1] + D)
+    track(main, tr["lin"], col[cm3] + D, X0 + WH + 0.3)   # into C0's first half (its jumper)
 
     # ---- the row: dummy, ten halves, dummy ----
     for i in range(12):
@@ -351,10 +377,17 @@ def build():
         tap.text("m4", XC[k] + XPIN_TB, YPIN - 0.15, "T%dB" % (k + 1))
     # C4: its phantom column drives lb (the loopback); a cell-input phantom and RING_OUT follow
     x4 = XC[4]
-    track(tap, TR_T["ph"], x4 + XPH + 0.66, x4 + XPH + 1.3)
-    tap.via(3, x4 + XPH + 1.3, TY[TR_T["ph"]])
-    riser(tap, x4 + XPH + 1.3, TY[TR_T["ph"]], TY[TR_T["lb"]])
-    tap.via(3, x4 + XPH + 1.3, TY[TR_T["lb"]])
+    xj = x4 + XPH + 0.66                  # on the drain stub, away from the T5/T5B risers
+    track(tap, TR_T["ph"], xj, x4 + XPH + 0.66)
+    tap.via(3, xj, TY[TR_T["ph"]])
+    riser(tap, xj, TY[TR_T["ph"]], TY[TR_T["lb"]])
+    tap.via(3, xj, TY[TR_T["lb"]])
+    # n4 gets the wire of a next cell's input (jumper and 'in' track) as n0..n3 have
+    xd = X0 + 11 * WH
+    track(main, R["in_"], xd - 0.3, xd + XINV + 1.2)
+    main.via(3, xd, TY[R["in_"]])
+    riser(main, xd, TY[R["in_"]], TY[R["out"]])
+    main.via(3, xd, TY[R["out"]])
     xph4, xro = x4 + 2 * WH + 0.6, x4 + 2 * WH + 2.6
     inv(tap, xph4, "in_", "ph", 0.6, 1.5, TR_T)
     track(tap, TR_T["in_"], x4 + 2 * WH - 0.2, xph4 + G)
@@ -383,6 +416,7 @@ def build():
     return top
 
 
+check_schematic()
 top = build()
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
