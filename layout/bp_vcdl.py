@@ -1,19 +1,20 @@
 # bp_vcdl layout: the delay line core of bospulse drawn with the kit's PCells (SG13_dev).
 #
-# Run from the project root:
+# Run from the project root (`make layout`):
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bp_vcdl.py
 # Writes build/layout/bp_vcdl.gds (top cell bp_vcdl).
 #
 # Floor plan (um). Two device bands share one VSS rail at y = 0:
-#   main band (y > 0): VSS rail, nMOS row, channel of Metal3 tracks, pMOS row, VDD rail; above it
-#     the MIM capacitors of each loaded inverter. From the left: the mux, select and coarse-line
-#     buffers, a dummy half, the ten halves of C0..C4 (all one cell, one orientation), a dummy half.
+#   main band (y > 0): VSS rail, nMOS row, a short channel, pMOS row, VDD rail; above it the MIM
+#     capacitors of each loaded inverter. From the left: ring select and mux, (enb), coarse-line
+#     buffers, a dummy half, the ten halves of C0..C4 (one cell, one orientation), a dummy half.
 #   tap band (y < 0, the same band mirrored): one tap slot under each cell (tap buffer and
-#     phantom), the loopback and RING_OUT; T/TB pins on Metal4 at the bottom edge.
-# Wiring rules of the whole block: Metal1 inside devices and rails, Metal2 vertical stubs from a
-# device terminal to its track, Metal3 horizontal tracks (the control buses VCTRL, CS.. run the
-# whole row so that every cell sees them alike), Metal4 vertical risers between tracks, bands and
-# capacitor plates, Metal5/TopMetal1 the MIM plates.
+#     phantom), the loopback and RING_OUT; input and tap pins on Metal4 at the bottom edge.
+# Wiring: Metal1 inside devices and rails; Metal2 vertical stubs from a terminal to its track;
+# Metal3 horizontal tracks; Metal4 vertical risers; Metal5/TopMetal1 the MIM plates. The buses
+# (VCTRL, enb, the CS lines) run over the device rows the whole length of the row, so every cell
+# sees them alike; only each half's own nets (in, out, base plates) use the channel, which keeps
+# the cell nodes short: their wiring is the delay line's largest parasitic.
 import os
 import klayout.db as db
 
@@ -28,13 +29,14 @@ NBITS = max(UNITS) + 1
 
 
 def check_schematic():
-    """Stop when the schematic has other units or ports than the constants above."""
+    """Stop when the schematic has other units or tie-downs than the constants above."""
     text = open(os.path.join(ROOT, "spice", "bp_vcdl.spice")).read().lower()
     half = text.split(".subckt bp_vcdl_half")[1].split(".ends")[0]
     bits = [int(line.split()[2][1:]) for line in half.splitlines() if line.strip().endswith("bp_vcdl_unit")]
     tie = " enb " in half.splitlines()[0] + " "
     if bits != UNITS or tie != TIE:
         raise SystemExit("spice/bp_vcdl.spice has units %s, tie-downs %s: set UNITS and TIE" % (bits, tie))
+
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -59,10 +61,12 @@ def g(v):
 
 
 class Pen:
-    """Draws into a cell in a frame shifted by (x0, y0) and, for the tap band, mirrored in y."""
+    """Draws into a cell in a frame shifted by (x0, y0) and, for the tap band, mirrored in y.
+    Keeps the Metal2 stubs it drew, by net, to refuse two nets on one x (see check)."""
 
     def __init__(self, cell, x0=0.0, y0=0.0, flip=False):
         self.c, self.x0, self.y0, self.f = cell, x0, y0, flip
+        self.stubs = []
 
     def Y(self, y):
         return self.y0 - y if self.f else self.y0 + y
@@ -83,38 +87,55 @@ class Pen:
     def via(self, n, x, y, pad=0.145):
         # via n joins metal n and n+1 (n = 1..4); 0.19 um cut, 0.29 um pads (0.4 where a pad
         # stands alone, for the minimum metal area)
-        lo, hi = ("m%d" % n, "m%d" % (n + 1))
-        self.sq(lo, x, y, pad)
+        self.sq("m%d" % n, x, y, pad)
         self.sq("v%d" % n, x, y, 0.095)
-        self.sq(hi, x, y, pad)
+        self.sq("m%d" % (n + 1), x, y, pad)
 
     def text(self, lay, x, y, s):
         self.c.shapes(L[lay + "t"]).insert(db.DText(s, db.DTrans(db.DVector(g(self.x0 + x), g(self.Y(y))))))
         self.sq(lay + "p", x, y, 0.1)
+
+    def check(self):
+        """Two Metal2 stubs of different nets closer than 0.21 um would short or break DRC."""
+        s = sorted(self.stubs)
+        for i, (xa, ya0, ya1, na) in enumerate(s):
+            for xb, yb0, yb1, nb in s[i + 1:]:
+                if xb - xa >= 0.5:
+                    break
+                if na != nb and yb0 < ya1 + 0.21 and ya0 < yb1 + 0.21:
+                    raise SystemExit("%s: stubs of %s and %s meet at x %.3f" % (self.c.name, na, nb, xa))
 
 
 # ---- band geometry (band frame: VSS rail centred on y = 0, devices above) ----
 RAIL = 0.45          # VSS rail half height
 YN = 0.95            # nMOS Activ bottom
 YGN = 2.45           # nMOS gate contacts (0.5 above the widest nMOS, 1.0 um)
-# main-band track rows, bottom up: nMOS-gate buses, the half's own nets, pMOS-gate buses (a
-# column's nMOS stubs end below its pMOS stubs unless they share a net)
-ROWS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)] + \
-    ["in_", "xba", "xbb", "out"] + ["y%d" % i for i in range(len(UNITS))] + ["c%db" % b for b in range(NBITS)]
-R = {net: i for i, net in enumerate(ROWS)}
-NT = len(ROWS)       # channel tracks
-TY = [2.95 + 0.6 * i for i in range(NT)]   # Metal3 track centres, 0.3 wide at 0.6 pitch
+# Track rows, bottom up: four over the nMOS row, the channel, three between the pMOS row and
+# the VDD rail. The main band puts its nMOS-gate buses first, then the half's own nets, and its
+# pMOS-gate buses above the pMOS row, clear of the transmission gates' drains; the tap band uses
+# the channel.
+NBUS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
+LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
+PBUS = ["c%db" % b for b in range(NBITS)]
+NC = max(len(NBUS) - 4, 0) + len(LOCAL) if len(NBUS) > 4 else len(LOCAL)
+NC = max(NC, 6)                                 # the tap band needs six channel rows
+TY = [0.45, 1.05, 1.65, 2.25] + [2.95 + 0.6 * i for i in range(NC)]
 YGP = TY[-1] + 0.5   # pMOS gate contacts
-YPT = YGP + 0.5 + 2.4                      # pMOS Activ top (the widest pMOS is 2.4 um)
-VDD0, VDD1 = YPT + 0.8, YPT + 1.8          # VDD rail, holds the 1 um ntap1
-NW0, NW1 = YGP + 0.1, VDD1 + 0.4           # NWell strip
+YPT = YGP + 0.5 + 2.4                           # pMOS Activ top (the widest pMOS is 2.4 um)
+TY += [YPT + 0.25 + 0.6 * i for i in range(3)]
+VDD0, VDD1 = YPT + 0.8, YPT + 1.8               # VDD rail, holds the 1 um ntap1
+NW0, NW1 = YGP + 0.1, VDD1 + 0.4                # NWell strip
 YC = NW1 + 0.45      # bottom of the capacitor region
+R = {net: i for i, net in enumerate(NBUS + (["-"] * (4 - len(NBUS)) if len(NBUS) < 4 else []) + LOCAL)}
+R.update({net: 4 + NC + i for i, net in enumerate(PBUS)})
+R.pop("-", None)
 RAILNET = {"n": "VSS", "p": "VDD"}
 
 
-def mos(pen, kind, x, w, l, S, D, G, tr):
+def mos(pen, kind, x, w, l, S, D, G, tr, lift=()):
     """One transistor with its origin at x. S, D, G: 'VSS'/'VDD' (to the rail) or a net whose
-    track row is tr[net]. Returns the x of its gate contact."""
+    track row is tr[net]; a net in lift gets a via stack up to Metal4 instead of a stub.
+    Returns the x of its gate contact."""
     wpc = 0.68 + l
     xs, xd = x + 0.15, x + wpc - 0.15
     xg = xd + 0.54
@@ -138,26 +159,37 @@ def mos(pen, kind, x, w, l, S, D, G, tr):
             else:
                 pen.box("m1", xt - 0.08, YPT - 0.1, xt + 0.08, VDD0 + 0.05)
         else:
-            yv = yend + inward * 0.145
             pen.box("m1", xt - 0.155, yend, xt + 0.155, yend + inward * 0.31)
-            stub(pen, xt, yv, tr[net])
+            yv = yend + inward * 0.145
+            if net in lift:
+                for n_ in (1, 2, 3):
+                    pen.sq("v%d" % n_, xt, yv, 0.095)
+                    pen.box("m%d" % (n_ + 1), xt - 0.145, yv - 0.25, xt + 0.145, yv + 0.25)
+                pen.stubs.append((xt, yv - 0.105, yv + 0.105, net))
+            else:
+                stub(pen, xt, yv, tr[net], net)
     if G in ("VSS", "VDD"):
         assert G == RAILNET[kind]
         yr = 0.0 if n else (VDD0 + VDD1) / 2
         pen.sq("v1", xg, ygc, 0.095)
         pen.box("m2", xg - 0.145, min(ygc, yr) - 0.145, xg + 0.145, max(ygc, yr) + 0.145)
         pen.via(1, xg, yr)
+        pen.stubs.append((xg, min(ygc, yr), max(ygc, yr), G))
     else:
-        stub(pen, xg, ygc, tr[G])
+        stub(pen, xg, ygc, tr[G], G)
     return xg
 
 
-def stub(pen, x, y, row):
+def stub(pen, x, y, row, net):
     """Metal2 from a Via1 at (x, y) to the track row, with its Via2."""
     yt = TY[row]
+    lo, hi = min(y, yt), max(y, yt)
+    if hi - lo < 0.3:                 # Metal2 minimum area (0.144 um2) on a short stub
+        lo, hi = (lo - 0.3, hi) if yt < y else (lo, hi + 0.3)
     pen.via(1, x, y)
-    pen.box("m2", x - 0.145, min(y, yt) - 0.145, x + 0.145, max(y, yt) + 0.145)
+    pen.box("m2", x - 0.145, lo - 0.145, x + 0.145, hi + 0.145)
     pen.via(2, x, yt)
+    pen.stubs.append((x, lo, hi, net))
 
 
 def track(pen, row, xa, xb):
@@ -184,21 +216,27 @@ def nand2(pen, x, a, b, y, nint, tr):
 
 # ---- the loaded inverter (half of a delay cell) ----
 # device columns: inverter, base switches (and tie-downs), then per unit its transmission gate
-# (and tie-down); 1.7 um a column, 1.97 for the 0.4 um switch
+# (and tie-down). A unit's plate node leaves the nMOS on a short stub to the channel's lowest
+# row (yv) and runs on Metal4 from there, through the pMOS drain's via stack, to its capacitor:
+# it never runs beside the long 'out' stubs on Metal2, which couple it to the cell node.
 XINV, XSBA, XSBB = 0.5, 2.2, 3.9
 XPDA, XPDB = 5.9, 7.6
-XU0 = 9.3 if TIE else 5.9
-XUC = [XU0 + (3.4 if TIE else 1.7) * i for i in range(len(UNITS))]
-WH = max(12.8, XUC[-1] + (3.4 if TIE else 1.7) + 0.6)    # pitch of the halves
-XU = [0.45 + 1.65 + 4.2 * i for i in range(len(UNITS))]   # unit capacitor centres
-XOUT, XBA, XBB = 4.0, 1.2, 8.0                            # risers: out, base plates a and b
-XTAP = WH - 1.3                                           # riser of a cell output to its tap slot
+UP = 3.4 if TIE else 2.1                         # unit pitch: twice it clears a 3.3 um MIM
+XUC = [(9.3 if TIE else 5.9) + UP * i for i in range(len(UNITS))]
+WH = max(12.8, XUC[-1] + UP + 0.6)               # pitch of the halves
+XU = [x + 0.66 for x in XUC]                     # unit capacitor centres = plate risers
+XOUT, XBA, XBB = 4.0, 1.2, (8.0 if TIE else 7.6)  # risers: out, base plates a and b
+XTAP = WH - 1.3                                  # riser of a cell output to its tap slot
+# capacitor rows above YC: out island, base caps, units of even index, units of odd index
+YBASE, YUA, YUB = 1.8, 8.2, 15.29                # bottoms of the Metal5 plates and sheets
+YTOP = YUB + 6.12                                # top of the odd units' islands
 
 
 def caps(pen, dummy):
     """Base section (two 4.9u MIMs, top plates = out) and the coarse units (3.3u MIMs, bottom
-    plates on the VSS Metal5 sheet). Each top plate reaches Metal5 through a TopMetal1 tab and a
-    TopVia1 on its own Metal5 island outside the plate; Metal4 risers take the nets down."""
+    plates on VSS Metal5 sheets, two staggered rows). Each top plate reaches Metal5 through a
+    TopMetal1 tab and a TopVia1 on its own Metal5 island outside the plate; Metal4 risers take
+    the nets down."""
     big, small = pcell("cmim", w="4.9u", l="4.9u"), pcell("cmim", w="3.3u", l="3.3u")
     y0 = YC
     # out island below the base plates
@@ -206,31 +244,34 @@ def caps(pen, dummy):
     pen.box("tv1", XOUT - 0.21, y0 + 0.7, XOUT + 0.21, y0 + 1.12)
     pen.box("tm1", XOUT - 0.82, y0 + 0.28, XOUT + 0.82, y0 + 3.2)
     # base caps a and b (MIM at x 0.9 and 7.3), one TopMetal1 sheet over both
-    pen.put(big, 0.9, y0 + 2.4)
-    pen.put(big, 7.3, y0 + 2.4)
-    pen.box("tm1", 1.46, y0 + 2.96, 11.64, y0 + 6.74)
-    # unit caps on a VSS Metal5 sheet, islands above it
-    pen.box("m5", 0.0, y0 + 8.2, WH, y0 + 12.7)
-    for xu in XU:
-        pen.put(small, xu - 1.65, y0 + 8.8)
-        pen.box("m5", xu - 0.31, y0 + 13.0, xu + 0.31, y0 + 14.32)
-        pen.box("tv1", xu - 0.21, y0 + 13.8, xu + 0.21, y0 + 14.22)
-        pen.box("tm1", xu - 0.82, y0 + 11.5, xu + 0.82, y0 + 14.64)
-    ends = [(XOUT, y0 + 0.045), (XBA, y0 + 2.0), (XBB, y0 + 2.0)] + [(xu, y0 + 13.145) for xu in XU]
+    pen.put(big, 0.9, y0 + YBASE + 0.6)
+    pen.put(big, 7.3, y0 + YBASE + 0.6)
+    pen.box("tm1", 1.46, y0 + YBASE + 1.16, 11.64, y0 + YBASE + 4.94)
+    ends = [(XOUT, y0 + 0.045, "out"), (XBA, y0 + YBASE + 0.2, "xba"), (XBB, y0 + YBASE + 0.2, "xbb")]
+    # units on two VSS sheets, each with its islands above it
+    for ys in (YUA, YUB):
+        pen.box("m5", 0.0, y0 + ys, WH, y0 + ys + 4.5)
+    for i, xu in enumerate(XU):
+        ys = y0 + (YUA if i % 2 == 0 else YUB)
+        pen.put(small, xu - 1.65, ys + 0.6)
+        pen.box("m5", xu - 0.31, ys + 4.8, xu + 0.31, ys + 6.12)
+        pen.box("tv1", xu - 0.21, ys + 5.6, xu + 0.21, ys + 6.02)
+        pen.box("tm1", xu - 0.82, ys + 3.3, xu + 0.82, ys + 6.44)
+        ends.append((xu, ys + 4.945, "yv"))
     if dummy:
-        # a dummy's plates all join the VSS sheet in one Metal5 area
-        pen.box("m5", 0.3, y0 - 0.1, WH, y0 + 14.32)
-    else:
-        for (x, y), net in zip(ends, ["out", "xba", "xbb"] + ["y%d" % i for i in range(len(UNITS))]):
-            row = R[net]
-            riser(pen, x, TY[row], y)
-            pen.via(3, x, TY[row])
-            pen.sq("v4", x, y, 0.095)
+        # a dummy's plates all join the VSS sheets in one Metal5 area
+        pen.box("m5", 0.3, y0 - 0.1, WH, y0 + YTOP)
+        return
+    for x, y, net in ends:
+        riser(pen, x, TY[R[net]], y)
+        pen.via(3, x, TY[R[net]])
+        pen.sq("v4", x, y, 0.095)
 
 
 def half(cell, dummy=False):
     pen = Pen(cell)
     tr = R
+
     def N(net, kind):
         return RAILNET[kind] if dummy else net
     mos(pen, "n", XINV, 0.6, 0.13, "VSS", N("out", "n"), N("in_", "n"), tr)
@@ -241,10 +282,15 @@ def half(cell, dummy=False):
         mos(pen, "n", XPDA, 0.3, 0.13, "VSS", N("xba", "n"), N("enb", "n"), tr)
         mos(pen, "n", XPDB, 0.3, 0.13, "VSS", N("xbb", "n"), N("enb", "n"), tr)
     for i, (xc, bit) in enumerate(zip(XUC, UNITS)):
-        mos(pen, "n", xc, 1.0, 0.13, N("out", "n"), N("y%d" % i, "n"), N("c%d" % bit, "n"), tr)
-        mos(pen, "p", xc, 2.0, 0.13, N("out", "p"), N("y%d" % i, "p"), N("c%db" % bit, "p"), tr)
+        y = "y%d" % i
+        tr = dict(R, **{y: R["yv"]})
+        mos(pen, "n", xc, 1.0, 0.13, N("out", "n"), N(y, "n"), N("c%d" % bit, "n"), tr)
+        mos(pen, "p", xc, 2.0, 0.13, N("out", "p"), N(y, "p"), N("c%db" % bit, "p"), tr, lift=(y,))
         if TIE:
-            mos(pen, "n", xc + 1.7, 0.3, 0.13, "VSS", N("y%d" % i, "n"), N("c%db" % bit, "n"), tr)
+            mos(pen, "n", xc + 1.7, 0.3, 0.13, "VSS", N(y, "n"), N("c%db" % bit, "n"), tr)
+        if not dummy:
+            track(pen, R["yv"], xc + 0.46, xc + (2.36 if TIE else 0.86))
+    pen.check()
     caps(pen, dummy)
     if dummy:
         return
@@ -257,14 +303,12 @@ def half(cell, dummy=False):
     track(pen, R["out"], XINV + 0.66, WH + 0.3)
     track(pen, R["xba"], XBA, (XPDA if TIE else XSBA) + 0.66)
     track(pen, R["xbb"], XSBB + 0.93, max(XBB, XPDB + 0.66 if TIE else 0))
-    for i, (xc, xu) in enumerate(zip(XUC, XU)):
-        ends = [xc + 0.66, xu] + ([xc + 1.7 + 0.66] if TIE else [])
-        track(pen, R["y%d" % i], min(ends), max(ends))
 
 
 # ---- tap slot: tap buffer (complement then true) and the phantom inverter ----
-TR_T = dict(in_=0, tb=1, t=2, ph=3, lb=5, ro=6)
+TR_T = dict(in_=4, tb=5, t=6, ph=7, lb=8, ro=9)
 XT1, XT2, XPH = 1.0, 3.0, 5.0
+XTIN = 0.5                         # the cell output's riser: the slot sits at its foot
 XPIN_TB, XPIN_T = 7.0, 9.0        # TB and T pins: both nets' tracks run 5.34 um to their pins
 YPIN = VDD1 + 1.0                  # band-frame y of the pin ends (the block's bottom edge)
 
@@ -274,7 +318,8 @@ def tapslot(cell):
     inv(pen, XT1, "in_", "tb", 0.5, 1.2, TR_T)
     inv(pen, XT2, "tb", "t", 1.0, 2.4, TR_T)
     inv(pen, XPH, "in_", "ph", 0.5, 1.2, TR_T)
-    track(pen, TR_T["in_"], XT1 + 1.2, 2 * WH - 0.2)     # to the riser from the cell output
+    pen.check()
+    track(pen, TR_T["in_"], XTIN, XPH + 1.2)             # from the riser of the cell output
     track(pen, TR_T["tb"], XT1 + 0.66, XPIN_TB)
     track(pen, TR_T["t"], XT2 + 0.66, XPIN_T)
     track(pen, TR_T["ph"], XPH + 0.46, XPH + 0.86)
@@ -302,44 +347,48 @@ def build():
     half(dc, dummy=True)
     tapslot(tc)
     main, tap = Pen(top), Pen(top, flip=True)
+    S, D, G = 0.15, 0.66, 1.2
 
-    # ---- left end: coarse-line buffers, (enb), ring select, mux (main band) ----
-    # logic nets borrow rows that the halves use only further right
+    # ---- left end (main band): ring select and mux, (enb), coarse-line buffers ----
+    # the logic's own nets borrow rows that the halves and buses use only further right
     XL = 1.0
-    ncol = 2 * NBITS + (1 if TIE else 0) + 9
+    ncol = 9 + (1 if TIE else 0) + 2 * NBITS
     col = [XL + 1.7 * i for i in range(ncol)]
     X0 = col[-1] + 2.5                     # left dummy
     XC = [X0 + WH * (1 + 2 * k) for k in range(5)]   # cell origins
     XEND = X0 + WH * 12                    # right end of the right dummy
-    tr = dict(R, EN=R["in_"], RING=R["xba"], TRIG=R["xbb"], selb=R["y0"], ns1=R["out"], sel=R["y1"],
-              m1=R["y2"], nm1=R["in_"], lb=R["xba"], m2=R["xbb"], nm2=R["in_"], lin=R["out"], nm3=R["xba"])
-    S, D, G = 0.15, 0.66, 1.2
-    ports = []
-    for b in range(NBITS):
-        tr["CS%d" % b] = R["c%d" % b]
-        inv(main, col[2 * b], "CS%d" % b, "c%db" % b, 0.5, 1.2, tr)
-        inv(main, col[2 * b + 1], "c%db" % b, "c%d" % b, 0.5, 1.2, tr)
-        ports.append(("CS%d" % b, col[2 * b] + G))
-        track(main, R["c%db" % b], col[2 * b] + D, XEND)      # buses run the whole row
-        track(main, R["c%d" % b], col[2 * b + 1] + D, XEND)
-    c = 2 * NBITS
-    if TIE:
-        inv(main, col[c], "EN", "enb", 0.5, 1.2, tr)
-        track(main, R["enb"], col[c] + D, XEND)
-        c += 1
-    csel, cm1, cm2, cm3 = c, c + 3, c + 5, c + 7
+    XE = 0.0
+    tr = dict(R, RING=R["c0"], EN=R["c1"], TRIG=R["in_"], ns1=R["xba"], selb=R["out"], sel=R["c0b"],
+              nm1=R["xbb"], m1=R["c1b"], lb=R["c0"], nm2=R["in_"], m2=R["xba"], nm3=R["xbb"], lin=R["out"])
+    csel, cm1, cm2, cm3 = 0, 3, 5, 7
     nand2(main, col[csel], "RING", "EN", "selb", "ns1", tr)
     inv(main, col[csel + 2], "selb", "sel", 0.5, 1.2, tr)
     nand2(main, col[cm1], "TRIG", "selb", "m1", "nm1", tr)
     nand2(main, col[cm2], "lb", "sel", "m2", "nm2", tr)
     nand2(main, col[cm3], "m1", "m2", "lin", "nm3", tr)
-    XE = 0.0
-    ports += [("RING", col[csel] + G), ("EN", col[csel + 1] + G), ("TRIG", col[cm1] + G)]
-    for name, xg in ports:
-        track(main, tr[name], XE + 0.2, xg)
-        main.text("m3", XE + 0.2, TY[tr[name]], name)
-    track(main, R["vctrl"], XE + 0.2, XEND)
+    c = 9
+    pins = [("RING", col[csel] + G), ("EN", col[csel + 1] + G), ("TRIG", col[cm1] + G)]
+    if TIE:
+        inv(main, col[c], "EN", "enb", 0.5, 1.2, tr)
+        track(main, R["enb"], col[c] + D, XEND - 0.6)
+        track(main, tr["EN"], col[csel + 1] + G, col[c] + G)
+        c += 1
+    for b in range(NBITS):
+        tr["CS%d" % b] = R["yv"]
+        inv(main, col[c], "CS%d" % b, "c%db" % b, 0.5, 1.2, tr)
+        inv(main, col[c + 1], "c%db" % b, "c%d" % b, 0.5, 1.2, tr)
+        track(main, R["c%db" % b], col[c] + D, XEND - 0.6)      # buses run the whole row
+        track(main, R["c%d" % b], col[c + 1] + D, XEND - 0.6)
+        pins.append(("CS%d" % b, col[c] + G))
+        c += 2
+    main.check()
+    track(main, R["vctrl"], XE + 0.2, XEND - 0.6)
     main.text("m3", XE + 0.2, TY[R["vctrl"]], "VCTRL")
+    for name, xg in pins:                  # inputs: Metal4 pins at the bottom edge
+        track(main, tr[name], xg, xg + 0.5)
+        main.via(3, xg + 0.5, TY[tr[name]])
+        riser(main, xg + 0.5, TY[tr[name]], -YPIN)
+        main.text("m4", xg + 0.5, -YPIN + 0.15, name)
     track(main, tr["selb"], col[csel] + D, col[cm1 + 1] + G)
     track(main, tr["ns1"], col[csel] + S, col[csel + 1] + D)
     track(main, tr["sel"], col[csel + 2] + D, col[cm2 + 1] + G)
@@ -356,29 +405,30 @@ def build():
     for i in range(12):
         c = dc if i in (0, 11) else hc
         top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(g(X0 + WH * i), 0))))
-    # VSS sheet under the units: both ends, down to the VSS rail
-    main.box("m5", X0 - 0.6, YC + 8.2, X0, YC + 12.7)
-    main.box("m5", XEND, YC + 8.2, XEND + 0.6, YC + 12.7)
+    # the VSS sheets under the units: joined at both ends and taken down to the VSS rail
+    main.box("m5", X0 - 0.6, YC + YUA, X0, YC + YUB + 4.5)
+    main.box("m5", XEND, YC + YUA, XEND + 0.6, YC + YUB + 4.5)
     for x in (X0 - 0.3, XEND + 0.3):
-        main.via(4, x, YC + 10.0)
-        riser(main, x, 0.0, YC + 10.0)
-        main.via(3, x, 0.0, 0.2)
-        main.via(2, x, 0.0, 0.2)
-        main.via(1, x, 0.0, 0.2)
+        main.via(4, x, YC + YUA + 2.0)
+        riser(main, x, -0.15, YC + YUA + 2.0)
+        main.via(3, x, -0.15, 0.2)
+        main.via(2, x, -0.15, 0.2)
+        main.via(1, x, -0.15, 0.2)
 
     # ---- tap band ----
+    XS = [x + WH + XTAP - XTIN for x in XC]   # tap slots, under each cell's output riser
     for k in range(5):
-        top.insert(db.DCellInstArray(tc.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(g(XC[k]), 0))))
-        xr = XC[k] + WH + XTAP           # output of the cell's second half
+        top.insert(db.DCellInstArray(tc.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(g(XS[k]), 0))))
+        xr = XS[k] + XTIN                # output of the cell's second half
         riser(main, xr, TY[R["out"]], -TY[TR_T["in_"]])
         main.via(3, xr, TY[R["out"]])
         tap.via(3, xr, TY[TR_T["in_"]])
-        tap.text("m4", XC[k] + XPIN_T, YPIN - 0.15, "T%d" % (k + 1))
-        tap.text("m4", XC[k] + XPIN_TB, YPIN - 0.15, "T%dB" % (k + 1))
-    # C4: its phantom column drives lb (the loopback); a cell-input phantom and RING_OUT follow
-    x4 = XC[4]
+        tap.text("m4", XS[k] + XPIN_T, YPIN - 0.15, "T%d" % (k + 1))
+        tap.text("m4", XS[k] + XPIN_TB, YPIN - 0.15, "T%dB" % (k + 1))
+    # C4: its phantom column drives lb (the loopback); a cell-input phantom sits left of the
+    # slot, RING_OUT right of it
+    x4 = XS[4]
     xj = x4 + XPH + 0.66                  # on the drain stub, away from the T5/T5B risers
-    track(tap, TR_T["ph"], xj, x4 + XPH + 0.66)
     tap.via(3, xj, TY[TR_T["ph"]])
     riser(tap, xj, TY[TR_T["ph"]], TY[TR_T["lb"]])
     tap.via(3, xj, TY[TR_T["lb"]])
@@ -388,11 +438,12 @@ def build():
     main.via(3, xd, TY[R["in_"]])
     riser(main, xd, TY[R["in_"]], TY[R["out"]])
     main.via(3, xd, TY[R["out"]])
-    xph4, xro = x4 + 2 * WH + 0.6, x4 + 2 * WH + 2.6
+    xph4, xro = x4 - 1.7, x4 + 10.5
     inv(tap, xph4, "in_", "ph", 0.6, 1.5, TR_T)
-    track(tap, TR_T["in_"], x4 + 2 * WH - 0.2, xph4 + G)
+    track(tap, TR_T["in_"], xph4 + G, x4 + XTIN)
     track(tap, TR_T["ph"], xph4 + D - 0.2, xph4 + D + 0.2)
     inv(tap, xro, "lb", "ro", 1.0, 2.4, TR_T)
+    tap.check()
     track(tap, TR_T["lb"], xlb, xro + G)
     track(tap, TR_T["ro"], xro + D, xro + 3.0)
     tap.via(3, xro + 3.0, TY[TR_T["ro"]])
