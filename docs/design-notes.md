@@ -73,24 +73,35 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 
 ## Layout (layout/bp_vcdl.py)
 
-The core is drawn by one klayout.db script with the kit's PCells (`make layout`, 179.1 x
-46.1 um, 8263 um2 by `signoff run signoff/bp_vcdl.toml --only drc,lvs,pex`, which passes all
-three). Wire loads below are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance
-only), summed over each net's coupling capacitors.
+The core is drawn by one klayout.db script with the kit's PCells (`make layout`): 179.1 x
+46.0 um, 8243 um2 and 580 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
+drc,lvs,pex`, which passes all three (LVS: 210 devices and 19 ports, the dummies' shorted
+devices dropped). Wire loads below are from `signoff extract signoff/bp_vcdl.toml` (Magic,
+capacitance only), summed over each net's coupling capacitors.
 
 15. **Minimum metal area.** The first DRC run gave M1.d on the 0.3u/0.4u base switch's drain
     in each of the ten halves (the 0.16 um strip and a 0.29 um via pad, under 0.09 um2), and
     M2.d/M3.d on the lone via stacks that take the VSS Metal5 sheet down at the row's ends and
-    on the phantoms' 0.4 um tracks. Fix: 0.31 um Metal1 pads on every stub, 0.4 um pads on lone
-    stacks, 0.8 um phantom tracks.
-16. **C4's output and T5 loaded differently.** n4 lacked the wire of a next cell's input (the
-    Metal4 jumper and 'in' track), so it carried 29.8 fF against 30.4 fF on n0..n3, and the
-    loopback's jumper beside the T5B riser put T5 and T5B 1 to 2 % above T1..T4. Fix: the same
-    jumper and track drawn on n4 in the right dummy, and the loopback's jumper moved onto the
-    phantom's drain stub. Now n0..n3 30.4 fF, n4 30.2 fF; T1..T5 4.66 fF; T1B..T4B 7.53 fF,
-    T5B 7.56 fF. TB carries 2.9 fF more than T because the complement net also holds the second
-    tap inverter's gate stubs; each cell's inner node carries 22.3 fF (no tap wire).
-17. **Third coarse bit, not drawn yet at its final size.** With UNITS = [0, 1, 1, 2, 2, 2, 2]
-    and TIE = True the script draws the working copy of the schematic with CS2 and tie-downs
-    (not committed on its branch): DRC clean and LVS match (446 devices) on that copy, but
-    435 x 54.5 um, because the 19 nMOS columns of an inverter set the half's pitch to 32.8 um.
+    on the phantoms' 0.4 um tracks; later M2.d on gate stubs 0.2 um long. Fix: 0.31 um Metal1
+    pads on every stub, 0.4 um pads on lone stacks, 0.8 um phantom tracks, stubs at least
+    0.3 um long.
+16. **Cell nodes carried more wire than devices.** The first cut took every net, buses
+    included, through one channel of Metal3 tracks between the nMOS and pMOS rows: each
+    transmission gate's source and drain stubs ran side by side the channel's height, and the
+    unit plates had tracks of their own. n0..n3 carried 30.4 fF and each inner node 22.3 fF.
+    With seven units and tie-downs per inverter (a schematic not committed here, drawn with
+    UNITS and TIE set), the range bench on the extracted core at tt gave 76 MHz at the fastest
+    code against 175 MHz on that schematic, and 184 MHz with the cell nodes' wiring removed
+    from the extracted netlist: the wiring alone slowed it 2.4x. Fix: the buses run over the
+    device rows, the channel holds only each half's own nets, a unit plate leaves its nMOS on
+    a short stub and runs on Metal4 through the pMOS drain's via stack to its capacitor, and
+    each tap slot sits at the foot of its cell's output riser. Now n0..n3 18.5 fF, n4 18.2 fF,
+    inner nodes 13.0 fF; on the seven-unit schematic 108.7 MHz at the fastest code (169 MHz
+    without the cell nodes' wiring). The rest is the seven units' own stubs and the 33 um
+    output track that reaches them.
+17. **C4's output and T5 loaded differently.** n4 lacked the wire of a next cell's input (the
+    Metal4 jumper and 'in' track) and the loopback's jumper ran beside the T5B riser. Fix: the
+    same jumper and track drawn on n4 in the right dummy, the loopback's jumper on the
+    phantom's drain stub. Now T1..T5 3.57 fF (T5 3.56), T1B..T4B 5.58 fF, T5B 5.61 fF; TB
+    carries 2 fF more than T because the complement net also holds the second tap inverter's
+    gate stubs.
