@@ -96,7 +96,7 @@ capacitance only), summed over each net's coupling capacitors.
     device rows, the channel holds only each half's own nets, a unit plate leaves its nMOS on
     a short stub and runs on Metal4 through the pMOS drain's via stack to its capacitor, and
     each tap slot sits at the foot of its cell's output riser. Now n0..n3 18.5 fF, n4 18.2 fF,
-    inner nodes 13.0 fF; on the seven-unit schematic 108.7 MHz at the fastest code (169 MHz
+    inner nodes 13.0 fF; on the seven-unit schematic 108.7 MHz at the fastest code (168 MHz
     without the cell nodes' wiring). The rest is the seven units' own stubs and the 33 um
     output track that reaches them.
 17. **C4's output and T5 loaded differently.** n4 lacked the wire of a next cell's input (the
