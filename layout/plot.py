@@ -16,6 +16,7 @@ view.load_layer_props(lyp)
 for node in view.each_layer():
     node.visible = (node.source_layer, node.source_datatype) in SHOWN
 view.set_config("background-color", "#ffffff")
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, 1200, 340)
