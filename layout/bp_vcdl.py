@@ -21,21 +21,35 @@ import klayout.db as db
 ROOT = os.getcwd()
 OUT = os.path.join(ROOT, "build", "layout", "bp_vcdl.gds")
 
-# The schematic drawn (spice/bp_vcdl.spice): the coarse bit of each unit of a loaded inverter,
-# and whether the plates have tie-down nMOS (base plates on enb, unit plates on the unit's onb).
-UNITS = [0, 1, 1]
-TIE = False
+# The schematic decides what is drawn (spice/bp_vcdl.spice): the coarse bit of each unit of a
+# loaded inverter, whether plates have tie-down nMOS (base plates on enb, a unit's plate on its
+# onb), whether a unit's MIM sits on a switched plate of its own (SW: a VCTRL switch and an enb
+# tie-down, as a small base section) or on VSS, and the sizes of the inverter's devices. The
+# drawing below is by hand for each of these; LVS holds it to the schematic.
+SCH = open(os.path.join(ROOT, "spice", "bp_vcdl.spice")).read().lower()
+
+
+def subckt(name):
+    return SCH.split(".subckt %s " % name)[1].split(".ends")[0]
+
+
+def size(sub, inst):
+    """(w, l) of a device of the schematic, in um."""
+    line = [t for t in subckt(sub).splitlines() if t.split() and t.split()[0] == inst][0]
+    kv = dict(t.split("=") for t in line.split() if "=" in t)
+    return float(kv["w"].rstrip("u")), float(kv["l"].rstrip("u"))
+
+
+HALF, UNIT = subckt("bp_vcdl_half"), subckt("bp_vcdl_unit")
+UNITS = [int(t.split()[2][1:]) for t in HALF.splitlines() if t.strip().endswith("bp_vcdl_unit")]
+TIE = " enb " in HALF.splitlines()[0] + " "
+SW = any(t.split()[:1] == ["xsw"] for t in UNIT.splitlines())
 NBITS = max(UNITS) + 1
-
-
-def check_schematic():
-    """Stop when the schematic has other units or tie-downs than the constants above."""
-    text = open(os.path.join(ROOT, "spice", "bp_vcdl.spice")).read().lower()
-    half = text.split(".subckt bp_vcdl_half")[1].split(".ends")[0]
-    bits = [int(line.split()[2][1:]) for line in half.splitlines() if line.strip().endswith("bp_vcdl_unit")]
-    tie = " enb " in half.splitlines()[0] + " "
-    if bits != UNITS or tie != TIE:
-        raise SystemExit("spice/bp_vcdl.spice has units %s, tie-downs %s: set UNITS and TIE" % (bits, tie))
+UCAP = [t.split()[0] for t in UNIT.splitlines() if "cap_cmim" in t][0]
+ULOW = [t for t in UNIT.splitlines() if t.split()[:1] == [UCAP]][0].split()[2]   # its bottom plate
+assert (ULOW == "x") == SW and (not SW or TIE), "a unit drawn neither way: %s" % UNIT
+WUC = size("bp_vcdl_unit", UCAP)[0]               # unit MIM side
+assert size("bp_vcdl_half", "xcba")[0] == 4.9, "the base MIMs are drawn 4.9 um"
 
 
 ly = db.Layout()
@@ -115,7 +129,7 @@ YGN = 2.45           # nMOS gate contacts (0.5 above the widest nMOS, 1.0 um)
 # pMOS-gate buses above the pMOS row, clear of the transmission gates' drains; the tap band uses
 # the channel.
 NBUS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
-LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
+LOCAL = ["yv"] + (["xv"] if SW else []) + ["in_", "xba", "xbb", "out"]   # yv, xv: unit plates
 PBUS = ["c%db" % b for b in range(NBITS)]
 NC = max(len(NBUS) - 4, 0) + len(LOCAL) if len(NBUS) > 4 else len(LOCAL)
 NC = max(NC, 6)                                 # the tap band needs six channel rows
@@ -162,10 +176,15 @@ def mos(pen, kind, x, w, l, S, D, G, tr, lift=()):
             pen.box("m1", xt - 0.155, yend, xt + 0.155, yend + inward * 0.31)
             yv = yend + inward * 0.145
             if net in lift:
-                for n_ in (1, 2, 3):
-                    pen.sq("v%d" % n_, xt, yv, 0.095)
-                    pen.box("m%d" % (n_ + 1), xt - 0.145, yv - 0.25, xt + 0.145, yv + 0.25)
-                pen.stubs.append((xt, yv - 0.105, yv + 0.105, net))
+                # Via1 on the strip, Via2 and Via3 at least 0.7 um below the pMOS row's top,
+                # clear of the buses above it
+                ys = min(yv, YPT - 0.7)
+                pen.via(1, xt, yv)
+                pen.box("m2", xt - 0.145, ys - 0.25, xt + 0.145, max(yv + 0.145, ys + 0.25))
+                for n_ in (2, 3):
+                    pen.sq("v%d" % n_, xt, ys, 0.095)
+                    pen.box("m%d" % (n_ + 1), xt - 0.145, ys - 0.25, xt + 0.145, ys + 0.25)
+                pen.stubs.append((xt, ys - 0.105, yv, net))
             else:
                 stub(pen, xt, yv, tr[net], net)
     if G in ("VSS", "VDD"):
@@ -219,25 +238,40 @@ def nand2(pen, x, a, b, y, nint, tr):
 # (and tie-down). A unit's plate node leaves the nMOS on a short stub to the channel's lowest
 # row (yv) and runs on Metal4 from there, through the pMOS drain's via stack, to its capacitor:
 # it never runs beside the long 'out' stubs on Metal2, which couple it to the cell node.
-XINV, XSBA, XSBB = 0.5, 2.2, 3.9
-XPDA, XPDB = 5.9, 7.6
-UP = 3.4 if TIE else 2.1                         # unit pitch: twice it clears a 3.3 um MIM
-XUC = [(9.3 if TIE else 5.9) + UP * i for i in range(len(UNITS))]
+def pitch(l):
+    """Column pitch of a device of length l: its PCell, the gate contact beside its drain and
+    the spacing to the next column's stubs."""
+    return round(0.68 + l + 0.89, 2)
+
+
+XINV = 0.5
+XSBA = XINV + 1.7
+XSBB = XSBA + pitch(size("bp_vcdl_half", "xsba")[1])
+XPDA = XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])
+XPDB = XPDA + 1.7
+# unit columns: transmission gate; (tie-down of y); (tie-down of x, VCTRL switch of x)
+UP = (1.7 * 3 + pitch(size("bp_vcdl_unit", "xsw")[1])) if SW else (3.4 if TIE else 2.1)
+XUC = [(XPDB + 1.7 if TIE else XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])) + UP * i
+       for i in range(len(UNITS))]
 WH = max(12.8, XUC[-1] + UP + 0.6)               # pitch of the halves
-XU = [x + 0.66 for x in XUC]                     # unit capacitor centres = plate risers
+XU = [x + 0.66 for x in XUC]                     # the unit plates' risers (y)
+XX = [x + 2.5 for x in XUC]                      # SW: the switched plates' risers (x)
+XCAP = XU                                        # unit MIM centres
 XOUT, XBA, XBB = 4.0, 1.2, (8.0 if TIE else 7.6)  # risers: out, base plates a and b
 XTAP = WH - 1.3                                  # riser of a cell output to its tap slot
-# capacitor rows above YC: out island, base caps, units of even index, units of odd index
-YBASE, YUA, YUB = 1.8, 8.2, 15.29                # bottoms of the Metal5 plates and sheets
-YTOP = YUB + 6.12                                # top of the odd units' islands
+# capacitor rows above YC: out island, base caps, units (VSS sheets: even, then odd index;
+# SW: one row of plates of their own, far enough apart)
+YBASE, YUA = 1.8, 8.2                            # bottoms of the base plates and first unit row
+YUB = YUA + WUC + 3.79                           # second unit row: TopMetal1 1.64 um clear
+YTOP = (YUA if SW else YUB) + WUC + 2.82         # top of the highest islands
 
 
 def caps(pen, dummy):
-    """Base section (two 4.9u MIMs, top plates = out) and the coarse units (3.3u MIMs, bottom
-    plates on VSS Metal5 sheets, two staggered rows). Each top plate reaches Metal5 through a
-    TopMetal1 tab and a TopVia1 on its own Metal5 island outside the plate; Metal4 risers take
-    the nets down."""
-    big, small = pcell("cmim", w="4.9u", l="4.9u"), pcell("cmim", w="3.3u", l="3.3u")
+    """Base section (two 4.9u MIMs, top plates = out) and the coarse units' MIMs. Each top plate
+    reaches Metal5 through a TopMetal1 tab and a TopVia1 on its own Metal5 island outside the
+    plate; Metal4 risers take the nets down to their tracks."""
+    big = pcell("cmim", w="4.9u", l="4.9u")
+    small = pcell("cmim", w="%gu" % WUC, l="%gu" % WUC)
     y0 = YC
     # out island below the base plates
     pen.box("m5", XOUT - 0.31, y0 - 0.1, XOUT + 0.31, y0 + 1.22)
@@ -248,18 +282,22 @@ def caps(pen, dummy):
     pen.put(big, 7.3, y0 + YBASE + 0.6)
     pen.box("tm1", 1.46, y0 + YBASE + 1.16, 11.64, y0 + YBASE + 4.94)
     ends = [(XOUT, y0 + 0.045, "out"), (XBA, y0 + YBASE + 0.2, "xba"), (XBB, y0 + YBASE + 0.2, "xbb")]
-    # units on two VSS sheets, each with its islands above it
-    for ys in (YUA, YUB):
-        pen.box("m5", 0.0, y0 + ys, WH, y0 + ys + 4.5)
-    for i, xu in enumerate(XU):
-        ys = y0 + (YUA if i % 2 == 0 else YUB)
-        pen.put(small, xu - 1.65, ys + 0.6)
-        pen.box("m5", xu - 0.31, ys + 4.8, xu + 0.31, ys + 6.12)
-        pen.box("tv1", xu - 0.21, ys + 5.6, xu + 0.21, ys + 6.02)
-        pen.box("tm1", xu - 0.82, ys + 3.3, xu + 0.82, ys + 6.44)
-        ends.append((xu, ys + 4.945, "yv"))
+    if not SW:
+        # units on two VSS sheets (even and odd index), each with its islands above it
+        for ys in (YUA, YUB):
+            pen.box("m5", 0.0, y0 + ys, WH, y0 + ys + WUC + 1.2)
+    for i, (xu, xc) in enumerate(zip(XU, XCAP)):
+        ys = y0 + (YUB if i % 2 and not SW else YUA)      # bottom of the unit's Metal5
+        pen.put(small, xc - WUC / 2, ys + 0.6)
+        yi = ys + WUC + 1.5                                 # its island, above the plate
+        pen.box("m5", xu - 0.31, yi, xu + 0.31, yi + 1.32)
+        pen.box("tv1", xu - 0.21, yi + 0.8, xu + 0.21, yi + 1.22)
+        pen.box("tm1", xu - 0.82, ys + WUC - 0.2, xu + 0.82, yi + 1.64)
+        ends.append((xu, yi + 0.145, "yv"))
+        if SW:
+            ends.append((XX[i], ys + 0.3, "xv"))            # the switched plate, below its MIM
     if dummy:
-        # a dummy's plates all join the VSS sheets in one Metal5 area
+        # a dummy's plates all join one VSS Metal5 area
         pen.box("m5", 0.3, y0 - 0.1, WH, y0 + YTOP)
         return
     for x, y, net in ends:
@@ -274,22 +312,31 @@ def half(cell, dummy=False):
 
     def N(net, kind):
         return RAILNET[kind] if dummy else net
-    mos(pen, "n", XINV, 0.6, 0.13, "VSS", N("out", "n"), N("in_", "n"), tr)
-    mos(pen, "p", XINV, 1.5, 0.13, "VDD", N("out", "p"), N("in_", "p"), tr)
-    mos(pen, "n", XSBA, 0.66, 0.13, "VSS", N("xba", "n"), N("vctrl", "n"), tr)
-    mos(pen, "n", XSBB, 0.3, 0.4, "VSS", N("xbb", "n"), N("vctrl", "n"), tr)
+
+    def dev(kind, x, sub, inst, S, D, G, tr, lift=()):
+        w, l = size(sub, inst)
+        mos(pen, kind, x, w, l, S, D, G, tr, lift)
+    dev("n", XINV, "bp_vcdl_half", "xn", "VSS", N("out", "n"), N("in_", "n"), tr)
+    dev("p", XINV, "bp_vcdl_half", "xp", "VDD", N("out", "p"), N("in_", "p"), tr)
+    dev("n", XSBA, "bp_vcdl_half", "xsba", "VSS", N("xba", "n"), N("vctrl", "n"), tr)
+    dev("n", XSBB, "bp_vcdl_half", "xsbb", "VSS", N("xbb", "n"), N("vctrl", "n"), tr)
     if TIE:
-        mos(pen, "n", XPDA, 0.3, 0.13, "VSS", N("xba", "n"), N("enb", "n"), tr)
-        mos(pen, "n", XPDB, 0.3, 0.13, "VSS", N("xbb", "n"), N("enb", "n"), tr)
+        dev("n", XPDA, "bp_vcdl_half", "xpda", "VSS", N("xba", "n"), N("enb", "n"), tr)
+        dev("n", XPDB, "bp_vcdl_half", "xpdb", "VSS", N("xbb", "n"), N("enb", "n"), tr)
     for i, (xc, bit) in enumerate(zip(XUC, UNITS)):
-        y = "y%d" % i
-        tr = dict(R, **{y: R["yv"]})
-        mos(pen, "n", xc, 1.0, 0.13, N("out", "n"), N(y, "n"), N("c%d" % bit, "n"), tr)
-        mos(pen, "p", xc, 2.0, 0.13, N("out", "p"), N(y, "p"), N("c%db" % bit, "p"), tr, lift=(y,))
+        y, x, c, cb = "y%d" % i, "x%d" % i, "c%d" % bit, "c%db" % bit
+        tr = dict(R, **{y: R["yv"], x: R.get("xv")})
+        dev("n", xc, "bp_vcdl_unit", "xtn", N("out", "n"), N(y, "n"), N(c, "n"), tr)
+        dev("p", xc, "bp_vcdl_unit", "xtp", N("out", "p"), N(y, "p"), N(cb, "p"), tr, lift=(y,))
         if TIE:
-            mos(pen, "n", xc + 1.7, 0.3, 0.13, "VSS", N(y, "n"), N("c%db" % bit, "n"), tr)
+            dev("n", xc + 1.7, "bp_vcdl_unit", "xpd", "VSS", N(y, "n"), N(cb, "n"), tr)
+        if SW:
+            dev("n", xc + 3.4, "bp_vcdl_unit", "xpx", "VSS", N(x, "n"), N("enb", "n"), tr)
+            dev("n", xc + 5.1, "bp_vcdl_unit", "xsw", "VSS", N(x, "n"), N("vctrl", "n"), tr)
         if not dummy:
             track(pen, R["yv"], xc + 0.46, xc + (2.36 if TIE else 0.86))
+            if SW:
+                track(pen, R["xv"], XX[i], xc + 5.1 + 0.53 + size("bp_vcdl_unit", "xsw")[1])
     pen.check()
     caps(pen, dummy)
     if dummy:
@@ -302,7 +349,7 @@ def half(cell, dummy=False):
     pen.via(3, 0.0, TY[R["out"]])
     track(pen, R["out"], XINV + 0.66, WH + 0.3)
     track(pen, R["xba"], XBA, (XPDA if TIE else XSBA) + 0.66)
-    track(pen, R["xbb"], XSBB + 0.93, max(XBB, XPDB + 0.66 if TIE else 0))
+    track(pen, R["xbb"], XSBB + 0.53 + size("bp_vcdl_half", "xsbb")[1], max(XBB, XPDB + 0.66 if TIE else 0))
 
 
 # ---- tap slot: tap buffer (complement then true) and the phantom inverter ----
@@ -405,9 +452,11 @@ def build():
     for i in range(12):
         c = dc if i in (0, 11) else hc
         top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(g(X0 + WH * i), 0))))
-    # the VSS sheets under the units: joined at both ends and taken down to the VSS rail
-    main.box("m5", X0 - 0.6, YC + YUA, X0, YC + YUB + 4.5)
-    main.box("m5", XEND, YC + YUA, XEND + 0.6, YC + YUB + 4.5)
+    # the VSS sheets under the units and the dummies' Metal5: taken down to the VSS rail at both
+    # ends
+    ytop = YC + (YUA if SW else YUB) + WUC + 1.2
+    main.box("m5", X0 - 0.6, YC + YUA, X0 + 0.5, ytop)
+    main.box("m5", XEND - 0.5, YC + YUA, XEND + 0.6, ytop)
     for x in (X0 - 0.3, XEND + 0.3):
         main.via(4, x, YC + YUA + 2.0)
         riser(main, x, -0.15, YC + YUA + 2.0)
@@ -467,7 +516,7 @@ def build():
     return top
 
 
-check_schematic()
+
 top = build()
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
