@@ -129,7 +129,7 @@ YGN = 2.45           # nMOS gate contacts (0.5 above the widest nMOS, 1.0 um)
 # pMOS-gate buses above the pMOS row, clear of the transmission gates' drains; the tap band uses
 # the channel.
 NBUS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
-LOCAL = ["yv"] + (["xv"] if SW else []) + ["in_", "xba", "xbb", "out"]   # yv, xv: unit plates
+LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
 PBUS = ["c%db" % b for b in range(NBITS)]
 NC = max(len(NBUS) - 4, 0) + len(LOCAL) if len(NBUS) > 4 else len(LOCAL)
 NC = max(NC, 6)                                 # the tap band needs six channel rows
@@ -249,21 +249,24 @@ XSBA = XINV + 1.7
 XSBB = XSBA + pitch(size("bp_vcdl_half", "xsba")[1])
 XPDA = XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])
 XPDB = XPDA + 1.7
-# unit columns: transmission gate; (tie-down of y); (tie-down of x, VCTRL switch of x)
-UP = (1.7 * 3 + pitch(size("bp_vcdl_unit", "xsw")[1])) if SW else (3.4 if TIE else 2.1)
+# unit columns: transmission gate and (tie-down of y) in the main band; with a switched plate
+# (SW) its tie-down and VCTRL switch in the tap band's nMOS row, under the unit, which that band
+# leaves empty but for the tap slots (those sit under each base section)
+UP = max(3.4, 1.7 + pitch(size("bp_vcdl_unit", "xsw")[1])) if SW else (3.4 if TIE else 2.1)
 XUC = [(XPDB + 1.7 if TIE else XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])) + UP * i
        for i in range(len(UNITS))]
-WH = max(12.8, XUC[-1] + UP + 0.6)               # pitch of the halves
+WH = max(12.8, XUC[-1] + UP + (1.0 if SW else 0.6))   # pitch of the halves
 XU = [x + 0.66 for x in XUC]                     # the unit plates' risers (y)
-XX = [x + 2.5 for x in XUC]                      # SW: the switched plates' risers (x)
+XX = [x + 2.3 for x in XUC]                      # SW: the switched plates' risers (x)
 XCAP = XU                                        # unit MIM centres
+TRB = dict(vctrl=0, x=2, enb=3)                  # SW: tap-band rows over its nMOS row
 XOUT, XBA, XBB = 4.0, 1.2, (8.0 if TIE else 7.6)  # risers: out, base plates a and b
 XTAP = WH - 1.3                                  # riser of a cell output to its tap slot
-# capacitor rows above YC: out island, base caps, units (VSS sheets: even, then odd index;
-# SW: one row of plates of their own, far enough apart)
+# capacitor rows above YC: out island, base caps, units of even index, units of odd index (on
+# VSS sheets, or SW on plates of their own)
 YBASE, YUA = 1.8, 8.2                            # bottoms of the base plates and first unit row
 YUB = YUA + WUC + 3.79                           # second unit row: TopMetal1 1.64 um clear
-YTOP = (YUA if SW else YUB) + WUC + 2.82         # top of the highest islands
+YTOP = YUB + WUC + 2.82                          # top of the highest islands
 
 
 def caps(pen, dummy):
@@ -287,7 +290,7 @@ def caps(pen, dummy):
         for ys in (YUA, YUB):
             pen.box("m5", 0.0, y0 + ys, WH, y0 + ys + WUC + 1.2)
     for i, (xu, xc) in enumerate(zip(XU, XCAP)):
-        ys = y0 + (YUB if i % 2 and not SW else YUA)      # bottom of the unit's Metal5
+        ys = y0 + (YUB if i % 2 else YUA)                 # bottom of the unit's Metal5
         pen.put(small, xc - WUC / 2, ys + 0.6)
         yi = ys + WUC + 1.5                                 # its island, above the plate
         pen.box("m5", xu - 0.31, yi, xu + 0.31, yi + 1.32)
@@ -295,29 +298,35 @@ def caps(pen, dummy):
         pen.box("tm1", xu - 0.82, ys + WUC - 0.2, xu + 0.82, yi + 1.64)
         ends.append((xu, yi + 0.145, "yv"))
         if SW:
-            ends.append((XX[i], ys + 0.3, "xv"))            # the switched plate, below its MIM
+            ends.append((XX[i], ys + 0.3, "x"))             # the switched plate, below its MIM
     if dummy:
         # a dummy's plates all join one VSS Metal5 area
         pen.box("m5", 0.3, y0 - 0.1, WH, y0 + YTOP)
         return
     for x, y, net in ends:
-        riser(pen, x, TY[R[net]], y)
-        pen.via(3, x, TY[R[net]])
+        yt = -TY[TRB["x"]] if net == "x" else TY[R[net]]   # x: from its tap-band track
+        riser(pen, x, yt, y)
+        if net != "x":
+            pen.via(3, x, yt)
         pen.sq("v4", x, y, 0.095)
 
 
 def half(cell, dummy=False):
-    pen = Pen(cell)
+    """A loaded inverter. dummy: every device shorted to its rail and every plate on VSS; the
+    right dummy ("right") keeps its inverter live, on n4: it is the phantom of a next cell's
+    input, with the same jumper and tracks as the cells' own inputs."""
+    pen, tpen = Pen(cell), Pen(cell, flip=True)
     tr = R
 
     def N(net, kind):
-        return RAILNET[kind] if dummy else net
+        return RAILNET[kind] if dummy and not (dummy == "right" and net in ("in_", "out")) else net
 
-    def dev(kind, x, sub, inst, S, D, G, tr, lift=()):
+    def dev(kind, x, sub, inst, S, D, G, tr, lift=(), p=pen):
         w, l = size(sub, inst)
-        mos(pen, kind, x, w, l, S, D, G, tr, lift)
+        mos(p, kind, x, w, l, S, D, G, tr, lift)
     dev("n", XINV, "bp_vcdl_half", "xn", "VSS", N("out", "n"), N("in_", "n"), tr)
     dev("p", XINV, "bp_vcdl_half", "xp", "VDD", N("out", "p"), N("in_", "p"), tr)
+    N = (lambda net, kind: RAILNET[kind]) if dummy else N
     dev("n", XSBA, "bp_vcdl_half", "xsba", "VSS", N("xba", "n"), N("vctrl", "n"), tr)
     dev("n", XSBB, "bp_vcdl_half", "xsbb", "VSS", N("xbb", "n"), N("vctrl", "n"), tr)
     if TIE:
@@ -325,20 +334,25 @@ def half(cell, dummy=False):
         dev("n", XPDB, "bp_vcdl_half", "xpdb", "VSS", N("xbb", "n"), N("enb", "n"), tr)
     for i, (xc, bit) in enumerate(zip(XUC, UNITS)):
         y, x, c, cb = "y%d" % i, "x%d" % i, "c%d" % bit, "c%db" % bit
-        tr = dict(R, **{y: R["yv"], x: R.get("xv")})
+        tr = dict(R, **{y: R["yv"]})
         dev("n", xc, "bp_vcdl_unit", "xtn", N("out", "n"), N(y, "n"), N(c, "n"), tr)
         dev("p", xc, "bp_vcdl_unit", "xtp", N("out", "p"), N(y, "p"), N(cb, "p"), tr, lift=(y,))
         if TIE:
             dev("n", xc + 1.7, "bp_vcdl_unit", "xpd", "VSS", N(y, "n"), N(cb, "n"), tr)
-        if SW:
-            dev("n", xc + 3.4, "bp_vcdl_unit", "xpx", "VSS", N(x, "n"), N("enb", "n"), tr)
-            dev("n", xc + 5.1, "bp_vcdl_unit", "xsw", "VSS", N(x, "n"), N("vctrl", "n"), tr)
         if not dummy:
             track(pen, R["yv"], xc + 0.46, xc + (2.36 if TIE else 0.86))
-            if SW:
-                track(pen, R["xv"], XX[i], xc + 5.1 + 0.53 + size("bp_vcdl_unit", "xsw")[1])
+        if SW and not dummy:
+            # tap band: x's tie-down and VCTRL switch, x on a short track and up on Metal4
+            trb = dict(TRB, **{x: TRB["x"]})
+            dev("n", xc, "bp_vcdl_unit", "xpx", "VSS", x, "enb", trb, p=tpen)
+            dev("n", xc + 1.7, "bp_vcdl_unit", "xsw", "VSS", x, "vctrl", trb, p=tpen)
+            track(tpen, TRB["x"], xc + 0.66, xc + 1.7 + 0.53 + size("bp_vcdl_unit", "xsw")[1])
+            tpen.via(3, XX[i], TY[TRB["x"]])
     pen.check()
+    tpen.check()
     caps(pen, dummy)
+    if dummy == "right":
+        track(pen, R["out"], XINV + 0.46, XINV + 0.86)   # the phantom's output
     if dummy:
         return
     # local tracks; 'in' comes from the previous half through the Metal4 jumper at x = 0
@@ -390,8 +404,10 @@ def rails(pen, xa, xb, taps):
 def build():
     top = ly.create_cell("bp_vcdl")
     hc, dc, tc = ly.create_cell("bp_vcdl_half"), ly.create_cell("bp_vcdl_dummy"), ly.create_cell("bp_vcdl_tapslot")
+    dr = ly.create_cell("bp_vcdl_dummy_r")
     half(hc)
     half(dc, dummy=True)
+    half(dr, dummy="right")
     tapslot(tc)
     main, tap = Pen(top), Pen(top, flip=True)
     S, D, G = 0.15, 0.66, 1.2
@@ -450,11 +466,11 @@ def build():
 
     # ---- the row: dummy, ten halves, dummy ----
     for i in range(12):
-        c = dc if i in (0, 11) else hc
+        c = dc if i == 0 else dr if i == 11 else hc
         top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(g(X0 + WH * i), 0))))
     # the VSS sheets under the units and the dummies' Metal5: taken down to the VSS rail at both
     # ends
-    ytop = YC + (YUA if SW else YUB) + WUC + 1.2
+    ytop = YC + YUB + WUC + 1.2
     main.box("m5", X0 - 0.6, YC + YUA, X0 + 0.5, ytop)
     main.box("m5", XEND - 0.5, YC + YUA, XEND + 0.6, ytop)
     for x in (X0 - 0.3, XEND + 0.3):
@@ -474,23 +490,20 @@ def build():
         tap.via(3, xr, TY[TR_T["in_"]])
         tap.text("m4", XS[k] + XPIN_T, YPIN - 0.15, "T%d" % (k + 1))
         tap.text("m4", XS[k] + XPIN_TB, YPIN - 0.15, "T%dB" % (k + 1))
-    # C4: its phantom column drives lb (the loopback); a cell-input phantom sits left of the
-    # slot, RING_OUT right of it
+    # C4: its phantom column drives lb (the loopback); RING_OUT right of its slot
     x4 = XS[4]
     xj = x4 + XPH + 0.66                  # on the drain stub, away from the T5/T5B risers
     tap.via(3, xj, TY[TR_T["ph"]])
     riser(tap, xj, TY[TR_T["ph"]], TY[TR_T["lb"]])
     tap.via(3, xj, TY[TR_T["lb"]])
-    # n4 gets the wire of a next cell's input (jumper and 'in' track) as n0..n3 have
+    # n4 drives the right dummy's live inverter through a jumper and 'in' track as n0..n3 drive
+    # the next cell's
     xd = X0 + 11 * WH
     track(main, R["in_"], xd - 0.3, xd + XINV + 1.2)
     main.via(3, xd, TY[R["in_"]])
     riser(main, xd, TY[R["in_"]], TY[R["out"]])
     main.via(3, xd, TY[R["out"]])
-    xph4, xro = x4 - 1.7, x4 + 10.5
-    inv(tap, xph4, "in_", "ph", 0.6, 1.5, TR_T)
-    track(tap, TR_T["in_"], xph4 + G, x4 + XTIN)
-    track(tap, TR_T["ph"], xph4 + D - 0.2, xph4 + D + 0.2)
+    xro = x4 + 10.5
     inv(tap, xro, "lb", "ro", 1.0, 2.4, TR_T)
     tap.check()
     track(tap, TR_T["lb"], xlb, xro + G)
@@ -498,6 +511,14 @@ def build():
     tap.via(3, xro + 3.0, TY[TR_T["ro"]])
     riser(tap, xro + 3.0, TY[TR_T["ro"]], YPIN)
     tap.text("m4", xro + 3.0, YPIN - 0.15, "RING_OUT")
+    if SW:
+        # the tap band's buses for the switches and tie-downs under the units, fed from the main
+        # band's in the left dummy
+        for net, xj in (("vctrl", X0 + 0.6), ("enb", X0 + 1.2)):
+            track(tap, TRB[net], X0 + 0.4, XEND - 0.6)
+            main.via(3, xj, TY[R[net]])
+            riser(main, xj, TY[R[net]], -TY[TRB[net]])
+            tap.via(3, xj, TY[TRB[net]])
     # lb up to the mux
     riser(main, xlb, TY[tr["lb"]], -TY[TR_T["lb"]])
     main.via(3, xlb, TY[tr["lb"]])

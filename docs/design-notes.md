@@ -105,12 +105,20 @@ capacitance only), summed over each net's coupling capacitors.
     phantom's drain stub. Now T1..T5 3.57 fF (T5 3.56), T1B..T4B 5.58 fF, T5B 5.61 fF; TB
     carries 2 fF more than T because the complement net also holds the second tap inverter's
     gate stubs.
-18. **A unit with its own switched plate makes the row 792 um long.** The script reads the
+18. **A unit with its own switched plate made the row 792 um long.** The script reads the
     loaded inverter's structure and sizes from spice/bp_vcdl.spice. On a schematic not
     committed here, whose unit is a 0.3u transmission gate, a plate tie-down and a 3.5u MIM on
-    a plate of its own with a 0.3u/1u VCTRL switch and an enb tie-down, it draws DRC-clean and
-    LVS-matched, but with 33 nMOS per inverter in one row the halves are 63.5 um apart (792 x
-    40 um). The range bench at tt gave 130 MHz at the fastest code on the extracted core
-    against 564 MHz on that schematic (45 against 60 MHz at the slowest): the 63 um output
-    track and the units' stubs outweigh the 0.3u gates. Not fixed: it needs the units' nMOS in
-    two rows (the tap band's row under each half is nearly empty) or on shared diffusion.
+    a plate of its own with a 0.3u/1u VCTRL switch and an enb tie-down, the first drawing had
+    all 33 nMOS of an inverter in one row: DRC-clean and LVS-matched, but the halves 63.5 um
+    apart (792 x 40 um), and the range bench at tt gave 130 MHz at the fastest code on the
+    extracted core against 564 MHz on that schematic (45 against 60 MHz at the slowest). Fix:
+    each unit's plate switch and tie-down go to the tap band's nMOS row under it, which was
+    empty but for the tap slots (now under each base section), on buses of that band fed from
+    the main band's in the left dummy; the units then stand 4.27 um apart on two staggered
+    capacitor rows. 511 x 46 um; 140 MHz at the fastest code, 46 MHz at the slowest, and
+    target_margin_pct 8.2 at tt on the extracted core. The schematic's fast end (564 MHz) is
+    out of reach of any layout of seven units per inverter: their output track and stubs are
+    now the node's main load.
+19. **The phantom of C4's next cell.** The right dummy's inverter is now live on n4 (the
+    schematic's cell-input phantom on C4), with the same jumper and 'in' track as every other
+    cell input, instead of an inverter in the tap band: n4 18.3 fF against 18.5 fF on n0..n3.
