@@ -117,7 +117,7 @@ capacitance only), summed over each net's coupling capacitors.
     the main band's in the left dummy; the units then stand 4.27 um apart on two staggered
     capacitor rows. 511 x 46 um; 140 MHz at the fastest code, 46 MHz at the slowest, and
     target_margin_pct 8.2 at tt on the extracted core, where the cell nodes carry 23.7 fF
-    (inner) and 29.7 fF (n0..n3) of wiring, mostly the 38 um output track and the seven
+    (inner) and 29.7 fF (n0..n3) of wiring, mostly the 40 um output track and the seven
     units' stubs.
 19. **The phantom of C4's next cell.** The right dummy's inverter is now live on n4 (the
     schematic's cell-input phantom on C4), with the same jumper and 'in' track as every other
