@@ -131,8 +131,7 @@ YGN = 2.45           # nMOS gate contacts (0.5 above the widest nMOS, 1.0 um)
 NBUS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
 LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
 PBUS = ["c%db" % b for b in range(NBITS)]
-NC = max(len(NBUS) - 4, 0) + len(LOCAL) if len(NBUS) > 4 else len(LOCAL)
-NC = max(NC, 6)                                 # the tap band needs six channel rows
+NC = max(max(len(NBUS) - 4, 0) + len(LOCAL), 6)  # channel rows (the tap band needs six)
 TY = [0.45, 1.05, 1.65, 2.25] + [2.95 + 0.6 * i for i in range(NC)]
 YGP = TY[-1] + 0.5   # pMOS gate contacts
 YPT = YGP + 0.5 + 2.4                           # pMOS Activ top (the widest pMOS is 2.4 um)
@@ -140,9 +139,9 @@ TY += [YPT + 0.25 + 0.6 * i for i in range(3)]
 VDD0, VDD1 = YPT + 0.8, YPT + 1.8               # VDD rail, holds the 1 um ntap1
 NW0, NW1 = YGP + 0.1, VDD1 + 0.4                # NWell strip
 YC = NW1 + 0.45      # bottom of the capacitor region
-R = {net: i for i, net in enumerate(NBUS + (["-"] * (4 - len(NBUS)) if len(NBUS) < 4 else []) + LOCAL)}
+R = {net: i for i, net in enumerate(NBUS)}
+R.update({net: max(len(NBUS), 4) + i for i, net in enumerate(LOCAL)})
 R.update({net: 4 + NC + i for i, net in enumerate(PBUS)})
-R.pop("-", None)
 RAILNET = {"n": "VSS", "p": "VDD"}
 
 
