@@ -19,5 +19,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 340)
+box = view.cellview(0).cell.dbbox()
+width = 1600                                    # the core is a long row: keep its aspect
+view.save_image(png, width, int(width * box.height() / box.width()) + 40)
 print("wrote", png, os.path.getsize(png), "bytes")

@@ -3,43 +3,54 @@
 * Five equal cells C0..C4. A cell is an inverter pair; BOTH inverter outputs carry the same
 * shunt load, so a rising and a falling edge of the line see the same delay (one loaded rise
 * and one loaded fall per cell either way). A shunt load is
-*   - a base section: output - cap_cmim - x - NMOS(gate VCTRL) - VSS. The switched node x has a
-*     DC path to VSS through the NMOS, so after every edge it returns to 0 V within the window's
-*     RC (<< 4 ns) and the delay does not depend on how long the line idled (design review R5).
-*     VCTRL (fine trim, from bp_dac) sets how much of the MIM the edge sees.
-*   - three coarse units (one on CS0, two on CS1: binary weights by repeated instances), each a
-*     transmission gate in series with a cap_cmim to VSS. A unit switched on is a plain 16 fF
-*     load (the gate passes both rails, so its plate follows the output and keeps no memory); a
-*     unit switched off leaves only the gate's junctions on the node. The coarse step is smaller
-*     than the fine span of the base section in every band, so the bands overlap and an MSB-first
-*     search over {CS, D} is valid (R3).
+*   - a base section: two halves, each output - cap_cmim - x - NMOS(gate VCTRL) - VSS. The
+*     switched node x has a DC path to VSS through its NMOS (R5) and, while EN = 0 (VCTRL at
+*     VSS), through a small NMOS on enb (F1). VCTRL (fine trim, from bp_dac) sets how much of the
+*     MIM an edge sees: a switch whose RC is long against the edge hides its MIM.
+*   - seven coarse units (one on CS0, two on CS1, four on CS2: binary weights by repeated
+*     instances). A unit is a transmission gate from the output to a plate y, and from y a MIM
+*     and a weak VCTRL switch to VSS: a small copy of a base half. So a unit adds delay that
+*     VCTRL also trims, and the fine span of a band grows with the coarse code instead of
+*     shrinking as the edges slow down; this is what lets the bands overlap up to code 255.
+*     Off, the gate is open and y is tied to VSS by an NMOS on the complement of its CS line
+*     (F1); the output then sees only the gate's junctions.
+*   Code {CS2 CS1 CS0 D4..D0}: more code, more delay. The delay falls steeply with VCTRL just
+*   below the point where the base switches' RC matches the edge (a cliff near 0.72 V at
+*   ss_hot, lower at fast corners): bp_dac's window starts above it and is denser at its bottom.
+*   Ring with bp_dac (tools/ring_sweep.py, taps on bp_edge): code 0 / 128 / 255 at
+*   tt 462.8 / 108.1 / 59.7 MHz, ss_hot 158.4 / 56.2 / 32.9, ss_cold 268.3 / 54.0 / 31.5,
+*   ff_cold 765.2 / 190.0 / 102.5, ff_hot 674.1 / 195.2 / 102.1; every band overlaps the next.
 * Mux (R7): the line's input is TRIG, or ~C4 when RING=1 and EN=1; EN=0 makes the ring
-* impossible. Taps T1..T5 are C0..C4 through equal tap buffers (complement first, true second);
+* impossible. Taps T1..T5 are C0..C4 through equal tap buffers (bp_vcdl_tap);
 * phantom loads make every cell output see the same load: C0..C3 each carry a copy of the
 * loopback inverter's input, C4 carries a copy of a cell's input.
 * RING_OUT = C4 polarity, buffered for the trim logic's ring_clk.
 *
-* Ports: TRIG EN RING VCTRL CS0 CS1 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
+* Ports: TRIG EN RING VCTRL CS0 CS1 CS2 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
 
-.subckt bp_vcdl TRIG EN RING VCTRL CS0 CS1 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
+.subckt bp_vcdl TRIG EN RING VCTRL CS0 CS1 CS2 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
 * ring select: sel = RING & EN
 xsel1 selb RING EN VDD VSS bp_vcdl_nand2
 xsel2 sel selb VDD VSS bp_vcdl_inv
+* enb: ties the base sections' plates to VSS while EN = 0 (VCTRL is then at VSS)
+xenb enb EN VDD VSS bp_vcdl_inv
 * coarse-trim control lines, buffered once for all ten nodes
 xcs0a cs0b CS0 VDD VSS bp_vcdl_inv
 xcs0b cs0t cs0b VDD VSS bp_vcdl_inv
 xcs1a cs1b CS1 VDD VSS bp_vcdl_inv
 xcs1b cs1t cs1b VDD VSS bp_vcdl_inv
+xcs2a cs2b CS2 VDD VSS bp_vcdl_inv
+xcs2b cs2t cs2b VDD VSS bp_vcdl_inv
 * mux: lin = TRIG when sel=0, ~C4 (lb) when sel=1; NAND-NAND so both edges pass two gates
 xm1 m1 TRIG selb VDD VSS bp_vcdl_nand2
 xm2 m2 lb sel VDD VSS bp_vcdl_nand2
 xm3 lin m1 m2 VDD VSS bp_vcdl_nand2
 * the five cells
-xc0 lin n0 VCTRL cs0t cs0b cs1t cs1b VDD VSS bp_vcdl_cell
-xc1 n0 n1 VCTRL cs0t cs0b cs1t cs1b VDD VSS bp_vcdl_cell
-xc2 n1 n2 VCTRL cs0t cs0b cs1t cs1b VDD VSS bp_vcdl_cell
-xc3 n2 n3 VCTRL cs0t cs0b cs1t cs1b VDD VSS bp_vcdl_cell
-xc4 n3 n4 VCTRL cs0t cs0b cs1t cs1b VDD VSS bp_vcdl_cell
+xc0 lin n0 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
+xc1 n0 n1 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
+xc2 n1 n2 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
+xc3 n2 n3 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
+xc4 n3 n4 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
 * loopback from C4 only, and RING_OUT
 xlb lb n4 VDD VSS bp_vcdl_inv
 xro RING_OUT lb VDD VSS bp_vcdl_invx2
@@ -58,38 +69,51 @@ xt5 n4 T5 T5B VDD VSS bp_vcdl_tap
 .ends bp_vcdl
 
 * One delay cell: two loaded inverters.
-.subckt bp_vcdl_cell in out vctrl c0 c0b c1 c1b vdd vss
-xh1 in a vctrl c0 c0b c1 c1b vdd vss bp_vcdl_half
-xh2 a out vctrl c0 c0b c1 c1b vdd vss bp_vcdl_half
+.subckt bp_vcdl_cell in out vctrl enb c0 c0b c1 c1b c2 c2b vdd vss
+xh1 in a vctrl enb c0 c0b c1 c1b c2 c2b vdd vss bp_vcdl_half
+xh2 a out vctrl enb c0 c0b c1 c1b c2 c2b vdd vss bp_vcdl_half
 .ends bp_vcdl_cell
 
-* One loaded inverter: the inverter, its base section and three coarse units.
-.subckt bp_vcdl_half in out vctrl c0 c0b c1 c1b vdd vss
+* One loaded inverter: the inverter, its base section and seven coarse units.
+.subckt bp_vcdl_half in out vctrl enb c0 c0b c1 c1b c2 c2b vdd vss
 * inverter: 0.6u/1.5u gives equal rise and fall into the shunt load (PMOS about 2.5x weaker per um)
 xp out in vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-* base section, split in two halves whose switches turn on at different VCTRL (staggered), so
-* that the delay moves over the whole DAC window (0.70 to 1.0 V) instead of a 0.15 V part of it;
-* both switched nodes have the DC path of R5:
-*   a: 4.9u x 4.9u cap_cmim (36 fF), 0.66u/0.13u NMOS: its RC passes the edge time near 0.75 V
-*   b: 4.9u x 4.9u cap_cmim (36 fF), 0.3u/0.4u NMOS (about a seventh of a): near 0.9 V
+* base section, two halves of 4.9u x 4.9u cap_cmim (36 fF) whose switches differ about 2.3x in
+* strength, so the second is seen only higher in the window (staggered):
+*   a: 0.3u/0.13u (a 0.66u switch put the base's cliff inside the window at ss_hot)
+*   b: 0.3u/0.3u
 xcba out xba cap_cmim w=4.9u l=4.9u
-xsba xba vctrl vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1
+xsba xba vctrl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcbb out xbb cap_cmim w=4.9u l=4.9u
-xsbb xbb vctrl vss vss sg13_lv_nmos w=0.3u l=0.4u ng=1
-* coarse units: CS0 one, CS1 two (binary weight by repetition)
-xu0 out c0 c0b vdd vss bp_vcdl_unit
-xu1 out c1 c1b vdd vss bp_vcdl_unit
-xu2 out c1 c1b vdd vss bp_vcdl_unit
+xsbb xbb vctrl vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
+* x nodes to VSS while EN = 0 (minimum NMOS: only its junction is on x while EN = 1)
+xpda xba enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpdb xbb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* coarse units: CS0 one, CS1 two, CS2 four
+xu0 out c0 c0b vctrl enb vdd vss bp_vcdl_unit
+xu1 out c1 c1b vctrl enb vdd vss bp_vcdl_unit
+xu2 out c1 c1b vctrl enb vdd vss bp_vcdl_unit
+xu3 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
+xu4 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
+xu5 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
+xu6 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
 .ends bp_vcdl_half
 
-* Coarse unit: a transmission gate and a 3.3u x 3.3u cap_cmim (16 fF) to VSS. The gate (1u/2u,
-* a few hundred ohms) is small against the cell's inverter, so an enabled unit loads the node
-* with nearly all of its 16 fF.
-.subckt bp_vcdl_unit node on onb vdd vss
-xtn node on y vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtp node onb y vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcu y vss cap_cmim w=3.3u l=3.3u
+* Coarse unit: transmission gate, plate y, 3.5u x 3.5u cap_cmim (19 fF) to x, weak VCTRL switch.
+* Gate 0.3u/0.3u: a few kOhm, small against the weak switch, and its junctions are all an off
+* unit leaves on the output. Switch 0.3u/1u: weak, so that even in the slow bands (slow edges)
+* part of the unit's MIM is hidden at the bottom of the window; with 0.3u/0.4u or 0.3u/0.5u the
+* top of band 6 stayed faster than the bottom of band 7 at tt (a gap).
+.subckt bp_vcdl_unit node on onb vctrl enb vdd vss
+xtn node on y vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xtp node onb y vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* off: y to VSS (F1)
+xpd y onb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcs y x cap_cmim w=3.5u l=3.5u
+xsw x vctrl vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+* EN = 0: x to VSS (F1)
+xpx x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bp_vcdl_unit
 
 * Tap buffer: complement first (small input, 0.5u/1.2u, to load the cell lightly), then true.

@@ -73,52 +73,46 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 
 ## Layout (layout/bp_vcdl.py)
 
-The core is drawn by one klayout.db script with the kit's PCells (`make layout`): 179.1 x
-46.0 um, 8243 um2 and 580 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
-drc,lvs,pex`, which passes all three (LVS: 210 devices and 19 ports, the dummies' shorted
-devices dropped). Wire loads below are from `signoff extract signoff/bp_vcdl.toml` (Magic,
-capacitance only), summed over each net's coupling capacitors.
+The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
+loaded inverter's structure and sizes from spice/bp_vcdl.spice. On the schematic with three
+coarse bits and seven VCTRL-trimmed units per inverter: 511.3 x 46.4 um, 23738 um2 and
+1755 fF of wiring by `signoff run signoff/bp_vcdl.toml --only drc,lvs,pex`, which passes all
+three (LVS: 566 devices and 20 ports; the dummies' shorted devices dropped). Wire loads below
+are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each
+net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml range`.
 
 15. **Minimum metal area.** The first DRC run gave M1.d on the 0.3u/0.4u base switch's drain
     in each of the ten halves (the 0.16 um strip and a 0.29 um via pad, under 0.09 um2), and
-    M2.d/M3.d on the lone via stacks that take the VSS Metal5 sheet down at the row's ends and
-    on the phantoms' 0.4 um tracks; later M2.d on gate stubs 0.2 um long. Fix: 0.31 um Metal1
-    pads on every stub, 0.4 um pads on lone stacks, 0.8 um phantom tracks, stubs at least
-    0.3 um long.
+    M2.d/M3.d on the lone via stacks that take the VSS Metal5 down at the row's ends and on the
+    phantoms' 0.4 um tracks; later M2.d on gate stubs 0.2 um long. Fix: 0.31 um Metal1 pads on
+    every stub, 0.4 um pads on lone stacks, 0.8 um phantom tracks, stubs at least 0.3 um long.
 16. **Cell nodes carried more wire than devices.** The first cut took every net, buses
     included, through one channel of Metal3 tracks between the nMOS and pMOS rows: each
     transmission gate's source and drain stubs ran side by side the channel's height, and the
-    unit plates had tracks of their own. n0..n3 carried 30.4 fF and each inner node 22.3 fF.
-    With seven units and tie-downs per inverter (a schematic not committed here, drawn with
-    UNITS and TIE set), the range bench on the extracted core at tt gave 76 MHz at the fastest
-    code against 175 MHz on that schematic, and 184 MHz with the cell nodes' wiring removed
-    from the extracted netlist: the wiring alone slowed it 2.4x. Fix: the buses run over the
-    device rows, the channel holds only each half's own nets, a unit plate leaves its nMOS on
-    a short stub and runs on Metal4 through the pMOS drain's via stack to its capacitor, and
-    each tap slot sits at the foot of its cell's output riser. Now n0..n3 18.5 fF, n4 18.2 fF,
-    inner nodes 13.0 fF; on the seven-unit schematic 108.7 MHz at the fastest code (168 MHz
-    without the cell nodes' wiring). The rest is the seven units' own stubs and the 33 um
-    output track that reaches them.
-17. **C4's output and T5 loaded differently.** n4 lacked the wire of a next cell's input (the
-    Metal4 jumper and 'in' track) and the loopback's jumper ran beside the T5B riser. Fix: the
-    same jumper and track drawn on n4 in the right dummy, the loopback's jumper on the
-    phantom's drain stub. Now T1..T5 3.57 fF (T5 3.56), T1B..T4B 5.58 fF, T5B 5.61 fF; TB
-    carries 2 fF more than T because the complement net also holds the second tap inverter's
-    gate stubs.
-18. **A unit with its own switched plate made the row 792 um long.** The script reads the
-    loaded inverter's structure and sizes from spice/bp_vcdl.spice. On a schematic not
-    committed here, whose unit is a 0.3u transmission gate, a plate tie-down and a 3.5u MIM on
-    a plate of its own with a 0.3u/1u VCTRL switch and an enb tie-down, the first drawing had
-    all 33 nMOS of an inverter in one row: DRC-clean and LVS-matched, but the halves 63.5 um
-    apart (792 x 40 um), and the range bench at tt gave 130 MHz at the fastest code on the
-    extracted core against 564 MHz on that schematic (45 against 60 MHz at the slowest). Fix:
-    each unit's plate switch and tie-down go to the tap band's nMOS row under it, which was
-    empty but for the tap slots (now under each base section), on buses of that band fed from
-    the main band's in the left dummy; the units then stand 4.27 um apart on two staggered
-    capacitor rows. 511 x 46 um; 140 MHz at the fastest code, 46 MHz at the slowest, and
-    target_margin_pct 8.2 at tt on the extracted core, where the cell nodes carry 23.7 fF
-    (inner) and 29.7 fF (n0..n3) of wiring, mostly the 40 um output track and the seven
-    units' stubs.
-19. **The phantom of C4's next cell.** The right dummy's inverter is now live on n4 (the
-    schematic's cell-input phantom on C4), with the same jumper and 'in' track as every other
-    cell input, instead of an inverter in the tap band: n4 18.3 fF against 18.5 fF on n0..n3.
+    unit plates had tracks of their own. On the two-bit schematic then in spice/ (three units
+    of 1u/2u gates on VSS plates) n0..n3 carried 30.4 fF and each inner node 22.3 fF; on a
+    seven-unit version with plate tie-downs (not committed), the range bench at tt gave 76 MHz
+    at the fastest code on the extracted core against 175 MHz on its schematic, and 184 MHz
+    with the cell nodes' wiring removed from the extracted netlist. Fix: the buses run over the
+    device rows, the channel holds only each half's own nets, a unit plate leaves its nMOS on a
+    short stub and runs on Metal4 through the pMOS drain's via stack to its capacitor, and each
+    tap slot sits at the foot of its cell's output riser: 108.7 MHz on that version (168 MHz
+    without the cell nodes' wiring), and on the two-bit one 18.5 fF on n0..n3 and 13.0 fF on
+    the inner nodes.
+17. **C4's output and T5 loaded differently.** n4 lacked the wire of a next cell's input and
+    the loopback's jumper ran beside the T5B riser, 1 to 2 % on T5 and T5B. Fix: the right
+    dummy's inverter is live on n4 (the schematic's cell-input phantom on C4) with the same
+    jumper and 'in' track as every cell input, and the loopback's jumper sits on the phantom's
+    drain stub. Now n0..n3 29.7 fF, n4 29.5 fF, inner nodes 23.7 fF; T1..T4 3.61 fF, T5
+    3.59 fF; T1B..T4B 5.66 fF, T5B 5.69 fF (the complement net also holds the second tap
+    inverter's gate stubs).
+18. **Seven units with switched plates made the row 792 um long.** The first drawing of this
+    schematic put all 33 nMOS of an inverter in one row: DRC-clean and LVS-matched, but the
+    halves 63.5 um apart (792 x 40 um), and the range bench at tt gave 130 MHz at the fastest
+    code on the extracted core against 564 MHz on the schematic (45 against 60 MHz at the
+    slowest). Fix: each unit's plate switch and enb tie-down go to the tap band's nMOS row
+    under it, which was empty but for the tap slots (now under each base section), on buses of
+    that band fed from the main band's in the left dummy; the units stand 4.27 um apart on two
+    staggered capacitor rows. Now 511 um, 140 MHz and 46 MHz at tt with target_margin_pct 8.2.
+    The cell nodes' 24 to 30 fF of wiring is mostly the 40 um output track and the seven
+    units' stubs; VCTRL carries 208 fF (two 500 um buses and 90 switch gates).
