@@ -299,8 +299,10 @@ def caps(pen, dummy):
         if SW:
             ends.append((XX[i], ys + 0.3, "x"))             # the switched plate, below its MIM
     if dummy:
-        # a dummy's plates all join one VSS Metal5 area
-        pen.box("m5", 0.3, y0 - 0.1, WH, y0 + YTOP)
+        # a dummy's plates all join one VSS Metal5 area, shaped like a half's plates at its
+        # edges: the base row only over the base section
+        pen.box("m5", 0.3, y0 - 0.1, 12.8, y0 + YUA)
+        pen.box("m5", 0.3, y0 + YUA, WH, y0 + YTOP)
         return
     for x, y, net in ends:
         yt = -TY[TRB["x"]] if net == "x" else TY[R[net]]   # x: from its tap-band track
