@@ -200,6 +200,9 @@ xvcdl trig en ring vctrl {" ".join(f"cs{i}" for i in range(NBITS - 5))} t1 t2 t3
 xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
+* the line is static in the operating point (TRIG low, RING low): every cell output low, the
+* loopback high; without this the operating point needed source stepping
+.nodeset {" ".join(f"v(xvcdl.n{i})=0" for i in range(5))} v(xvcdl.lin)=0 v(xvcdl.lb)={ctx.vdd} v(ro)=0
 .save v(ro)
 .tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
 {meas}

@@ -251,3 +251,49 @@ decks, not committed).
     to VSS within 4 ns; they were made weak to keep the slow bands overlapping (item 16).
     Not fixed: the ring (half-periods of about 4 ns near f_ring*) calibrates the short-idle
     delay while a wavelet after a long idle sees the other.
+
+## Layout (layout/bp_vcdl.py)
+
+The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
+loaded inverter's structure and sizes from spice/bp_vcdl.spice. On the schematic with three
+coarse bits and seven VCTRL-trimmed units per inverter: 511.3 x 46.4 um, 23738 um2 and
+1755 fF of wiring by `signoff run signoff/bp_vcdl.toml --only drc,lvs,pex`, which passes all
+three (LVS: 566 devices and 20 ports; the dummies' shorted devices dropped). Wire loads below
+are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each
+net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml range`.
+
+60. **Minimum metal area.** The first DRC run gave M1.d on the 0.3u/0.4u base switch's drain
+    in each of the ten halves (the 0.16 um strip and a 0.29 um via pad, under 0.09 um2), and
+    M2.d/M3.d on the lone via stacks that take the VSS Metal5 down at the row's ends and on the
+    phantoms' 0.4 um tracks; later M2.d on gate stubs 0.2 um long. Fix: 0.31 um Metal1 pads on
+    every stub, 0.4 um pads on lone stacks, 0.8 um phantom tracks, stubs at least 0.3 um long.
+61. **Cell nodes carried more wire than devices.** The first cut took every net, buses
+    included, through one channel of Metal3 tracks between the nMOS and pMOS rows: each
+    transmission gate's source and drain stubs ran side by side the channel's height, and the
+    unit plates had tracks of their own. On the two-bit schematic then in spice/ (three units
+    of 1u/2u gates on VSS plates) n0..n3 carried 30.4 fF and each inner node 22.3 fF; on a
+    seven-unit version with plate tie-downs (not committed), the range bench at tt gave 76 MHz
+    at the fastest code on the extracted core against 175 MHz on its schematic, and 184 MHz
+    with the cell nodes' wiring removed from the extracted netlist. Fix: the buses run over the
+    device rows, the channel holds only each half's own nets, a unit plate leaves its nMOS on a
+    short stub and runs on Metal4 through the pMOS drain's via stack to its capacitor, and each
+    tap slot sits at the foot of its cell's output riser: 108.7 MHz on that version (168 MHz
+    without the cell nodes' wiring), and on the two-bit one 18.5 fF on n0..n3 and 13.0 fF on
+    the inner nodes.
+62. **C4's output and T5 loaded differently.** n4 lacked the wire of a next cell's input and
+    the loopback's jumper ran beside the T5B riser, 1 to 2 % on T5 and T5B. Fix: the right
+    dummy's inverter is live on n4 (the schematic's cell-input phantom on C4) with the same
+    jumper and 'in' track as every cell input, and the loopback's jumper sits on the phantom's
+    drain stub. Now n0..n3 29.7 fF, n4 29.5 fF, inner nodes 23.7 fF; T1..T4 3.61 fF, T5
+    3.59 fF; T1B..T4B 5.66 fF, T5B 5.69 fF (the complement net also holds the second tap
+    inverter's gate stubs).
+63. **Seven units with switched plates made the row 792 um long.** The first drawing of this
+    schematic put all 33 nMOS of an inverter in one row: DRC-clean and LVS-matched, but the
+    halves 63.5 um apart (792 x 40 um), and the range bench at tt gave 130 MHz at the fastest
+    code on the extracted core against 564 MHz on the schematic (45 against 60 MHz at the
+    slowest). Fix: each unit's plate switch and enb tie-down go to the tap band's nMOS row
+    under it, which was empty but for the tap slots (now under each base section), on buses of
+    that band fed from the main band's in the left dummy; the units stand 4.27 um apart on two
+    staggered capacitor rows. Now 511 um, 140 MHz and 46 MHz at tt with target_margin_pct 8.2.
+    The cell nodes' 24 to 30 fF of wiring is mostly the 40 um output track and the seven
+    units' stubs; VCTRL carries 208 fF (two 500 um buses and 90 switch gates).
