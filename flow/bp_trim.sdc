@@ -1,4 +1,4 @@
-# bp_trim: timing constraints (REFCLK 32 MHz; ring tap 5 up to 600 MHz, timed at 660 MHz).
+# bp_trim: timing constraints (REFCLK 32 MHz; ring tap 5 up to 765 MHz, timed at 842 MHz).
 current_design bp_trim
 
 set ref_period 31.25
@@ -6,10 +6,11 @@ set io_frac    0.2
 
 # REFCLK; the search runs on it through the clock gate sg13g2_lgcp_1.
 create_clock -name refclk -period $ref_period [get_ports clk]
-# Tap 5 of the ring: about 130 MHz at the trim point, up to about 600 MHz at code 0 at the
-# fast corners; timed at 600 MHz + 10 %. It clocks the toggle flop u_rdiv and the two stop
-# retiming flops.
-set ring_period [expr {1000.0 / 660.0}]
+# Tap 5 of the ring: about 130 MHz at the trim point, up to 765.2 MHz at code 0 at ff_cold
+# (the fastest ring of any corner: tools/ring_sweep.py ff_cold on the schematic of the
+# three-coarse-bit line, docs/design-notes.md 15 to 24); timed at that plus 10 % (design
+# review F9). It clocks the toggle flop u_rdiv and the two stop retiming flops.
+set ring_period [expr {1000.0 / 842.0}]
 create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
 # The toggle flop's output clocks the counter at half the ring frequency.
 create_generated_clock -name ring_div -source [get_ports ring_clk] -divide_by 2 \

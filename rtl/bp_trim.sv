@@ -11,8 +11,8 @@
 // found code and its neighbour on the other side of the target are measured and the nearer
 // count wins (a tie keeps the found code). 8 + 2 steps of about 266 cycles: about 83 us.
 //
-// Ring clock, divider and count (the ring reaches about 600 MHz at code 0 at the fast
-// corners): the first ring_clk flop is a toggle flop (u_rdiv, the kit's sg13g2_dfrbp_1 with
+// Ring clock, divider and count (the ring reaches 765 MHz at code 0 at ff_cold, timed at 842 MHz
+// in flow/bp_trim.sdc): the first ring_clk flop is a toggle flop (u_rdiv, the kit's sg13g2_dfrbp_1 with
 // Q_N into D, cleared like the other ring-side flops); the counter counts rising edges of its
 // output rdiv, half the ring frequency. The two stop flops stay on the undivided ring_clk, so
 // RING still falls on a ring_clk rising edge. With R the number of ring_clk rising edges
@@ -64,7 +64,7 @@ module bp_trim #(
   input  logic        en,         // macro enable; low aborts a trim at once
   input  logic        start,      // rising edge starts a trim (ignored while busy or en low)
   input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK / 2 + 1; sampled at start
-  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 600 MHz
+  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 765 MHz
   output logic [7:0]  code,       // {CS[2:0], D[4:0]}
   output logic        ring,       // ring mode of the line
   output logic        mute,       // output devices off

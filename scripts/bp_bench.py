@@ -38,6 +38,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,6 +103,13 @@ class Ctx:
         if re.search(r"(?mi)^\.subckt\s+bp_edge\s", self.netlist.read_text()):
             return ""
         return f".include {ROOT / 'spice/bp_edge.spice'}\n"
+
+    def inner_nodeset(self):
+        """The cells' inner inverter outputs (high in the static line), where the netlist is
+        the schematic, whose hierarchy names them xvcdl.xcK.a."""
+        if not re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", self.netlist.read_text()):
+            return ""
+        return "".join(f" v(xvcdl.xc{i}.a)={self.vdd}" for i in range(5))
 
     def spice(self, name, body):
         """Run one ngspice deck in its own folder; return the log text. Raises on any error."""
@@ -202,7 +210,7 @@ cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
 * the line is static in the operating point (TRIG low, RING low): every cell output low, the
 * loopback high; without this the operating point needed source stepping
-.nodeset {" ".join(f"v(xvcdl.n{i})=0" for i in range(5))} v(xvcdl.lin)=0 v(xvcdl.lb)={ctx.vdd} v(ro)=0
+.nodeset {" ".join(f"v(xvcdl.n{i})=0" for i in range(5))} v(xvcdl.lin)=0 v(xvcdl.lb)={ctx.vdd} v(ro)=0{ctx.inner_nodeset()}
 .save v(ro)
 .tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
 {meas}
@@ -228,10 +236,10 @@ PROGRESS = Progress()
 
 
 def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_source):
-    """Run the ring at a code for T_RING + `periods` periods of the guess, then 2.5 times
-    longer if a measure found too few edges (a slower ring than guessed); return the values of
-    the measures in names. Other failures raise."""
-    for stretch in (1.0, 2.5):
+    """Run the ring at a code for T_RING + `periods` periods of the guess, then 2.5 and 6 times
+    longer while a measure finds too few edges (a slower ring than guessed); return the values
+    of the measures in names and the seconds of the run that gave them. Other failures raise."""
+    for stretch in (1.0, 2.5, 6.0):
         t_stop = T_RING + stretch * periods / (guess_mhz * 1e6)
         t0 = time.monotonic()
         try:
@@ -340,11 +348,14 @@ def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
              pwl_edges("en", "en", "1k", [t_en], 0.0, ctx.vdd),
              "vmute mute_s 0 0\nrmute mute_s mute 1k\nvring ring_s 0 0\nrring ring_s ring 1k",
              pwl_edges("trig", "trig", "100", trig_times, 0.0, ctx.vdd),
-             "xdut vdd 0 vref en mute ring trig d0 d1 d2 d3 d4 cs0 cs1 ro port bospulse",
+             f"xdut vdd 0 vref en mute ring trig {' '.join(code_bits(code))} ro port bospulse",
              "cw_ro ro 0 15f",
              "* PORT: 50 ohm antenna and 0.3 pF of pad",
              "rload port 0 50\ncpad port 0 0.3p",
              f".save v(port) i(vdd) i(vref)",
+             "* truncation error held 7x tighter than ngspice's default: inside the wavelet the",
+             "* default steps moved f0 by about 1 MHz (design review F12; `make accuracy`)",
+             ".option trtol=1",
              f".tran {0.1e-9 / ctx.tstep_div:.4g} {t_stop:.4g}",
              ".control\nrun\nwrdata port.txt v(port)"]
     if save_supply:
@@ -483,23 +494,28 @@ def bench_range(ctx):
 
 def bench_fring(ctx):
     """f_ring*: trim at this corner with the committed f_ring*, then the ring and the wavelets of
-    a rising and a falling TRIG edge at codes around the found one (same band where it can);
+    a rising and a falling TRIG edge at five codes around the found one, side by side (five
+    ngspice runs at once, one thread each);
     the mean f0 of the two edges is interpolated to 499.2 MHz in log(ring frequency). Returns
     f_ring* in MHz."""
     measured = {}
     found = trim(ctx, measured)[0]
     lo = max(0, min(found - 8, NCODES - 17))
-    rows = []
-    for code in range(lo, lo + 17, 4):
+
+    def one(code):        # each code in its own folders, so the five run side by side
         fr = measured[code] if code in measured else ring_mhz(ctx, code, measured[found])
         name = f"fring/code{code:03d}"
         ctx.spice(name, top_deck(ctx, code, [300e-9, 400e-9], 5e-9, 420e-9))
         wave = ctx.dir / name / "port.txt"
-        got = [figures(pulse_py([wave, "--from", t - 1e-9, "--to", t + 15e-9])) for t in (300e-9, 400e-9)]
-        f0 = 0.5 * (got[0]["f0_mhz"] + got[1]["f0_mhz"])
-        rows.append((code, fr, f0))
-        print(f"code {code} ring {fr:.3f} MHz f0 rise {got[0]['f0_mhz']:.2f} fall {got[1]['f0_mhz']:.2f} "
-              f"mean {f0:.2f} MHz vpp {got[0]['vpp_v']:.3f} {got[1]['vpp_v']:.3f} V", flush=True)
+        return code, fr, [figures(pulse_py([wave, "--from", t - 1e-9, "--to", t + 15e-9])) for t in (300e-9, 400e-9)]
+
+    rows = []
+    with ThreadPoolExecutor(5) as pool:
+        for code, fr, got in pool.map(one, range(lo, lo + 17, 4)):
+            f0 = 0.5 * (got[0]["f0_mhz"] + got[1]["f0_mhz"])
+            rows.append((code, fr, f0))
+            print(f"code {code} ring {fr:.3f} MHz f0 rise {got[0]['f0_mhz']:.2f} fall {got[1]['f0_mhz']:.2f} "
+                  f"mean {f0:.2f} MHz vpp {got[0]['vpp_v']:.3f} {got[1]['vpp_v']:.3f} V", flush=True)
     rows.sort(key=lambda r: r[1])
     for (c1, r1, f1), (c2, r2, f2) in zip(rows, rows[1:]):
         if (f1 - 499.2) * (f2 - 499.2) <= 0 and f1 != f2:
