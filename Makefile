@@ -23,7 +23,7 @@ help:
 	@echo "make accuracy           F12: ring and wavelets at tt with 4x smaller time steps"
 	@echo "make layout             draw the core bp_vcdl with the kit's PCells: build/layout/bp_vcdl.gds"
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

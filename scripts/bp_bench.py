@@ -104,12 +104,15 @@ class Ctx:
             return ""
         return f".include {ROOT / 'spice/bp_edge.spice'}\n"
 
-    def inner_nodeset(self):
-        """The cells' inner inverter outputs (high in the static line), where the netlist is
-        the schematic, whose hierarchy names them xvcdl.xcK.a."""
-        if not re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", self.netlist.read_text()):
-            return ""
-        return "".join(f" v(xvcdl.xc{i}.a)={self.vdd}" for i in range(5))
+    def line_nodeset(self, line="xvcdl"):
+        """The static line (TRIG low, RING low) as .nodeset values of the instance `line`:
+        every cell output and the mux output low, the loopback high, and where the netlist is
+        the schematic (whose hierarchy names them LINE.xcK.a) the cells' inner outputs high.
+        Without it the operating point needed source stepping (tt) or failed (ss_cold)."""
+        v = [f"v({line}.n{i})=0" for i in range(5)] + [f"v({line}.lin)=0", f"v({line}.lb)={self.vdd}"]
+        if re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", self.netlist.read_text()):
+            v += [f"v({line}.xc{i}.a)={self.vdd}" for i in range(5)]
+        return " ".join(v)
 
     def spice(self, name, body):
         """Run one ngspice deck in its own folder; return the log text. Raises on any error."""
@@ -210,7 +213,7 @@ cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
 * the line is static in the operating point (TRIG low, RING low): every cell output low, the
 * loopback high; without this the operating point needed source stepping
-.nodeset {" ".join(f"v(xvcdl.n{i})=0" for i in range(5))} v(xvcdl.lin)=0 v(xvcdl.lb)={ctx.vdd} v(ro)=0{ctx.inner_nodeset()}
+.nodeset {ctx.line_nodeset()} v(ro)=0
 .save v(ro)
 .tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
 {meas}
@@ -350,6 +353,9 @@ def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
              pwl_edges("trig", "trig", "100", trig_times, 0.0, ctx.vdd),
              f"xdut vdd 0 vref en mute ring trig {' '.join(code_bits(code))} ro port bospulse",
              "cw_ro ro 0 15f",
+             "* the operating point is the power-down state (EN low until t_en): VCTRL at VSS, the",
+             "* DAC's enable inverters, the static line; without it ss_cold's failed (design review F1)",
+             f".nodeset v(xdut.vctrl)=0 v(xdut.xdac.enb)={ctx.vdd} v(xdut.xdac.en)=0 {ctx.line_nodeset('xdut.xvcdl')}",
              "* PORT: 50 ohm antenna and 0.3 pF of pad",
              "rload port 0 50\ncpad port 0 0.3p",
              f".save v(port) i(vdd) i(vref)",

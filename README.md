@@ -5,33 +5,36 @@ A trimmed sub-GHz impulse-radio UWB pulse generator macro in IHP SG13G2 (sg13_lv
 four-lobe wavelet (+0.26, -1, +1, -0.26) centred on 499.2 MHz (IEEE 802.15.4 HRP UWB
 channel 0) into a 50 ohm port. An on-macro trim owns the centre frequency: the delay line runs
 as a ring, its cycles are counted against the reference clock, and a binary search sets the
-7-bit code {CS[1:0], D[4:0]} (2 coarse bits of switched capacitance, 5 fine bits of a
+8-bit code {CS[2:0], D[4:0]} (3 coarse bits of switched capacitance, 5 fine bits of a
 resistor-string DAC on the shunt switches' gates). The microcontroller runs the trim at wake
 whenever temperature or supply has moved, and the code is held between bursts.
 
 ```
- EN MUTE RING  CS[1:0]                       VREF D[4:0]  EN
+ EN MUTE RING  CS[2:0]                       VREF D[4:0]  EN
   |   |   |      |                             |    |     |
 TRIG -> bp_vcdl: mux - C0 - C1 - C2 - C3 - C4   bp_dac -- VCTRL --> shunt NMOS of C0..C4
         (EN gates RING)  |T1   |T2   |T3   |T4  |T5          (fine trim, 5 bits)
                          v     v     v     v    v   loopback ~C4 -> mux ; RING_OUT -> bp_trim
         bp_edge:  P1=T1^T2  P2=T2^T3  P3=T3^T4  P4=T4^T5
-        bp_comb:  weak buffers -> MP1(+0.26) MN2(-1) MP3(+1) MN4(-0.26) -> OUTD  (on: EN & ~MUTE & RING low >= 10 ns)
+        bp_comb:  weak buffers -> MP1(+0.26) MN2(-1) MP3(+1) MN4(-0.26) -> OUTD
+                  (on: EN settled & ~MUTE & RING low >= 10 ns, taking effect between lobes)
         bp_bias:  OUTD held at VDD/2 -- 40 pF cap_cmim --> PORT --> 50 ohm antenna
-bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, stop on a ring edge,
-        hold, read, compare with TARGET -> CODE[6:0] held; MUTE high during the trim
+bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring counted
+        divided by two, stop on a ring edge, hold, read, compare with TARGET -> CODE[7:0]
+        held; MUTE high during the trim
 ```
 
 | block | file | what it is |
 |---|---|---|
-| bp_dac | spice/bp_dac.spice (written by tools/gen_bp_dac.py) | 5-bit rppd string, 0.70 to 1.0 V window, one transmission gate to VCTRL, EN switch at the VREF end |
-| bp_vcdl | spice/bp_vcdl.spice | five shunt-capacitor cells (both outputs loaded), staggered VCTRL sections, 2-bit coarse bank, mux gated by EN, taps, phantom loads, RING_OUT |
-| bp_edge | spice/bp_edge.spice | four symmetric XOR/XNOR gates with buffers |
-| bp_comb | spice/bp_comb.spice | weak buffers, rppd-degenerated push-pull branches (0.26 : 1), enable with a 15 ns RING hold-off |
+| bp_dac | spice/bp_dac.spice | 5-bit rppd string, steps of 4 to 16 mV (finest at the bottom), window 0.746 to 0.995 VREF, one transmission gate to VCTRL (1-of-32 decoder), EN switch at the VREF end |
+| bp_vcdl | spice/bp_vcdl.spice | the core: mux gated by EN, five shunt-capacitor cells (both outputs loaded; base section and a coarse bank of 1, 2 and 4 units, every plate with a DC path in every state), balanced tap splitters (true and complement through equal depth), phantom loads, loopback, RING_OUT |
+| bp_edge | spice/bp_edge.spice | one symmetric XOR for all four pulses (XNOR by swapping an input's true and complement), buffered |
+| bp_comb | spice/bp_comb.spice | equal driver chains, each branch two equal halves switched one step apart (rounded lobes), rppd-set weights 0.26 : 1 by lobe area, enable with RING and EN hold-offs |
 | bp_bias | spice/bp_bias.spice | rhigh keeper, enabled 1 kOhm divider at VDD/2, 40 pF DC block |
 | top | spice/bospulse.spice | the five leaves and estimated wire loads |
+| layout | layout/bp_vcdl.py | the core drawn with the kit's PCells by one klayout.db script (`make layout`; docs/bp_vcdl_layout.png) |
 | bp_trim | rtl/bp_trim.sv | the trim search (SystemVerilog), with tb/ and flow/ |
-| measurement | meas/pulse.py | centre frequency (midpoint of the -10 dB band), -10 dB bandwidth, Vpp, polarity |
+| measurement | meas/pulse.py | centre frequency (midpoint of the -10 dB band), -10 dB bandwidth, Vpp, polarity, net area, lobe areas, margin to the channel-0 transmit mask |
 
 ## Results
 
@@ -103,35 +106,43 @@ the run ended in an error, see signoff/pending):
 ## Set-up
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys,
-OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the project's sign-off tool. Then:
+OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and netgen, and `signoff`, the project's
+sign-off tool (installed on the machine, not part of this repository). Then:
 
 ```
 python3 -m pip install pytest numpy
-make test
+make pulse        # the main job: trim at tt, then one wavelet of each edge (f0, Vpp, bandwidth,
+                  # net area, lobes, mask margin); each ring run's code, MHz and seconds as it goes
+make test         # unit tests, the core's layout, then signoff run on each configuration
 ```
 
-`make test` runs the unit tests, then `signoff run` on each configuration in signoff/ (today
-one: signoff/bospulse.toml, of kind models, which includes the project's copy of the locked
-limits), and prints signoff/pending, the list of what is not met or not built yet. `signoff`'s
-last line is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
-failed is on the pending list.
+`make test` runs the unit tests, draws the core (`make layout`), then `signoff run` on each
+configuration in signoff/: signoff/bospulse.toml (kind models: every row of the specification
+on transistors, which includes the project's copy of the locked limits) and signoff/bp_vcdl.toml
+(kind analog: the drawn core alone, DRC, LVS, extraction and its trim-coverage row). It prints
+signoff/pending, the list of what is not met or not built yet. `signoff`'s last line is its
+verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
+pending list.
 
-Other targets: `make pulse` (trim at tt and one wavelet of each trigger edge, printing f0, Vpp,
-bandwidth and the code), `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner),
-`make trim CORNER=...`, `make fring` (f_ring*), `make tb`, `make reset`, `make flow`.
+Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `signoff sim`),
+`make trim CORNER=...`, `make fring` (f_ring*), `make tb`, `make reset`, `make flow`,
+`make layout`, and outside CI `make crossings` (docs/crossings.md), `make mismatch` (30
+samples, docs/mismatch.md) and `make accuracy` (time-step check, design review F12).
 
 ## The trim
 
-TARGET = f_ring* x 256 / 32 MHz, where f_ring* is the ring frequency at which the typical
-transistor wavelet centres on 499.2 MHz. `make fring` finds it at tt: ring runs and the wavelets of
-both trigger edges at codes 24 to 48, their mean f0 interpolated in log ring frequency; it wrote
-129.471 MHz (signoff/fring_mhz.txt, schematic at tt with estimated wire loads, docs/fring.md),
-so TARGET = 1036 counts. The benches trim at their
-own corner: transistor ring runs of bp_dac + bp_vcdl give the ring frequency at each code that
-bp_trim's search visits in Icarus, until every visited code is a transistor figure; the code
-found drives the whole circuit.
+TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1: bp_trim counts the ring divided by two in its
+first flop, and its stop retiming adds one count. f_ring* is the ring frequency at which the
+typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (docs/fring.md):
+124.805 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
+500. The benches trim at their own corner: transistor ring runs of bp_dac + bp_vcdl give the
+ring frequency at each code that bp_trim's search visits in Icarus (the first code on its path
+not yet measured, then the search again), until every visited code is a transistor figure;
+the code found drives the whole circuit.
 
 ## Documents
 
 - docs/design-notes.md: each design failure met, with its cause and fix.
 - docs/review.md: the findings of the design reviews, with the test or run that shows each fix.
+- docs/fring.md: the run that found f_ring*.
+- docs/crossings.md, docs/mismatch.md: runs outside CI.
