@@ -78,8 +78,9 @@ class Pen:
     """Draws into a cell in a frame shifted by (x0, y0) and, for the tap band, mirrored in y.
     Keeps the Metal2 stubs it drew, by net, to refuse two nets on one x (see check)."""
 
-    def __init__(self, cell, x0=0.0, y0=0.0, flip=False):
+    def __init__(self, cell, x0=0.0, y0=0.0, flip=False, band=None):
         self.c, self.x0, self.y0, self.f = cell, x0, y0, flip
+        self.b = band or MAIN
         self.stubs = []
 
     def Y(self, y):
@@ -123,22 +124,36 @@ class Pen:
 # ---- band geometry (band frame: VSS rail centred on y = 0, devices above) ----
 RAIL = 0.45          # VSS rail half height
 YN = 0.95            # nMOS Activ bottom
-YGN = 2.45           # nMOS gate contacts (0.5 above the widest nMOS, 1.0 um)
-# Track rows, bottom up: four over the nMOS row, the channel, three between the pMOS row and
-# the VDD rail. The main band puts its nMOS-gate buses first, then the half's own nets, and its
-# pMOS-gate buses above the pMOS row, clear of the transmission gates' drains; the tap band uses
-# the channel.
+
+
+class Band:
+    """Rows of a device band for its widest nMOS and pMOS. Track rows, bottom up: four over the
+    nMOS row, nc in the channel, three between the pMOS row and the VDD rail."""
+
+    def __init__(self, wn, wp, nc):
+        self.YGN = YN + wn + 0.5                      # nMOS gate contacts
+        self.TY = [0.45, 1.05, 1.65, 2.25] + [self.YGN + 0.5 + 0.6 * i for i in range(nc)]
+        self.YGP = self.TY[-1] + 0.5                  # pMOS gate contacts
+        self.YPT = self.YGP + 0.5 + wp                # pMOS Activ top
+        self.TY += [self.YPT + 0.25 + 0.6 * i for i in range(3)]
+        self.VDD0, self.VDD1 = self.YPT + 0.8, self.YPT + 1.8   # VDD rail, holds the 1 um ntap1
+        self.NW0, self.NW1 = self.YGP + 0.1, self.VDD1 + 0.4    # NWell strip
+        self.YPIN = self.VDD1 + 1.0                   # the band's outer edge (pins)
+
+
+# The main band puts its nMOS-gate buses first, then the half's own nets, and its pMOS-gate
+# buses above the pMOS row, clear of the transmission gates' drains. Its widest devices are the
+# mux's 1u nMOS and the tap-free 2.4u pMOS; the tap band holds the tap buffers' 1.5u/3.6u output
+# inverters and uses the channel only (seven rows), so it has rows of its own.
 NBUS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
 LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
 PBUS = ["c%db" % b for b in range(NBITS)]
-NC = max(max(len(NBUS) - 4, 0) + len(LOCAL), 6)  # channel rows (the tap band needs six)
-TY = [0.45, 1.05, 1.65, 2.25] + [2.95 + 0.6 * i for i in range(NC)]
-YGP = TY[-1] + 0.5   # pMOS gate contacts
-YPT = YGP + 0.5 + 2.4                           # pMOS Activ top (the widest pMOS is 2.4 um)
-TY += [YPT + 0.25 + 0.6 * i for i in range(3)]
-VDD0, VDD1 = YPT + 0.8, YPT + 1.8               # VDD rail, holds the 1 um ntap1
-NW0, NW1 = YGP + 0.1, VDD1 + 0.4                # NWell strip
-YC = NW1 + 0.45      # bottom of the capacitor region
+NC = max(len(NBUS) - 4, 0) + len(LOCAL)         # main channel rows
+MAIN = Band(1.0, 2.4, NC)
+TAP = Band(1.5, 3.6, 7)
+TY, YGN, YGP, YPT = MAIN.TY, MAIN.YGN, MAIN.YGP, MAIN.YPT
+VDD0, VDD1 = MAIN.VDD0, MAIN.VDD1
+YC = MAIN.NW1 + 0.45  # bottom of the capacitor region
 R = {net: i for i, net in enumerate(NBUS)}
 R.update({net: max(len(NBUS), 4) + i for i, net in enumerate(LOCAL)})
 R.update({net: 4 + NC + i for i, net in enumerate(PBUS)})
@@ -149,35 +164,42 @@ def mos(pen, kind, x, w, l, S, D, G, tr, lift=()):
     """One transistor with its origin at x. S, D, G: 'VSS'/'VDD' (to the rail) or a net whose
     track row is tr[net]; a net in lift gets a via stack up to Metal4 instead of a stub.
     Returns the x of its gate contact."""
+    B = pen.b
     wpc = 0.68 + l
     xs, xd = x + 0.15, x + wpc - 0.15
     xg = xd + 0.54
     n = kind == "n"
     dev = pcell("nmos" if n else "pmos", w="%gu" % w, l="%gu" % l, ng="1")
-    ya = YN if n else YPT - w                 # Activ bottom
+    ya = YN if n else B.YPT - w               # Activ bottom
     pen.put(dev, x, ya)
-    yend = YN + w if n else YPT - w           # strip end that faces the channel
+    yend = YN + w if n else B.YPT - w         # strip end that faces the channel
     inward = -1 if n else 1                   # from that end into the device
-    ygc = YGN if n else YGP
+    ygc = B.YGN if n else B.YGP
     # gate: poly from the gate end to a contact beside the drain
     pen.box("poly", x + 0.34, yend if n else yend - 0.18, x + 0.34 + l, ygc + (0.18 if not n else -0.18))
     pen.box("poly", x + 0.34, ygc - 0.18, xg + 0.18, ygc + 0.18)
     pen.sq("cont", xg, ygc, 0.08)
     pen.sq("m1", xg, ygc, 0.155)
     for net, xt in ((S, xs), (D, xd)):
-        if net in ("VSS", "VDD"):
-            assert net == RAILNET[kind]
+        if net.split(":")[0] in ("VSS", "VDD"):
+            # a rail terminal; 'VDD:hi' also takes the rail to the track of net hi from the
+            # strip's inner end (a tie for gates held on or off)
+            rail, _, tie = net.partition(":")
+            assert rail == RAILNET[kind]
             if n:
                 pen.box("m1", xt - 0.08, RAIL - 0.05, xt + 0.08, YN + 0.1)
             else:
-                pen.box("m1", xt - 0.08, YPT - 0.1, xt + 0.08, VDD0 + 0.05)
+                pen.box("m1", xt - 0.08, B.YPT - 0.1, xt + 0.08, B.VDD0 + 0.05)
+            if tie:
+                pen.box("m1", xt - 0.155, yend, xt + 0.155, yend + inward * 0.31)
+                stub(pen, xt, yend + inward * 0.145, tr[tie], tie)
         else:
             pen.box("m1", xt - 0.155, yend, xt + 0.155, yend + inward * 0.31)
             yv = yend + inward * 0.145
             if net in lift:
                 # Via1 on the strip, Via2 and Via3 at least 0.7 um below the pMOS row's top,
                 # clear of the buses above it
-                ys = min(yv, YPT - 0.7)
+                ys = min(yv, B.YPT - 0.7)
                 pen.via(1, xt, yv)
                 pen.box("m2", xt - 0.145, ys - 0.25, xt + 0.145, max(yv + 0.145, ys + 0.25))
                 for n_ in (2, 3):
@@ -188,7 +210,7 @@ def mos(pen, kind, x, w, l, S, D, G, tr, lift=()):
                 stub(pen, xt, yv, tr[net], net)
     if G in ("VSS", "VDD"):
         assert G == RAILNET[kind]
-        yr = 0.0 if n else (VDD0 + VDD1) / 2
+        yr = 0.0 if n else (B.VDD0 + B.VDD1) / 2
         pen.sq("v1", xg, ygc, 0.095)
         pen.box("m2", xg - 0.145, min(ygc, yr) - 0.145, xg + 0.145, max(ygc, yr) + 0.145)
         pen.via(1, xg, yr)
@@ -200,7 +222,7 @@ def mos(pen, kind, x, w, l, S, D, G, tr, lift=()):
 
 def stub(pen, x, y, row, net):
     """Metal2 from a Via1 at (x, y) to the track row, with its Via2."""
-    yt = TY[row]
+    yt = pen.b.TY[row]
     lo, hi = min(y, yt), max(y, yt)
     if hi - lo < 0.3:                 # Metal2 minimum area (0.144 um2) on a short stub
         lo, hi = (lo - 0.3, hi) if yt < y else (lo, hi + 0.3)
@@ -211,7 +233,7 @@ def stub(pen, x, y, row, net):
 
 
 def track(pen, row, xa, xb):
-    pen.box("m3", min(xa, xb) - 0.2, TY[row] - 0.15, max(xa, xb) + 0.2, TY[row] + 0.15)
+    pen.box("m3", min(xa, xb) - 0.2, pen.b.TY[row] - 0.15, max(xa, xb) + 0.2, pen.b.TY[row] + 0.15)
 
 
 def riser(pen, x, ya, yb):
@@ -254,13 +276,19 @@ XPDB = XPDA + 1.7
 UP = max(3.4, 1.7 + pitch(size("bp_vcdl_unit", "xsw")[1])) if SW else (3.4 if TIE else 2.1)
 XUC = [(XPDB + 1.7 if TIE else XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])) + UP * i
        for i in range(len(UNITS))]
-WH = max(12.8, XUC[-1] + UP + (1.0 if SW else 0.6))   # pitch of the halves
+# the tap slot's eight columns (1.7 um pitch) start one unit pitch after the last unit's
+# tap-band devices and end one column before the next half's first unit: the pitch of the halves
+# is set by the slot, not by the main band
+NTCOL = 8
+XT0 = XUC[-1] + UP                               # the slot's first column, in the half's frame
+WH = max(12.8, XUC[-1] + UP + (1.0 if SW else 0.6),
+         round(XT0 + 1.7 * NTCOL - XUC[0], 2) if SW else 0)   # pitch of the halves
 XU = [x + 0.66 for x in XUC]                     # the unit plates' risers (y)
 XX = [x + 2.3 for x in XUC]                      # SW: the switched plates' risers (x)
 XCAP = XU                                        # unit MIM centres
 TRB = dict(vctrl=0, x=2, enb=3)                  # SW: tap-band rows over its nMOS row
 XOUT, XBA, XBB = 4.0, 1.2, (8.0 if TIE else 7.6)  # risers: out, base plates a and b
-XTAP = WH - 1.3                                  # riser of a cell output to its tap slot
+XTAP = XT0 - 0.5                                 # riser of a cell output to its tap slot
 # capacitor rows above YC: out island, base caps, units of even index, units of odd index (on
 # VSS sheets, or SW on plates of their own)
 YBASE, YUA = 1.8, 8.2                            # bottoms of the base plates and first unit row
@@ -367,38 +395,66 @@ def half(cell, dummy=False):
     track(pen, R["xbb"], XSBB + 0.53 + size("bp_vcdl_half", "xsbb")[1], max(XBB, XPDB + 0.66 if TIE else 0))
 
 
-# ---- tap slot: tap buffer (complement then true) and the phantom inverter ----
-TR_T = dict(in_=4, tb=5, t=6, ph=7, lb=8, ro=9)
-XT1, XT2, XPH = 1.0, 3.0, 5.0
+# ---- tap slot: tap buffer and the phantom inverter, in the tap band's rows ----
+# The buffer (bp_vcdl_tap): input inverter in -> x; true path x -> transmission gate (gates held
+# on: nMOS gate on VDD, pMOS gate on VSS) -> y -> output inverter -> t; complement x -> inverter
+# -> z -> output inverter -> tb; and two inverters cross-coupled between t and tb. Columns, from
+# the cell output's riser: phantom, input inverter, gate, z inverter, t and tb output inverters,
+# the cross-coupled pair. t and tb each hold one output inverter's and one pair inverter's drains
+# and the other pair inverter's gates, on adjacent rows, and run 5.34 um each to their pins.
+TAPSUB = subckt("bp_vcdl_tap")
+assert sorted(t.split()[0] for t in TAPSUB.splitlines() if t.split() and t[0] == "x") == sorted(
+    "xpa xna xtn xtp xpt xnt xpz xnz xpb xnb xpc1 xnc1 xpc2 xnc2".split()), "tap buffer changed"
+TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, ph=7, tb=7, lo=8, t=8, lb=9, ro=10)
+XTC = [1.0 + 1.7 * i for i in range(NTCOL)]      # columns
 XTIN = 0.5                         # the cell output's riser: the slot sits at its foot
-XPIN_TB, XPIN_T = 7.0, 9.0        # TB and T pins: both nets' tracks run 5.34 um to their pins
-YPIN = VDD1 + 1.0                  # band-frame y of the pin ends (the block's bottom edge)
+XPIN_T = XTC[4] + 0.66 + 5.34      # T and TB pins: both tracks 5.34 um from their first drain
+XPIN_TB = XTC[5] + 0.66 + 5.34
+S_, D_, G_ = 0.15, 0.66, 1.2       # a column's source, drain and gate contact x
 
 
 def tapslot(cell):
-    pen = Pen(cell)
-    inv(pen, XT1, "in_", "tb", 0.5, 1.2, TR_T)
-    inv(pen, XT2, "tb", "t", 1.0, 2.4, TR_T)
-    inv(pen, XPH, "in_", "ph", 0.5, 1.2, TR_T)
+    pen = Pen(cell, band=TAP)
+    w = lambda inst: size("bp_vcdl_tap", inst)[0]
+    c = XTC
+    inv(pen, c[0], "in_", "ph", 0.5, 1.2, TR_T)
+    # input inverter; its pMOS source also feeds the gate's hi (VDD) track
+    mos(pen, "n", c[1], w("xna"), 0.13, "VSS", "x", "in_", TR_T)
+    mos(pen, "p", c[1], w("xpa"), 0.13, "VDD:hi", "x", "in_", TR_T)
+    mos(pen, "n", c[2], w("xtn"), 0.13, "x", "y", "hi", TR_T)
+    mos(pen, "p", c[2], w("xtp"), 0.13, "x", "y", "lo", TR_T)
+    # z inverter; its nMOS source also feeds the gate's lo (VSS) track
+    mos(pen, "n", c[3], w("xnz"), 0.13, "VSS:lo", "z", "x", TR_T)
+    mos(pen, "p", c[3], w("xpz"), 0.13, "VDD", "z", "x", TR_T)
+    inv(pen, c[4], "y", "t", w("xnt"), w("xpt"), TR_T)
+    inv(pen, c[5], "z", "tb", w("xnb"), w("xpb"), TR_T)
+    inv(pen, c[6], "t", "tb", w("xnc1"), w("xpc1"), TR_T)
+    inv(pen, c[7], "tb", "t", w("xnc2"), w("xpc2"), TR_T)
     pen.check()
-    track(pen, TR_T["in_"], XTIN, XPH + 1.2)             # from the riser of the cell output
-    track(pen, TR_T["tb"], XT1 + 0.66, XPIN_TB)
-    track(pen, TR_T["t"], XT2 + 0.66, XPIN_T)
-    track(pen, TR_T["ph"], XPH + 0.46, XPH + 0.86)
+    track(pen, TR_T["in_"], XTIN, c[1] + G_)              # from the riser of the cell output
+    track(pen, TR_T["ph"], c[0] + 0.46, c[0] + 0.86)
+    track(pen, TR_T["hi"], c[1] + S_, c[2] + G_)
+    track(pen, TR_T["lo"], c[2] + G_, c[3] + S_)
+    track(pen, TR_T["x"], c[1] + D_, c[3] + G_)
+    track(pen, TR_T["y"], c[2] + D_, c[4] + G_)
+    track(pen, TR_T["z"], c[3] + D_, c[5] + G_)
+    track(pen, TR_T["t"], c[4] + D_, XPIN_T)
+    track(pen, TR_T["tb"], c[5] + D_, XPIN_TB)
     for x, row in ((XPIN_TB, TR_T["tb"]), (XPIN_T, TR_T["t"])):
-        pen.via(3, x, TY[row])
-        riser(pen, x, TY[row], YPIN)
+        pen.via(3, x, TAP.TY[row])
+        riser(pen, x, TAP.TY[row], TAP.YPIN)
 
 
 def rails(pen, xa, xb, taps):
+    B = pen.b
     pen.box("m1", xa, -RAIL, xb, RAIL)
-    pen.box("m1", xa, VDD0, xb, VDD1)
-    pen.box("nwell", xa, NW0, xb, NW1)
+    pen.box("m1", xa, B.VDD0, xb, B.VDD1)
+    pen.box("nwell", xa, B.NW0, xb, B.NW1)
     x = xa + 0.6
-    while x + 1.2 < xb:
+    while x + 2.0 < xb:                # an ntap1 ends 1 um or more inside the NWell (NBL.a)
         if taps:
             pen.put(pcell("ptap1", w="0.78u", l="0.78u"), x, -0.39)
-        pen.put(pcell("ntap1", w="1u", l="1u"), x, VDD0)
+        pen.put(pcell("ntap1", w="1u", l="1u"), x, B.VDD0)
         x += 6.4
 
 
@@ -410,7 +466,8 @@ def build():
     half(dc, dummy=True)
     half(dr, dummy="right")
     tapslot(tc)
-    main, tap = Pen(top), Pen(top, flip=True)
+    main, tap = Pen(top), Pen(top, flip=True, band=TAP)
+    TT = TAP.TY
     S, D, G = 0.15, 0.66, 1.2
 
     # ---- left end (main band): ring select and mux, (enb), coarse-line buffers ----
@@ -451,8 +508,8 @@ def build():
     for name, xg in pins:                  # inputs: Metal4 pins at the bottom edge
         track(main, tr[name], xg, xg + 0.5)
         main.via(3, xg + 0.5, TY[tr[name]])
-        riser(main, xg + 0.5, TY[tr[name]], -YPIN)
-        main.text("m4", xg + 0.5, -YPIN + 0.15, name)
+        riser(main, xg + 0.5, TY[tr[name]], -TAP.YPIN)
+        main.text("m4", xg + 0.5, -TAP.YPIN + 0.15, name)
     track(main, tr["selb"], col[csel] + D, col[cm1 + 1] + G)
     track(main, tr["ns1"], col[csel] + S, col[csel + 1] + D)
     track(main, tr["sel"], col[csel + 2] + D, col[cm2 + 1] + G)
@@ -486,17 +543,17 @@ def build():
     for k in range(5):
         top.insert(db.DCellInstArray(tc.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(g(XS[k]), 0))))
         xr = XS[k] + XTIN                # output of the cell's second half
-        riser(main, xr, TY[R["out"]], -TY[TR_T["in_"]])
+        riser(main, xr, TY[R["out"]], -TT[TR_T["in_"]])
         main.via(3, xr, TY[R["out"]])
-        tap.via(3, xr, TY[TR_T["in_"]])
-        tap.text("m4", XS[k] + XPIN_T, YPIN - 0.15, "T%d" % (k + 1))
-        tap.text("m4", XS[k] + XPIN_TB, YPIN - 0.15, "T%dB" % (k + 1))
+        tap.via(3, xr, TT[TR_T["in_"]])
+        tap.text("m4", XS[k] + XPIN_T, TAP.YPIN - 0.15, "T%d" % (k + 1))
+        tap.text("m4", XS[k] + XPIN_TB, TAP.YPIN - 0.15, "T%dB" % (k + 1))
     # C4: its phantom column drives lb (the loopback); RING_OUT right of its slot
     x4 = XS[4]
-    xj = x4 + XPH + 0.66                  # on the drain stub, away from the T5/T5B risers
-    tap.via(3, xj, TY[TR_T["ph"]])
-    riser(tap, xj, TY[TR_T["ph"]], TY[TR_T["lb"]])
-    tap.via(3, xj, TY[TR_T["lb"]])
+    xj = x4 + XTC[0] + D                  # on the drain stub, away from the T5/T5B risers
+    tap.via(3, xj, TT[TR_T["ph"]])
+    riser(tap, xj, TT[TR_T["ph"]], TT[TR_T["lb"]])
+    tap.via(3, xj, TT[TR_T["lb"]])
     # n4 drives the right dummy's live inverter through a jumper and 'in' track as n0..n3 drive
     # the next cell's
     xd = X0 + 11 * WH
@@ -504,26 +561,26 @@ def build():
     main.via(3, xd, TY[R["in_"]])
     riser(main, xd, TY[R["in_"]], TY[R["out"]])
     main.via(3, xd, TY[R["out"]])
-    xro = x4 + 10.5
+    xro = x4 + XPIN_TB + 1.5
     inv(tap, xro, "lb", "ro", 1.0, 2.4, TR_T)
     tap.check()
     track(tap, TR_T["lb"], xlb, xro + G)
     track(tap, TR_T["ro"], xro + D, xro + 3.0)
-    tap.via(3, xro + 3.0, TY[TR_T["ro"]])
-    riser(tap, xro + 3.0, TY[TR_T["ro"]], YPIN)
-    tap.text("m4", xro + 3.0, YPIN - 0.15, "RING_OUT")
+    tap.via(3, xro + 3.0, TT[TR_T["ro"]])
+    riser(tap, xro + 3.0, TT[TR_T["ro"]], TAP.YPIN)
+    tap.text("m4", xro + 3.0, TAP.YPIN - 0.15, "RING_OUT")
     if SW:
         # the tap band's buses for the switches and tie-downs under the units, fed from the main
         # band's in the left dummy
         for net, xj in (("vctrl", X0 + 0.6), ("enb", X0 + 1.2)):
             track(tap, TRB[net], X0 + 0.4, XEND - 0.6)
             main.via(3, xj, TY[R[net]])
-            riser(main, xj, TY[R[net]], -TY[TRB[net]])
-            tap.via(3, xj, TY[TRB[net]])
+            riser(main, xj, TY[R[net]], -TT[TRB[net]])
+            tap.via(3, xj, TT[TRB[net]])
     # lb up to the mux
-    riser(main, xlb, TY[tr["lb"]], -TY[TR_T["lb"]])
+    riser(main, xlb, TY[tr["lb"]], -TT[TR_T["lb"]])
     main.via(3, xlb, TY[tr["lb"]])
-    tap.via(3, xlb, TY[TR_T["lb"]])
+    tap.via(3, xlb, TT[TR_T["lb"]])
 
     # ---- rails, wells, taps; the two VDD rails joined at both ends ----
     XR = max(XEND + 1.6, xro + 4.0)
@@ -531,8 +588,8 @@ def build():
     rails(tap, XE, XR, False)
     for x in (XE + 0.4, XR - 0.4):
         main.via(1, x, (VDD0 + VDD1) / 2)
-        tap.via(1, x, (VDD0 + VDD1) / 2)
-        main.box("m2", x - 0.145, -(VDD0 + VDD1) / 2, x + 0.145, (VDD0 + VDD1) / 2)
+        tap.via(1, x, (TAP.VDD0 + TAP.VDD1) / 2)
+        main.box("m2", x - 0.145, -(TAP.VDD0 + TAP.VDD1) / 2, x + 0.145, (VDD0 + VDD1) / 2)
     main.text("m1", XE + 0.3, 0.0, "VSS")
     main.text("m1", XE + 1.5, (VDD0 + VDD1) / 2, "VDD")
     return top

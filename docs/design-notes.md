@@ -297,3 +297,15 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     staggered capacitor rows. Now 511 um, 140 MHz and 46 MHz at tt with target_margin_pct 8.2.
     The cell nodes' 24 to 30 fF of wiring is mostly the 40 um output track and the seven
     units' stubs; VCTRL carries 208 fF (two 500 um buses and 90 switch gates).
+64. **The tap buffer grew from 4 to 14 devices.** The phase splitter (transmission gate held
+    on, complement inverter, cross-coupled pair) has 1.5u/3.6u output inverters, wider than the
+    band's rows (1u nMOS, 2.4u pMOS), and its eight columns did not fit the 10 um left under a
+    base section: the first run on the old drawing failed LVS. Fix: the tap band has rows of its
+    own (1.5u/3.6u, seven channel rows), the gate's held-on inputs reach VDD and VSS on short
+    tracks from the sources of the neighbouring inverters, and the halves grew from 40.06 to
+    43.49 um so that the slot's eight columns fit between the last unit of one half and the
+    first of the next. The first DRC run then gave NBL.a on the ntap1 at the row's right end,
+    0.48 um inside the NWell's end; the rail's taps now stop 0.8 um earlier. Now 552.5 x 48.7 um,
+    DRC clean, LVS 616 devices and 20 ports, pex 1912 fF, the fault caught (`signoff run
+    signoff/bp_vcdl.toml --only drc,lvs,pex,faults`). `signoff extract`: n0..n3 30.3 fF, n4
+    30.1 fF, inner nodes 23.9 fF, VCTRL 217 fF; T1 8.47 fF, T1B 8.13 fF.
