@@ -145,16 +145,23 @@ class Band:
 # buses above the pMOS row, clear of the transmission gates' drains. Its widest devices are the
 # mux's 1u nMOS and the tap-free 2.4u pMOS; the tap band holds the tap buffers' 1.5u/3.6u output
 # inverters and uses the channel only (seven rows), so it has rows of its own.
-NBUS = ["vctrl"] + (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
+NBUS = (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
 LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
 PBUS = ["c%db" % b for b in range(NBITS)]
 NC = max(len(NBUS) - 4, 0) + len(LOCAL)         # main channel rows
 MAIN = Band(1.0, 2.4, NC)
 TAP = Band(1.5, 3.6, 7)
+TRB = dict(vctrl=0, x=2, enb=3)                  # SW: tap-band rows over its nMOS row
+# VCTRL and enb have one bus each, in the tap band over its nMOS row (VCTRL under the VSS rail's
+# far edge, 1.8 um from enb): the main band's base switches and base tie-downs reach them with
+# their gate stubs across the rail, as two more rows of the main band. The main band's row 0 stays
+# empty along the halves, so that no long bus runs beside VCTRL across the rail.
+MAIN.TY += [-TAP.TY[TRB["vctrl"]], -TAP.TY[TRB["enb"]]]
 TY, YGN, YGP, YPT = MAIN.TY, MAIN.YGN, MAIN.YGP, MAIN.YPT
 VDD0, VDD1 = MAIN.VDD0, MAIN.VDD1
 YC = MAIN.NW1 + 0.45  # bottom of the capacitor region
 R = {net: i for i, net in enumerate(NBUS)}
+R["vctrl"], R["enb_t"] = len(TY) - 2, len(TY) - 1
 R.update({net: max(len(NBUS), 4) + i for i, net in enumerate(LOCAL)})
 R.update({net: 4 + NC + i for i, net in enumerate(PBUS)})
 RAILNET = {"n": "VSS", "p": "VDD"}
@@ -286,7 +293,6 @@ WH = max(12.8, XUC[-1] + UP + (1.0 if SW else 0.6),
 XU = [x + 0.66 for x in XUC]                     # the unit plates' risers (y)
 XX = [x + 2.3 for x in XUC]                      # SW: the switched plates' risers (x)
 XCAP = XU                                        # unit MIM centres
-TRB = dict(vctrl=0, x=2, enb=3)                  # SW: tap-band rows over its nMOS row
 XOUT, XBA, XBB = 4.0, 1.2, (8.0 if TIE else 7.6)  # risers: out, base plates a and b
 XTAP = XT0 - 0.5                                 # riser of a cell output to its tap slot
 # capacitor rows above YC: out island, base caps, units of even index, units of odd index (on
@@ -359,8 +365,9 @@ def half(cell, dummy=False):
     dev("n", XSBA, "bp_vcdl_half", "xsba", "VSS", N("xba", "n"), N("vctrl", "n"), tr)
     dev("n", XSBB, "bp_vcdl_half", "xsbb", "VSS", N("xbb", "n"), N("vctrl", "n"), tr)
     if TIE:
-        dev("n", XPDA, "bp_vcdl_half", "xpda", "VSS", N("xba", "n"), N("enb", "n"), tr)
-        dev("n", XPDB, "bp_vcdl_half", "xpdb", "VSS", N("xbb", "n"), N("enb", "n"), tr)
+        tre = dict(R, enb=R["enb_t"]) if SW else R
+        dev("n", XPDA, "bp_vcdl_half", "xpda", "VSS", N("xba", "n"), N("enb", "n"), tre)
+        dev("n", XPDB, "bp_vcdl_half", "xpdb", "VSS", N("xbb", "n"), N("enb", "n"), tre)
     for i, (xc, bit) in enumerate(zip(XUC, UNITS)):
         y, x, c, cb = "y%d" % i, "x%d" % i, "c%d" % bit, "c%db" % bit
         tr = dict(R, **{y: R["yv"]})
@@ -491,7 +498,7 @@ def build():
     pins = [("RING", col[csel] + G), ("EN", col[csel + 1] + G), ("TRIG", col[cm1] + G)]
     if TIE:
         inv(main, col[c], "EN", "enb", 0.5, 1.2, tr)
-        track(main, R["enb"], col[c] + D, XEND - 0.6)
+        track(main, R["enb"], col[c] + D, X0 + 1.2 if SW else XEND - 0.6)   # SW: to its feed
         track(main, tr["EN"], col[csel + 1] + G, col[c] + G)
         c += 1
     for b in range(NBITS):
@@ -503,8 +510,6 @@ def build():
         pins.append(("CS%d" % b, col[c] + G))
         c += 2
     main.check()
-    track(main, R["vctrl"], XE + 0.2, XEND - 0.6)
-    main.text("m3", XE + 0.2, TY[R["vctrl"]], "VCTRL")
     for name, xg in pins:                  # inputs: Metal4 pins at the bottom edge
         track(main, tr[name], xg, xg + 0.5)
         main.via(3, xg + 0.5, TY[tr[name]])
@@ -572,7 +577,10 @@ def build():
     if SW:
         # the tap band's buses for the switches and tie-downs under the units, fed from the main
         # band's in the left dummy
-        for net, xj in (("vctrl", X0 + 0.6), ("enb", X0 + 1.2)):
+        # VCTRL's one bus: its pin at its left end, right of the VSS sheet's via stack
+        track(tap, TRB["vctrl"], X0 + 0.4, XEND - 0.6)
+        tap.text("m3", X0 + 0.4, TT[TRB["vctrl"]], "VCTRL")
+        for net, xj in (("enb", X0 + 1.2),):
             track(tap, TRB[net], X0 + 0.4, XEND - 0.6)
             main.via(3, xj, TY[R[net]])
             riser(main, xj, TY[R[net]], -TT[TRB[net]])
