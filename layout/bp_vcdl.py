@@ -167,14 +167,16 @@ R.update({net: 4 + NC + i for i, net in enumerate(PBUS)})
 RAILNET = {"n": "VSS", "p": "VDD"}
 
 
-def mos(pen, kind, x, w, l, S, D, G, tr, lift=()):
+def mos(pen, kind, x, w, l, S, D, G, tr, lift=(), top=False):
     """One transistor with its origin at x. S, D, G: 'VSS'/'VDD' (to the rail) or a net whose
-    track row is tr[net]; a net in lift gets a via stack up to Metal4 instead of a stub.
-    Returns the x of its gate contact."""
+    track row is tr[net]; a net in lift gets a via stack up to Metal4 instead of a stub. top: the
+    gate contact sits on the gate's own poly, off the strip's end (a gate of 0.3 um or longer),
+    instead of beside the drain. Returns the x of its gate contact."""
     B = pen.b
     wpc = 0.68 + l
     xs, xd = x + 0.15, x + wpc - 0.15
-    xg = xd + 0.54
+    xg = x + 0.34 + l / 2 if top else xd + 0.54
+    assert not top or l >= 0.3
     n = kind == "n"
     dev = pcell("nmos" if n else "pmos", w="%gu" % w, l="%gu" % l, ng="1")
     ya = YN if n else B.YPT - w               # Activ bottom
@@ -183,8 +185,11 @@ def mos(pen, kind, x, w, l, S, D, G, tr, lift=()):
     inward = -1 if n else 1                   # from that end into the device
     ygc = B.YGN if n else B.YGP
     # gate: poly from the gate end to a contact beside the drain
-    pen.box("poly", x + 0.34, yend if n else yend - 0.18, x + 0.34 + l, ygc + (0.18 if not n else -0.18))
-    pen.box("poly", x + 0.34, ygc - 0.18, xg + 0.18, ygc + 0.18)
+    if top:
+        pen.box("poly", x + 0.34, yend if n else yend - 0.18, x + 0.34 + l, ygc + (-0.18 if not n else 0.18))
+    else:
+        pen.box("poly", x + 0.34, yend if n else yend - 0.18, x + 0.34 + l, ygc + (0.18 if not n else -0.18))
+        pen.box("poly", x + 0.34, ygc - 0.18, xg + 0.18, ygc + 0.18)
     pen.sq("cont", xg, ygc, 0.08)
     pen.sq("m1", xg, ygc, 0.155)
     for net, xt in ((S, xs), (D, xd)):
@@ -280,7 +285,8 @@ XPDB = XPDA + 1.7
 # unit columns: transmission gate and (tie-down of y) in the main band; with a switched plate
 # (SW) its tie-down and VCTRL switch in the tap band's nMOS row, under the unit, which that band
 # leaves empty but for the tap slots (those sit under each base section)
-UP = max(3.4, 1.7 + pitch(size("bp_vcdl_unit", "xsw")[1])) if SW else (3.4 if TIE else 2.1)
+# (the VCTRL switch, 1 um long, has its gate contact on its own poly: 0.32 um to the next column)
+UP = max(3.4, 1.7 + 0.68 + size("bp_vcdl_unit", "xsw")[1] + 0.32) if SW else (3.4 if TIE else 2.1)
 XUC = [(XPDB + 1.7 if TIE else XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])) + UP * i
        for i in range(len(UNITS))]
 # the tap slot's eight columns (1.7 um pitch) start one unit pitch after the last unit's
@@ -356,9 +362,9 @@ def half(cell, dummy=False):
     def N(net, kind):
         return RAILNET[kind] if dummy and not (dummy == "right" and net in ("in_", "out")) else net
 
-    def dev(kind, x, sub, inst, S, D, G, tr, lift=(), p=pen):
+    def dev(kind, x, sub, inst, S, D, G, tr, lift=(), p=pen, top=False):
         w, l = size(sub, inst)
-        mos(p, kind, x, w, l, S, D, G, tr, lift)
+        mos(p, kind, x, w, l, S, D, G, tr, lift, top)
     dev("n", XINV, "bp_vcdl_half", "xn", "VSS", N("out", "n"), N("in_", "n"), tr)
     dev("p", XINV, "bp_vcdl_half", "xp", "VDD", N("out", "p"), N("in_", "p"), tr)
     N = (lambda net, kind: RAILNET[kind]) if dummy else N
@@ -374,14 +380,23 @@ def half(cell, dummy=False):
         dev("n", xc, "bp_vcdl_unit", "xtn", N("out", "n"), N(y, "n"), N(c, "n"), tr)
         dev("p", xc, "bp_vcdl_unit", "xtp", N("out", "p"), N(y, "p"), N(cb, "p"), tr, lift=(y,))
         if TIE:
-            dev("n", xc + 1.7, "bp_vcdl_unit", "xpd", "VSS", N(y, "n"), N(cb, "n"), tr)
+            # y's tie-down takes cb from its own transmission gate's pMOS gate, on a short track
+            # in the 'in' row (free along the units) and Metal2 up to that gate's contact; a stub
+            # of its own to the cb bus would run the channel's height beside the next unit's out
+            trj = dict(tr, **{cb: R["in_"]}) if not dummy else tr
+            dev("n", xc + 1.7, "bp_vcdl_unit", "xpd", "VSS", N(y, "n"), N(cb, "n"), trj)
+            if not dummy:
+                track(pen, R["in_"], xc + 1.2, xc + 2.9)
+                pen.via(2, xc + 1.2, TY[R["in_"]])
+                pen.box("m2", xc + 1.2 - 0.145, TY[R["in_"]] - 0.145, xc + 1.2 + 0.145, YGP)
+                pen.stubs.append((xc + 1.2, TY[R["in_"]], YGP, cb))
         if not dummy:
             track(pen, R["yv"], xc + 0.46, xc + (2.36 if TIE else 0.86))
         if SW and not dummy:
             # tap band: x's tie-down and VCTRL switch, x on a short track and up on Metal4
             trb = dict(TRB, **{x: TRB["x"]})
             dev("n", xc, "bp_vcdl_unit", "xpx", "VSS", x, "enb", trb, p=tpen)
-            dev("n", xc + 1.7, "bp_vcdl_unit", "xsw", "VSS", x, "vctrl", trb, p=tpen)
+            dev("n", xc + 1.7, "bp_vcdl_unit", "xsw", "VSS", x, "vctrl", trb, p=tpen, top=True)
             track(tpen, TRB["x"], xc + 0.66, xc + 1.7 + 0.53 + size("bp_vcdl_unit", "xsw")[1])
             tpen.via(3, XX[i], TY[TRB["x"]])
     pen.check()
@@ -604,7 +619,16 @@ def build():
 
 
 
-top = build()
+# klayout -zz swallows an exception (and SystemExit) and returns 0, leaving an old GDS in place:
+# print it and exit non-zero instead
+try:
+    top = build()
+except BaseException:
+    import sys
+    import traceback
+    traceback.print_exc()
+    sys.stderr.flush()
+    os._exit(1)
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
 b = top.dbbox()
