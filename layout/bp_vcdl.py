@@ -374,6 +374,11 @@ def half(cell, dummy=False):
         tre = dict(R, enb=R["enb_t"]) if SW else R
         dev("n", XPDA, "bp_vcdl_half", "xpda", "VSS", N("xba", "n"), N("enb", "n"), tre)
         dev("n", XPDB, "bp_vcdl_half", "xpdb", "VSS", N("xbb", "n"), N("enb", "n"), tre)
+        if SW and dummy:
+            # a dummy's tie-down gates (on VSS) reach as deep into the tap band as a half's do to
+            # enb: the tap slot under the right dummy (T5) sees the same stubs as T1..T4
+            for xg in (XPDA + 1.2, XPDB + 1.2):
+                pen.box("m2", xg - 0.145, TY[R["enb_t"]] - 0.145, xg + 0.145, 0.0)
     for i, (xc, bit) in enumerate(zip(XUC, UNITS)):
         y, x, c, cb = "y%d" % i, "x%d" % i, "c%d" % bit, "c%db" % bit
         tr = dict(R, **{y: R["yv"]})
@@ -427,7 +432,7 @@ def half(cell, dummy=False):
 TAPSUB = subckt("bp_vcdl_tap")
 assert sorted(t.split()[0] for t in TAPSUB.splitlines() if t.split() and t[0] == "x") == sorted(
     "xpa xna xtn xtp xpt xnt xpz xnz xpb xnb xpc1 xnc1 xpc2 xnc2".split()), "tap buffer changed"
-TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, ph=7, tb=7, lo=8, t=8, lb=9, ro=10)
+TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, ph=7, tb=7, lo=8, t=8, ro=9, lb=10)
 XTC = [1.0 + 1.7 * i for i in range(NTCOL)]      # columns
 XTIN = 0.5                         # the cell output's riser: the slot sits at its foot
 XPIN_T = XTC[4] + 0.66 + 5.34      # T and TB pins: both tracks 5.34 um from their first drain
