@@ -8,13 +8,17 @@
 #   main band (y > 0): VSS rail, nMOS row, a short channel, pMOS row, VDD rail; above it the MIM
 #     capacitors of each loaded inverter. From the left: ring select and mux, (enb), coarse-line
 #     buffers, a dummy half, the ten halves of C0..C4 (one cell, one orientation), a dummy half.
-#   tap band (y < 0, the same band mirrored): one tap slot under each cell (tap buffer and
-#     phantom), the loopback and RING_OUT; input and tap pins on Metal4 at the bottom edge.
+#   tap band (y < 0, mirrored, with rows of its own for the tap buffers' wider devices): under
+#     each unit its plate's VCTRL switch and enb tie-down; one tap slot at the foot of each cell's
+#     output (tap buffer and phantom), the loopback and RING_OUT; input and tap pins on Metal4 at
+#     the bottom edge.
 # Wiring: Metal1 inside devices and rails; Metal2 vertical stubs from a terminal to its track;
 # Metal3 horizontal tracks; Metal4 vertical risers; Metal5/TopMetal1 the MIM plates. The buses
-# (VCTRL, enb, the CS lines) run over the device rows the whole length of the row, so every cell
-# sees them alike; only each half's own nets (in, out, base plates) use the channel, which keeps
-# the cell nodes short: their wiring is the delay line's largest parasitic.
+# run the whole length of the row, so every cell sees them alike: the CS lines over the main
+# band's device rows, VCTRL and enb once each over the tap band's nMOS row (the main band's base
+# switches and tie-downs reach them across the VSS rail). Only each half's own nets (in, out,
+# base plates, unit plates) use the main channel, which keeps the cell nodes short: their wiring
+# is the delay line's largest parasitic.
 import os
 import klayout.db as db
 
@@ -151,7 +155,7 @@ PBUS = ["c%db" % b for b in range(NBITS)]
 NC = max(len(NBUS) - 4, 0) + len(LOCAL)         # main channel rows
 MAIN = Band(1.0, 2.4, NC)
 TAP = Band(1.5, 3.6, 7)
-TRB = dict(vctrl=0, x=2, enb=3)                  # SW: tap-band rows over its nMOS row
+TRB = dict(vctrl=0, x=2, enb=3)                  # tap-band rows over its nMOS row
 # VCTRL and enb have one bus each, in the tap band over its nMOS row (VCTRL under the VSS rail's
 # far edge, 1.8 um from enb): the main band's base switches and base tie-downs reach them with
 # their gate stubs across the rail, as two more rows of the main band. The main band's row 0 stays
@@ -283,8 +287,8 @@ XSBB = XSBA + pitch(size("bp_vcdl_half", "xsba")[1])
 XPDA = XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])
 XPDB = XPDA + 1.7
 # unit columns: transmission gate and (tie-down of y) in the main band; with a switched plate
-# (SW) its tie-down and VCTRL switch in the tap band's nMOS row, under the unit, which that band
-# leaves empty but for the tap slots (those sit under each base section)
+# (SW) its tie-down and VCTRL switch in the tap band's nMOS row, under the unit (the tap slots sit
+# between one half's last unit and the next half's first)
 # (the VCTRL switch, 1 um long, has its gate contact on its own poly: 0.32 um to the next column)
 UP = max(3.4, 1.7 + 0.68 + size("bp_vcdl_unit", "xsw")[1] + 0.32) if SW else (3.4 if TIE else 2.1)
 XUC = [(XPDB + 1.7 if TIE else XSBB + pitch(size("bp_vcdl_half", "xsbb")[1])) + UP * i
@@ -578,7 +582,7 @@ def build():
     xj = x4 + XTC[0] + D                  # on the drain stub, away from the T5/T5B risers
     tap.via(3, xj, TT[TR_T["ph"]])
     riser(tap, xj, TT[TR_T["ph"]], TT[TR_T["lb"]])
-    tap.via(3, xj, TT[TR_T["lb"]])
+    tap.via(4, xj, TT[TR_T["lb"]])
     # n4 drives the right dummy's live inverter through a jumper and 'in' track as n0..n3 drive
     # the next cell's
     xd = X0 + 11 * WH
@@ -589,26 +593,32 @@ def build():
     xro = x4 + XPIN_TB + 1.5
     inv(tap, xro, "lb", "ro", 1.0, 2.4, TR_T)
     tap.check()
-    track(tap, TR_T["lb"], xlb, xro + G)
+    # lb runs the row from C4's loopback inverter (a 0.5u/1.2u one) back to the mux: on Metal5,
+    # which the tap band has to itself, for the least wire per um; Metal3 only at RING_OUT's gate
+    yl = TT[TR_T["lb"]]
+    tap.box("m5", xlb - 0.2, yl - 0.15, xro + G + 0.8, yl + 0.15)
+    track(tap, TR_T["lb"], xro + G, xro + G + 0.6)
+    tap.via(3, xro + G + 0.6, yl, 0.2)               # 0.4 um pads: Metal4 minimum area
+    tap.via(4, xro + G + 0.6, yl, 0.2)
     track(tap, TR_T["ro"], xro + D, xro + 3.0)
     tap.via(3, xro + 3.0, TT[TR_T["ro"]])
     riser(tap, xro + 3.0, TT[TR_T["ro"]], TAP.YPIN)
     tap.text("m4", xro + 3.0, TAP.YPIN - 0.15, "RING_OUT")
+    # VCTRL's one bus, in the tap band: its pin at its left end, right of the VSS sheet's via stack
+    track(tap, TRB["vctrl"], X0 + 0.4, XEND - 0.6)
+    tap.text("m3", X0 + 0.4, TT[TRB["vctrl"]], "VCTRL")
     if SW:
-        # the tap band's buses for the switches and tie-downs under the units, fed from the main
-        # band's in the left dummy
-        # VCTRL's one bus: its pin at its left end, right of the VSS sheet's via stack
-        track(tap, TRB["vctrl"], X0 + 0.4, XEND - 0.6)
-        tap.text("m3", X0 + 0.4, TT[TRB["vctrl"]], "VCTRL")
-        for net, xj in (("enb", X0 + 1.2),):
-            track(tap, TRB[net], X0 + 0.4, XEND - 0.6)
-            main.via(3, xj, TY[R[net]])
-            riser(main, xj, TY[R[net]], -TT[TRB[net]])
-            tap.via(3, xj, TT[TRB[net]])
+        # enb's bus in the tap band, for the tie-downs there and the base tie-downs, fed from the
+        # enb inverter in the left dummy
+        xj = X0 + 1.2
+        track(tap, TRB["enb"], X0 + 0.4, XEND - 0.6)
+        main.via(3, xj, TY[R["enb"]])
+        riser(main, xj, TY[R["enb"]], -TT[TRB["enb"]])
+        tap.via(3, xj, TT[TRB["enb"]])
     # lb up to the mux
     riser(main, xlb, TY[tr["lb"]], -TT[TR_T["lb"]])
     main.via(3, xlb, TY[tr["lb"]])
-    tap.via(3, xlb, TT[TR_T["lb"]])
+    tap.via(4, xlb, TT[TR_T["lb"]])
 
     # ---- rails, wells, taps; the two VDD rails joined at both ends ----
     XR = max(XEND + 1.6, xro + 4.0)

@@ -256,9 +256,10 @@ decks, not committed).
 
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
 loaded inverter's structure and sizes from spice/bp_vcdl.spice. On the schematic with three
-coarse bits and seven VCTRL-trimmed units per inverter: 511.3 x 46.4 um, 23738 um2 and
-1755 fF of wiring by `signoff run signoff/bp_vcdl.toml --only drc,lvs,pex`, which passes all
-three (LVS: 566 devices and 20 ports; the dummies' shorted devices dropped). Wire loads below
+coarse bits, seven VCTRL-trimmed units per inverter and the 14-device tap buffer: 504.6 x
+48.1 um, 24284 um2 and 1710 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
+drc,lvs,pex,faults`, which passes all four (LVS: 616 devices and 20 ports; the dummies' shorted
+devices dropped; the fault patch fails LVS as it should). Wire loads below
 are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each
 net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml range`.
 
@@ -309,3 +310,45 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     DRC clean, LVS 616 devices and 20 ports, pex 1912 fF, the fault caught (`signoff run
     signoff/bp_vcdl.toml --only drc,lvs,pex,faults`). `signoff extract`: n0..n3 30.3 fF, n4
     30.1 fF, inner nodes 23.9 fF, VCTRL 217 fF; T1 8.47 fF, T1B 8.13 fF.
+65. **VCTRL ran the row twice, beside enb.** On note 64's drawing VCTRL carried 216.6 fF, 96.7 of
+    them to enb (main-band rows 0 and 1, 0.3 um apart over 500 um) and 72.6 to VSS. Fix: one
+    VCTRL bus, in the tap band's row over its nMOS row, which its 70 switches use already; the
+    base switches' gate stubs cross the VSS rail to it, and the main channel is one row lower.
+    That left enb on the main band's row 0, 0.6 um across the rail from VCTRL (54.6 fF between
+    them, VCTRL 161.5 fF); VCTRL one row further into the tap band sat beside the unit plates'
+    x tracks (168.5 fF). Fix: enb's main bus goes too (the base tie-downs also reach the tap
+    band's enb), and the main band's row 0 stays empty along the halves: VCTRL 145.7 fF,
+    n0..n3 28.6 fF, inner nodes 22.2 fF.
+66. **A 1 um switch's side contact set the unit pitch.** The tap band's VCTRL switch (0.3u/1u)
+    with its gate contact beside its drain held the units 4.27 um apart. Fix: its contact on
+    its own poly, units 3.7 um apart: halves 39.5 um, row 504.6 um, VCTRL 127.2 fF. The first
+    run raised the cell nodes by 1.1 fF (n0..n3 29.7, inner 23.1 fF): each tie-down's cb stub
+    ran the channel's height 0.95 um from the next unit's out stub (out to the three cb lines
+    4.4 fF a half, against 3.8). Fix: the tie-down takes cb from its own gate's pMOS contact on
+    a short track in the 'in' row, free along the units: n0..n3 29.1 fF, n4 28.9 fF, inner
+    nodes 22.5 fF. Range at tt 138.05 / 45.67 MHz, target_margin_pct 6.6 (on note 64's
+    drawing 133.51 / 45.43 MHz, 3.1; the row asks for 8). Only the fastest code is short of
+    the margin (f_ring* 129.47 MHz against 45.7 MHz at the slowest).
+67. **T and TB loaded 4 % apart, T5 unlike T1..T4.** The t track ran beside lb (0.97 fF, tb
+    0.22 fF), and the base tie-downs' enb stubs end 0.41 um from the cross-coupled pair's gate
+    stubs, which the right dummy under slot 5 lacks (T1 0.40 fF to enb, T5 0.09 fF). Fix: the
+    ro row between t and lb, and the dummies' tie-down gate stubs (on VSS) drawn as deep: T1..T4
+    8.15 fF, T5 8.14 fF, T1B..T4B 8.32 fF, T5B 8.26 fF; range at tt 139.13 / 45.81 MHz,
+    target_margin_pct 7.5 (lb, in the ring, lost 0.6 fF to T1..T5).
+68. **Tries not kept, and a silent build.** Swapping the out and xbb rows put out beside xba
+    (inner nodes 23.3 fF). Standing a unit plate's riser on its tie-down's drain, 1.7 um from
+    the gate's out stub, gave inner nodes 22.35 fF but n0..n3 30.05 fF (the cell output's riser
+    had to move 0.3 um; its first run moved the tap slot with it onto the last unit's switch:
+    Act.b, Cnt.b, M1.b and an LVS short). `klayout -zz` swallowed the script's exception (a stub
+    clash in the mux after the row swap) and returned 0, so `make layout` kept the old GDS; the
+    script now prints the error and exits 1. What is left on the cell nodes: out couples about
+    0.95 fF to each unit's plate y and 0.6 fF to its cb inside the gate's column, and the output
+    track runs 8 um past the last unit because the eight-column tap slot sets the halves' pitch.
+69. **The loopback ran the row on Metal3.** lb goes from C4's loopback inverter (0.5u/1.2u)
+    back to the mux, 480 um, and carried 39.0 fF (17.0 to VSS, 9.2 to VDD, 3.3 to enb). Fix: its
+    long run on Metal5, which the tap band has to itself, joined by via stacks at the mux, at
+    C4's loopback jumper and at RING_OUT's gate: 35.5 fF, and T1..T5 lose their 0.4 fF to it
+    (T1..T4 8.01 fF, T5 7.99 fF, T1B..T4B 8.28 fF, T5B 8.23 fF: T and TB 3 % apart, from the
+    z and y rows). The first run gave M4.d on the lone via stack at RING_OUT's gate (0.29 um
+    pads); 0.4 um pads there. Range at tt 140.08 / 45.94 MHz, target_margin_pct 8.2: the row
+    is met at tt.
