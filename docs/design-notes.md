@@ -257,7 +257,7 @@ decks, not committed).
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
 loaded inverter's structure and sizes from spice/bp_vcdl.spice. On the schematic with three
 coarse bits, seven VCTRL-trimmed units per inverter and the 14-device tap buffer: 504.6 x
-48.1 um, 24284 um2 and 1710 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
+48.1 um, 24284 um2 and 1714 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
 drc,lvs,pex,faults`, which passes all four (LVS: 616 devices and 20 ports; the dummies' shorted
 devices dropped; the fault patch fails LVS as it should). Wire loads below
 are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each
