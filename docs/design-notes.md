@@ -301,9 +301,9 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
 64. **The tap buffer grew from 4 to 14 devices.** The phase splitter (transmission gate held
     on, complement inverter, cross-coupled pair) has 1.5u/3.6u output inverters, wider than the
     band's rows (1u nMOS, 2.4u pMOS), and its eight columns did not fit the 10 um left under a
-    base section: the first run on the old drawing failed LVS. Fix: the tap band has rows of its
-    own (1.5u/3.6u, seven channel rows), the gate's held-on inputs reach VDD and VSS on short
-    tracks from the sources of the neighbouring inverters, and the halves grew from 40.06 to
+    base section. Fix: the tap band has rows of its own (1.5u/3.6u, seven channel rows), the
+    gate's held-on inputs reach VDD and VSS on short tracks from the sources of the
+    neighbouring inverters, and the halves grew from 40.06 to
     43.49 um so that the slot's eight columns fit between the last unit of one half and the
     first of the next. The first DRC run then gave NBL.a on the ntap1 at the row's right end,
     0.48 um inside the NWell's end; the rail's taps now stop 0.8 um earlier. Now 552.5 x 48.7 um,
@@ -334,18 +334,18 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     stubs, which the right dummy under slot 5 lacks (T1 0.40 fF to enb, T5 0.09 fF). Fix: the
     ro row between t and lb, and the dummies' tie-down gate stubs (on VSS) drawn as deep: T1..T4
     8.15 fF, T5 8.14 fF, T1B..T4B 8.32 fF, T5B 8.26 fF; range at tt 139.13 / 45.81 MHz,
-    target_margin_pct 7.5 (lb, in the ring, lost 0.6 fF to T1..T5).
+    target_margin_pct 7.5 (lb, in the ring, now couples 0.57 fF less to each of T1..T5).
 68. **Tries not kept, and a silent build.** Swapping the out and xbb rows put out beside xba
     (inner nodes 23.3 fF). Standing a unit plate's riser on its tie-down's drain, 1.7 um from
     the gate's out stub, gave inner nodes 22.35 fF but n0..n3 30.05 fF (the cell output's riser
     had to move 0.3 um; its first run moved the tap slot with it onto the last unit's switch:
-    Act.b, Cnt.b, M1.b and an LVS short). `klayout -zz` swallowed the script's exception (a stub
+    Act.b, Cnt.b, M1.b and an LVS mismatch). `klayout -zz` swallowed the script's exception (a stub
     clash in the mux after the row swap) and returned 0, so `make layout` kept the old GDS; the
     script now prints the error and exits 1. What is left on the cell nodes: out couples about
     0.95 fF to each unit's plate y and 0.6 fF to its cb inside the gate's column, and the output
     track runs 8 um past the last unit because the eight-column tap slot sets the halves' pitch.
 69. **The loopback ran the row on Metal3.** lb goes from C4's loopback inverter (0.5u/1.2u)
-    back to the mux, 480 um, and carried 39.0 fF (17.0 to VSS, 9.2 to VDD, 3.3 to enb). Fix: its
+    back to the mux, about 470 um, and carried 39.0 fF (17.0 to VSS, 9.2 to VDD, 3.3 to enb). Fix: its
     long run on Metal5, which the tap band has to itself, joined by via stacks at the mux, at
     C4's loopback jumper and at RING_OUT's gate: 35.5 fF, and T1..T5 lose their 0.4 fF to it
     (T1..T4 8.01 fF, T5 7.99 fF, T1B..T4B 8.28 fF, T5B 8.23 fF: T and TB 3 % apart, from the
