@@ -148,13 +148,13 @@ class Band:
 # The main band puts its nMOS-gate buses first, then the half's own nets, and its pMOS-gate
 # buses above the pMOS row, clear of the transmission gates' drains. Its widest devices are the
 # mux's 1u nMOS and the tap-free 2.4u pMOS; the tap band holds the tap buffers' 1.5u/3.6u output
-# inverters and uses the channel only (seven rows), so it has rows of its own.
+# inverters and uses the channel only (five rows), so it has rows of its own.
 NBUS = (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
 LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
 PBUS = ["c%db" % b for b in range(NBITS)]
 NC = max(len(NBUS) - 4, 0) + len(LOCAL)         # main channel rows
 MAIN = Band(1.0, 2.4, NC)
-TAP = Band(1.5, 3.6, 7)
+TAP = Band(1.5, 3.6, 5)
 TRB = dict(vctrl=0, x=2, enb=3)                  # tap-band rows over its nMOS row
 # VCTRL and enb have one bus each, in the tap band over its nMOS row (VCTRL under the VSS rail's
 # far edge, 1.8 um from enb): the main band's base switches and base tie-downs reach them with
@@ -436,7 +436,8 @@ def half(cell, dummy=False):
 TAPSUB = subckt("bp_vcdl_tap")
 assert sorted(t.split()[0] for t in TAPSUB.splitlines() if t.split() and t[0] == "x") == sorted(
     "xpa xna xtn xtp xpt xnt xpz xnz xpb xnb xpc1 xnc1 xpc2 xnc2".split()), "tap buffer changed"
-TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, ph=7, tb=7, lo=8, t=8, ro=9, lb=10)
+TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, ph=7, tb=7, lo=8, t=8, ro=4, lb=6)   # ro, lb: RING_OUT's
+YLB = TAP.YGP + 0.6                # lb's Metal5 run along the tap band, over its pMOS row
 XTC = [1.0 + 1.7 * i for i in range(NTCOL)]      # columns
 XTIN = 0.5                         # the cell output's riser: the slot sits at its foot
 XPIN_T = XTC[4] + 0.66 + 5.34      # T and TB pins: both tracks 5.34 um from their first drain
@@ -581,8 +582,8 @@ def build():
     x4 = XS[4]
     xj = x4 + XTC[0] + D                  # on the drain stub, away from the T5/T5B risers
     tap.via(3, xj, TT[TR_T["ph"]])
-    riser(tap, xj, TT[TR_T["ph"]], TT[TR_T["lb"]])
-    tap.via(4, xj, TT[TR_T["lb"]])
+    riser(tap, xj, TT[TR_T["ph"]], YLB)
+    tap.via(4, xj, YLB)
     # n4 drives the right dummy's live inverter through a jumper and 'in' track as n0..n3 drive
     # the next cell's
     xd = X0 + 11 * WH
@@ -596,7 +597,8 @@ def build():
     # lb runs the row from C4's loopback inverter (a 0.5u/1.2u one) back to the mux: on Metal5,
     # which the tap band has to itself, for the least wire per um; Metal3 only at RING_OUT's gate
     yl = TT[TR_T["lb"]]
-    tap.box("m5", xlb - 0.2, yl - 0.15, xro + G + 0.8, yl + 0.15)
+    tap.box("m5", xlb - 0.2, YLB - 0.15, xro + G + 0.8, YLB + 0.15)
+    tap.box("m5", xro + G + 0.4, yl - 0.2, xro + G + 0.8, YLB + 0.15)
     track(tap, TR_T["lb"], xro + G, xro + G + 0.6)
     tap.via(3, xro + G + 0.6, yl, 0.2)               # 0.4 um pads: Metal4 minimum area
     tap.via(4, xro + G + 0.6, yl, 0.2)
@@ -616,9 +618,9 @@ def build():
         riser(main, xj, TY[R["enb"]], -TT[TRB["enb"]])
         tap.via(3, xj, TT[TRB["enb"]])
     # lb up to the mux
-    riser(main, xlb, TY[tr["lb"]], -TT[TR_T["lb"]])
+    riser(main, xlb, TY[tr["lb"]], -YLB)
     main.via(3, xlb, TY[tr["lb"]])
-    tap.via(4, xlb, TT[TR_T["lb"]])
+    tap.via(4, xlb, YLB)
 
     # ---- rails, wells, taps; the two VDD rails joined at both ends ----
     XR = max(XEND + 1.6, xro + 4.0)
