@@ -257,7 +257,7 @@ decks, not committed).
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
 loaded inverter's structure and sizes from spice/bp_vcdl.spice. On the schematic with three
 coarse bits, seven VCTRL-trimmed units per inverter and the 14-device tap buffer: 504.6 x
-48.1 um, 24284 um2 and 1714 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
+46.9 um, 23678 um2 and 1697 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
 drc,lvs,pex,faults`, which passes all four (LVS: 616 devices and 20 ports; the dummies' shorted
 devices dropped; the fault patch fails LVS as it should). Wire loads below
 are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each
@@ -352,3 +352,10 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     z and y rows). The first run gave M4.d on the lone via stack at RING_OUT's gate (0.29 um
     pads); 0.4 um pads there. Range at tt 140.08 / 45.94 MHz, target_margin_pct 8.2: the row
     is met at tt.
+70. **The tap band kept two rows for lb and RING_OUT.** With lb on Metal5 its Metal3 row, and
+    ro's, held only RING_OUT's short nets right of slot 5, yet every tap column's stubs crossed
+    them. Fix: five channel rows, RING_OUT's nets on slot rows beyond slot 5, lb's Metal5 run
+    over the pMOS row: n0..n3 28.3 fF, n4 28.1 fF (inner nodes 22.5 fF), T1..T4 7.12 fF, T5
+    7.11 fF, T1B..T4B 7.30 fF, T5B 7.26 fF, lb 35.1 fF, VCTRL 127.5 fF; 504.6 x 46.9 um. Range
+    at tt 142.01 / 46.11 MHz, target_margin_pct 9.7. At ss_hot, on note 69's drawing, the range
+    bench stopped: the ring at code 0 gave too few edges in its 43 ns window.
