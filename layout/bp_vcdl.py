@@ -150,7 +150,8 @@ class Band:
 # mux's 1u nMOS and the tap-free 2.4u pMOS; the tap band holds the tap buffers' 1.5u/3.6u output
 # inverters and uses the channel only (five rows), so it has rows of its own.
 NBUS = (["enb"] if TIE else []) + ["c%d" % b for b in range(NBITS)]
-LOCAL = ["yv", "in_", "xba", "xbb", "out"]      # yv: the unit plates' via pads
+# yv: the unit plates' via pads, along the units; in_: the half's input, at its start (one row)
+LOCAL = ["yv", "xba", "xbb", "out"]
 PBUS = ["c%db" % b for b in range(NBITS)]
 NC = max(len(NBUS) - 4, 0) + len(LOCAL)         # main channel rows
 MAIN = Band(1.0, 2.4, NC)
@@ -167,6 +168,7 @@ YC = MAIN.NW1 + 0.45  # bottom of the capacitor region
 R = {net: i for i, net in enumerate(NBUS)}
 R["vctrl"], R["enb_t"] = len(TY) - 2, len(TY) - 1
 R.update({net: max(len(NBUS), 4) + i for i, net in enumerate(LOCAL)})
+R["in_"] = R["yv"]
 R.update({net: 4 + NC + i for i, net in enumerate(PBUS)})
 RAILNET = {"n": "VSS", "p": "VDD"}
 
@@ -390,15 +392,15 @@ def half(cell, dummy=False):
         dev("p", xc, "bp_vcdl_unit", "xtp", N("out", "p"), N(y, "p"), N(cb, "p"), tr, lift=(y,))
         if TIE:
             # y's tie-down takes cb from its own transmission gate's pMOS gate, on a short track
-            # in the 'in' row (free along the units) and Metal2 up to that gate's contact; a stub
+            # in the xba row (free along the units) and Metal2 up to that gate's contact; a stub
             # of its own to the cb bus would run the channel's height beside the next unit's out
-            trj = dict(tr, **{cb: R["in_"]}) if not dummy else tr
+            trj = dict(tr, **{cb: R["xba"]}) if not dummy else tr
             dev("n", xc + 1.7, "bp_vcdl_unit", "xpd", "VSS", N(y, "n"), N(cb, "n"), trj)
             if not dummy:
-                track(pen, R["in_"], xc + 1.2, xc + 2.9)
-                pen.via(2, xc + 1.2, TY[R["in_"]])
-                pen.box("m2", xc + 1.2 - 0.145, TY[R["in_"]] - 0.145, xc + 1.2 + 0.145, YGP)
-                pen.stubs.append((xc + 1.2, TY[R["in_"]], YGP, cb))
+                track(pen, R["xba"], xc + 1.2, xc + 2.9)
+                pen.via(2, xc + 1.2, TY[R["xba"]])
+                pen.box("m2", xc + 1.2 - 0.145, TY[R["xba"]] - 0.145, xc + 1.2 + 0.145, YGP)
+                pen.stubs.append((xc + 1.2, TY[R["xba"]], YGP, cb))
         if not dummy:
             track(pen, R["yv"], xc + 0.46, xc + (2.36 if TIE else 0.86))
         if SW and not dummy:
