@@ -257,7 +257,7 @@ decks, not committed).
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
 loaded inverter's structure and sizes from spice/bp_vcdl.spice. On the schematic with three
 coarse bits, seven VCTRL-trimmed units per inverter and the 14-device tap buffer: 504.6 x
-46.9 um, 23678 um2 and 1697 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
+46.3 um, 23376 um2 and 1684 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
 drc,lvs,pex,faults`, which passes all four (LVS: 616 devices and 20 ports; the dummies' shorted
 devices dropped; the fault patch fails LVS as it should). Wire loads below
 are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each
@@ -359,3 +359,8 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     7.11 fF, T1B..T4B 7.30 fF, T5B 7.26 fF, lb 35.1 fF, VCTRL 127.5 fF; 504.6 x 46.9 um. Range
     at tt 142.01 / 46.11 MHz, target_margin_pct 9.7. At ss_hot, on note 69's drawing, the range
     bench stopped: the ring at code 0 gave too few edges in its 43 ns window.
+71. **The main channel kept a row for the half's input.** 'in' runs only at a half's start and
+    the unit plates' row only along its units. Fix: one row for both, and the tie-downs' cb jog
+    in the xba row (free along the units): four main channel rows, every out stub 0.6 um
+    shorter. n0..n3 27.9 fF, n4 27.7 fF, inner nodes 22.1 fF, lin 9.2 fF, VCTRL 127.6 fF;
+    504.6 x 46.3 um. Range at tt 143.87 / 46.32 MHz, target_margin_pct 11.1.
