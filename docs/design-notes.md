@@ -363,4 +363,7 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     the unit plates' row only along its units. Fix: one row for both, and the tie-downs' cb jog
     in the xba row (free along the units): four main channel rows, every out stub 0.6 um
     shorter. n0..n3 27.9 fF, n4 27.7 fF, inner nodes 22.1 fF, lin 9.2 fF, VCTRL 127.6 fF;
-    504.6 x 46.3 um. Range at tt 143.87 / 46.32 MHz, target_margin_pct 11.1.
+    504.6 x 46.3 um. Range at tt 143.87 / 46.32 MHz, target_margin_pct 11.1. Not kept: the xba
+    and xbb tracks in one row (each plate's switch and tie-down side by side, halves 0.2 um
+    longer) put the cb jogs next to out (inner nodes 23.0 fF); an empty row between out and the
+    pMOS gate contacts gave 22.9 fF.
