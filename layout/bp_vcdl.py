@@ -13,7 +13,8 @@
 #     output (tap buffer and phantom), the loopback and RING_OUT; input and tap pins on Metal4 at
 #     the bottom edge.
 # Wiring: Metal1 inside devices and rails; Metal2 vertical stubs from a terminal to its track;
-# Metal3 horizontal tracks; Metal4 vertical risers; Metal5/TopMetal1 the MIM plates. The buses
+# Metal3 horizontal tracks; Metal4 vertical risers; Metal5/TopMetal1 the MIM plates, and in the
+# tap band the loopback's run back to the mux (Metal5 is free there). The buses
 # run the whole length of the row, so every cell sees them alike: the CS lines over the main
 # band's device rows, VCTRL and enb once each over the tap band's nMOS row (the main band's base
 # switches and tie-downs reach them across the VSS rail). Only each half's own nets (in, out,
