@@ -1,95 +1,105 @@
 #!/usr/bin/env python3
-"""Copy signoff's results table into README.md (between the results markers).
+"""Write the README's results table from signoff's figures.
 
     python3 tools/results_table.py RUN_NAME
 
-Reads build/signoff/bospulse/spec/table.md, which `signoff run signoff/bospulse.toml` (or
-`signoff sim`) leaves, and writes it under README.md's "## Results" with a line that names the
-run and says where the figures come from; then a table of the benches' own figures by corner,
-read from each run's log in build/signoff/bospulse/spec/BENCH/CORNER/ (a row that fails at one
-corner has no worst value in signoff's table, but its other corners' figures are here). Fails
-when the table is missing or empty.
+For each configuration (signoff/bospulse.toml, signoff/bp_vcdl.toml), reads the figures that
+`signoff run` left in build/signoff/NAME/spec/values.csv and the rows of the configuration and
+its included limits, and writes one line per row under README.md's "## Results", between the
+results markers: the row's limit and, at each corner the row applies to, the figure with
+"met" or "missed" against that limit; "no figure" where the row applies but its bench gave no
+value there (the run failed: see signoff/pending); mismatch rows give their samples' least and
+greatest. signoff's own verdict on each row stays its report (build/signoff/NAME/report.json);
+this table only lays its figures out by corner. Fails when a values.csv is missing or empty.
 """
+import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "build/signoff/bospulse/spec/table.md"
-SPEC = TABLE.parent
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
-# (bench, figure, label): figures printed twice (rising, then falling edge) get two columns' worth
-FIGURES = [("pulse", "code", "trim code"), ("pulse", "range_err", "trim range_err"),
-           ("pulse", "f0_mhz", "f0 rise / fall (MHz)"), ("pulse", "vpp_v", "Vpp rise / fall (V)"),
-           ("pulse", "bw10_mhz", "-10 dB bandwidth rise / fall (MHz)"), ("burst", "wavelets", "burst: good wavelets of 8"),
-           ("burst", "energy_pj", "energy per pulse (pJ)"), ("wake", "settle_ns", "wake (ns)"),
-           ("ring", "f_lowest_mhz", "ring at code 0 (MHz)"), ("ring", "f_middle_mhz", "ring at code 64 (MHz)"),
-           ("ring", "f_highest_mhz", "ring at code 127 (MHz)"), ("ring", "range_ratio", "ring range"),
-           ("ring", "max_step_pct", "fine step near code 64 (%)"), ("ring", "start_periods", "ring start-up (periods)"),
-           ("modes", "spurious_frac", "spurious at PORT (of Vpp)"), ("sleep", "idd_ua", "power-down (uA)"),
-           ("idle", "history_pct", "cell delay history (%)"), ("dac", "settle_max_ns", "DAC settling (ns)")]
-
-
-def bench_figures(bench, corner):
-    """The figures a run printed, or None when it has no log; 'fails' when it ended in an error."""
-    folder = SPEC / bench / corner
-    logs = [folder / "command.log", folder / "run.log"]
-    text = "".join(p.read_text(errors="replace") for p in logs if p.is_file())
-    if not text:
-        return None
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eEna]+)", text):
-        found.setdefault(name.lower(), []).append(value)
-    if re.search(r"(?m)^bp_bench: |Error: ", text) and not found:
-        return "fails"
-    return found
-
-
-def by_corner():
-    rows = ["| figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
-    for bench, name, label in FIGURES:
-        cells = []
-        for corner in CORNERS:
-            got = bench_figures(bench, corner)
-            if got is None:
-                cells.append("")
-            elif got == "fails" or name not in got:
-                cells.append("no figure")
-            else:
-                vals = list(dict.fromkeys(got[name])) if name in ("code", "range_err") else got[name]
-                cells.append(" / ".join(f"{float(v):.4g}" if v != "nan" else "nan" for v in vals[:2]))
-        if any(cells):
-            rows.append(f"| {label} | " + " | ".join(cells) + " |")
-    return rows
-
-
+CONFIGS = ["bospulse", "bp_vcdl"]
 BEGIN, END = "<!-- results: begin (tools/results_table.py) -->", "<!-- results: end -->"
+
+
+def config(name):
+    doc = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
+    inc = doc.get("include")
+    parts = [doc] + [tomllib.loads((ROOT / f).read_text()) for f in ([inc] if isinstance(inc, str) else inc or [])]
+    corners = [c["name"] for p in parts for c in p.get("corner", [])]
+    rows = [r for p in parts for r in p.get("spec", [])]
+    return corners, rows
+
+
+def values(name):
+    path = ROOT / f"build/signoff/{name}/spec/values.csv"
+    if not path.is_file():
+        sys.exit(f"results_table.py: {path} is missing: run signoff first")
+    got = {}
+    with path.open() as fh:
+        for rec in csv.DictReader(fh):
+            got.setdefault(rec["row"], []).append((rec["where"], float(rec["value"]), rec.get("netlist", "")))
+    if not got:
+        sys.exit(f"results_table.py: {path} holds no figure")
+    return got
+
+
+def judged(row, v):
+    lo, hi = row.get("min"), row.get("max")
+    ok = v == v and (lo is None or v >= lo) and (hi is None or v <= hi)
+    return f"{v:.4g} {'met' if ok else 'missed'}"
+
+
+def limit(row):
+    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
+    return " ".join(p for p in parts if p) or "none"
+
+
+def table(name):
+    corners, rows = config(name)
+    got = values(name)
+    out = [f"**{name}** (figures from build/signoff/{name}/spec/values.csv)", "",
+           "| row | limit | unit | " + " | ".join(corners) + " | mismatch samples |",
+           "|---" * (len(corners) + 4) + "|"]
+    for row in rows:
+        figs = got.get(row["name"], [])
+        applies = row.get("corners", corners)
+        cells = []
+        for c in corners:
+            vals = [v for w, v, _ in figs if w == c]
+            cells.append("-" if c not in applies else (" / ".join(judged(row, v) for v in vals) if vals else "no figure"))
+        samples = [v for w, v, _ in figs if w not in corners]
+        if "samples" in row:
+            ok = all(judged(row, v).endswith("met") for v in samples)
+            mm = (f"{min(samples):.4g} to {max(samples):.4g}, {len(samples)} values, {'all met' if ok else 'missed'}"
+                  if samples else "no figure")
+            cells = ["-"] * len(corners)
+        else:
+            mm = "-"
+        tag = " (stretch)" if row.get("stretch") else ""
+        out.append(f"| {row['name']}{tag} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {mm} |")
+    return out
 
 
 def main(argv):
     if len(argv) != 1:
         sys.exit("usage: results_table.py RUN_NAME")
-    if not TABLE.is_file():
-        sys.exit(f"results_table.py: {TABLE} is missing: run signoff first")
-    rows = [l for l in TABLE.read_text().splitlines() if l.startswith("|")]
-    if len(rows) < 3:
-        sys.exit("results_table.py: the table has no rows")
-    text = "\n".join([BEGIN, "",
-                      f"Generated by tools/results_table.py from {argv[0]}. Every analog figure is from the",
-                      "schematic (the transistor netlists of spice/ with estimated wire loads): none is from the",
-                      "real-number model or from an extracted layout yet. Logic figures are from Icarus and the",
-                      "stock flow. 'Where' is the corner (or mismatch sample) of the worst value.", "",
-                      *rows, "",
-                      "Figures by corner, as each bench printed them (blank: not run at that corner; 'no figure':",
-                      "the run ended in an error, see signoff/pending):", "",
-                      *by_corner(), "", END])
+    lines = [BEGIN, "",
+             f"Generated by tools/results_table.py from {argv[0]}. bospulse's analog figures are from the",
+             "schematic (the transistor netlists of spice/ with estimated wire loads); bp_vcdl's from its",
+             "extracted layout (layout/bp_vcdl.py); none is from a real-number model yet. Logic figures",
+             "are from Icarus and the stock flow. Each cell is the figure at that corner (two where the",
+             "bench prints one per trigger edge, rising first) against the row's limit; '-': the row",
+             "does not apply there. What is missed stands in signoff/pending with its reason.", ""]
+    for name in CONFIGS:
+        lines += table(name) + [""]
+    lines.append(END)
+    text = "\n".join(lines)
     readme = (ROOT / "README.md").read_text()
-    if BEGIN in readme:
-        readme = re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda m: text, readme, flags=re.S)
-    elif "RESULTS_TABLE" in readme:
-        readme = readme.replace("RESULTS_TABLE", text)
-    else:
+    if BEGIN not in readme:
         sys.exit("results_table.py: README.md has no results markers")
+    readme = re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda m: text, readme, flags=re.S)
     (ROOT / "README.md").write_text(readme)
 
 

@@ -65,7 +65,7 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 
 ## Benches, second cut (scripts/bp_bench.py, benches/)
 
-70. **Ring runs of 30 to 50 s, not 10.** The trim at tt on the three-coarse-bit line
+80. **Ring runs of 30 to 50 s, not 10.** The trim at tt on the three-coarse-bit line
     (`python3 scripts/bp_bench.py trim --corner tt`, the deck form with EN high from DC,
     RING at 1 ns and the period from the 2nd to the 4th rise) took 8 ring runs of 29 to 50 s
     each (334 s). One run has 907 accepted time points of 43 ns (`.option acct`, tt, code 81),
@@ -74,13 +74,13 @@ are from the schematic (no layout yet), at tt unless a corner is named.
     step cap cut the run to 26 s but moved the ring by -0.29 %, 0.2 ns by -0.37 % (against the
     0.1 % of design review F12). Not fixed: the run time follows the device count (coarse
     units by repetition, the 1-of-32 decoder); design review F8's 10 s is unmet.
-71. **Whole-circuit runs stepped too coarsely for f0 (F12).** The pulse deck at tt, code 41
+81. **Whole-circuit runs stepped too coarsely for f0 (F12).** The pulse deck at tt, code 41
     (the wavelet circuit on the first landing's line) gave f0 499.85 / 500.51 MHz with
     `.tran 0.1n` as it was, 500.91 / 501.41 MHz with a 20 ps step cap, 500.92 / 501.39 MHz with
     10 ps and with 5 ps (73, 261, 522 and 964 s): the default steps were 1 MHz off. With
     `.option trtol=1` (truncation error held 7 times tighter) and no cap: 500.83 / 501.41 MHz,
     Vpp 0.7041 / 0.7025 V, in 85 s. Fix: the benches' whole-circuit decks carry trtol=1.
-72. **The rise/fall split follows the line's idle history.** `make fring` at tt on the
+82. **The rise/fall split follows the line's idle history.** `make fring` at tt on the
     repaired circuit (docs/fring.md): the falling edge's wavelet centres 9.6, 7.9, 5.3, 3.3
     and 1.4 MHz above the rising edge's at codes 73 to 89 (VCTRL rising through band 2), where
     the wavelet circuit alone on the first landing's line gave 0.5 MHz (note 39). Cause not
