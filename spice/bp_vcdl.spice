@@ -81,12 +81,17 @@ xp out in vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 * base section, two halves of 4.9u x 4.9u cap_cmim (36 fF) whose switches differ about 2.3x in
 * strength, so the second is seen only higher in the window (staggered):
-*   a: 0.3u/0.13u (a 0.66u switch put the base's cliff inside the window at ss_hot)
-*   b: 0.3u/0.3u
+*   a: W/L 0.3/0.13 (a 0.66u switch put the base's cliff inside the window at ss_hot)
+*   b: W/L 0.3/0.3
+* The switches work near threshold, where their Vth mismatch sets how much of the MIM each
+* node hides, differently for the two inverters of a cell: 0.3u/0.13u switches split the
+* rising and falling edges' wavelets by up to 52 MHz over 8 mismatch samples at tt. Each is
+* drawn at 16 times the area for the same W/L (sigma of Vth a quarter): a 1.2u/0.52u,
+* b 1.2u/1.2u.
 xcba out xba cap_cmim w=4.9u l=4.9u
-xsba xba vctrl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsba xba vctrl vss vss sg13_lv_nmos w=1.2u l=0.52u ng=1
 xcbb out xbb cap_cmim w=4.9u l=4.9u
-xsbb xbb vctrl vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
+xsbb xbb vctrl vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1
 * x nodes to VSS while EN = 0 (minimum NMOS: only its junction is on x while EN = 1)
 xpda xba enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpdb xbb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -111,7 +116,8 @@ xtp node onb y vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * off: y to VSS (F1)
 xpd y onb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcs y x cap_cmim w=3.5u l=3.5u
-xsw x vctrl vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+* (drawn 0.6u/2u: four times the area of 0.3u/1u for the same W/L, for matching as the base's)
+xsw x vctrl vss vss sg13_lv_nmos w=0.6u l=2u ng=1
 * EN = 0: x to VSS (F1)
 xpx x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bp_vcdl_unit
