@@ -277,6 +277,22 @@ decks, not committed).
     Not fixed: the ring (half-periods of about 4 ns near f_ring*) calibrates the short-idle
     delay while a wavelet after a long idle sees the other.
 
+25. **Mismatch split the two edges' wavelets by up to 52 MHz.** The pulse bench on 8 mismatch
+    samples at tt (`signoff run signoff/bospulse.toml`, 2026-12-23, schematic) trimmed every
+    sample within 0.5 % of f_ring*, yet the rising and falling edges' wavelets of one sample
+    centred up to 51.9 MHz apart (sample 2: 463.86 / 515.75 MHz, below the 474.2 MHz limit;
+    the first landing's line had met that row). Cause: the shunt switches work near threshold,
+    where a Vth mismatch of the 0.3u/0.13u devices (about 25 mV) changes how much of its MIM
+    each inverter output hides; a cell's two inverters then differ, and a rising and a
+    falling edge cross them in opposite senses. Fix: the same W/L drawn at 16 times the area
+    for the base switches (1.2u/0.52u, 1.2u/1.2u) and 4 times for the units' (0.6u/2u). The
+    same bench on the first 7 samples then gave 494.2 to 519.7 MHz and splits of 0.9 to
+    22.5 MHz (`signoff sim signoff/bospulse.toml pulse --corner tt --samples 8`). The longer
+    channels moved the curve: tt now trims at code 46 (was 98), with f0 at 508.4 / 507.5 MHz,
+    so f_ring* (found before this change) is to be found again; and the drawn core's extra
+    gate area slowed its fastest code at tt from 143.9 to 107.8 MHz on the extraction
+    (`signoff run signoff/bp_vcdl.toml`), below f_ring*.
+
 ## Layout (layout/bp_vcdl.py)
 
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the

@@ -30,7 +30,11 @@ ring frequency here. The falling edge's wavelet still centres 1.4 to 9.6 MHz abo
 edge's, more at the faster codes of this band (docs/design-notes.md 24: a falling edge after a
 long idle sees a different load than after 4 ns).
 
-Not done yet: f_ring* on the extracted core (design review F11). The core is drawn
+After this run the line's shunt switches were drawn larger for matching (docs/design-notes.md
+25); that moved the code-to-ring curve, and at tt the trim to 124.805 MHz now gives f0 of
+508.4 / 507.5 MHz (code 46, `signoff sim signoff/bospulse.toml pulse --corner tt`): f_ring* is
+to be found again on the present circuit. Not done yet either: f_ring* on the extracted core
+(design review F11). The core is drawn
 (layout/bp_vcdl.py) and its extraction is simulated by signoff/bp_vcdl.toml, but the whole
 circuit still runs on the schematic of bp_vcdl; f_ring* is to be found again once the core's
 extraction is put back.
