@@ -60,10 +60,11 @@ NCODES = 1 << NBITS
 BAND = 32                          # codes in one coarse band (the DAC's 5 bits)
 RING_DIV = 2                       # bp_trim counts ring_clk divided by two in its first flop
 COUNT_OFFSET = 1                   # the stop retiming adds one divided count to a window (rtl/bp_trim.sv)
-# bp_dac's window as fractions of VREF (tap 0 and tap 31) and its largest tap resistance, for
-# the core's bench `range` (spice/bp_dac.spice)
-DAC_WINDOW = (0.699, 1.0)
-DAC_TAP_OHM = 12.9e3
+# bp_dac's window as fractions of VREF (tap 0 and tap 31) and the tap resistance there, for the
+# core's bench `range` (spice/bp_dac.spice's header: t0 = 0.746 VREF through 7.7 kOhm; t31 =
+# VREF less the EN switch's drop, 0.995 VREF, through the EN switch's 0.2 kOhm)
+DAC_WINDOW = (0.746, 0.995)
+DAC_TAP_OHM = (7.7e3, 0.2e3)
 
 
 class BenchError(Exception):
@@ -189,8 +190,8 @@ def window_source(ctx, code):
     d = code % BAND
     if d not in (0, BAND - 1):
         raise BenchError(f"the window source serves D = 0 or 31, not {d}")
-    v = ctx.vref * (DAC_WINDOW[0] if d == 0 else DAC_WINDOW[1])
-    return f"vwin vwin_s 0 {v:.6g}\nrwin vwin_s vctrl {DAC_TAP_OHM:g}"
+    end = 0 if d == 0 else 1
+    return f"vwin vwin_s 0 {ctx.vref * DAC_WINDOW[end]:.6g}\nrwin vwin_s vctrl {DAC_TAP_OHM[end]:g}"
 
 
 def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
