@@ -10,7 +10,9 @@ results markers: the row's limit and, at each corner the row applies to, the fig
 "met" or "missed" against that limit; "no figure" where the row applies but its bench gave no
 value there (the run failed: see signoff/pending); mismatch rows give their samples' least and
 greatest. signoff's own verdict on each row stays its report (build/signoff/NAME/report.json);
-this table only lays its figures out by corner. Fails when a values.csv is missing or empty.
+this table only lays its figures out by corner. A row that signoff left out of values.csv
+(its bench failed at some corner) takes its figures from the bench's logs in
+build/signoff/NAME/spec/BENCH/CORNER/. Fails when a values.csv is missing or empty.
 """
 import csv
 import re
@@ -45,6 +47,15 @@ def values(name):
     return got
 
 
+def logged(name, figure, corner):
+    """A figure as the bench printed it at a corner, from its logs: for a row that signoff left
+    out of values.csv because its bench failed at another corner."""
+    bench, key = figure.split(".", 1)
+    folder = ROOT / f"build/signoff/{name}/spec/{bench}/{corner}"
+    text = "".join(p.read_text(errors="replace") for p in folder.glob("*.log")) if folder.is_dir() else ""
+    return [float(v) for v in re.findall(rf"(?m)^{key}\s*=\s*([-+0-9.eE]+)\s*$", text)]
+
+
 def judged(row, v):
     lo, hi = row.get("min"), row.get("max")
     ok = v == v and (lo is None or v >= lo) and (hi is None or v <= hi)
@@ -67,7 +78,7 @@ def table(name):
         applies = row.get("corners", corners)
         cells = []
         for c in corners:
-            vals = [v for w, v, _ in figs if w == c]
+            vals = [v for w, v, _ in figs if w == c] or (logged(name, row["figure"], c) if "samples" not in row else [])
             cells.append("-" if c not in applies else (" / ".join(judged(row, v) for v in vals) if vals else "no figure"))
         samples = [v for w, v, _ in figs if w not in corners]
         if "samples" in row:
