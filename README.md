@@ -116,6 +116,11 @@ signoff/pending, the list of what is not met or not built yet. `signoff`'s last 
 verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list.
 
+CI's time: `.ci/run` on a clean clone of 83db1c7 with an empty HOME took 67.8 min wall on 8
+cores and 413 CPU-minutes (user 24678 s, system 110 s; `/usr/bin/time -v`, 2026-12-23),
+against the aim of 30 min and 120 CPU-minutes: a ring run takes 30 to 50 s at tt against its
+10 s budget (docs/design-notes.md 80), so on a 2-core machine CI would take over 3 hours.
+
 Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `signoff sim`),
 `make trim CORNER=...`, `make fring` (f_ring*), `make tb`, `make reset`, `make flow`,
 `make layout`, and outside CI `make crossings` (each block's shortest bench at the crossings),
