@@ -20,9 +20,10 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import results_table  # tools/results_table.py: the configurations' rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ff_cold_wcs"]
@@ -33,15 +34,11 @@ FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\
 
 
 def rows():
-    """figure -> (row name, min, max) of every binding row, from the configurations."""
+    """figure -> (row name, min, max) of every binding row, from the configurations and their
+    included limits (read as tools/results_table.py reads them)."""
     out = {}
-    for cfg in ("signoff/bospulse.toml", "signoff/bp_vcdl.toml"):
-        doc = tomllib.loads((ROOT / cfg).read_text())
-        specs = list(doc.get("spec", []))
-        inc = doc.get("include")
-        for f in [inc] if isinstance(inc, str) else inc or []:
-            specs += tomllib.loads((ROOT / f).read_text()).get("spec", [])
-        for r in specs:
+    for name in results_table.CONFIGS:
+        for r in results_table.config(name)[1]:
             if not r.get("stretch") and "samples" not in r:
                 out.setdefault(r["figure"], []).append((r["name"], r.get("min"), r.get("max")))
     return out
