@@ -15,7 +15,7 @@ Under signoff (a [[bench]] command) the corner comes from $SIGNOFF_HEADER (model
 vref), the blocks from $SIGNOFF_NETLIST, and every run goes into $SIGNOFF_DIR. By hand
 (`make pulse`), --corner NAME writes the same header from tools/hsim and takes spice/bp_*.spice.
 
-The trim (one procedure for every bench that needs a code, no result shared between benches):
+The trim (one procedure for every bench that needs a code):
 transistor ring runs of bp_dac + bp_vcdl (taps loaded by bp_edge, RING_OUT by its wire) give
 the ring frequency at a code; rtl/bp_trim.sv searches the code-to-ring curve in Icarus against
 TARGET (scripts/trim_search.py). The curve is measured where the search needs it: the search
@@ -25,6 +25,14 @@ again, until every code it visits is a transistor figure. Its answer is then the
 bp_trim on the transistor curve. Each ring run's code, frequency and seconds are printed to
 stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
 
+One trim for each circuit and corner: pulse, burst and wake at one corner trim the same netlist
+to the same code, so the first bench to trim writes its answer (code, count, the ring figures it
+measured) to build/trim_shared/KEY.json, KEY the SHA-256 of everything the trim reads (header,
+netlist, scripts, rtl/, tb/, the f_ring* it read); a bench that finds the file takes the code
+from it, and prints trim_shared = 1 with ring_runs = 0 (the runs were counted by the bench that
+made it). Benches that start together wait on the file's lock rather than trim twice. A
+mismatch sample has its own header, so its own key.
+
 A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
 RING rises at 1 ns; the period is taken from the 2nd to the 4th rising edge of RING_OUT. A run
 whose operating point fell back to a transient one is a failed run (design review F1).
@@ -32,6 +40,9 @@ whose operating point fell back to a transient one is a failed run (design revie
 Exit status is non-zero when any simulation, measurement or search fails.
 """
 import argparse
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -382,9 +393,43 @@ def figures(text):
     return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text)}
 
 
+def trim_key(ctx):
+    """SHA-256 of what the trim reads; comment lines of the header and netlist are left out (they
+    name the bench)."""
+    h = hashlib.sha256()
+    for f in (ctx.header, ctx.netlist):
+        h.update("".join(l for l in f.read_text().splitlines(True) if not l.lstrip().startswith("*")).encode())
+    h.update(ctx.loads().encode() + repr(F_RING_STAR_MHZ).encode())
+    files = [ROOT / "spice/bp_edge.spice", ROOT / "scripts/bp_bench.py",
+             ROOT / "scripts/trim_search.py", *sorted((ROOT / "rtl").glob("*")), *sorted((ROOT / "tb").glob("*"))]
+    for f in files:
+        if f.is_file():
+            h.update(f.name.encode() + f.read_bytes())
+    return h.hexdigest()[:24]
+
+
 def trimmed(ctx, measured=None):
-    """Trim at this corner, print the trim's figures, return the code."""
-    code, f, count, err = trim(ctx, measured)
+    """Trim at this corner (or take the trim another bench made of the same circuit and corner),
+    print the trim's figures, return the code. measured, when given, receives the ring figures."""
+    measured = {} if measured is None else measured
+    store = ROOT / "build" / "trim_shared"
+    store.mkdir(parents=True, exist_ok=True)
+    key = trim_key(ctx)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        answer = store / f"{key}.json"
+        if answer.exists():
+            got = json.loads(answer.read_text())
+            measured.update({int(c): f for c, f in got["measured"].items()})
+            code, f, count, err = got["code"], got["f_ring_mhz"], got["count"], got["range_err"]
+            print(f"# trim taken from {answer.name}: {got['ring_runs']} ring runs, {got['ring_seconds']:.1f} s in the bench that made it")
+            print("trim_shared = 1")
+        else:
+            code, f, count, err = trim(ctx, measured)
+            answer.write_text(json.dumps({"code": code, "f_ring_mhz": f, "count": count, "range_err": err,
+                                          "measured": measured, "ring_runs": len(PROGRESS.runs),
+                                          "ring_seconds": sum(r[2] for r in PROGRESS.runs)}))
+            print("trim_shared = 0")
     print_trim(code, f, count, err, target_count())
     return code
 

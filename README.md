@@ -132,8 +132,8 @@ crossings and the 30-sample run have not been run yet.
 TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1: bp_trim counts the ring divided by two in its
 first flop, and its stop retiming adds one count. f_ring* is the ring frequency at which the
 typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (docs/fring.md):
-124.805 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
-500. The benches trim at their own corner: transistor ring runs of bp_dac + bp_vcdl give the
+122.504 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
+491. The benches trim at their own corner: transistor ring runs of bp_dac + bp_vcdl give the
 ring frequency at each code that bp_trim's search visits in Icarus (the first code on its path
 not yet measured, then the search again), until every visited code is a transistor figure;
 the code found drives the whole circuit.

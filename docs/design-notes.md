@@ -293,6 +293,51 @@ decks, not committed).
     gate area slowed its fastest code at tt from 143.9 to 107.8 MHz on the extraction
     (`signoff run signoff/bp_vcdl.toml`), below f_ring*.
 
+26. **On the drawn core the wiring, not the switches, bounds the fastest code.** Scratch runs
+    (a copy of bench `range`'s ring deck, VCTRL from a source through 7.7 kOhm, on the
+    extraction that `signoff run signoff/bp_vcdl.toml` wrote on 2026-12-23 with the 16x
+    switches, with its capacitors or devices edited in the copy; the script is not committed)
+    at ss_cold, code 0:
+    - VCTRL 0.731 V (0.746 VREF): 55.9 MHz as extracted; 80.1 MHz with every wire capacitor
+      removed (the schematic); 75.2 MHz with the base switches given back their first sizes
+      (0.3u/0.13u, 0.3u/0.3u).
+    - VCTRL 0 V, every MIM hidden: 128.6 MHz, below f_ring* + 8 % (134.8 MHz) whatever the
+      switches and the window do. Without the wire on the cell nodes (n0..n4 27.5 fF,
+      C0..C4's inner node 22.1 fF, each with its couplings): 246.4 MHz; without the wire on
+      the MIM plates' switched nodes (6.4 to 6.5 fF each): 154.9; without the loop's (lb 39.5
+      fF, lin, RING_OUT): 146.8; without the taps': 132.2; without all four: 411.0; without
+      any wire: 426.0 MHz.
+    - Why the 16x switches slowed the fast end: drain current at Vds 50 mV, Vgs 0.75 V (tt /
+      ss_cold / ss_hot / ff_hot, uA): 0.3u/0.13u 5.5 / 3.2 / 4.1 / 7.7; 1.2u/0.52u 17.8 / 18.9
+      / 12.4 / 16.2; two 0.6u/0.13u in series 5.8 / 3.6 / 4.4 / 7.7. The short channel's
+      higher threshold kept the base MIMs hidden at the bottom of the window; a long channel
+      of the same W/L shows them. A series pair of short devices has the short device's
+      current at four times its area.
+    - What would meet the row on this floor plan (same runs, devices scaled in the copy):
+      cell inverters 1.5x and VCTRL low enough to hide the base: code 0 at ss_cold 175.0 /
+      169.4 / 147.8 / 111.2 / 101.2 / 94.2 MHz at VCTRL 0.39 / 0.44 / 0.49 / 0.54 / 0.59 /
+      0.64 V (ss_hot 169.0 / 157.2 / 132.3 / 114.7 / 106.1 / 100.1); code 255 at ff_hot
+      (VCTRL 1.015 V) 75.1 MHz as drawn, 121.0 with 1.5x inverters, 110.6 with 1.5x inverters
+      and 1.44x unit MIMs (the slow end needs at most 115.6 MHz).
+    Not fixed: note 27 is the schematic attempt that followed.
+27. **Lower window, stronger inverters: the bands nest.** Attempt on the schematic from note
+    26: cell inverters 0.9u/2.25u, unit MIMs 4.2u, unit switches 0.6u/1u, bp_dac's window
+    moved to 0.450 to 0.700 VREF (a top section of three rppd 1u/15.6u added, the bottom
+    four rppd 1u/17.85u; tap 0 / 31 measured 0.4501 / 0.7002 V at tt, 0.4415 / 0.6857 at
+    ss_cold, 0.4584 / 0.7150 at ff_hot). `tools/ring_sweep.py CORNER 0,31,32,128,224,255`
+    (MHz, codes in that order): tt 617.6 / 269.0 / 572.0 / 465.0 / 375.8 / 82.8; ss_cold
+    400.5 / 128.7 / 375.5 / 309.2 / 257.5 / 42.8; ss_hot 381.3 / 146.8 / 353.0 / 281.1 /
+    220.4 / 45.9; ff_cold 946.6 / 439.9 / 878.0 / 710.4 / 576.4 / 138.4; ff_hot 850.5 /
+    491.8 / 787.6 / 629.3 / 502.1 / 147.8. The fast end is now far inside at every corner,
+    but with the units' own VCTRL switches weak at the window's bottom each band's fine
+    span (2.3 to 4.5:1) is many coarse steps wide: code 32 is 38 to 66 % faster than code
+    31, the code is not monotonic, and ff_hot's slowest code (147.8 MHz) is above f_ring*.
+    Not kept (the line stays at note 25). What the rows ring_step and ring_overlap ask (each
+    boundary between 0 and +2 % at every corner) needs a fine span of one coarse step that
+    tracks it over the corners: coarse units whose load does not depend on VCTRL, and a fine
+    section that the window sweeps between the same two states at every corner, with the
+    drawn wiring (note 26) in its sizes.
+
 ## Layout (layout/bp_vcdl.py)
 
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the

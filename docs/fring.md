@@ -14,30 +14,29 @@ rising and one falling TRIG edge (100 ns apart, after 300 ns of idle); f0 of eac
 measured by meas/pulse.py, and the mean of the two edges is interpolated to 499.2 MHz in log
 ring frequency between the two codes around it. The script wrote signoff/fring_mhz.txt.
 
-Run of 2026-12-23 on the circuit with three coarse bits, the balanced tap splitter and the
-two-step combiner (the trim with the earlier f_ring* of 129.471 MHz found code 81):
+Run of 2026-12-23 (second) on the circuit with the shunt switches drawn at 16 and 4 times
+their area (docs/design-notes.md 25); the trim with the earlier f_ring* of 124.805 MHz found
+code 46. Schematic at tt with estimated wire loads; `make fring`, 5 min 16 s wall, 12.2
+CPU-minutes.
 
 | code | ring (MHz) | f0 rising edge (MHz) | f0 falling edge (MHz) | mean (MHz) | Vpp rise / fall (V) |
 |---|---|---|---|---|---|
-| 73 | 143.364 | 555.99 | 565.61 | 560.80 | 0.696 / 0.693 |
-| 77 | 138.314 | 540.38 | 548.27 | 544.33 | 0.698 / 0.695 |
-| 81 | 129.524 | 512.63 | 517.95 | 515.29 | 0.702 / 0.700 |
-| 85 | 122.843 | 490.67 | 493.99 | 492.33 | 0.706 / 0.704 |
-| 89 | 115.847 | 467.31 | 468.70 | 468.00 | 0.710 / 0.708 |
+| 38 | 127.902 | 517.17 | 517.05 | 517.11 | 0.702 / 0.700 |
+| 42 | 126.542 | 512.79 | 512.43 | 512.61 | 0.702 / 0.701 |
+| 46 | 125.018 | 508.37 | 507.48 | 507.93 | 0.703 / 0.702 |
+| 50 | 123.409 | 502.85 | 501.35 | 502.10 | 0.704 / 0.703 |
+| 54 | 121.852 | 497.99 | 496.20 | 497.10 | 0.705 / 0.703 |
 
-Result: f_ring* = 124.805 MHz, TARGET = 500 counts. The wavelet's f0 is about 4.0 times the
-ring frequency here. The falling edge's wavelet still centres 1.4 to 9.6 MHz above the rising
-edge's, more at the faster codes of this band (docs/design-notes.md 24: a falling edge after a
-long idle sees a different load than after 4 ns).
+Result: f_ring* = 122.504 MHz, TARGET = round(122.504 x 256 / 32 / 2) + 1 = 491 counts. The
+wavelet's f0 is about 4.06 times the ring frequency here, and the two edges' centres are
+within 1.8 MHz of each other over these codes.
 
-After this run the line's shunt switches were drawn larger for matching (docs/design-notes.md
-25); that moved the code-to-ring curve, and at tt the trim to 124.805 MHz now gives f0 of
-508.4 / 507.5 MHz (code 46, `signoff sim signoff/bospulse.toml pulse --corner tt`): f_ring* is
-to be found again on the present circuit. Not done yet either: f_ring* on the extracted core
-(design review F11). The core is drawn
+Not done yet: f_ring* on the extracted core (design review F11). The core is drawn
 (layout/bp_vcdl.py) and its extraction is simulated by signoff/bp_vcdl.toml, but the whole
-circuit still runs on the schematic of bp_vcdl; f_ring* is to be found again once the core's
-extraction is put back.
+circuit still runs on the schematic of bp_vcdl, whose extraction misses the trim's range
+(docs/design-notes.md 26); f_ring* is to be found again once the extraction is put back.
 
-Earlier runs: 129.471 MHz (codes 24 to 48 of the first landing's two-coarse-bit line, mean of
-both edges), and before it 131.789 MHz (rising edge only, without gmin=1e-11).
+Earlier runs: 124.805 MHz (the same circuit before the switches were drawn larger: codes 73 to
+89, falling edge 1.4 to 9.6 MHz above the rising edge), 129.471 MHz (codes 24 to 48 of the
+first landing's two-coarse-bit line, mean of both edges), and before it 131.789 MHz (rising
+edge only, without gmin=1e-11).
