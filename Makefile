@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCH ?= pulse
 JOBS ?= 4
 
-.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy layout clean
+.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy layout extract clean
 
 help:
 	@echo "make pulse              trim at tt and one wavelet of each edge: f0, Vpp, bandwidth, code"
@@ -22,6 +22,7 @@ help:
 	@echo "make mismatch           pulse at tt on 30 mismatch samples (outside CI)"
 	@echo "make accuracy           F12: ring and wavelets at tt with 4x smaller time steps"
 	@echo "make layout             draw the core bp_vcdl with the kit's PCells: build/layout/bp_vcdl.gds"
+	@echo "make extract            the core's extraction for hand runs (BP_CORE=extracted make pulse)"
 
 test: unit layout signoff
 
@@ -69,6 +70,12 @@ accuracy:
 # The core's layout: a klayout.db script run by KLayout with the kit's PCell library (SG13_dev).
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bp_vcdl.py
+
+# The core's extraction for hand runs (build/extracted/bp_vcdl.spice): with BP_CORE=extracted,
+# pulse, trim, fring, accuracy, crossings, mismatch and tools/ring_sweep.py simulate it in place
+# of spice/bp_vcdl.spice (signoff/bp_vcdl.toml's bench range simulates it under signoff).
+extract: layout
+	signoff extract signoff/bp_vcdl.toml bp_vcdl
 
 clean:
 	rm -rf build

@@ -71,11 +71,7 @@ NCODES = 1 << NBITS
 BAND = 32                          # codes in one coarse band (the DAC's 5 bits)
 RING_DIV = 2                       # bp_trim counts ring_clk divided by two in its first flop
 COUNT_OFFSET = 1                   # the stop retiming adds one divided count to a window (rtl/bp_trim.sv)
-# bp_dac's window as fractions of VREF (tap 0 and tap 31) and the tap resistance there, for the
-# core's bench `range` (spice/bp_dac.spice's header: t0 = 0.746 VREF through 7.7 kOhm; t31 =
-# VREF less the EN switch's drop, 0.995 VREF, through the EN switch's 0.2 kOhm)
-DAC_WINDOW = (0.746, 0.995)
-DAC_TAP_OHM = (7.7e3, 0.2e3)
+TAP_TEST_A = 1e-6                  # current pushed into VCTRL to read the DAC's tap resistance
 
 
 class BenchError(Exception):
@@ -106,7 +102,10 @@ class Ctx:
             self.header = self.dir / "header.spice"
             self.header.write_text(hsim.header(corner, seed, blocks=False))
             self.netlist = self.dir / "cells.spice"
-            self.netlist.write_text("".join((ROOT / "spice" / f"{leaf}.spice").read_text() + "\n" for leaf in hsim.LEAVES))
+            # the core as $BP_CORE says (tools/hsim.py: the extraction by default, as
+            # signoff/bospulse.toml simulates it)
+            src = {leaf: hsim.leaf_path(leaf) for leaf in hsim.LEAVES}
+            self.netlist.write_text("".join(src[leaf].read_text() + "\n" for leaf in hsim.LEAVES))
             self.env = hsim.environment(self.dir)
 
     def loads(self):
@@ -195,14 +194,46 @@ def dac_source(ctx, code):
     return "xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac"
 
 
+def dac_window(ctx):
+    """bp_dac's window at this corner, from its operating point (schematic, spice/bp_dac.spice
+    where the netlist does not hold it): VCTRL and the tap resistance at D = 0 and D = 31, the
+    resistance from VCTRL's rise with TAP_TEST_A pushed into it. Its bottom follows the line's
+    switch threshold (a replica), so it is not a fixed fraction of VREF."""
+    if getattr(ctx, "window", None):
+        return ctx.window
+    inc = "" if re.search(r"(?mi)^\.subckt\s+bp_dac\s", ctx.netlist.read_text()) else f".include {ROOT / 'spice/bp_dac.spice'}\n"
+    dac = []
+    for name, pin, inj in (("a", "lo", 0), ("b", "hi", 0), ("c", "lo", TAP_TEST_A), ("d", "hi", TAP_TEST_A)):
+        dac.append(f"x{name} vref en {' '.join([pin] * 5)} v{name} vdd 0 bp_dac")
+        if inj:
+            dac.append(f"i{name} 0 v{name} {inj}")
+    log = ctx.spice("ring/dac_window", f"""{inc}{supplies(ctx)}ven en 0 {ctx.vdd}
+vhi hi 0 {ctx.vdd}
+vlo lo 0 0
+{chr(10).join(dac)}
+.control
+op
+echo "window va $&v(va) vb $&v(vb) vc $&v(vc) vd $&v(vd)"
+.endc""")
+    m = re.search(r"window va (\S+) vb (\S+) vc (\S+) vd (\S+)", log)
+    if not m:
+        raise BenchError("the DAC's window was not printed")
+    va, vb, vc, vd = map(float, m.groups())
+    ctx.window = ((va, (vc - va) / TAP_TEST_A), (vb, (vd - vb) / TAP_TEST_A))
+    print(f"window_bottom_v = {va:.4f}\nwindow_top_v = {vb:.4f}")
+    print(f"tap_ohm_bottom = {ctx.window[0][1]:.0f}\ntap_ohm_top = {ctx.window[1][1]:.0f}")
+    return ctx.window
+
+
 def window_source(ctx, code):
     """VCTRL from an ideal source through the DAC's tap resistance, at the window's bottom for
-    D = 0 and its top for D = 31 (the core alone, bench `range` of bp_vcdl.toml)."""
+    D = 0 and its top for D = 31, both from bp_dac's operating point at this corner (the core
+    alone, bench `range` of bp_vcdl.toml)."""
     d = code % BAND
     if d not in (0, BAND - 1):
         raise BenchError(f"the window source serves D = 0 or 31, not {d}")
-    end = 0 if d == 0 else 1
-    return f"vwin vwin_s 0 {ctx.vref * DAC_WINDOW[end]:.6g}\nrwin vwin_s vctrl {DAC_TAP_OHM[end]:g}"
+    v, r = dac_window(ctx)[0 if d == 0 else 1]
+    return f"vwin vwin_s 0 {v:.6g}\nrwin vwin_s vctrl {r:.6g}"
 
 
 def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
@@ -613,7 +644,7 @@ def main(argv=None):
             if not os.environ.get("SIGNOFF_HEADER"):
                 (ROOT / "signoff/fring_mhz.txt").write_text(
                     f"{star:.3f}\n# f_ring* in MHz: written by `make fring` (python3 scripts/bp_bench.py fring --corner tt),\n"
-                    f"# the schematic at tt with estimated wire loads.\n")
+                    f"# {hsim.core_name()} at tt, estimated wire loads between blocks.\n")
         elif a.bench == "accuracy":
             bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0])
         else:

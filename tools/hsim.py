@@ -6,7 +6,8 @@
 Writes RUNDIR (default build/hsim/<deck>-<corner>) with a .spiceinit (one thread, the kit's
 OSDI models) and the deck with the kit's model sections for that corner, .temp, and the
 parameters vdd and vref ahead of it, plus every block in spice/ (as signoff's cells.spice
-would be). The deck keeps its own .include of spice/bospulse.spice where it needs the top.
+would be; with BP_CORE=extracted the core's extraction, build/extracted/bp_vcdl.spice from
+`make extract`). The deck keeps its own .include of spice/bospulse.spice where it needs the top.
 Corners mirror signoff/bospulse.limits.toml. Prints ngspice's output; exits non-zero on an
 ngspice error or a failed run.
 """
@@ -38,6 +39,22 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*|Timestep too small.*
 TRANSIENT_OP = re.compile(r"Transient op started")
 
 
+def leaf_path(leaf):
+    """A block's netlist for hand runs: spice/, as signoff/bospulse.toml simulates it; with
+    BP_CORE=extracted the core, bp_vcdl, is its extraction (build/extracted/bp_vcdl.spice,
+    `make extract`)."""
+    if leaf == "bp_vcdl" and os.environ.get("BP_CORE", "schematic") == "extracted":
+        f = ROOT / "build/extracted/bp_vcdl.spice"
+        if not f.exists():
+            raise SystemExit("build/extracted/bp_vcdl.spice is missing: run `make extract`")
+        return f
+    return ROOT / "spice" / f"{leaf}.spice"
+
+
+def core_name():
+    return "the extracted core" if os.environ.get("BP_CORE", "schematic") == "extracted" else "the schematic"
+
+
 def header(corner, seed=None, blocks=True):
     """Model sections, options, .temp, vdd and vref of a corner; with blocks, .includes of spice/."""
     proc, vdd, temp, pas, vref = CORNERS[corner]
@@ -47,9 +64,7 @@ def header(corner, seed=None, blocks=True):
              f".lib {m}/cornerCAP.lib cap_{pas}{mm}", f".option seed={seed or 1} {OPTIONS}",
              f".temp {temp}", f".param vdd={vdd}", f".param vref={vref}"]
     for leaf in LEAVES if blocks else []:
-        f = ROOT / "spice" / f"{leaf}.spice"
-        if f.exists():
-            lines.append(f".include {f}")
+        lines.append(f".include {leaf_path(leaf)}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Hand-run sweep of the delay line's code-to-ring curve: bp_dac + bp_vcdl on transistors.
+"""Hand-run sweep of the delay line's code-to-ring curve: bp_dac + bp_vcdl on transistors
+(the core's schematic, or its extraction with BP_CORE=extracted: tools/hsim.py leaf_path).
 
     python3 tools/ring_sweep.py CORNER CODES [--jobs N] [--out DIR] [--late]
 
@@ -7,7 +8,7 @@ CODES: comma list of codes and ranges (0..255), e.g. 0,31,32,64-95,255.
 One ngspice run a code, each in its own folder under DIR (default build/ring/CORNER), at most
 --jobs (default 2, at most 3) at once, one thread each. Deck: EN high from DC (the operating
 point has VCTRL settled and the line static, TRIG low), RING rising through 100 ohm at 1 ns,
-taps on bp_edge, 20 fF on VCTRL and 15 fF on RING_OUT, `.tran 0.05n` to 1 ns + 5 periods of a
+taps on bp_edge, 5 fF on VCTRL and 15 fF on RING_OUT, `.tran 0.05n` to 1 ns + 5 periods of a
 guess; the period is the 2nd to the 4th rising edge of RING_OUT. A run whose operating point
 fell back to a transient one is a failed run. With --late the deck runs 16 periods and also
 measures the 10th to the 14th edge (the check that the short window gives the settled ring).
@@ -35,7 +36,8 @@ def deck(corner, code, t_stop, late):
     pins = {f"d{i}": code >> i & 1 for i in range(5)} | {f"cs{i}": code >> (5 + i) & 1 for i in range(3)}
     src = "\n".join(f"v{p} {p}_s 0 {vdd if b else 0}\nr{p} {p}_s {p} 1k" for p, b in pins.items())
     h = vdd / 2
-    ns = " ".join(f"v(xvcdl.n{i})=0 v(xvcdl.xc{i}.a)={vdd}" for i in range(5))
+    inner = hsim.leaf_path("bp_vcdl").parent.name == "spice"      # the schematic names xc{i}.a
+    ns = " ".join(f"v(xvcdl.n{i})=0" + (f" v(xvcdl.xc{i}.a)={vdd}" if inner else "") for i in range(5))
     meas = f".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=4\n.meas tran f_mhz param='2/tper/1e6'"
     if late:
         meas += (f"\n.meas tran tlate trig v(ro) val={h} rise=10 targ v(ro) val={h} rise=14"
@@ -43,7 +45,7 @@ def deck(corner, code, t_stop, late):
     return f"""* ring code {code} at {corner}
 {hsim.header(corner, blocks=False)}
 .include {ROOT}/spice/bp_dac.spice
-.include {ROOT}/spice/bp_vcdl.spice
+.include {hsim.leaf_path("bp_vcdl")}
 .include {ROOT}/spice/bp_edge.spice
 vdd vdd 0 {vdd}
 vref vref_s 0 {vref}

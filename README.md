@@ -123,7 +123,8 @@ against the aim of 30 min and 120 CPU-minutes: a ring run takes 30 to 50 s at tt
 
 Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `signoff sim`),
 `make trim CORNER=...`, `make fring` (f_ring*), `make tb`, `make reset`, `make flow`,
-`make layout`, and outside CI `make crossings` (each block's shortest bench at the crossings),
+`make layout`, `make extract` (the core's extraction for hand runs: `BP_CORE=extracted make
+pulse` simulates it in place of spice/bp_vcdl.spice), and outside CI `make crossings` (each block's shortest bench at the crossings),
 `make mismatch` (30 samples) and `make accuracy` (time-step check, design review F12). The
 crossings and the 30-sample run have not been run yet.
 
@@ -136,7 +137,9 @@ typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (do
 491. The benches trim at their own corner: transistor ring runs of bp_dac + bp_vcdl give the
 ring frequency at each code that bp_trim's search visits in Icarus (the first code on its path
 not yet measured, then the search again), until every visited code is a transistor figure;
-the code found drives the whole circuit.
+the code found drives the whole circuit. pulse, burst and wake at one corner trim the same
+netlist, so the first of them to trim leaves its answer in build/trim_shared/ (keyed by the
+SHA-256 of everything the trim reads) and the others take it (they print trim_shared = 1).
 
 ## Documents
 

@@ -337,6 +337,42 @@ decks, not committed).
     tracks it over the corners: coarse units whose load does not depend on VCTRL, and a fine
     section that the window sweeps between the same two states at every corner, with the
     drawn wiring (note 26) in its sizes.
+28. **A window that tracks the switch threshold: range met, but the hiding was history.**
+    Second attempt on the line (scratch copies of spice/bp_vcdl.spice, spice/bp_dac.spice
+    and layout/bp_vcdl.py, not kept): cell inverters 0.9u/2.25u; coarse units a transmission
+    gate and a 4.2u MIM to VSS, with no VCTRL switch, so a unit's step does not depend on
+    VCTRL; base section a 4.9u MIM on the 1.2u/0.52u switch and b a 1.9u MIM on the
+    1.2u/1.2u one; bp_dac's bottom tap a diode-connected replica of switch a (w=20u l=0.52u,
+    ten fingers) and three rppd 1u/14u above t31, so that the window follows the switch's
+    threshold: t0 / t31 0.325 / 0.649 V tt, 0.402 / 0.679 ss_cold, 0.331 / 0.638 ss_hot,
+    0.321 / 0.664 ff_cold, 0.255 / 0.625 ff_hot (DC, tools/hsim.py). Scratch runs on the
+    earlier extraction with the same changes made in the copy (note 26's method) had first
+    given, at codes 0 / 31 / 32 / 223 / 224 / 255: every band boundary faster by +1.7 to
+    +26.7 % (bands overlap at every corner) and range 4.2 to 4.75. Drawn (448.9 x 47.9 um;
+    two TopMetal1 spacing fixes), DRC clean, LVS match, layout fault caught, and on its
+    extraction (`signoff run signoff/bp_vcdl.toml`) trim_coverage was met at every corner:
+    fastest / slowest 294.7 / 65.4 MHz tt, 178.5 / 37.7 ss_cold, 178.5 / 37.7 ss_hot,
+    458.1 / 108.1 ff_cold, 422.6 / 100.2 ff_hot, margins 87.3 / 45.7 / 45.7 / 13.3 / 22.2 %
+    against f_ring* 122.504 MHz. Two things then failed:
+    - idle history (benches/vcdl_idle.sp at tt on the extraction, CS = 3): 17.6 / 15.6 /
+      15.8 / 14.6 / 5.0 / 2.4 % at D = 0 / 4 / 8 / 12 / 16 / 24. After 10 us of idle the four
+      cells take 2.79 to 2.85 ns at every D up to 16; 4 ns after the previous edge 2.42 to
+      2.56 ns. The base was hidden only dynamically: an edge that pushes x below VSS is
+      clamped by the junction and the MIM is seen, and x, pushed up, decays through the
+      switch's small saturation current over microseconds. The ring (an edge every 4 ns)
+      sees the hidden MIM, a wavelet after an idle sees it.
+    - so the ring no longer tells f0: `make fring` on that extraction gave ring 120.4 MHz
+      with f0 521.8 MHz at code 122 (band 3, D = 26, VCTRL near the top) and ring 120.7 MHz
+      with f0 473.8 MHz at code 134 (band 4, D = 6): one ring frequency, two centre
+      frequencies 48 MHz apart.
+    A window whose bottom keeps the switch's saturation current near 15 uA (so that x
+    recovers within 4 ns) brings back the slow corners' shortfall: on the same extraction,
+    window bottoms 0.50 (tt), 0.56 (ss_cold), 0.545 (ss_hot), 0.455 (ff_cold), 0.44 V
+    (ff_hot) and tops 0.33 V above gave code 0 at ss_cold 128.7 MHz (below f_ring* + 8 %),
+    range 3.42 to 3.94 and gaps of 3.6 to 9.5 % at the boundaries. Not kept: the line is the
+    one of note 25. What remains: the fast end on the drawn core needs a hiding that has no
+    memory (the edge must find x at the same voltage whatever the idle), or more drive
+    against the wiring (larger inverters and MIMs on a shorter floor plan).
 
 ## Layout (layout/bp_vcdl.py)
 
