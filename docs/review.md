@@ -40,15 +40,15 @@ drawn larger (docs/design-notes.md 25).
 | id | finding | what was done | shown by | result | run |
 |---|---|---|---|---|---|
 | F1 | floating MIM plates; operating points by source stepping or a transient fall-back, ss_cold failing | every plate has a DC path in every state: an off coarse unit's plate to VSS by an nMOS on its CS complement, every switched node to VSS by an nMOS on ~EN (spice/bp_vcdl.spice); ring decks give the static line, whole-circuit decks the power-down state, as `.nodeset`; a run whose operating point falls back to a transient one fails its bench (scripts/bp_bench.py, and benches/op_check.py as the `post` of every plain deck) | every bench's log at every corner | ss_cold now simulates pulse, burst and wake (in the first run their whole-circuit decks failed with 'timestep too small' at node vref; the power-down nodeset mended it); in the CI run one deck still fell back to a transient operating point and failed ('timestep too small'): modes at ss_cold, whose deck has no power-down nodeset yet (pending); 7 of the 308 ngspice logs still converged by source stepping (modes at tt, ss_hot and ff_cold, three ring runs at ss_hot), the others by Newton or gmin stepping | CI run; `tools/ring_sweep.py` (206 ring runs, one transient fall-back at ss_cold code 8, design notes 22) |
-| F2 | the code did not cover the corner spread | a third coarse bit: code {CS[2:0], D[4:0]}, coarse units 1, 2 and 4 with their own weak VCTRL switch (design notes 16); bp_trim, its benches and the flow follow | ring bench (rows ring_range >= 3.75) on the schematic; core bench `range` (locked row trim_coverage >= 8 %) on the extracted core | not met. Schematic: ring range 2.63 (tt), 2.44 (ss_cold), 2.57 (ss_hot), 2.63 (ff_cold), 2.81 (ff_hot) against 3.75 (7.75 at tt before the switches were drawn larger, tools/ring_sweep.py); tt and both fast corners trim inside the range, but ss_cold and ss_hot stop at code 0 with range_err (f0 326 and 346 MHz) since the larger shunt switches of design notes 25 slowed the fast end (the first run, with the smaller switches, trimmed every corner inside the range). Extracted core: margin -15.9 % (tt), -55.2 % (ss_cold), -52.8 % (ss_hot), 39.7 % (ff_cold), 39.4 % (ff_hot): the drawn core's wiring (22 to 28 fF a node) and the larger switches slow the fast end about four times; the line's sizes must be set again on the extraction | CI run; core run |
-| F3 | holes and steep steps in the code | bands overlap by design (units trimmed by VCTRL too); bp_dac hand-written with 4 mV steps at the bottom of its window up to 16 mV at the top | rows ring_step (band boundaries), ring_overlap, trim_step (both neighbours of the found code) at every corner | ring_step and ring_overlap: not met: the bands no longer overlap since the unit switches were drawn larger; steps across boundaries up to 5.75 % (tt), 10.53 % (ss_cold), 7.12 % (ss_hot), 5.56 % (ff_cold), 1.58 % (ff_hot); before that change every band overlapped the next at every corner (smallest 0.88 %, ss_hot, tools/ring_sweep.py). trim_step (both neighbours of the found code): 0.47 % (tt), 0.25 % (ss_cold), 0.29 % (ss_hot), 0.19 % (ff_cold), 0.40 % (ff_hot); met, but at ss_cold and ss_hot only because the trim ran out of range at code 0 (first run, smaller switches: 3.27 % at ss_cold, 2.40 % at ss_hot, on the cliff of design notes 17, 19) | CI run |
+| F2 | the code did not cover the corner spread | a third coarse bit: code {CS[2:0], D[4:0]}, coarse units 1, 2 and 4 with their own weak VCTRL switch (design notes 16); bp_trim, its benches and the flow follow; then three attempts at the range on the drawn core (design notes 26 to 28) | ring bench (rows ring_range >= 3.75) on the schematic; core bench `range` (locked row trim_coverage >= 8 %) on the extracted core | not met on the line kept (design notes 25): ring range 2.44 to 2.81 on the schematic, ss_cold and ss_hot stop at code 0 with range_err; extracted core margin -14.2 % (tt), -54.3 % (ss_cold), -51.9 % (ss_hot), 43.0 % (ff_cold), 42.3 % (ff_hot) with f_ring* 122.504 MHz. Design notes 26: with every MIM hidden the extraction reaches only 128.6 MHz at ss_cold (its wiring). Design notes 28's line (units without VCTRL switches, 1.5x inverters, a window that tracks the switch threshold) met trim_coverage on its extraction (13.3 to 87.3 %) with range 4.2 to 4.75, but its idle history was 15 to 18 %, so it was not kept | CI run; `signoff run signoff/bp_vcdl.toml` (2026-12-23) |
+| F3 | holes and steep steps in the code | bands overlap by design (units trimmed by VCTRL too); bp_dac hand-written with 4 mV steps at the bottom of its window up to 16 mV at the top; then two attempts at the line (design notes 27, 28) | rows ring_step (band boundaries), ring_overlap, trim_step (both neighbours of the found code) at every corner | ring_step and ring_overlap not met on the line kept: gaps at the band boundaries of 5.75 % (tt), 10.53 % (ss_cold), 7.12 % (ss_hot), 5.56 % (ff_cold), 1.58 % (ff_hot). Design notes 27's line (lower window) nested the bands (code 32 38 to 66 % faster than 31); 28's overlapped at every boundary by +1.7 to +26.7 % on its extraction (ring_overlap met, ring_step not) but was not kept. trim_step: 0.27 % (tt, code 52), 0.25 % (ss_cold), 0.29 % (ss_hot), 0.19 % (ff_cold, code 186), 0.42 % (ff_hot, code 189): met, but at ss_cold and ss_hot only because the trim ran out of range at code 0 (with the first, smaller switches: 3.27 % at ss_cold, 2.40 % at ss_hot, on the cliff of design notes 17, 19) | CI run of c373d09 |
 | F4 | falling-edge wavelets not zero-mean; rise/fall split 10 to 21 MHz | balanced tap splitter (inverter-inverter beside TG-inverter, cross-coupled pair); one symmetric XOR for all four pulses | rows edge_split (<= 5 MHz) and net_area (<= 5 %) at every corner; meas/pulse.py's net_area_frac | split 0.87 (tt), 1.70 (ss_cold), 0.77 (ss_hot), 1.46 (ff_cold), 1.38 MHz (ff_hot): met; net area at most 3.87 % (tt falling edge), 2.49, 2.95, 3.00, 2.57 %: met (first run, smaller switches: split 8.7 MHz at tt, 8.0 at ss_hot) | CI run |
 | F5 | the 0.26 lobes light and short; unequal fan-out | equal driver chains (each P line sees 4.4 um of gate); weights by rppd with contacts, tuned by lobe area at PORT | meas/pulse.py's lobe1_frac..lobe4_frac at every corner | lobes (rising edge, over the largest) 0.26 / 1 / 0.98 / 0.26 at tt; 0.26 to 0.29 for the outer lobes and 0.96 to 1 for the main ones at every corner and edge | CI run; `tools/wavelet.py` (design notes 33) |
 | F6 | not Gaussian-like; 4.6 to 6.3 dB over the transmit mask | each branch two equal halves switched a step apart (design notes 31, 32); meas/pulse.py prints the margin to the IEEE 802.15.4 HRP UWB channel-0 transmit mask | stretch row transmit_mask (>= 0 dB) at every corner | +0.54 / +0.35 dB at tt; -3.61 / -3.65 (ss_cold) and -2.92 / -2.89 dB (ss_hot), where f0 is 326 to 346 MHz (out of range); -3.20 / -3.24 (ff_cold), -0.45 / -0.53 dB (ff_hot): met at tt only (stretch) | CI run |
-| F7 | mismatch after trim four times its budget | edge path devices 2 to 4 times larger (tap splitter, XOR, drivers) | mismatch rows (8 samples in CI); 30 samples outside CI (`make mismatch`, tools/mismatch.py) | 8 samples: f0 494.2 to 519.7 MHz, Vpp 0.699 to 0.706 V, -10 dB bandwidth 581 to 610 MHz: met; splits 1.1 to 22.5 MHz (the first run, with the smaller shunt switches, missed: 463.9 MHz in sample 2, splits up to 51.9 MHz; design notes 25). The 30-sample run was not made in this session (CPU time went to the corners); five samples by hand on the first landing's line traced most of the split to the line's cells (design notes 37) | CI run |
-| F8 | run time 3 to 8 times the budget | ring runs from a settled operating point (EN high from DC, RING at 1 ns, period from the 2nd to the 4th rise); the trim measures only the first unmeasured code of the search's path, then searches again (8 ring runs a trim at every corner); each bench prints ring_runs and ring_seconds; `make pulse` prints each ring run as it ends | the benches' figures; CI's wall and CPU time (README) | not met: a ring run takes 30 to 50 s at tt on one thread (about 1050 devices, design notes 80), against 10 s; CI takes 67.8 min wall and 413 CPU-minutes (user 24678 s + system 110 s) for `.ci/run` on a clean clone of 83db1c7 on 8 cores, against 30 min and 120 CPU-minutes | CI run |
+| F7 | mismatch after trim four times its budget | edge path devices 2 to 4 times larger (tap splitter, XOR, drivers); shunt switches at 16 and 4 times their area (design notes 25) | mismatch rows (8 samples in CI); 30 samples outside CI (`make mismatch`, tools/mismatch.py) | 8 samples (CI): f0 486.9 to 512.5 MHz, Vpp and -10 dB bandwidth met. 30 samples (docs/mismatch.md): f0 483.1 to 517.5 MHz, mean 498.3, sigma 8.08 MHz; Vpp 0.699 to 0.708 V (sigma 1.9 mV); bandwidth 572 to 601 MHz; every wavelet meets its limits; rise/fall split 0.2 to 21.5 MHz, the largest part of the spread | CI run of c373d09; `make mismatch` (2026-12-23) |
+| F8 | run time 3 to 8 times the budget | ring runs from a settled operating point (EN high from DC, RING at 1 ns, period from the 2nd to the 4th rise); the trim measures only the first unmeasured code of the search's path, then searches again (8 ring runs a trim at every corner); each bench prints ring_runs and ring_seconds; `make pulse` prints each ring run as it ends; pulse, burst and wake at one corner share one trim (build/trim_shared/, trim_shared = 1 in the others' output) | the benches' figures; CI's wall and CPU time (README) | not met: a ring run takes 25 to 50 s at tt on one thread (about 1050 devices, design notes 80), against 10 s. CI on a clean clone of c373d09: 290 CPU-minutes (user 17337 s + system 79 s; 413 before the shared trim), 78.3 min wall on 8 cores while the 30-sample mismatch run and the crossings ran beside it (7 more simulation threads), against 30 min and 120 CPU-minutes | CI run of c373d09 |
 | F9 | ring_clk timed at 250 MHz, below the real ring | bp_trim divides ring_clk by two in its first flop (a kit flop, u_rdiv) and counts the half; flow/bp_trim.sdc times ring_clk at 842 MHz (765 MHz at code 0, ff_cold, schematic, plus 10 %) and the counter at half | bench `flow`: setup and hold slack at slow and fast corners with 5 % derate | 0 route violations, setup slack 0.361 ns, hold slack 0.121 ns (by hand, `bash flow/run_flow.sh`) | CI run; `bash flow/run_flow.sh` |
 | F10 | a wavelet 1 ns after EN, before VCTRL settles | EN hold-off (rppd 50 kOhm into 2.2 pF cap_cmim, emptied while EN is low) and a latch that lets the enable take effect only between lobes | bench wake: settle_ns and early_frac (row wake_quiet <= 0.1) at every corner | settle_ns 90 (tt), 100 (ss_cold, ss_hot), 70 ns (ff_cold, ff_hot); early_frac 0.022 to 0.029 (the bias divider's step at EN): met at every corner | CI run |
-| F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 124.805 MHz, TARGET = 500, on the schematic at tt. Not yet on the extracted core (the core is not put back into the whole circuit) | `make fring` (tt) |
+| F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
 | F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81); `make accuracy` runs the ring and both wavelets with the benches' steps and with steps four times smaller | `make accuracy` at tt, code 84 | f0 moves 0.120 MHz, Vpp 0.100 mV: met. The ring moves 0.238 % (124.345 to 124.641 MHz): not met (limit 0.1 %); trtol=1 in the ring deck gives 0.06 % at twice the run time, which CI's time can't take yet | `python3 scripts/bp_bench.py accuracy --corner tt --code 84` |
 | F13 | bp_dac written by a generator | spice/bp_dac.spice hand-written: unit step, tap switch and decoder gates as small subcircuits instanced by hand; tools/gen_bp_dac.py removed | the file itself; bench `dac` (row dac_settle) | 23.4 ns at tt (row dac_settle <= 50 ns); 28.8 ns at ss_cold by hand (design notes 23) | CI run |
