@@ -102,10 +102,9 @@ class Ctx:
             self.header = self.dir / "header.spice"
             self.header.write_text(hsim.header(corner, seed, blocks=False))
             self.netlist = self.dir / "cells.spice"
-            # the core as $BP_CORE says (tools/hsim.py: the extraction by default, as
-            # signoff/bospulse.toml simulates it)
-            src = {leaf: hsim.leaf_path(leaf) for leaf in hsim.LEAVES}
-            self.netlist.write_text("".join(src[leaf].read_text() + "\n" for leaf in hsim.LEAVES))
+            # spice/, as signoff/bospulse.toml simulates it; the core's extraction with
+            # BP_CORE=extracted (tools/hsim.py leaf_path)
+            self.netlist.write_text("".join(hsim.leaf_path(leaf).read_text() + "\n" for leaf in hsim.LEAVES))
             self.env = hsim.environment(self.dir)
 
     def loads(self):
@@ -197,8 +196,8 @@ def dac_source(ctx, code):
 def dac_window(ctx):
     """bp_dac's window at this corner, from its operating point (schematic, spice/bp_dac.spice
     where the netlist does not hold it): VCTRL and the tap resistance at D = 0 and D = 31, the
-    resistance from VCTRL's rise with TAP_TEST_A pushed into it. Its bottom follows the line's
-    switch threshold (a replica), so it is not a fixed fraction of VREF."""
+    resistance from VCTRL's rise with TAP_TEST_A pushed into it (the tap switch and the EN
+    switch included, which fixed fractions of VREF left out)."""
     if getattr(ctx, "window", None):
         return ctx.window
     inc = "" if re.search(r"(?mi)^\.subckt\s+bp_dac\s", ctx.netlist.read_text()) else f".include {ROOT / 'spice/bp_dac.spice'}\n"

@@ -8,7 +8,7 @@ CODES: comma list of codes and ranges (0..255), e.g. 0,31,32,64-95,255.
 One ngspice run a code, each in its own folder under DIR (default build/ring/CORNER), at most
 --jobs (default 2, at most 3) at once, one thread each. Deck: EN high from DC (the operating
 point has VCTRL settled and the line static, TRIG low), RING rising through 100 ohm at 1 ns,
-taps on bp_edge, 5 fF on VCTRL and 15 fF on RING_OUT, `.tran 0.05n` to 1 ns + 5 periods of a
+taps on bp_edge, 20 fF on VCTRL and 15 fF on RING_OUT, `.tran 0.05n` to 1 ns + 5 periods of a
 guess; the period is the 2nd to the 4th rising edge of RING_OUT. A run whose operating point
 fell back to a transient one is a failed run. With --late the deck runs 16 periods and also
 measures the 10th to the 14th edge (the check that the short window gives the settled ring).
@@ -36,7 +36,9 @@ def deck(corner, code, t_stop, late):
     pins = {f"d{i}": code >> i & 1 for i in range(5)} | {f"cs{i}": code >> (5 + i) & 1 for i in range(3)}
     src = "\n".join(f"v{p} {p}_s 0 {vdd if b else 0}\nr{p} {p}_s {p} 1k" for p, b in pins.items())
     h = vdd / 2
-    inner = hsim.leaf_path("bp_vcdl").parent.name == "spice"      # the schematic names xc{i}.a
+    # the schematic's hierarchy names the cells' inner outputs xc{i}.a (bp_bench.py's
+    # Ctx.line_nodeset tells the same way); an extraction is flat
+    inner = re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", hsim.leaf_path("bp_vcdl").read_text())
     ns = " ".join(f"v(xvcdl.n{i})=0" + (f" v(xvcdl.xc{i}.a)={vdd}" if inner else "") for i in range(5))
     meas = f".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=4\n.meas tran f_mhz param='2/tper/1e6'"
     if late:
