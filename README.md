@@ -116,13 +116,12 @@ signoff/pending, the list of what is not met or not built yet. `signoff`'s last 
 verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list.
 
-CI's time: `.ci/run` on a clean clone of c373d09 with an empty HOME took 290 CPU-minutes (user
-17337 s, system 79 s; `/usr/bin/time -v`, 2026-12-23) and 78.3 min wall on 8 cores, while the
-30-sample mismatch run and the crossings ran beside it (seven more simulation threads); the
-run before the benches shared one trim per corner took 413 CPU-minutes and 67.8 min alone.
-Against the aim of 30 min and 120 CPU-minutes it is still over: a ring run takes 25 to 50 s at
-tt against its 10 s budget (docs/design-notes.md 80), so on a 2-core machine CI would take
-about 2.5 hours.
+CI's time: `.ci/run` on a clean clone of 7069aa6 with an empty HOME, nothing else running,
+timed with bash's `time` (2026-12-23): 47.4 min wall on 8 cores and 270.6 CPU-minutes (user
+16158 s, system 76 s). The run before the benches shared one trim per corner took 413
+CPU-minutes. Against the aim of 30 min and 120 CPU-minutes it is still over: a ring run takes
+25 to 50 s at tt against its 10 s budget (docs/design-notes.md 80), so on a 2-core machine CI
+would take about 2.3 hours and would not land there.
 
 Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `signoff sim`),
 `make trim CORNER=...`, `make fring` (f_ring*), `make tb`, `make reset`, `make flow`,
