@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCH ?= pulse
 JOBS ?= 4
 
-.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy layout extract clean
+.PHONY: help test unit signoff pulse bench trim fring model tb reset flow crossings mismatch accuracy layout extract clean
 
 help:
 	@echo "make pulse              trim at tt and one wavelet of each edge: f0, Vpp, bandwidth, code"
@@ -17,6 +17,8 @@ help:
 	@echo "make bench BENCH=ring CORNER=ss_hot   one bench at one corner (signoff sim)"
 	@echo "make trim CORNER=tt     the trim alone at a corner (hand run)"
 	@echo "make fring              find f_ring* at tt and write signoff/fring_mhz.txt"
+	@echo "make model CORNER=tt    the real-number model from the extracted core's blocks at a corner,"
+	@echo "                        the search on it, and (tt) the extracted transistors at its code"
 	@echo "make tb | reset | flow  trim logic: self-checking bench, reset test, stock flow"
 	@echo "make crossings          each block's shortest bench at the crossings (outside CI)"
 	@echo "make mismatch           pulse at tt on 30 mismatch samples (outside CI)"
@@ -24,7 +26,8 @@ help:
 	@echo "make layout             draw the core bp_vcdl with the kit's PCells: build/layout/bp_vcdl.gds"
 	@echo "make extract            the core's extraction for hand runs (BP_CORE=extracted make pulse)"
 
-test: unit layout signoff
+# the model bench (signoff/bospulse.toml) reads the core's extraction
+test: unit extract signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -48,6 +51,9 @@ trim:
 
 fring:
 	$(PYTHON) scripts/bp_bench.py fring --corner tt
+
+model: extract
+	$(PYTHON) scripts/bp_bench.py model --corner $(CORNER)
 
 tb:
 	bash tb/run_tb.sh
@@ -73,7 +79,8 @@ layout:
 
 # The core's extraction for hand runs (build/extracted/bp_vcdl.spice): with BP_CORE=extracted,
 # pulse, trim, fring, accuracy, crossings, mismatch and tools/ring_sweep.py simulate it in place
-# of spice/bp_vcdl.spice (signoff/bp_vcdl.toml's bench range simulates it under signoff).
+# of spice/bp_vcdl.spice (signoff/bp_vcdl.toml's bench range and bospulse.toml's bench model
+# simulate it under signoff).
 extract: layout
 	signoff extract signoff/bp_vcdl.toml bp_vcdl
 

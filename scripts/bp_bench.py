@@ -10,6 +10,9 @@
     python3 scripts/bp_bench.py range    # the core alone: ring at the window's ends, target margin
     python3 scripts/bp_bench.py fring    # f_ring*: sweep codes at tt, ring and wavelet, interpolate
     python3 scripts/bp_bench.py accuracy # F12: ring and wavelets with 4x smaller time steps
+    python3 scripts/bp_bench.py model    # the real-number model's parameters from the extracted
+                                         # core's blocks, the search on the model, its wavelet;
+                                         # at tt the extracted transistors at the model's code
 
 Under signoff (a [[bench]] command) the corner comes from $SIGNOFF_HEADER (models, .temp, vdd,
 vref), the blocks from $SIGNOFF_NETLIST, and every run goes into $SIGNOFF_DIR. By hand
@@ -28,7 +31,7 @@ stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
 One trim for each circuit and corner: pulse, burst and wake at one corner trim the same netlist
 to the same code, so the first bench to trim writes its answer (code, count, the ring figures it
 measured) to build/trim_shared/KEY.json, KEY the SHA-256 of everything the trim reads (header,
-netlist, scripts, rtl/, tb/, the f_ring* it read); a bench that finds the file takes the code
+netlist, scripts, rtl/, tb/, model/, the f_ring* it read); a bench that finds the file takes the code
 from it, and prints trim_shared = 1 with ring_runs = 0 (the runs were counted by the bench that
 made it). Benches that start together wait on the file's lock rather than trim twice. A
 mismatch sample has its own header, so its own key.
@@ -36,6 +39,16 @@ mismatch sample has its own header, so its own key.
 A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
 RING rises at 1 ns; the period is taken from the 2nd to the 4th rising edge of RING_OUT. A run
 whose operating point fell back to a transient one is a failed run (design review F1).
+
+The model (bench model, model/bp_model.sv): every parameter from block simulations of this
+corner, with the core's extraction (build/extracted/bp_vcdl.spice) in place of its schematic:
+ring runs at codes {0, 96, 224} + {0, 16, 31} (half period, and the cell delay in ring mode
+from tap 1 to tap 5), one TRIG-mode run at codes 0 and 255 (the cell delay after a long idle,
+TRIG to tap 1, the taps' edge), one combiner run (each lobe alone: amplitude, the level it
+leaves, delays, edge). The parameter file goes to the model; rtl/bp_trim.sv searches on the
+model in Icarus (scripts/trim_search.py --params); meas/pulse.py measures the model's PORT.
+At tt the extracted transistors run at the model's code (f0_error_mhz) and the ring at that
+code and at code 52, off the grid (ring_error_pct). Nothing is taken from another bench.
 
 Exit status is non-zero when any simulation, measurement or search fails.
 """
@@ -431,7 +444,8 @@ def trim_key(ctx):
         h.update("".join(l for l in f.read_text().splitlines(True) if not l.lstrip().startswith("*")).encode())
     h.update(ctx.loads().encode() + repr(F_RING_STAR_MHZ).encode())
     files = [ROOT / "spice/bp_edge.spice", ROOT / "scripts/bp_bench.py",
-             ROOT / "scripts/trim_search.py", *sorted((ROOT / "rtl").glob("*")), *sorted((ROOT / "tb").glob("*"))]
+             ROOT / "scripts/trim_search.py", *sorted((ROOT / "rtl").glob("*")), *sorted((ROOT / "tb").glob("*")),
+             *sorted((ROOT / "model").glob("*"))]
     for f in files:
         if f.is_file():
             h.update(f.name.encode() + f.read_bytes())
@@ -627,9 +641,293 @@ def bench_accuracy(ctx, code):
     print(f"vpp_change_mv = {1000 * max(abs(a['vpp_v'] - b['vpp_v']) for a, b in zip(w1, w4)):.3f}")
 
 
+# ---------------------------------------------------------------- the model's parameters
+
+MODEL_CS = (0, 3, 7)       # coarse codes of the model's ring grid (model/bp_model.sv)
+MODEL_D = (0, 16, 31)      # fine codes of the grid
+RCOS_1090 = 0.5903         # 10-90 % time of a raised-cosine step over its duration
+LOBE_SIGN = (1, -1, 1, -1)  # lobes 1..4: +0.26, -1, +1, -0.26
+HELD_OUT_CODE = 52         # a code off the grid (band 1, D = 20): the curve's error between grid points
+
+
+def extracted_ctx(ctx):
+    """ctx with the core's extraction (build/extracted/bp_vcdl.spice, `make extract`) in place of
+    bp_vcdl's schematic and its inner subcircuits; the other blocks as ctx's netlist holds them.
+    Runs go to ctx.dir/model."""
+    ext = ROOT / "build/extracted/bp_vcdl.spice"
+    gds = ROOT / "build/layout/bp_vcdl.gds"
+    if not ext.is_file():
+        raise BenchError("build/extracted/bp_vcdl.spice is missing: run `make extract`")
+    if gds.is_file() and gds.stat().st_mtime > ext.stat().st_mtime:
+        raise BenchError("build/extracted/bp_vcdl.spice is older than the layout: run `make extract`")
+    keep, drop = [], False
+    for line in ctx.netlist.read_text().splitlines():
+        m = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
+        if m:
+            drop = re.fullmatch(r"(?i)bp_vcdl(_\w+)?", m.group(1)) is not None
+        if not drop:
+            keep.append(line)
+        if re.match(r"(?i)^\s*\.ends\b", line):
+            drop = False
+    m = Ctx.__new__(Ctx)
+    m.__dict__.update(ctx.__dict__)
+    m.dir = ctx.dir / "model"
+    m.dir.mkdir(parents=True, exist_ok=True)
+    m.netlist = m.dir / "cells_extracted.spice"
+    m.netlist.write_text("\n".join(keep) + "\n* bp_vcdl: the core's extraction\n" + ext.read_text() + "\n")
+    m.window = None
+    return m
+
+
+def model_ring(ctx, code, guess_mhz):
+    """Ring run for the model: the half period (RING_OUT's 2nd to 3rd rise, over 2) and, in ring
+    mode, the cell delay from tap 1 to tap 5 of the 2nd rising and 2nd falling wave (over 4).
+    The period settles at once: the 1st to 4th periods at tt agreed within 0.02 % on the
+    extraction (codes 0 to 255), so one period after the first is taken."""
+    h = ctx.vdd / 2
+    meas = (".save v(t1) v(t5)\n"
+            f".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=3\n"
+            f".meas tran dr trig v(t1) val={h} rise=2 targ v(t5) val={h} rise=2\n"
+            f".meas tran df trig v(t1) val={h} fall=2 targ v(t5) val={h} fall=2")
+    (tper, dr, df), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, 3.5, guess_mhz, meas,
+                                            ["tper", "dr", "df"])
+    PROGRESS.add(code, 1e-6 / tper, seconds)
+    if not (0 < dr < tper and 0 < df < tper):
+        raise BenchError(f"ring at code {code}: tap 1 to tap 5 {dr:.3g} / {df:.3g} s against a period of {tper:.3g} s")
+    return 0.5e9 * tper, 0.125e9 * (dr + df)
+
+
+def tap_deck(ctx, codes, t_rise, t_fall, t_stop):
+    """TRIG-mode run: the line at each code in its own copy (bp_dac, bp_vcdl, taps on bp_edge,
+    the top's wire loads), EN high and the line static from DC (a long idle), TRIG rising at
+    t_rise and falling at t_fall."""
+    h = ctx.vdd / 2
+    lines = [supplies(ctx), f"ven en 0 {ctx.vdd}", "vring ring 0 0",
+             pwl_edges("trig", "trig", "100", [t_rise, t_fall], 0.0, ctx.vdd)]
+    nodeset = []
+    for k, code in enumerate(codes):
+        for pin, bit in code_bits(code).items():
+            lines.append(f"v{pin}_{k} {pin}_{k} 0 {ctx.vdd if bit else 0}")
+        d = " ".join(f"d{i}_{k}" for i in range(5))
+        cs = " ".join(f"cs{i}_{k}" for i in range(NBITS - 5))
+        taps = " ".join(f"t{i}_{k}" for i in range(1, 6)) + " " + " ".join(f"t{i}b_{k}" for i in range(1, 6))
+        lines += [f"xdac{k} vref en {d} vctrl_{k} vdd 0 bp_dac",
+                  f"xvcdl{k} trig en ring vctrl_{k} {cs} {taps} ro_{k} vdd 0 bp_vcdl",
+                  f"xedge{k} {taps} p1b_{k} p2_{k} p3b_{k} p4_{k} vdd 0 bp_edge",
+                  f"cw_vctrl_{k} vctrl_{k} 0 20f", f"cw_ro_{k} ro_{k} 0 15f"]
+        lines += [f"cw_t{i}_{k} t{i}_{k} 0 6f\ncw_t{i}b_{k} t{i}b_{k} 0 6f" for i in range(1, 6)]
+        nodeset.append(ctx.line_nodeset(f"xvcdl{k}") + f" v(ro_{k})=0")
+        for e, (edge, n) in enumerate((("rise", 1), ("fall", 1))):
+            for i in range(1, 6):
+                lines.append(f".meas tran c{k}{edge}{i} when v(t{i}_{k})={h} {edge}={n}")
+            lines.append(f".meas tran c{k}{edge}10 when v(t3_{k})={0.1 * ctx.vdd} {edge}={n}")
+            lines.append(f".meas tran c{k}{edge}90 when v(t3_{k})={0.9 * ctx.vdd} {edge}={n}")
+    lines += [f".meas tran ctrigrise when v(trig)={h} rise=1", f".meas tran ctrigfall when v(trig)={h} fall=1",
+              f".nodeset {' '.join(nodeset)}", ".save v(trig) " + " ".join(f"v(t{i}_{k})" for k in range(len(codes)) for i in range(1, 6)),
+              f".tran 0.05n {t_stop:.4g}"]
+    return "\n".join(lines)
+
+
+def comb_deck(ctx, width, ramp, t_rise, t_fall, t_stop):
+    """Combiner run: four copies of bp_edge, bp_comb and bp_bias with the top's wire loads, PORT on
+    50 ohm and the pad; copy n sees lobe n alone: taps 1..n switch at t, taps n+1..5 at t +
+    width (both edges), so only the gate of taps n and n+1 is active, for width. Tap sources are
+    ramps of `ramp` (the taps' own edge, from the TRIG-mode run), true and complement."""
+    lines = [supplies(ctx), f"ven en 0 {ctx.vdd}", "vmute mute 0 0", "vring ring 0 0"]
+    for n in range(1, 5):
+        for i in range(1, 6):
+            t0 = 0.0 if i <= n else width
+            a, b = t_rise + t0, t_fall + t0
+            lines.append(f"vt{i}_{n} t{i}_{n} 0 pwl(0 0 {a:.5g} 0 {a + ramp:.5g} {ctx.vdd} {b:.5g} {ctx.vdd} {b + ramp:.5g} 0)")
+            lines.append(f"vt{i}b_{n} t{i}b_{n} 0 pwl(0 {ctx.vdd} {a:.5g} {ctx.vdd} {a + ramp:.5g} 0 {b:.5g} 0 {b + ramp:.5g} {ctx.vdd})")
+            lines.append(f"cw_t{i}_{n} t{i}_{n} 0 6f\ncw_t{i}b_{n} t{i}b_{n} 0 6f")
+        taps = " ".join(f"t{i}_{n}" for i in range(1, 6)) + " " + " ".join(f"t{i}b_{n}" for i in range(1, 6))
+        p = f"p1b_{n} p2_{n} p3b_{n} p4_{n}"
+        lines += [f"xedge{n} {taps} {p} vdd 0 bp_edge", f"xcomb{n} {p} en mute ring outd_{n} vdd 0 bp_comb",
+                  f"xbias{n} outd_{n} port_{n} en vdd 0 bp_bias", f"rl{n} port_{n} 0 50", f"cp{n} port_{n} 0 0.3p",
+                  f"cw_outd{n} outd_{n} 0 50f"]
+        lines += [f"cw_p{k}_{n} {q} 0 8f" for k, q in enumerate(p.split(), 1)]
+    lines += [".option trtol=1", f".tran 0.1n {t_stop:.4g}", ".control", "run",
+              "wrdata outd.txt " + " ".join(f"v(outd_{n})" for n in range(1, 5)), ".endc"]
+    return "\n".join(lines)
+
+
+def lobe_figures(t, x, sign, t_tap1, t_tap2, width, edge):
+    """One lobe alone (x: OUTD's excursion, t in ns): the level B that the DC block's charge
+    leaves after it (x 2 ns after the lobe's end), the 50 % crossings of the lobe (from 0 to its
+    peak on the leading edge, from the peak to B on the trailing one), the 10-90 % time of its
+    leading edge and its area. Returns (A, B, DR, DF, TE) of model/bp_model.sv, with A such that
+    the model's lobe has the same area over the window as the run's."""
+    import numpy as np
+    y = sign * x
+    k = int(np.argmax(y))
+    peak = y[k]
+    if not peak > 0.02:
+        raise BenchError(f"lobe too small or of the wrong sign ({edge}): peak {sign * peak:.3g} V")
+    cross = lambda a, b, lev: t[a] + (lev - y[a]) * (t[b] - t[a]) / (y[b] - y[a])
+    i = k
+    while i > 0 and y[i] > 0.5 * peak:
+        i -= 1
+    if i == 0:
+        raise BenchError(f"lobe ({edge}) starts before the window")
+    ts = cross(i, i + 1, 0.5 * peak)
+    # the trailing edge: first crossing of the middle between the peak and the level after it
+    after = float(np.interp(t_tap2 + 2.5, t, y))
+    mid = 0.5 * (peak + after)
+    j = k
+    while j < len(y) - 1 and y[j] > mid:
+        j += 1
+    if j == len(y) - 1:
+        raise BenchError(f"lobe ({edge}) does not end inside the window")
+    te = cross(j - 1, j, mid)
+    a10 = next((m for m in range(i, -1, -1) if y[m] <= 0.1 * peak), None)
+    a90 = next(m for m in range(i, k + 1) if y[m] >= 0.9 * peak)
+    if a10 is None:
+        raise BenchError(f"lobe ({edge}): no 10 % point before it")
+    t10, t90 = cross(a10, a10 + 1, 0.1 * peak), cross(a90 - 1, a90, 0.9 * peak)
+    b = float(np.interp(te + 2.0, t, y))
+    end = te + 2.0
+    sel = t <= end
+    yy, tt = y[sel], t[sel]
+    area = float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt))) - b * (end - te)
+    dr, df = ts - t_tap1, te - t_tap2
+    return sign * area / (width + df - dr), sign * b, dr, df, (t90 - t10) / RCOS_1090
+
+
+def bench_model(ctx):
+    """The model's parameters from block simulations of the extracted core at this corner, the
+    search on the model, and (at tt) the model against the extracted transistors."""
+    import numpy as np
+    m = extracted_ctx(ctx)
+    # 1. ring runs on the grid: half period ph and ring-mode cell delay
+    # each run's length from a guess on the low side (a guess too high makes measured_ring run
+    # again, longer): the ends first, the prior's shape below them, then the half period
+    # linear in code between the ends
+    grid = {}
+    order = [(0, 0), (2, 2)] + [(i, j) for i in range(3) for j in range(3) if (i, j) not in ((0, 0), (2, 2))]
+    for i, j in order:
+        c = MODEL_CS[i] * BAND + MODEL_D[j]
+        if (0, 0) not in grid:
+            guess = 0.2 * prior_mhz(0)
+        elif (2, 2) not in grid:
+            guess = 500.0 / grid[(0, 0)][0] / 3.0
+        else:
+            p0, p1 = grid[(0, 0)][0], grid[(2, 2)][0]
+            guess = 0.9 * 500.0 / (p0 + (p1 - p0) * c / (NCODES - 1))
+        grid[(i, j)] = model_ring(m, c, guess)
+        print(f"# ring code {c}: half period {grid[(i, j)][0]:.5f} ns, cell {grid[(i, j)][1]:.5f} ns", flush=True)
+    ends = {0: grid[(0, 0)], NCODES - 1: grid[(2, 2)]}
+    tfix = {c: ph - 5 * tau for c, (ph, tau) in ends.items()}
+    # 2. TRIG-mode run at codes 0 and 255: pulse-mode cell delay (after a long idle), T0, tap edge
+    t_rise, t_fall = 3e-9, 3e-9 + 4 * ends[NCODES - 1][0] * 1e-9
+    log = m.spice("taps", tap_deck(m, [0, NCODES - 1], t_rise, t_fall, t_fall + 4 * ends[NCODES - 1][0] * 1e-9))
+    kappa, t0s, ramps = {}, [], []
+    for k, c in enumerate((0, NCODES - 1)):
+        taus = []
+        for edge in ("rise", "fall"):
+            tk = [meas_value(log, f"c{k}{edge}{i}") for i in range(1, 6)]
+            trig = meas_value(log, f"ctrig{edge}")
+            tau_p = 1e9 * (tk[4] - tk[0]) / 4
+            taus.append(tau_p)
+            t0s.append(1e9 * (tk[0] - trig) - tau_p)
+            ramps.append(1e9 * abs(meas_value(log, f"c{k}{edge}90") - meas_value(log, f"c{k}{edge}10")) / 0.8)
+        kappa[c] = 0.5 * sum(taus) / ends[c][1]
+        print(f"# code {c}: cell delay after idle {taus[0]:.5f} / {taus[1]:.5f} ns (rise / fall), in ring mode {ends[c][1]:.5f} ns")
+    t0, ramp = sum(t0s) / len(t0s), sum(ramps) / len(ramps)
+    # 3. combiner run: each lobe alone at the pulse-mode cell delay of f_ring*
+    if F_RING_STAR_MHZ is None:
+        raise BenchError("signoff/fring_mhz.txt is missing: run `make fring` first")
+    ph_star = 500.0 / F_RING_STAR_MHZ
+    a = (ph_star - ends[0][0]) / (ends[NCODES - 1][0] - ends[0][0])
+    width = (kappa[0] + a * (kappa[NCODES - 1] - kappa[0])) * (ph_star - (tfix[0] + a * (tfix[NCODES - 1] - tfix[0]))) / 5
+    cr, cf = 5e-9, 25e-9
+    m.spice("comb", comb_deck(m, width * 1e-9, ramp * 1e-9, cr, cf, 45e-9))
+    rows = np.loadtxt(m.dir / "comb" / "outd.txt")
+    if rows.ndim != 2 or rows.shape[1] != 8 or len(rows) < 100:
+        raise BenchError("comb/outd.txt is short or garbled")
+    lobes = []
+    for n in range(1, 5):
+        t, v = rows[:, 2 * (n - 1)] * 1e9, rows[:, 2 * n - 1]
+        for e, tc in enumerate((cr * 1e9, cf * 1e9)):
+            base = float(np.interp(tc - 0.5, t, v))     # OUTD just before the edge
+            sel = (t > tc - 1.0) & (t < tc + width + 5.0)
+            got = lobe_figures(t[sel], v[sel] - base, LOBE_SIGN[n - 1], tc + 0.5 * ramp, tc + width + 0.5 * ramp, width, f"lobe {n} {'rise' if e == 0 else 'fall'}")
+            lobes.append((e, n, *got))
+    # 4. the parameter file
+    params = m.dir / "bp_model.params"
+    text = [f"# bp_model parameters at {ctx.corner}: scripts/bp_bench.py model, extracted core",
+            *(f"ph {i} {j} {grid[(i, j)][0]:.6f}" for i in range(3) for j in range(3)),
+            f"tfix0_ns {tfix[0]:.6f}", f"tfix255_ns {tfix[NCODES - 1]:.6f}",
+            f"kappa0 {kappa[0]:.6f}", f"kappa255 {kappa[NCODES - 1]:.6f}",
+            f"t0_ns {t0:.6f}", f"d0_ns {t0:.6f}", "tau_hp_ns 2.0",
+            *(f"lobe {e} {n} {A:.6f} {b:.6f} {dr:.6f} {df:.6f} {te:.6f}" for e, n, A, b, dr, df, te in lobes)]
+    params.write_text("\n".join(text) + "\n")
+    print("\n".join(f"# {l}" for l in text[1:]))
+    # 5. the search on the model and its wavelets
+    wave = m.dir / "model_port.txt"
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/trim_search.py"), "--params", str(params),
+                           "--target", str(target_count()), "--port", str(wave), "--build", str(m.dir / "search")],
+                          capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise BenchError(f"the search on the model failed: {done.stderr.strip()[:300]}")
+    out = figures(done.stdout)
+    code = int(out["code"])
+    print(f"code = {code}\nrange_err = {int(out['range_err'])}\nf_ring_model_mhz = {out['f_ring_mhz']:.4f}")
+    model_w = [wavelet(wave, out[f"t_{e}_s"], e) for e in ("rise", "fall")]
+    for e, w in zip(("rise", "fall"), model_w):
+        print(f"f0_{e}_mhz = {w['f0_mhz']:.3f}\nvpp_{e}_v = {w['vpp_v']:.4f}\nbw10_{e}_mhz = {w['bw10_mhz']:.2f}")
+    print(f"f0_mhz = {max((w['f0_mhz'] for w in model_w), key=lambda f: abs(f - 499.2)):.3f}")
+    print(f"net_area_pct = {100 * max(abs(w.get('net_area_frac', math.nan)) for w in model_w):.3f}")
+    if ctx.corner != "tt":
+        PROGRESS.print_figures()
+        return
+    # 6. at tt: the extracted transistors at the model's code, the ring at the code and off the grid
+    t_r, t_f = 300e-9, 400e-9
+    m.spice("pulse", top_deck(m, code, [t_r, t_f], 5e-9, t_f + 20e-9))
+    tr_w = [wavelet(m.dir / "pulse" / "port.txt", tt, e) for tt, e in ((t_r, "rise"), (t_f, "fall"))]
+    for e, w in zip(("rise", "fall"), tr_w):
+        print(f"f0_transistors_{e}_mhz = {w['f0_mhz']:.3f}\nvpp_transistors_{e}_v = {w['vpp_v']:.4f}")
+    print(f"f0_error_mhz = {max(abs(a['f0_mhz'] - b['f0_mhz']) for a, b in zip(model_w, tr_w)):.3f}")
+    # the ring at the found code and at a code off the grid; ring_error_pct is the larger error
+    # (at a grid code the model's ph is that code's own ring run, so its error is 0 there)
+    grid_codes = {cs * BAND + d for cs in MODEL_CS for d in MODEL_D}
+    errs = []
+    for name, c in (("ring_error_found_pct", code), ("ring_error_held_out_pct", HELD_OUT_CODE)):
+        f_mod = model_f_ring(params, c)
+        if c in grid_codes:
+            ph = grid[(MODEL_CS.index(c // BAND), MODEL_D.index(c % BAND))][0]
+            print(f"# code {c} is on the model's grid: its ring run is one of the model's own")
+        else:
+            ph = model_ring(m, c, 0.9 * f_mod)[0]
+        errs.append(100 * abs(f_mod * ph / 500.0 - 1))
+        print(f"# code {c}: ring {500.0 / ph:.4f} MHz on transistors, {f_mod:.4f} MHz on the model")
+        print(f"{name} = {errs[-1]:.4f}")
+    print(f"ring_error_pct = {max(errs):.4f}")
+    PROGRESS.print_figures()
+
+
+def model_f_ring(params, code):
+    """The model's ring frequency at a code: the same equations as model/bp_model.sv (ph on the
+    grid, interpolated by quadratics in CS and D)."""
+    ph = {}
+    for line in Path(params).read_text().splitlines():
+        p = line.split()
+        if p and p[0] == "ph":
+            ph[(int(p[1]), int(p[2]))] = float(p[3])
+
+    def lag(x, xs, i):
+        r = 1.0
+        for k, xk in enumerate(xs):
+            if k != i:
+                r *= (x - xk) / (xs[i] - xk)
+        return r
+    cs, d = code // BAND, code % BAND
+    return 500.0 / sum(ph[(i, j)] * lag(cs, MODEL_CS, i) * lag(d, MODEL_D, j) for i in range(3) for j in range(3))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "range", "fring", "accuracy"])
+    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "range", "fring", "accuracy", "model"])
     ap.add_argument("--corner", help="hand runs only (signoff gives the corner itself)")
     ap.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
     ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
@@ -648,7 +946,7 @@ def main(argv=None):
             bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0])
         else:
             {"pulse": bench_pulse, "burst": bench_burst, "wake": bench_wake, "ring": bench_ring,
-             "range": bench_range}[a.bench](ctx)
+             "range": bench_range, "model": bench_model}[a.bench](ctx)
     except (BenchError, OSError, subprocess.TimeoutExpired, KeyError, ValueError) as e:
         print(f"bp_bench: {e}", file=sys.stderr)
         return 1

@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
-"""Run bp_trim's search once on a ring curve, in Icarus Verilog.
+"""Run bp_trim's search once on a ring curve or on the macro's model, in Icarus Verilog.
 
     scripts/trim_search.py --curve FILE --target N [--build DIR]
+    scripts/trim_search.py --params FILE --target N [--port WAVE] [--build DIR]
 
-FILE: 256 lines `code f_ring_mhz` (codes 0..255 once each, frequencies > 0; blank lines and
-lines starting with # are skipped). The curve drives the ring model of tb/bp_ring_model.sv;
+--curve FILE: 256 lines `code f_ring_mhz` (codes 0..255 once each, frequencies > 0; blank
+lines and lines starting with # are skipped), the ring table of model/bp_model.sv.
+--params FILE: the model's parameters (written by scripts/bp_bench.py model); the model's own
+code-to-ring curve is searched, and with --port the model's PORT after the trim (a rising TRIG
+edge, then a falling one 100 ns later) is written to WAVE, and f_ring_mhz, tau_ns, t_rise_s
+and t_fall_s are printed too.
+The ring drives
 rtl/bp_trim.sv runs one trim with REFCLK at 32 MHz and WIN = 256 (tb/bp_trim_run.sv), so a
 window counts about f_ring x 256 / 32 MHz / 2 + 1 (the ring clock is divided by two).
 Prints `code = N`, `count = N` (the count read at the chosen code), `range_err = 0|1`,
@@ -24,7 +30,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SOURCES = [ROOT / "rtl/bp_trim.sv", ROOT / "tb/bp_ring_model.sv", ROOT / "tb/bp_trim_bed.sv",
+SOURCES = [ROOT / "rtl/bp_trim.sv", ROOT / "model/bp_model.sv", ROOT / "tb/bp_trim_bed.sv",
            ROOT / "tb/bp_trim_run.sv"]
 NCODES = 256
 TIMEOUT_S = 60
@@ -57,10 +63,17 @@ def read_curve(path):
     return [f[c] for c in range(NCODES)]
 
 
-def run(curve, target, build):
+def run(curve, target, build, params=None, port=None):
+    """curve: 256 frequencies, or None with params (the model's parameter file)."""
     build.mkdir(parents=True, exist_ok=True)
-    table = build / "curve.txt"
-    table.write_text("".join(f"{c} {mhz:.9g}\n" for c, mhz in enumerate(curve)))
+    if curve is not None:
+        table = build / "curve.txt"
+        table.write_text("".join(f"{c} {mhz:.9g}\n" for c, mhz in enumerate(curve)))
+        ring_arg = [f"+curve={table}"]
+    else:
+        ring_arg = [f"+bp_params={Path(params).resolve()}"]
+        if port:
+            ring_arg.append(f"+port={Path(port).resolve()}")
     vvp = build / "bp_trim_run.vvp"
     for p in [CELLS / "sg13g2_udp.v", CELLS / "sg13g2_stdcell.v", *SOURCES]:
         if not p.is_file():
@@ -72,7 +85,7 @@ def run(curve, target, build):
     if r.returncode != 0:
         err = "\n".join(l for l in r.stderr.splitlines() if "sorry: ifnone" not in l)
         raise RuntimeError(f"iverilog failed:\n{err}")
-    r = subprocess.run(["vvp", "-n", str(vvp), f"+curve={table}", f"+target={target}"],
+    r = subprocess.run(["vvp", "-n", str(vvp), *ring_arg, f"+target={target}"],
                        capture_output=True, text=True, timeout=TIMEOUT_S, cwd=build)
     (build / "bp_trim_run.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or "FATAL" in r.stdout + r.stderr:
@@ -90,30 +103,44 @@ def run(curve, target, build):
     if len(visited) != out["windows"] or [k for k, _, _ in visited] != list(range(len(visited))):
         raise RuntimeError(f"window lines do not match `windows = {out['windows']}`:\n{r.stdout}")
     out["visited"] = visited
+    for key in ("f_ring_mhz", "tau_ns", "t_rise_s", "t_fall_s"):
+        m = re.search(rf"^{key} = (\S+)$", r.stdout, re.M)
+        if m:
+            out[key] = float(m.group(1))
+        elif port:
+            raise RuntimeError(f"no `{key} =` line:\n{r.stdout}")
     return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--curve", required=True, help="256 lines `code f_ring_mhz`")
+    ring = ap.add_mutually_exclusive_group(required=True)
+    ring.add_argument("--curve", help="256 lines `code f_ring_mhz`")
+    ring.add_argument("--params", help="the model's parameter file")
+    ap.add_argument("--port", help="with --params: write the model's PORT after the trim here")
     ap.add_argument("--target", required=True, type=int, help="target count, 0..4095")
     ap.add_argument("--build", help="build folder (default: a fresh one under build/)")
     a = ap.parse_args(argv)
     try:
         if not 0 <= a.target <= 4095:
             raise ValueError(f"target {a.target} outside 0..4095")
-        curve = read_curve(a.curve)
+        if a.port and not a.params:
+            raise ValueError("--port needs --params")
+        curve = read_curve(a.curve) if a.curve else None
         if a.build:
-            out = run(curve, a.target, Path(a.build))
+            out = run(curve, a.target, Path(a.build), a.params, a.port)
         else:
             (ROOT / "build").mkdir(exist_ok=True)
             with tempfile.TemporaryDirectory(prefix="trim_search_", dir=ROOT / "build") as d:
-                out = run(curve, a.target, Path(d))
+                out = run(curve, a.target, Path(d), a.params, a.port)
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as e:
         print(f"trim_search: {e}", file=sys.stderr)
         return 1
     for key in ("code", "count", "range_err", "windows"):
         print(f"{key} = {out[key]}")
+    for key in ("f_ring_mhz", "tau_ns", "t_rise_s", "t_fall_s"):
+        if key in out:
+            print(f"{key} = {out[key]:.6g}")
     for k, code, count in out["visited"]:
         print(f"window {k} code {code} count {count}")
     return 0

@@ -16,9 +16,9 @@ module bp_trim_reset;
   wire  [7:0]  code;
 
   bp_trim_bed bed (
-    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target),
+    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target), .trig(1'b0),
     .ring_clk(ring_clk), .code(code), .ring(ring), .mute(mute), .busy(busy),
-    .done(done), .range_err(range_err));
+    .done(done), .range_err(range_err), .port());
 
   always #(T_REF / 2) clk = ~clk;
 

@@ -1,5 +1,5 @@
-// Self-checking bench of bp_trim around the ring model (tb/bp_trim_bed.sv: rtl/bp_trim.sv and
-// tb/bp_ring_model.sv).
+// Self-checking bench of bp_trim around the macro's model (tb/bp_trim_bed.sv: rtl/bp_trim.sv and
+// model/bp_model.sv, its ring table set by this bench).
 //
 // Codes 0..255 ({CS[2:0], D[4:0]}). Curves (ring frequency per code, MHz): linear, 600 to 60;
 // S-shaped, 520 to 80; eight overlapping coarse bands with an S-shaped fine curve each
@@ -43,9 +43,9 @@ module bp_trim_tb;
   wire  [7:0]  code;
 
   bp_trim_bed #(.D0_NS(D0)) bed (
-    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target),
+    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target), .trig(1'b0),
     .ring_clk(ring_clk), .code(code), .ring(ring), .mute(mute), .busy(busy),
-    .done(done), .range_err(range_err));
+    .done(done), .range_err(range_err), .port());
 
   // ---------------- bookkeeping ----------------
   int failures = 0, checks = 0;

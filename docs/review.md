@@ -11,7 +11,7 @@ run again unless the F section names the run.
 | id | finding | shown by | result | run |
 |---|---|---|---|---|
 | R1 | leaving ring mode emits wavelets | bench `modes` (benches/modes.sp): ring entry and exit at codes 0 and 127, TRIG low and high, EN edges, MUTE held low, RING not retimed; row `modes_spurious` (< 0.1 of Vpp) | 0.022 to 0.030 of Vpp at tt, ss_hot, ff_hot, ff_cold; ss_cold did not simulate (operating point), so the row is pending | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
-| R2 | model ring 1/(2(4 tau + t_fix)); no bound on the model's ring error | the search runs on transistor ring figures at every code it visits (scripts/bp_bench.py), so no model stands between the ring and the code yet; row `ring_model_error` | not shown: the real-number model is not built; the row is pending | none |
+| R2 | model ring 1/(2(4 tau + t_fix)); no bound on the model's ring error | model/bp_model.sv: f_ring = 1/(2(5 tau + t_fix)), the half period from ring runs of bp_dac + the extracted bp_vcdl on a 3 x 3 grid of codes made by bench `model` at the same corner (docs/model.md); row `ring_model_error` at tt: the model's ring against the extracted transistors' at the code its search finds and at code 52, off the grid, the larger; tests/test_model.py checks the model's ring against the same equations in Python | 0.244 % at code 52 (a grid code, code 0, was found: 0 there); the transistor search of the pulse benches still runs on transistor ring figures, not on the model | hand run `python3 scripts/bp_bench.py model --corner tt` (2026-12-23), extracted core against the model |
 | R3 | a 5-bit code can't cover the corner spread | 2-bit coarse bank (transmission-gate MIM units) plus the 5-bit DAC; bench `ring` (range over codes 0..127, fine steps 64 to 66); rows `ring_range` (>= 2.7) and `ring_step` (<= 2 %) | range 3.07 (tt), 2.76 (ss_hot), 3.02 (ff_hot), 3.16 (ff_cold); steps 0.86 to 1.28 %; ss_cold did not simulate. The range is met, but it does not cover the corner spread: the trim stops at code 0 at ss_hot and code 127 at ff_cold (pending) | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R4 | the ring start-up row in ns was out of reach | locked row `ring_startup` in periods, bench `ring` at code 127 | 0 periods at tt, ss_hot, ff_hot, ff_cold; ss_cold did not simulate | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R5 | the cell delay depends on idle history | order output - MIM - NMOS - VSS in every base section; bench `idle` (benches/vcdl_idle.sp): delay of four cells after 4 ns, 10 ns and 10 us, both edges; row `cell_idle_history` (<= 1 %) | unmet, pending: 2.37 % at tt in CI (1.31 % in a hand run without gmin=1e-11): a rising edge 4 ns after a falling one is faster than after 10 ns or 10 us, which agree within 0.12 % in the hand run | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic; `tools/hsim.py tt benches/vcdl_idle.sp` |
