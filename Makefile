@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCH ?= pulse
 JOBS ?= 4
 
-.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy layout extract clean
+.PHONY: help test unit signoff pulse bench trim fring tb reset flow crossings mismatch accuracy layout extract datasheet clean
 
 help:
 	@echo "make pulse              trim at tt and one wavelet of each edge: f0, Vpp, bandwidth, code"
@@ -23,6 +23,8 @@ help:
 	@echo "make accuracy           F12: ring and wavelets at tt with 4x smaller time steps"
 	@echo "make layout             draw the core bp_vcdl with the kit's PCells: build/layout/bp_vcdl.gds"
 	@echo "make extract            the core's extraction for hand runs (BP_CORE=extracted make pulse)"
+	@echo "make datasheet          re-draw docs/ds_*.png from build/wavelet/tt-52/run and build/ring/tt"
+	@echo "                        (needs matplotlib; fails when a run folder is missing)"
 
 test: unit layout signoff
 
@@ -76,6 +78,13 @@ layout:
 # of spice/bp_vcdl.spice (signoff/bp_vcdl.toml's bench range simulates it under signoff).
 extract: layout
 	signoff extract signoff/bp_vcdl.toml bp_vcdl
+
+# The datasheet's plots (docs/datasheet.md) from hand-run folders, made first by
+#   python3 tools/wavelet.py tt 52
+#   python3 tools/ring_sweep.py tt 0,31,32,52,63,64,95,96,127,128,159,160,191,192,223,224,255
+# tools/plot_datasheet.py exits non-zero when an input is missing or a run failed.
+datasheet:
+	$(PYTHON) tools/plot_datasheet.py
 
 clean:
 	rm -rf build
