@@ -13,7 +13,7 @@ figures are from Icarus Verilog and the stock flow. Three sets of runs:
 - **CI**: `.ci/run` on a clean clone of commit c373d09, 2026-12-23 (README.md, "Results"):
   every specification row, trimmed at each corner by bp_trim's search on transistor ring runs.
 - **Hand runs for this datasheet**, 2026-12-23 on the working tree of commit 0ee706d
-  (spice/ as in c373d09): `python3 tools/wavelet.py CORNER 52` at each corner (untrimmed
+  (spice/, meas/ and rtl/ as in c373d09): `python3 tools/wavelet.py CORNER 52` at each corner (untrimmed
   spread), `python3 tools/ring_sweep.py tt 0,31,32,52,63,64,95,96,127,128,159,160,191,192,223,224,255`
   (ring against code), `bash tb/run_tb.sh` (trim duration).
 - **Outside CI**: docs/mismatch.md (30 mismatch samples at tt), docs/crossings.md (crossing
@@ -25,6 +25,9 @@ passives), ss_cold (-40 C, 1.08 V, VREF 0.98 V, worst-case passives), ss_hot (85
 best-case).
 
 ## At a glance (after trim)
+
+CI run of c373d09 on the schematic at the five corners; trim time from `bash tb/run_tb.sh`
+(Icarus, 2026-12-23).
 
 | figure | tt | over the corners | limit |
 |---|---|---|---|
