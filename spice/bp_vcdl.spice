@@ -17,9 +17,10 @@
 *   Code {CS2 CS1 CS0 D4..D0}: more code, more delay. The delay falls steeply with VCTRL just
 *   below the point where the base switches' RC matches the edge (a cliff near 0.72 V at
 *   ss_hot, lower at fast corners): bp_dac's window starts above it and is denser at its bottom.
-*   Ring with bp_dac (tools/ring_sweep.py, taps on bp_edge): code 0 / 128 / 255 at
-*   tt 462.8 / 108.1 / 59.7 MHz, ss_hot 158.4 / 56.2 / 32.9, ss_cold 268.3 / 54.0 / 31.5,
-*   ff_cold 765.2 / 190.0 / 102.5, ff_hot 674.1 / 195.2 / 102.1; every band overlaps the next.
+*   Ring with bp_dac (bench ring, taps on bp_edge, CI run of c373d09, this schematic): code
+*   0 / 128 / 255 at tt 153.7 / 85.53 / 58.37 MHz, ss_cold 75.75 / 43.44 / 31.02, ss_hot
+*   82.87 / 46.8 / 32.3, ff_cold 261.2 / 145.2 / 99.33, ff_hot 277.3 / 152.2 / 98.82; the bands
+*   leave gaps of 1.6 to 10.5 % at their boundaries (ring_overlap, signoff/pending).
 * Mux (R7): the line's input is TRIG, or ~C4 when RING=1 and EN=1; EN=0 makes the ring
 * impossible. Taps T1..T5 are C0..C4 through equal tap buffers (bp_vcdl_tap);
 * phantom loads make every cell output see the same load: C0..C3 each carry a copy of the

@@ -34,6 +34,7 @@ bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring 
 | top | spice/bospulse.spice | the five leaves and estimated wire loads |
 | layout | layout/bp_vcdl.py | the core drawn with the kit's PCells by one klayout.db script (`make layout`; docs/bp_vcdl_layout.png) |
 | bp_trim | rtl/bp_trim.sv | the trim search (SystemVerilog), with tb/ and flow/ |
+| model | model/bp_model.sv | real-number model of the macro (code to ring and tap delay, lobes, PORT as the 50 ohm / 40 pF high-pass of their sum), its parameters from block simulations of the extracted core at each corner (bench `model`, docs/model.md); the trim logic's benches run around it |
 | measurement | meas/pulse.py | centre frequency (midpoint of the -10 dB band), -10 dB bandwidth, Vpp, polarity, net area, lobe areas, margin to the channel-0 transmit mask |
 
 ## Results
@@ -105,10 +106,11 @@ sign-off tool (installed on the machine, not part of this repository). Then:
 python3 -m pip install pytest numpy
 make pulse        # the main job: trim at tt, then one wavelet of each edge (f0, Vpp, bandwidth,
                   # net area, lobes, mask margin); each ring run's code, MHz and seconds as it goes
-make test         # unit tests, the core's layout, then signoff run on each configuration
+make test         # unit tests, the core's layout and extraction, then signoff run on each configuration
 ```
 
-`make test` runs the unit tests, draws the core (`make layout`), then `signoff run` on each
+`make test` runs the unit tests, draws and extracts the core (`make extract`; bench `model`
+simulates the extraction), then `signoff run` on each
 configuration in signoff/: signoff/bospulse.toml (kind models: every row of the specification
 on transistors, which includes the project's copy of the locked limits) and signoff/bp_vcdl.toml
 (kind analog: the drawn core alone, DRC, LVS, extraction and its trim-coverage row). It prints
@@ -124,7 +126,9 @@ CPU-minutes. Against the aim of 30 min and 120 CPU-minutes it is still over: a r
 would take about 2.3 hours and would not land there.
 
 Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `signoff sim`),
-`make trim CORNER=...`, `make fring` (f_ring*), `make tb`, `make reset`, `make flow`,
+`make trim CORNER=...`, `make fring` (f_ring*), `make model CORNER=...` (the model from the
+extracted core's blocks, the search on it, and at tt the extracted transistors at its code),
+`make datasheet` (the datasheet's plots from hand-run folders), `make tb`, `make reset`, `make flow`,
 `make layout`, `make extract` (the core's extraction for hand runs: `BP_CORE=extracted make
 pulse` simulates it in place of spice/bp_vcdl.spice), and outside CI `make crossings` (each block's shortest bench at the crossings),
 `make mismatch` (30 samples) and `make accuracy` (time-step check, design review F12); their
@@ -145,6 +149,9 @@ SHA-256 of everything the trim reads) and the others take it (they print trim_sh
 
 ## Documents
 
+- docs/datasheet.md: the datasheet (pins, operating conditions, trim procedure, untrimmed
+  spread, ring frequencies, every row of the specification, plots).
+- docs/model.md: the real-number model, where its parameters come from, and its figures.
 - docs/design-notes.md: each design failure met, with its cause and fix.
 - docs/review.md: the findings of the design reviews, with the test or run that shows each fix.
 - docs/fring.md: the run that found f_ring*.

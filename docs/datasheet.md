@@ -320,7 +320,21 @@ The drawn core: docs/bp_vcdl_layout.png (layout/plot.py).
 
 ## Model
 
-(model figures: see the model section, to be filled)
+A real-number SystemVerilog model of the macro, model/bp_model.sv (docs/model.md), runs with the
+trim logic in Icarus: the code-to-ring curve, the five taps, the four lobes and PORT as the
+50 ohm / 40 pF high-pass of their sum. Its parameters come from block simulations of the
+**extracted core** at the same corner (bench `model`: 9 ring runs, one tap-timing run, one
+combiner run). Figures below are the **model's**, against the **extracted core's** where named:
+
+| corner | run | code found by the search on the model | model f0 rise / fall (MHz) | extracted transistors at that code (MHz) |
+|---|---|---|---|---|
+| tt | hand run `python3 scripts/bp_bench.py model --corner tt`, 2026-12-23 | 0 (range_err: the extracted core's fastest ring, 105.1 MHz, is below f_ring*) | 462.0 / 465.4 | 466.1 / 463.4 (f0 error 4.08 MHz, limit 15) |
+| ff_hot | `signoff sim signoff/bospulse.toml model --corner ff_hot`, 2026-12-23 | 95 (ring 125.6 MHz on the model: f_ring* falls in the gap between bands 2 and 3) | 526.2 / 531.2 | 535.6 / 530.9 (`BP_CORE=extracted python3 tools/wavelet.py ff_hot 95`) |
+
+The model's ring is within 0.244 % of the extracted transistors' at code 52, off its grid (tt).
+Its Vpp is low against the transistors' (tt 0.58 / 0.51 V; ff_hot 0.63 / 0.55 V against 0.81 V
+at code 95): its lobes are rounded rectangles of the right area, the transistors' are peaked;
+no row is taken on the model's Vpp. The other corners are in the CI run's table (README).
 
 ## What is missed
 

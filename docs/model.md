@@ -58,5 +58,20 @@ The model's search stops at code 0 with range_err at tt because the extracted co
 ring (105.1 MHz) is below f_ring* (122.504 MHz): the core as drawn misses its range
 (bp_vcdl:spec:trim_coverage, docs/design-notes.md 26); the model shows the same.
 
+At ff_hot (`signoff sim signoff/bospulse.toml model --corner ff_hot`, 2026-12-23, 6.2 min) the
+search on the model found code 95, f_ring 125.63 MHz on the model (f_ring* lies in the gap
+between bands 2 and 3 of the extracted core: code 96 rings at 119.25 MHz), model f0 526.2 /
+531.2 MHz, Vpp 0.635 / 0.552 V, net area 8.3 %. The extracted transistors at code 95
+(`BP_CORE=extracted python3 tools/wavelet.py ff_hot 95`): f0 535.6 / 530.9 MHz, Vpp 0.807 /
+0.806 V, net area 2.5 / 1.0 %. So f0 agrees within 9.4 MHz there too, but the model's Vpp is
+21 to 32 % low and its net area high: its lobes are rounded rectangles of the transistors'
+area, the transistors' lobes are peaked. Only f0 and the net area at tt are rows on the model.
+
+Planted fault tests/faults/comb_first_lobe_resistor.patch (the +0.26 branch's resistors copied
+from the +1 branch): the combiner run gives lobe 1 the amplitude of lobe 3 (0.333 against
+0.134 V), and the model's net area at tt becomes 34.0 % (limit 5 %, row model_net_area); hand
+run of the bench's steps on a patched copy, with the unpatched ring runs (the patch does not
+touch the line).
+
 The bench's figures at every corner are in the CI run's table (README, rows
 model_centre_frequency, model_agreement, ring_model_error, model_net_area).
