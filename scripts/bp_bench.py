@@ -37,7 +37,7 @@ made it). Benches that start together wait on the file's lock rather than trim t
 mismatch sample has its own header, so its own key.
 
 A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
-RING rises at 1 ns; the period is taken from the 2nd to the 4th rising edge of RING_OUT. A run
+RING rises at 1 ns; the period is taken from the 2nd to the 3rd rising edge of RING_OUT. A run
 whose operating point fell back to a transient one is a failed run (design review F1).
 
 The model (bench model, model/bp_model.sv): every parameter from block simulations of this
@@ -198,7 +198,9 @@ def pwl_edges(name, node, r, times, start, vdd, tr=100e-12):
 # ---------------------------------------------------------------- ring runs and the trim
 
 T_RING = 1e-9             # RING rises here; EN is high from DC, so VCTRL has settled in the op
-RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=4\n.meas tran f_ring_mhz param='2/tper/1e6'"
+# one period, from the 2nd to the 3rd rising edge of RING_OUT: the 1st to 4th periods agreed
+# within 0.02 % at every code tried (extracted core, tt, codes 0 to 255; docs/design-notes.md 29)
+RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=3\n.meas tran f_ring_mhz param='1/tper/1e6'"
 
 
 def dac_source(ctx, code):
@@ -251,7 +253,7 @@ def window_source(ctx, code):
 def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
     """Ring run of bp_vcdl (taps on bp_edge) at a code, VCTRL from `vctrl` (bp_dac by default):
     EN high from DC, RING rising at T_RING. meas: the deck's .meas lines (default: the period
-    from the 2nd to the 4th rise of RING_OUT, and f_ring_mhz)."""
+    from the 2nd to the 3rd rise of RING_OUT, and f_ring_mhz)."""
     meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
     return f"""{supplies(ctx)}
 {static_inputs(ctx, code)}
@@ -310,8 +312,8 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
 
 
 def ring_mhz(ctx, code, guess_mhz=130.0, vctrl=dac_source):
-    """Transistor ring frequency at a code, from the 2nd to the 4th rising edge of RING_OUT."""
-    (f,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, 5.5, guess_mhz, None, ["f_ring_mhz"], vctrl)
+    """Transistor ring frequency at a code, from the 2nd to the 3rd rising edge of RING_OUT."""
+    (f,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, 3.5, guess_mhz, None, ["f_ring_mhz"], vctrl)
     PROGRESS.add(code, f, seconds)
     return f
 

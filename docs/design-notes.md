@@ -88,6 +88,14 @@ are from the schematic (no layout yet), at tt unless a corner is named.
     conduct more, which points at the same switches as note 24; no run has isolated it yet.
     Open, with R5.
 
+83. **A ring run measured two periods where one is settled.** Ring runs on the extracted core at
+    tt, codes 0, 16, 31, 96, 112, 127, 224, 240 and 255 (hand runs, 2026-12-23, periods 1 to 4
+    of RING_OUT from RING rising): the four periods agree within 0.02 % at every code, so the
+    ring is settled from its first period and the 3rd and 4th rises only cost run time. Fix:
+    ring runs take the period from the 2nd to the 3rd rise and stop 3.5 guessed periods after
+    RING rises, not 5.5: a schematic ring run at tt went from 29 to 50 s to 15 to 22 s
+    (`python3 scripts/bp_bench.py trim --corner tt`, 2026-12-23).
+
 ## Trim logic (rtl/bp_trim.sv, tb/)
 
 13. **A reset race at time 0 in the bench.** Reset asserted at t = 0 before the flops' processes
@@ -489,3 +497,21 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     and xbb tracks in one row (each plate's switch and tie-down side by side, halves 0.2 um
     longer) put the cb jogs next to out (inner nodes 23.0 fF); an empty row between out and the
     pMOS gate contacts gave 22.9 fF.
+
+## Real-number model (model/bp_model.sv, bench model)
+
+90. **OUTD does not come back after a lobe.** The first combiner run (bench model, tt, each
+    lobe alone at 0.88 ns) was read as rounded pulses on a flat baseline, and the 10 % point of
+    the falling TRIG edge's lobes was not found: after a lobe OUTD stays 38 to 128 mV off
+    (0.643 V after lobe 1 from 0.598 V; 0.467 V after lobe 2). Cause: the lobe's current
+    charges the 40 pF through 50 ohm, and only the bias's 1 kOhm (about 40 ns) brings OUTD back;
+    PORT = OUTD - V(40 pF) is the 2 ns high-pass of OUTD. Fix: each lobe of the model is a
+    rounded pulse followed by that level B, both from the run, each edge measured from OUTD
+    just before it; the levels of the four lobes sum to about zero (a zero-mean wavelet). With
+    it the model's f0 at tt is within 4.1 MHz of the extracted transistors' (docs/model.md).
+91. **The model's Vpp is 20 to 30 % low.** The model's lobes are rounded rectangles with the
+    transistors' area; the transistors' lobes peak early and sag as the 40 pF charges (ff_hot,
+    code 95: model 0.635 / 0.552 V, extracted transistors 0.807 / 0.806 V; tt, code 0: model
+    0.580 / 0.507 V). f0 agrees (9.4 MHz at ff_hot, 4.1 at tt) and no row is taken on the
+    model's Vpp. Open: a lobe shape that sags (a pulse through the 2 ns high-pass of its own
+    source) would be the next step.
