@@ -7,7 +7,8 @@ its reason.
 **Where the figures come from.** Every analog figure here is a transistor-level ngspice
 simulation of the **schematic** (spice/, the five leaves with the estimated wire loads of
 spice/bospulse.spice), except the row trim_coverage, which is from the **extracted core**
-(layout/bp_vcdl.py, `signoff run signoff/bp_vcdl.toml`). No figure is from a model. Logic
+(layout/bp_vcdl.py, `signoff run signoff/bp_vcdl.toml`), and the section "Model", whose
+figures are the real-number model's (model/bp_model.sv) against the extracted core. Logic
 figures are from Icarus Verilog and the stock flow. Three sets of runs:
 
 - **CI**: `.ci/run` on a clean clone of commit c373d09, 2026-12-23 (README.md, "Results"):

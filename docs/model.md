@@ -67,6 +67,11 @@ between bands 2 and 3 of the extracted core: code 96 rings at 119.25 MHz), model
 21 to 32 % low and its net area high: its lobes are rounded rectangles of the transistors'
 area, the transistors' lobes are peaked. Only f0 and the net area at tt are rows on the model.
 
+At ss_cold (`signoff sim signoff/bospulse.toml model --corner ss_cold`, 2026-12-23, 13.0 min)
+the extracted core's fastest ring is 55.9 MHz, so the search on the model stops at code 0 with
+range_err; the model's f0 there is 262.6 / 264.5 MHz (the schematic's trimmed f0 at ss_cold in
+CI is 327.7 / 326.0 MHz at code 0: the drawn core is slower still).
+
 Planted fault tests/faults/comb_first_lobe_resistor.patch (the +0.26 branch's resistors copied
 from the +1 branch): the combiner run gives lobe 1 the amplitude of lobe 3 (0.333 against
 0.134 V), and the model's net area at tt becomes 34.0 % (limit 5 %, row model_net_area); hand
