@@ -657,11 +657,10 @@ def extracted_ctx(ctx):
     bp_vcdl's schematic and its inner subcircuits; the other blocks as ctx's netlist holds them.
     Runs go to ctx.dir/model."""
     ext = ROOT / "build/extracted/bp_vcdl.spice"
-    gds = ROOT / "build/layout/bp_vcdl.gds"
+    # `make test` and `make model` extract the core afresh before this runs; file times are not
+    # compared (a copied tree, as signoff's fault runs make, does not keep them in order)
     if not ext.is_file():
         raise BenchError("build/extracted/bp_vcdl.spice is missing: run `make extract`")
-    if gds.is_file() and gds.stat().st_mtime > ext.stat().st_mtime:
-        raise BenchError("build/extracted/bp_vcdl.spice is older than the layout: run `make extract`")
     keep, drop = [], False
     for line in ctx.netlist.read_text().splitlines():
         m = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
