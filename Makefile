@@ -43,19 +43,19 @@ signoff:
 	echo "--- signoff/pending (open items) ---"; cat signoff/pending; exit $$status
 
 pulse:
-	$(PYTHON) scripts/bp_bench.py pulse --corner tt
+	$(PYTHON) benches/bp_bench.py pulse --corner tt
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 trim:
-	$(PYTHON) scripts/bp_bench.py trim --corner $(CORNER)
+	$(PYTHON) benches/bp_bench.py trim --corner $(CORNER)
 
 fring:
-	$(PYTHON) scripts/bp_bench.py fring --corner tt
+	$(PYTHON) benches/bp_bench.py fring --corner tt
 
 model: extract
-	$(PYTHON) scripts/bp_bench.py model --corner $(CORNER)
+	$(PYTHON) benches/bp_bench.py model --corner $(CORNER)
 
 tb:
 	bash tb/run_tb.sh
@@ -73,7 +73,7 @@ mismatch:
 	$(PYTHON) tools/mismatch.py -n 30 -j $(JOBS)
 
 accuracy:
-	$(PYTHON) scripts/bp_bench.py accuracy --corner tt
+	$(PYTHON) benches/bp_bench.py accuracy --corner tt
 
 # The core's layout: a klayout.db script run by KLayout with the kit's PCell library (SG13_dev).
 layout:

@@ -2,7 +2,7 @@
 //
 // Inputs code {CS[2:0], D[4:0]}, trig, en, ring, mute; outputs ring_clk (RING_OUT) and port
 // (the PORT voltage into 50 ohm, volts). Every figure below is a parameter read from a file
-// (+bp_params=FILE) written by the bench `model` (scripts/bp_bench.py) from block simulations
+// (+bp_params=FILE) written by the bench `model` (benches/bp_bench.py) from block simulations
 // at one corner; without the file, the ring table f_mhz[] is the bench's to fill (the trim
 // logic's self-checking bench sets its own curves) and no wavelet is made.
 //

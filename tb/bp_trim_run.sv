@@ -1,4 +1,4 @@
-// One trim of bp_trim around the macro's model (tb/bp_trim_bed.sv), for scripts/trim_search.py.
+// One trim of bp_trim around the macro's model (tb/bp_trim_bed.sv), for benches/trim_search.py.
 // The ring: +curve=FILE, 256 lines `code f_ring_mhz` (codes 0..255, each once), or
 // +bp_params=FILE, the model's own parameters (model/bp_model.sv). +target=N (0..4095).
 // +port=FILE (with +bp_params): after the trim, TRIG rises at 300 ns after the trim's end and

@@ -1,15 +1,15 @@
-"""model/bp_model.sv through scripts/trim_search.py --params: the model's ring equals the
-equations that scripts/bp_bench.py uses for it, its PORT gives a wavelet that meas/pulse.py
+"""model/bp_model.sv through benches/trim_search.py --params: the model's ring equals the
+equations that benches/bp_bench.py uses for it, its PORT gives a wavelet that meas/pulse.py
 measures, and a parameter file with a line missing or garbled stops the run."""
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import bp_bench  # noqa: E402
 
-SCRIPT = ROOT / "scripts/trim_search.py"
+SCRIPT = ROOT / "benches/trim_search.py"
 PARAMS = ROOT / "tests/cases/bp_model_tt.params"
 
 

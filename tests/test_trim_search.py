@@ -1,10 +1,10 @@
-"""scripts/trim_search.py: bp_trim's search in Icarus on a ring curve of known answer."""
+"""benches/trim_search.py: bp_trim's search in Icarus on a ring curve of known answer."""
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "scripts/trim_search.py"
+SCRIPT = ROOT / "benches/trim_search.py"
 LINEAR = ROOT / "tests/cases/trim_curve_linear.txt"
 BANDED = ROOT / "tests/cases/trim_curve_banded.txt"
 

@@ -52,7 +52,7 @@ def run(bench, corner):
         cmd = [sys.executable, str(ROOT / "tools/hsim.py"), corner, str(ROOT / DECKS[bench]), str(folder)]
         env = None
     else:
-        cmd = [sys.executable, str(ROOT / "scripts/bp_bench.py"), bench, "--corner", corner]
+        cmd = [sys.executable, str(ROOT / "benches/bp_bench.py"), bench, "--corner", corner]
         env = dict(__import__("os").environ, BP_BENCH_DIR=str(folder))
     done = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=3600)
     figs = [(k, float(v)) for k, v in FIGURE.findall(done.stdout)]

@@ -25,7 +25,7 @@ KEYS = ("f0_mhz", "vpp_v", "bw10_mhz", "split_mhz", "code")
 def sample(k):
     folder = ROOT / "build/mismatch" / f"seed{k}"
     env = dict(os.environ, BP_BENCH_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/bp_bench.py"), "pulse", "--corner", "tt", "--seed", str(k)],
+    done = subprocess.run([sys.executable, str(ROOT / "benches/bp_bench.py"), "pulse", "--corner", "tt", "--seed", str(k)],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=3600)
     figs = {}
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout):

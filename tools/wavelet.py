@@ -5,11 +5,11 @@ a falling TRIG edge, or a wake, measured by meas/pulse.py.
     python3 tools/wavelet.py CORNER CODE [--wake] [--dir RUNDIR] [--seed N] [--tmax S] [--save NODES]
 
 Pulse (default): EN rises at 5 ns; TRIG rises at 300 ns and falls at 400 ns (a long idle
-before each edge, as scripts/bp_bench.py pulse); PORT into 50 ohm and 0.3 pF. Each wavelet is
+before each edge, as benches/bp_bench.py pulse); PORT into 50 ohm and 0.3 pF. Each wavelet is
 measured in [edge - 1 ns, edge + 15 ns].
 Wake (--wake): EN rises at 100 ns, TRIG toggles every 10 ns from 101 ns, 30 edges; measured
 with pulse.py --wake.
-The deck is scripts/bp_bench.py's top_deck (same sources, loads and spice/bospulse.spice);
+The deck is benches/bp_bench.py's top_deck (same sources, loads and spice/bospulse.spice);
 the run goes to build/wavelet/<corner>-<code>[-wake] unless --dir is given. --tmax caps the
 time step (the bench leaves it to ngspice; 20e-12 moves f0 by about 3 MHz and the net area by
 up to 0.035 at tt, docs/design-notes.md 40); --seed takes the kit's mismatch sections. Pulse mode also
@@ -25,7 +25,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import bp_bench as bb  # noqa: E402
 
 

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """bospulse command benches: trim at this corner, then the whole circuit on transistors.
 
-    python3 scripts/bp_bench.py trim     # the trim alone: prints code, count, f_ring_mhz
-    python3 scripts/bp_bench.py pulse    # trim, long idle, one rising and one falling TRIG edge
-    python3 scripts/bp_bench.py burst    # trim, 8 TRIG edges at 100 MHz (4 rising, 4 falling)
-    python3 scripts/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns
-    python3 scripts/bp_bench.py ring     # ring at codes 0, 128, 255 and both sides of every band
+    python3 benches/bp_bench.py trim     # the trim alone: prints code, count, f_ring_mhz
+    python3 benches/bp_bench.py pulse    # trim, long idle, one rising and one falling TRIG edge
+    python3 benches/bp_bench.py burst    # trim, 8 TRIG edges at 100 MHz (4 rising, 4 falling)
+    python3 benches/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns
+    python3 benches/bp_bench.py ring     # ring at codes 0, 128, 255 and both sides of every band
                                          # boundary; start-up at 255
-    python3 scripts/bp_bench.py range    # the core alone: ring at the window's ends, target margin
-    python3 scripts/bp_bench.py fring    # f_ring*: sweep codes at tt, ring and wavelet, interpolate
-    python3 scripts/bp_bench.py accuracy # F12: ring and wavelets with 4x smaller time steps
-    python3 scripts/bp_bench.py model    # the real-number model's parameters from the extracted
+    python3 benches/bp_bench.py range    # the core alone: ring at the window's ends, target margin
+    python3 benches/bp_bench.py fring    # f_ring*: sweep codes at tt, ring and wavelet, interpolate
+    python3 benches/bp_bench.py accuracy # F12: ring and wavelets with 4x smaller time steps
+    python3 benches/bp_bench.py model    # the real-number model's parameters from the extracted
                                          # core's blocks, the search on the model, its wavelet;
                                          # at tt the extracted transistors at the model's code
 
@@ -21,7 +21,7 @@ vref), the blocks from $SIGNOFF_NETLIST, and every run goes into $SIGNOFF_DIR. B
 The trim (one procedure for every bench that needs a code):
 transistor ring runs of bp_dac + bp_vcdl (taps loaded by bp_edge, RING_OUT by its wire) give
 the ring frequency at a code; rtl/bp_trim.sv searches the code-to-ring curve in Icarus against
-TARGET (scripts/trim_search.py). The curve is measured where the search needs it: the search
+TARGET (benches/trim_search.py). The curve is measured where the search needs it: the search
 runs on a curve interpolated from the codes measured so far; the first code on its path (in
 the order it visited them) that is not yet measured is run on transistors, and the search runs
 again, until every code it visits is a transistor figure. Its answer is then the answer of
@@ -31,7 +31,7 @@ stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
 One trim for each circuit and corner: pulse, burst and wake at one corner trim the same netlist
 to the same code, so the first bench to trim writes its answer (code, count, the ring figures it
 measured) to build/trim_shared/KEY.json, KEY the SHA-256 of everything the trim reads (header,
-netlist, scripts, rtl/, tb/, model/, the f_ring* it read); a bench that finds the file takes the code
+netlist, the bench scripts, rtl/, tb/, model/, the f_ring* it read); a bench that finds the file takes the code
 from it, and prints trim_shared = 1 with ring_runs = 0 (the runs were counted by the bench that
 made it). Benches that start together wait on the file's lock rather than trim twice. A
 mismatch sample has its own header, so its own key.
@@ -46,7 +46,7 @@ ring runs at codes {0, 96, 224} + {0, 16, 31} (half period, and the cell delay i
 from tap 1 to tap 5), one TRIG-mode run at codes 0 and 255 (the cell delay after a long idle,
 TRIG to tap 1, the taps' edge), one combiner run (each lobe alone: amplitude, the level it
 leaves, delays, edge). The parameter file goes to the model; rtl/bp_trim.sv searches on the
-model in Icarus (scripts/trim_search.py --params); meas/pulse.py measures the model's PORT.
+model in Icarus (benches/trim_search.py --params); meas/pulse.py measures the model's PORT.
 At tt the extracted transistors run at the model's code (f0_error_mhz) and the ring at that
 code and at code 52, off the grid (ring_error_pct). Nothing is taken from another bench.
 
@@ -72,7 +72,7 @@ import hsim  # noqa: E402  (tools/hsim.py: corners, header, ngspice start-up and
 F_REF_MHZ = 32.0          # REFCLK of bp_trim
 WIN = 256                 # REFCLK cycles in a ring window
 # f_ring*: the ring frequency whose typical transistor wavelet centres on 499.2 MHz.
-# Written by `make fring` (python3 scripts/bp_bench.py fring --corner tt); the run is in docs/fring.md.
+# Written by `make fring` (python3 benches/bp_bench.py fring --corner tt); the run is in docs/fring.md.
 F_RING_STAR_MHZ = float((ROOT / "signoff/fring_mhz.txt").read_text().split()[0]) if (ROOT / "signoff/fring_mhz.txt").exists() else None
 
 F0_MIN, F0_MAX = 474.2, 524.2      # centre frequency, MHz (the specification's limits)
@@ -364,7 +364,7 @@ def search(ctx, curve, target, tag):
     folder.mkdir(parents=True, exist_ok=True)
     cfile = folder / "curve.txt"
     cfile.write_text("".join(f"{c} {f:.9g}\n" for c, f in enumerate(curve)))
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/trim_search.py"), "--curve", str(cfile),
+    done = subprocess.run([sys.executable, str(ROOT / "benches/trim_search.py"), "--curve", str(cfile),
                            "--target", str(target), "--build", str(folder)], capture_output=True, text=True, timeout=300)
     if done.returncode != 0:
         raise BenchError(f"trim search failed: {done.stderr.strip()[:300]}")
@@ -445,8 +445,8 @@ def trim_key(ctx):
     for f in (ctx.header, ctx.netlist):
         h.update("".join(l for l in f.read_text().splitlines(True) if not l.lstrip().startswith("*")).encode())
     h.update(ctx.loads().encode() + repr(F_RING_STAR_MHZ).encode())
-    files = [ROOT / "spice/bp_edge.spice", ROOT / "scripts/bp_bench.py",
-             ROOT / "scripts/trim_search.py", *sorted((ROOT / "rtl").glob("*")), *sorted((ROOT / "tb").glob("*")),
+    files = [ROOT / "spice/bp_edge.spice", ROOT / "benches/bp_bench.py",
+             ROOT / "benches/trim_search.py", *sorted((ROOT / "rtl").glob("*")), *sorted((ROOT / "tb").glob("*")),
              *sorted((ROOT / "model").glob("*"))]
     for f in files:
         if f.is_file():
@@ -856,7 +856,7 @@ def bench_model(ctx):
             lobes.append((e, n, *got))
     # 4. the parameter file
     params = m.dir / "bp_model.params"
-    text = [f"# bp_model parameters at {ctx.corner}: scripts/bp_bench.py model, extracted core",
+    text = [f"# bp_model parameters at {ctx.corner}: benches/bp_bench.py model, extracted core",
             *(f"ph {i} {j} {grid[(i, j)][0]:.6f}" for i in range(3) for j in range(3)),
             f"tfix0_ns {tfix[0]:.6f}", f"tfix255_ns {tfix[NCODES - 1]:.6f}",
             f"kappa0 {kappa[0]:.6f}", f"kappa255 {kappa[NCODES - 1]:.6f}",
@@ -866,7 +866,7 @@ def bench_model(ctx):
     print("\n".join(f"# {l}" for l in text[1:]))
     # 5. the search on the model and its wavelets
     wave = m.dir / "model_port.txt"
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/trim_search.py"), "--params", str(params),
+    done = subprocess.run([sys.executable, str(ROOT / "benches/trim_search.py"), "--params", str(params),
                            "--target", str(target_count()), "--port", str(wave), "--build", str(m.dir / "search")],
                           capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
@@ -941,7 +941,7 @@ def main(argv=None):
             star = bench_fring(ctx)
             if not os.environ.get("SIGNOFF_HEADER"):
                 (ROOT / "signoff/fring_mhz.txt").write_text(
-                    f"{star:.3f}\n# f_ring* in MHz: written by `make fring` (python3 scripts/bp_bench.py fring --corner tt),\n"
+                    f"{star:.3f}\n# f_ring* in MHz: written by `make fring` (python3 benches/bp_bench.py fring --corner tt),\n"
                     f"# {hsim.core_name()} at tt, estimated wire loads between blocks.\n")
         elif a.bench == "accuracy":
             bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0])

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Run bp_trim's search once on a ring curve or on the macro's model, in Icarus Verilog.
 
-    scripts/trim_search.py --curve FILE --target N [--build DIR]
-    scripts/trim_search.py --params FILE --target N [--port WAVE] [--build DIR]
+    benches/trim_search.py --curve FILE --target N [--build DIR]
+    benches/trim_search.py --params FILE --target N [--port WAVE] [--build DIR]
 
 --curve FILE: 256 lines `code f_ring_mhz` (codes 0..255 once each, frequencies > 0; blank
 lines and lines starting with # are skipped), the ring table of model/bp_model.sv.
---params FILE: the model's parameters (written by scripts/bp_bench.py model); the model's own
+--params FILE: the model's parameters (written by benches/bp_bench.py model); the model's own
 code-to-ring curve is searched, and with --port the model's PORT after the trim (a rising TRIG
 edge, then a falling one 100 ns later) is written to WAVE, and f_ring_mhz, tau_ns, t_rise_s
 and t_fall_s are printed too.

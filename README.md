@@ -125,6 +125,11 @@ CPU-minutes. Against the aim of 30 min and 120 CPU-minutes it is still over: a r
 25 to 50 s at tt against its 10 s budget (docs/design-notes.md 80), so on a 2-core machine CI
 would take about 2.3 hours and would not land there.
 
+Where things are: benches/ holds every bench, the plain ngspice decks (`*.sp`) and the command
+benches' script (benches/bp_bench.py, with benches/trim_search.py for the search in Icarus);
+tools/ keeps the hand-run helpers (hand simulations, crossings, mismatch, plots, the results
+table); meas/ the wavelet measurement; tb/ the logic's test benches.
+
 Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `signoff sim`),
 `make trim CORNER=...`, `make fring` (f_ring*), `make model CORNER=...` (the model from the
 extracted core's blocks, the search on it, and at tt the extracted transistors at its code),

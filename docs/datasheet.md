@@ -85,7 +85,7 @@ trim.
 ## Pins
 
 Macro pins are the ports of spice/bospulse.spice; the logic pins are bp_trim's. The loads are
-those of the benches (scripts/bp_bench.py top_deck, tools/wavelet.py), which are the loads
+those of the benches (benches/bp_bench.py top_deck, tools/wavelet.py), which are the loads
 the figures of this datasheet were simulated with.
 
 | pin | dir | level | function | load or drive in the benches |
@@ -329,7 +329,7 @@ combiner run). Figures below are the **model's**, against the **extracted core's
 
 | corner | run | code found by the search on the model | model f0 rise / fall (MHz) | extracted transistors at that code (MHz) |
 |---|---|---|---|---|
-| tt | hand run `python3 scripts/bp_bench.py model --corner tt`, 2026-12-23 | 0 (range_err: the extracted core's fastest ring, 105.1 MHz, is below f_ring*) | 462.0 / 465.4 | 466.1 / 463.4 (f0 error 4.08 MHz, limit 15) |
+| tt | hand run `python3 benches/bp_bench.py model --corner tt`, 2026-12-23 | 0 (range_err: the extracted core's fastest ring, 105.1 MHz, is below f_ring*) | 462.0 / 465.4 | 466.1 / 463.4 (f0 error 4.08 MHz, limit 15) |
 | ff_hot | `signoff sim signoff/bospulse.toml model --corner ff_hot`, 2026-12-23 | 95 (ring 125.6 MHz on the model: f_ring* falls in the gap between bands 2 and 3) | 526.2 / 531.2 | 535.6 / 530.9 (`BP_CORE=extracted python3 tools/wavelet.py ff_hot 95`) |
 
 The model's ring is within 0.244 % of the extracted transistors' at code 52, off its grid (tt).

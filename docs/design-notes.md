@@ -51,7 +51,7 @@ are from the schematic (no layout yet), at tt unless a corner is named.
    truncation-error control: 32 s for the same run.
 9. **One ring deck with five copies took 17 minutes at tt.** Five rings of different
    frequencies in one matrix force every copy onto the fastest one's steps. Fix: the ring bench
-   runs each code on its own (scripts/bp_bench.py ring), about 30 s a code.
+   runs each code on its own (benches/bp_bench.py ring), about 30 s a code.
 10. **Operating point.** Every ring run's operating point fails dynamic and true gmin stepping
     and converges by source stepping (about 8 s of a 30 s run). Not fixed: `gmin`, `itl1` and
     `srcsteps` options did not help. Still open.
@@ -63,10 +63,10 @@ are from the schematic (no layout yet), at tt unless a corner is named.
     coarse band 1 at tt (docs/fring.md), within 1 MHz in bands 0 and 2. Cause not found yet.
     f_ring* now centres the mean of both edges on 499.2 MHz.
 
-## Benches, second cut (scripts/bp_bench.py, benches/)
+## Benches, second cut (benches/bp_bench.py, benches/)
 
 80. **Ring runs of 30 to 50 s, not 10.** The trim at tt on the three-coarse-bit line
-    (`python3 scripts/bp_bench.py trim --corner tt`, the deck form with EN high from DC,
+    (`python3 benches/bp_bench.py trim --corner tt`, the deck form with EN high from DC,
     RING at 1 ns and the period from the 2nd to the 4th rise) took 8 ring runs of 29 to 50 s
     each (334 s). One run has 907 accepted time points of 43 ns (`.option acct`, tt, code 81),
     about 37 ms each: the deck holds about 1050 devices (bp_vcdl 526 MOS and 90 MIM, bp_dac 386
@@ -94,7 +94,7 @@ are from the schematic (no layout yet), at tt unless a corner is named.
     ring is settled from its first period and the 3rd and 4th rises only cost run time. Fix:
     ring runs take the period from the 2nd to the 3rd rise and stop 3.5 guessed periods after
     RING rises, not 5.5: a schematic ring run at tt went from 29 to 50 s to 15 to 22 s
-    (`python3 scripts/bp_bench.py trim --corner tt`, 2026-12-23).
+    (`python3 benches/bp_bench.py trim --corner tt`, 2026-12-23).
 
 ## Trim logic (rtl/bp_trim.sv, tb/)
 
@@ -127,7 +127,7 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 ## Wavelet (bp_vcdl_tap, spice/bp_edge.spice, spice/bp_comb.spice, meas/pulse.py)
 
 Runs: `python3 tools/wavelet.py CORNER CODE [--wake]` (the whole circuit through
-spice/bospulse.spice as scripts/bp_bench.py's top_deck, today's delay line at a fixed code,
+spice/bospulse.spice as benches/bp_bench.py's top_deck, today's delay line at a fixed code,
 TRIG rising at 300 ns and falling at 400 ns, PORT into 50 ohm and 0.3 pF; each wavelet
 measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / falling edge.
 

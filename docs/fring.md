@@ -6,7 +6,7 @@ centres on 499.2 MHz. bp_trim counts the ring divided by two over WIN = 256 REFC
 
     TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1
 
-Run: `make fring` (python3 scripts/bp_bench.py fring --corner tt), on the schematic at tt with
+Run: `make fring` (python3 benches/bp_bench.py fring --corner tt), on the schematic at tt with
 estimated wire loads and the project's simulator options (gmin=1e-11; the whole-circuit decks
 with trtol=1): the trim at tt with the f_ring* committed before, then at five codes around the
 code it found (four apart), a ring run of bp_dac + bp_vcdl and a whole-circuit run with one

@@ -23,7 +23,7 @@ as the transistors (tb/bp_trim_tb.sv checks it around the model).
 
 ## Where its parameters come from
 
-Bench `model` (signoff/bospulse.toml; `make model CORNER=tt` by hand), scripts/bp_bench.py
+Bench `model` (signoff/bospulse.toml; `make model CORNER=tt` by hand), benches/bp_bench.py
 bench_model, at each corner and with nothing taken from another bench:
 
 | run | what it gives | deck |
@@ -33,13 +33,13 @@ bench_model, at each corner and with nothing taken from another bench:
 | 1 combiner run, four copies of bp_edge + bp_comb + bp_bias, each with one lobe alone | A, B, DR, DF, edge duration per lobe and TRIG edge | comb |
 
 The parameter file (model/bp_model.params in the run folder) goes to the model with
-+bp_params; scripts/trim_search.py --params runs rtl/bp_trim.sv's search on the model and
++bp_params; benches/trim_search.py --params runs rtl/bp_trim.sv's search on the model and
 writes the model's PORT for a rising and a falling TRIG edge at the code found; meas/pulse.py
 measures it as it measures the transistors.
 
 ## Figures
 
-Hand run `python3 scripts/bp_bench.py model --corner tt` (2026-12-23, the extraction of
+Hand run `python3 benches/bp_bench.py model --corner tt` (2026-12-23, the extraction of
 layout/bp_vcdl.py from `make extract`; the ring runs' figures were taken from the bench's
 first run and the later steps run again after the lobe fit was mended), **model** against the
 **extracted core**:

@@ -11,7 +11,7 @@ run again unless the F section names the run.
 | id | finding | shown by | result | run |
 |---|---|---|---|---|
 | R1 | leaving ring mode emits wavelets | bench `modes` (benches/modes.sp): ring entry and exit at codes 0 and 127, TRIG low and high, EN edges, MUTE held low, RING not retimed; row `modes_spurious` (< 0.1 of Vpp) | 0.022 to 0.030 of Vpp at tt, ss_hot, ff_hot, ff_cold; ss_cold did not simulate (operating point), so the row is pending | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
-| R2 | model ring 1/(2(4 tau + t_fix)); no bound on the model's ring error | model/bp_model.sv: f_ring = 1/(2(5 tau + t_fix)), the half period from ring runs of bp_dac + the extracted bp_vcdl on a 3 x 3 grid of codes made by bench `model` at the same corner (docs/model.md); row `ring_model_error` at tt: the model's ring against the extracted transistors' at the code its search finds and at code 52, off the grid, the larger; tests/test_model.py checks the model's ring against the same equations in Python | 0.244 % at code 52 (a grid code, code 0, was found: 0 there); the transistor search of the pulse benches still runs on transistor ring figures, not on the model | hand run `python3 scripts/bp_bench.py model --corner tt` (2026-12-23), extracted core against the model |
+| R2 | model ring 1/(2(4 tau + t_fix)); no bound on the model's ring error | model/bp_model.sv: f_ring = 1/(2(5 tau + t_fix)), the half period from ring runs of bp_dac + the extracted bp_vcdl on a 3 x 3 grid of codes made by bench `model` at the same corner (docs/model.md); row `ring_model_error` at tt: the model's ring against the extracted transistors' at the code its search finds and at code 52, off the grid, the larger; tests/test_model.py checks the model's ring against the same equations in Python | 0.244 % at code 52 (a grid code, code 0, was found: 0 there); the transistor search of the pulse benches still runs on transistor ring figures, not on the model | hand run `python3 benches/bp_bench.py model --corner tt` (2026-12-23), extracted core against the model |
 | R3 | a 5-bit code can't cover the corner spread | 2-bit coarse bank (transmission-gate MIM units) plus the 5-bit DAC; bench `ring` (range over codes 0..127, fine steps 64 to 66); rows `ring_range` (>= 2.7) and `ring_step` (<= 2 %) | range 3.07 (tt), 2.76 (ss_hot), 3.02 (ff_hot), 3.16 (ff_cold); steps 0.86 to 1.28 %; ss_cold did not simulate. The range is met, but it does not cover the corner spread: the trim stops at code 0 at ss_hot and code 127 at ff_cold (pending) | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R4 | the ring start-up row in ns was out of reach | locked row `ring_startup` in periods, bench `ring` at code 127 | 0 periods at tt, ss_hot, ff_hot, ff_cold; ss_cold did not simulate | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R5 | the cell delay depends on idle history | order output - MIM - NMOS - VSS in every base section; bench `idle` (benches/vcdl_idle.sp): delay of four cells after 4 ns, 10 ns and 10 us, both edges; row `cell_idle_history` (<= 1 %) | unmet, pending: 2.37 % at tt in CI (1.31 % in a hand run without gmin=1e-11): a rising edge 4 ns after a falling one is faster than after 10 ns or 10 us, which agree within 0.12 % in the hand run | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic; `tools/hsim.py tt benches/vcdl_idle.sp` |
@@ -39,7 +39,7 @@ drawn larger (docs/design-notes.md 25).
 
 | id | finding | what was done | shown by | result | run |
 |---|---|---|---|---|---|
-| F1 | floating MIM plates; operating points by source stepping or a transient fall-back, ss_cold failing | every plate has a DC path in every state: an off coarse unit's plate to VSS by an nMOS on its CS complement, every switched node to VSS by an nMOS on ~EN (spice/bp_vcdl.spice); ring decks give the static line, whole-circuit decks the power-down state, as `.nodeset`; a run whose operating point falls back to a transient one fails its bench (scripts/bp_bench.py, and benches/op_check.py as the `post` of every plain deck) | every bench's log at every corner | ss_cold now simulates pulse, burst and wake (in the first run their whole-circuit decks failed with 'timestep too small' at node vref; the power-down nodeset mended it); in the CI run one deck still fell back to a transient operating point and failed ('timestep too small'): modes at ss_cold, whose deck has no power-down nodeset yet (pending); 7 of the 308 ngspice logs still converged by source stepping (modes at tt, ss_hot and ff_cold, three ring runs at ss_hot), the others by Newton or gmin stepping | CI run; `tools/ring_sweep.py` (206 ring runs, one transient fall-back at ss_cold code 8, design notes 22) |
+| F1 | floating MIM plates; operating points by source stepping or a transient fall-back, ss_cold failing | every plate has a DC path in every state: an off coarse unit's plate to VSS by an nMOS on its CS complement, every switched node to VSS by an nMOS on ~EN (spice/bp_vcdl.spice); ring decks give the static line, whole-circuit decks the power-down state, as `.nodeset`; a run whose operating point falls back to a transient one fails its bench (benches/bp_bench.py, and benches/op_check.py as the `post` of every plain deck) | every bench's log at every corner | ss_cold now simulates pulse, burst and wake (in the first run their whole-circuit decks failed with 'timestep too small' at node vref; the power-down nodeset mended it); in the CI run one deck still fell back to a transient operating point and failed ('timestep too small'): modes at ss_cold, whose deck has no power-down nodeset yet (pending); 7 of the 308 ngspice logs still converged by source stepping (modes at tt, ss_hot and ff_cold, three ring runs at ss_hot), the others by Newton or gmin stepping | CI run; `tools/ring_sweep.py` (206 ring runs, one transient fall-back at ss_cold code 8, design notes 22) |
 | F2 | the code did not cover the corner spread | a third coarse bit: code {CS[2:0], D[4:0]}, coarse units 1, 2 and 4 with their own weak VCTRL switch (design notes 16); bp_trim, its benches and the flow follow; then three attempts at the range on the drawn core (design notes 26 to 28) | ring bench (rows ring_range >= 3.75) on the schematic; core bench `range` (locked row trim_coverage >= 8 %) on the extracted core | not met on the line kept (design notes 25): ring range 2.44 to 2.81 on the schematic, ss_cold and ss_hot stop at code 0 with range_err; extracted core margin -14.2 % (tt), -54.3 % (ss_cold), -51.9 % (ss_hot), 43.0 % (ff_cold), 42.3 % (ff_hot) with f_ring* 122.504 MHz. Design notes 26: with every MIM hidden the extraction reaches only 128.6 MHz at ss_cold (its wiring). Design notes 28's line (units without VCTRL switches, 1.5x inverters, a window that tracks the switch threshold) met trim_coverage on its extraction (13.3 to 87.3 %) with range 4.2 to 4.75, but its idle history was 15 to 18 %, so it was not kept | CI run; `signoff run signoff/bp_vcdl.toml` (2026-12-23) |
 | F3 | holes and steep steps in the code | bands overlap by design (units trimmed by VCTRL too); bp_dac hand-written with 4 mV steps at the bottom of its window up to 16 mV at the top; then two attempts at the line (design notes 27, 28) | rows ring_step (band boundaries), ring_overlap, trim_step (both neighbours of the found code) at every corner | ring_step and ring_overlap not met on the line kept: gaps at the band boundaries of 5.75 % (tt), 10.53 % (ss_cold), 7.12 % (ss_hot), 5.56 % (ff_cold), 1.58 % (ff_hot). Design notes 27's line (lower window) nested the bands (code 32 38 to 66 % faster than 31); 28's overlapped at every boundary by +1.7 to +26.7 % on its extraction (ring_overlap met, ring_step not) but was not kept. trim_step: 0.27 % (tt, code 52), 0.25 % (ss_cold), 0.29 % (ss_hot), 0.19 % (ff_cold, code 186), 0.42 % (ff_hot, code 189): met, but at ss_cold and ss_hot only because the trim ran out of range at code 0 (with the first, smaller switches: 3.27 % at ss_cold, 2.40 % at ss_hot, on the cliff of design notes 17, 19) | CI run of c373d09 |
 | F4 | falling-edge wavelets not zero-mean; rise/fall split 10 to 21 MHz | balanced tap splitter (inverter-inverter beside TG-inverter, cross-coupled pair); one symmetric XOR for all four pulses | rows edge_split (<= 5 MHz) and net_area (<= 5 %) at every corner; meas/pulse.py's net_area_frac | split 0.87 (tt), 1.70 (ss_cold), 0.77 (ss_hot), 1.46 (ff_cold), 1.38 MHz (ff_hot): met; net area at most 3.87 % (tt falling edge), 2.49, 2.95, 3.00, 2.57 %: met (first run, smaller switches: split 8.7 MHz at tt, 8.0 at ss_hot) | CI run |
@@ -50,5 +50,5 @@ drawn larger (docs/design-notes.md 25).
 | F9 | ring_clk timed at 250 MHz, below the real ring | bp_trim divides ring_clk by two in its first flop (a kit flop, u_rdiv) and counts the half; flow/bp_trim.sdc times ring_clk at 842 MHz (765 MHz at code 0, ff_cold, schematic, plus 10 %) and the counter at half | bench `flow`: setup and hold slack at slow and fast corners with 5 % derate | 0 route violations, setup slack 0.361 ns, hold slack 0.121 ns (by hand, `bash flow/run_flow.sh`) | CI run; `bash flow/run_flow.sh` |
 | F10 | a wavelet 1 ns after EN, before VCTRL settles | EN hold-off (rppd 50 kOhm into 2.2 pF cap_cmim, emptied while EN is low) and a latch that lets the enable take effect only between lobes | bench wake: settle_ns and early_frac (row wake_quiet <= 0.1) at every corner | settle_ns 90 (tt), 100 (ss_cold, ss_hot), 70 ns (ff_cold, ff_hot); early_frac 0.022 to 0.029 (the bias divider's step at EN): met at every corner | CI run |
 | F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
-| F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81); `make accuracy` runs the ring and both wavelets with the benches' steps and with steps four times smaller | `make accuracy` at tt, code 84 | f0 moves 0.120 MHz, Vpp 0.100 mV: met. The ring moves 0.238 % (124.345 to 124.641 MHz): not met (limit 0.1 %); trtol=1 in the ring deck gives 0.06 % at twice the run time, which CI's time can't take yet | `python3 scripts/bp_bench.py accuracy --corner tt --code 84` |
+| F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81); `make accuracy` runs the ring and both wavelets with the benches' steps and with steps four times smaller | `make accuracy` at tt, code 84 | f0 moves 0.120 MHz, Vpp 0.100 mV: met. The ring moves 0.238 % (124.345 to 124.641 MHz): not met (limit 0.1 %); trtol=1 in the ring deck gives 0.06 % at twice the run time, which CI's time can't take yet | `python3 benches/bp_bench.py accuracy --corner tt --code 84` |
 | F13 | bp_dac written by a generator | spice/bp_dac.spice hand-written: unit step, tap switch and decoder gates as small subcircuits instanced by hand; tools/gen_bp_dac.py removed | the file itself; bench `dac` (row dac_settle) | 23.4 ns at tt (row dac_settle <= 50 ns); 28.8 ns at ss_cold by hand (design notes 23) | CI run |
