@@ -412,7 +412,7 @@ def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
              "cw_ro ro 0 15f",
              "* the operating point is the power-down state (EN low until t_en): VCTRL at VSS, the",
              "* DAC's enable inverters, the static line; without it ss_cold's failed (design review F1)",
-             f".nodeset v(xdut.vctrl)=0 v(xdut.xdac.enb)={ctx.vdd} v(xdut.xdac.en)=0 {ctx.line_nodeset('xdut.xvcdl')}",
+             f".nodeset v(xdut.vctrl)=0 v(xdut.xdac.enb)={ctx.vdd} v(xdut.xdac.enbuf)=0 {ctx.line_nodeset('xdut.xvcdl')}",
              "* PORT: 50 ohm antenna and 0.3 pF of pad",
              "rload port 0 50\ncpad port 0 0.3p",
              f".save v(port) i(vdd) i(vref)",

@@ -72,7 +72,7 @@ X10 G VSS half_gates
 .ends line_gates
 
 * the DACs are off in the operating point (EN low): VCTRL at VSS, enb high
-.nodeset v(vctrl)=0 v(vctrl2)=0 v(xdac.enb)=1.08 v(xdac2.enb)=1.08 v(xdac.en)=0 v(xdac2.en)=0
+.nodeset v(vctrl)=0 v(vctrl2)=0 v(xdac.enb)=1.08 v(xdac2.enb)=1.08 v(xdac.enbuf)=0 v(xdac2.enbuf)=0
 .control
 save v(vctrl) v(vctrl2) i(vml) i(vml2) v(en)
 tran 0.2n 820n

@@ -11,7 +11,7 @@
 * spurious_frac = peak-to-peak at PORT inside 5..125 ns and 160..300 ns, over the peak-to-peak
 * of the reference wavelet of the same copy.
 .include spice/bospulse.spice
-.param vdd=1.2 vref=1.0
+* vdd and vref: from the corner's header (signoff, tools/hsim.py), never set here (a later .param wins)
 vdd vdd 0 {vdd}
 vref vref_s 0 {vref}
 rref vref_s vref 10
@@ -33,9 +33,9 @@ rl255 port255 0 50
 cp255 port255 0 0.3p
 * the operating point is the power-down state (EN low): VCTRL at VSS, the DAC's enable
 * inverters, the static line (TRIG low); without it ss_cold's failed (design notes 11, 23)
-.nodeset v(x0.vctrl)=0 v(x0.xdac.enb)=1.2 v(x0.xdac.en)=0 v(x0.xvcdl.lin)=0 v(x0.xvcdl.lb)=1.2 v(x0.xvcdl.n0)=0 v(x0.xvcdl.xc0.a)=1.2
+.nodeset v(x0.vctrl)=0 v(x0.xdac.enb)=1.2 v(x0.xdac.enbuf)=0 v(x0.xvcdl.lin)=0 v(x0.xvcdl.lb)=1.2 v(x0.xvcdl.n0)=0 v(x0.xvcdl.xc0.a)=1.2
 .nodeset v(x0.xvcdl.n1)=0 v(x0.xvcdl.xc1.a)=1.2 v(x0.xvcdl.n2)=0 v(x0.xvcdl.xc2.a)=1.2 v(x0.xvcdl.n3)=0 v(x0.xvcdl.xc3.a)=1.2 v(x0.xvcdl.n4)=0 v(x0.xvcdl.xc4.a)=1.2 v(x255.vctrl)=0 v(x255.xdac.enb)=1.2
-.nodeset v(x255.xdac.en)=0 v(x255.xvcdl.lin)=0 v(x255.xvcdl.lb)=1.2 v(x255.xvcdl.n0)=0 v(x255.xvcdl.xc0.a)=1.2 v(x255.xvcdl.n1)=0 v(x255.xvcdl.xc1.a)=1.2 v(x255.xvcdl.n2)=0 v(x255.xvcdl.xc2.a)=1.2
+.nodeset v(x255.xdac.enbuf)=0 v(x255.xvcdl.lin)=0 v(x255.xvcdl.lb)=1.2 v(x255.xvcdl.n0)=0 v(x255.xvcdl.xc0.a)=1.2 v(x255.xvcdl.n1)=0 v(x255.xvcdl.xc1.a)=1.2 v(x255.xvcdl.n2)=0 v(x255.xvcdl.xc2.a)=1.2
 .nodeset v(x255.xvcdl.n3)=0 v(x255.xvcdl.xc3.a)=1.2 v(x255.xvcdl.n4)=0 v(x255.xvcdl.xc4.a)=1.2
 .save v(port0) v(port255)
 .tran 0.1n 300n

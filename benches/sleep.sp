@@ -7,7 +7,7 @@
 * Not included yet: the trim logic's standard cells with REFCLK running (R9); they are not
 * synthesised into this deck.
 .include spice/bospulse.spice
-.param vdd=1.2 vref=1.0
+* vdd and vref: from the corner's header (signoff, tools/hsim.py), never set here (a later .param wins)
 va vdda 0 {vdd}
 vb vddb 0 {vdd}
 vrefa vrefa_s 0 {vref}

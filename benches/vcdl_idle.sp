@@ -5,7 +5,7 @@
 *   rise 128n (10 ns), fall 10128n (10 us), rise 20128n (10 us)
 * The delay of four cells (T1 to T5) of each edge is compared with the edge of the same sense
 * after 4 ns: history_pct is the largest change, in percent.
-.param vdd=1.2 vref=1.0
+* vdd and vref: from the corner's header (signoff, tools/hsim.py), never set here (a later .param wins)
 vdd vdd 0 {vdd}
 vref vref_s 0 {vref}
 rref vref_s vref 10

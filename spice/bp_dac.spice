@@ -23,9 +23,11 @@
 * ring); D = 31: tap 31, highest. EN = 0: string open at the VREF end, every switch off, VCTRL
 * pulled to VSS; only leakage flows.
 .subckt bp_dac VREF EN D0 D1 D2 D3 D4 VCTRL VDD VSS
-* enable: enb drives the EN switch and the VCTRL pull-down; en gates the high predecoder
+* enable: enb drives the EN switch and the VCTRL pull-down; enbuf, EN buffered, gates the high
+* predecoder (not named en: ngspice reads node names without case, so en would be the port EN
+* and the two inverters a latch driving the pin)
 xen1 enb EN VDD VSS bp_dac_inv
-xen2 en enb VDD VSS bp_dac_inv
+xen2 enbuf enb VDD VSS bp_dac_inv
 * EN switch at the VREF end, w=16u ng=4: about 0.2 kOhm on (Vsg = VREF), a 5 mV drop at 25 uA;
 * in power-down its gate is at VDD, above VREF, and VREF draws only junction leakage
 xmen t31 enb VREF VDD sg13_lv_pmos w=16u l=0.13u ng=4
@@ -124,14 +126,14 @@ xa2 a2 d1 d0b VDD VSS bp_dac_and2
 xa3 a3 d1 d0 VDD VSS bp_dac_and2
 *
 * high predecoder: h<j> = EN & (D4 D3 D2 == j); EN = 0 holds every h<j> low
-xh0 h0 en d4b d3b d2b VDD VSS bp_dac_and4
-xh1 h1 en d4b d3b d2 VDD VSS bp_dac_and4
-xh2 h2 en d4b d3 d2b VDD VSS bp_dac_and4
-xh3 h3 en d4b d3 d2 VDD VSS bp_dac_and4
-xh4 h4 en d4 d3b d2b VDD VSS bp_dac_and4
-xh5 h5 en d4 d3b d2 VDD VSS bp_dac_and4
-xh6 h6 en d4 d3 d2b VDD VSS bp_dac_and4
-xh7 h7 en d4 d3 d2 VDD VSS bp_dac_and4
+xh0 h0 enbuf d4b d3b d2b VDD VSS bp_dac_and4
+xh1 h1 enbuf d4b d3b d2 VDD VSS bp_dac_and4
+xh2 h2 enbuf d4b d3 d2b VDD VSS bp_dac_and4
+xh3 h3 enbuf d4b d3 d2 VDD VSS bp_dac_and4
+xh4 h4 enbuf d4 d3b d2b VDD VSS bp_dac_and4
+xh5 h5 enbuf d4 d3b d2 VDD VSS bp_dac_and4
+xh6 h6 enbuf d4 d3 d2b VDD VSS bp_dac_and4
+xh7 h7 enbuf d4 d3 d2 VDD VSS bp_dac_and4
 *
 * tap switches: code k = 4j + i closes switch k when h<j> and a<i>
 xs0 t0 VCTRL h0 a0 VDD VSS bp_dac_sw

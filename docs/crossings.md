@@ -92,6 +92,12 @@ What the misses are:
   The same cause as the CI rows centre_frequency and bandwidth_10db (signoff/pending).
 - range at ss_cold and ss_hot_bcs: the same shortfall, seen on the core alone.
 - idle: 1.5 to 2.7 % against 1 % at every crossing, as at tt in CI (cell_idle_history).
+- Supply of the deck benches' rows (idle, sleep, modes): those three decks set `.param vdd=1.2
+  vref=1.0` after the header that tools/hsim.py writes, and ngspice keeps the last .param, so
+  their rows above were simulated at 1.2 V and VREF 1.0 V at every corner, not at the corner's
+  supply (1.08 V at ff_hot_lowv). Under signoff the corner's .param comes after the deck and
+  won, so CI's figures were at the corner's supply. The decks no longer set vdd or vref; these
+  rows have not been run again since.
 - sleep at ss_cold: the deck's operating point failed (timestep too small at node vrefa), as
   modes.sp's had before it got the power-down nodeset. Not mended yet: the same nodeset for
   benches/sleep.sp was written but not run to its end, so it was not kept; listed in
