@@ -8,7 +8,7 @@ CORNER ?= tt
 BENCH ?= pulse
 JOBS ?= 4
 
-.PHONY: help test unit signoff pulse bench trim fring model tb reset flow crossings mismatch accuracy layout extract datasheet clean
+.PHONY: help test unit signoff pulse bench trim fring model tb reset flow gates crossings mismatch accuracy layout extract datasheet clean
 
 help:
 	@echo "make pulse              trim at tt and one wavelet of each edge: f0, Vpp, bandwidth, code"
@@ -20,6 +20,7 @@ help:
 	@echo "make model CORNER=tt    the real-number model from the extracted core's blocks at a corner,"
 	@echo "                        the search on it, and (tt) the extracted transistors at its code"
 	@echo "make tb | reset | flow  trim logic: self-checking bench, reset test, stock flow"
+	@echo "make gates              trim logic on the kit's cells (yosys): spice/bp_trim_gates.spice"
 	@echo "make crossings          each block's shortest bench at the crossings (outside CI)"
 	@echo "make mismatch           pulse at tt on 30 mismatch samples (outside CI)"
 	@echo "make accuracy           F12: ring and wavelets at tt with 4x smaller time steps"
@@ -65,6 +66,11 @@ reset:
 
 flow:
 	bash flow/run_flow.sh
+
+# The trim logic synthesised onto the kit's standard cells, as SPICE for the sleep deck (committed;
+# tests/test_gates_spice.py checks it against a fresh run).
+gates:
+	$(PYTHON) tools/gates_spice.py
 
 crossings:
 	$(PYTHON) tools/crossings.py -j $(JOBS)

@@ -9,12 +9,13 @@ create_clock -name refclk -period $ref_period [get_ports clk]
 # Tap 5 of the ring: about 130 MHz at the trim point, up to 765.2 MHz at code 0 at ff_cold
 # (the fastest ring of any corner: tools/ring_sweep.py ff_cold on the schematic of the
 # three-coarse-bit line, docs/design-notes.md 15 to 24); timed at that plus 10 % (design
-# review F9). It clocks the toggle flop u_rdiv and the two stop retiming flops.
+# review F9). It clocks the toggle flop u_rdiv and the two stop retiming flops (both in the core,
+# u_core, which synthesis flattens: the names are matched with a leading *).
 set ring_period [expr {1000.0 / 842.0}]
 create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
 # The toggle flop's output clocks the counter at half the ring frequency.
 create_generated_clock -name ring_div -source [get_ports ring_clk] -divide_by 2 \
-    [get_pins u_rdiv/Q]
+    [get_pins *u_rdiv/Q]
 # The start catcher is clocked by the start edge itself.
 create_clock -name start -period $ref_period [get_ports start]
 # The three clocks are unrelated: req enters REFCLK through two flops, the stop request the

@@ -22,8 +22,8 @@ foreach corner {slow fast} {
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 # the toggle flop's own loop (Q_N into D) at the undivided ring clock, both corners
 foreach corner {slow fast} {
-  report_checks -path_delay max -corner $corner -to u_rdiv/D -format full_clock_expanded -digits 3
-  report_checks -path_delay min -corner $corner -to u_rdiv/D -format full_clock_expanded -digits 3
+  report_checks -path_delay max -corner $corner -to [get_pins *u_rdiv/D] -format full_clock_expanded -digits 3
+  report_checks -path_delay min -corner $corner -to [get_pins *u_rdiv/D] -format full_clock_expanded -digits 3
 }
 
 # worst over both corners; recovery, removal and clock-gating checks included (on by default)

@@ -27,19 +27,32 @@
 //   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (491.0, so 491, at f_ring* = 122.504 MHz).
 //
 // Clocks and resets
-//  * clk is REFCLK through the kit's clock gate sg13g2_lgcp_1; the gate is enabled by
-//    req | busy. req is a one-flop catcher clocked by start itself, so a start of any width
-//    from the microcontroller is caught while the clock is gated; it then passes a two-flop
-//    synchroniser on the gated clock. No flop toggles while idle (power-down, R9). A late
-//    GATE may give one short gated pulse; while idle every flop but the first synchroniser
-//    stage has D == Q, so such a pulse changes nothing.
-//  * rst_n and en are both asynchronous clears of the search state (arst_n); en low stops the
-//    ring at once (RING, busy, done, mute low; the ring_clk-domain stop flops, the toggle
-//    flop and the counter cleared) because with en low no ring_clk edge will come. The held
-//    code and range_err are cleared by rst_n only. Both clears are released while the gated
-//    clock is stopped (busy and req are cleared with them); the first gated edge after a
-//    release follows a start edge and finds the idle state, where every flop but the first
-//    synchroniser stage has D equal to its cleared value.
+//  * Two supply domains (design review R9: in power-down only the held code may leak). The
+//    always-on part, on VDD, is this module: REFCLK gated by EN (clk_e), the power-good
+//    synchroniser, the start catcher, the clock gate, the held code and range_err, the code
+//    mux, and an isolation AND (the kit's sg13g2_and2_1, pg_ok on the first input) on every
+//    signal that leaves the core. The core, bp_trim_core below, runs on VDDC, which a header
+//    switch (spice/bp_trim_logic.spice) connects to VDD while EN is high; with EN low the core
+//    is unpowered and its outputs are undefined, so the isolation holds RING, MUTE, busy,
+//    done and the core's requests low. Only SPICE has the two supplies; in RTL the core is
+//    simply held in its clear while pg_ok is low.
+//  * clk_e = REFCLK & EN (the kit's sg13g2_and2_1): with EN low no clock reaches any flop.
+//    pg_ok rises on the second clk_e edge after EN (at least one REFCLK period, 31 ns, for
+//    VDDC to come up) and falls with EN or rst_n at once, asynchronously. The core's clear is
+//    rst_n & pg_ok, held through VDDC's ramp.
+//  * clk (the core's and the held code's) is clk_e through the kit's clock gate sg13g2_lgcp_1;
+//    the gate is enabled by req | busy. req is a one-flop catcher clocked by start itself, on
+//    VDD, so a start of any width from the microcontroller is caught while the clock is gated
+//    and before pg_ok; it then passes a two-flop synchroniser on the gated clock in the core.
+//    No flop toggles while idle. A late GATE may give one short gated pulse; while idle every
+//    flop but the first synchroniser stage has D == Q, so such a pulse changes nothing.
+//  * rst_n and en are both asynchronous clears of the search state; en low stops the
+//    ring at once (RING, busy, done, mute low through the isolation; the core cleared and
+//    unpowered) because with en low no ring_clk edge will come. The held code and range_err
+//    are cleared by rst_n only. Both clears are released while the gated clock is stopped
+//    (busy and req are cleared with them); the first gated edge after a release follows a
+//    start edge and finds the idle state, where every flop but the first synchroniser stage
+//    has D equal to its cleared value.
 //  * The ring_clk-domain flops (stop flops, toggle flop, counter) are cleared asynchronously
 //    by the REFCLK-domain clear flop, only while the ring is stopped.
 //  * A stop not acknowledged from the ring_clk domain within 8 REFCLK cycles (ring_clk
@@ -61,7 +74,7 @@ module bp_trim #(
 ) (
   input  logic        clk,        // REFCLK, 32 MHz
   input  logic        rst_n,      // asynchronous, active low
-  input  logic        en,         // macro enable; low aborts a trim at once
+  input  logic        en,         // macro enable; low aborts a trim at once and unpowers the core
   input  logic        start,      // rising edge starts a trim (ignored while busy or en low)
   input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK / 2 + 1; sampled at start
   input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 765 MHz
@@ -73,25 +86,98 @@ module bp_trim #(
   output logic        range_err
 );
 
-  localparam int CW = (WIN > 8) ? $clog2(WIN) : 3;  // phase cycle counter width
+  // ---------------- always-on domain (VDD) ----------------
+  logic clk_e;                                   // REFCLK, only while en is high
+  sg13g2_and2_1 u_clk_en (.X(clk_e), .A(clk), .B(en));
 
-  typedef enum logic [2:0] {IDLE, CLEAR, RUN, STOP, HOLD, CMP} phase_t;
-  typedef enum logic [1:0] {S_BITS, S_FOUND, S_NEIGH} stage_t;
+  wire aon_clr_n = rst_n & en;
+  logic pg_s1, pg_ok;                            // power good: the core's supply is up
+  always_ff @(posedge clk_e or negedge aon_clr_n)
+    if (!aon_clr_n) {pg_ok, pg_s1} <= 2'b00;
+    else            {pg_ok, pg_s1} <= {pg_s1, 1'b1};
 
-  wire arst_n = rst_n & en;
+  // the core's outputs as it drives them (undefined while unpowered) and isolated
+  logic       c_ring, c_mute, c_busy, c_done, c_fin, c_fin_err;
+  logic [7:0] c_trial, c_fin_code;
+  logic       ring_i, mute_i, busy_i, done_i, fin_i, fin_err_i;
+  logic [7:0] trial_i, fin_code_i;
+  sg13g2_and2_1 u_iso_ring    (.X(ring_i),    .A(pg_ok), .B(c_ring));
+  sg13g2_and2_1 u_iso_mute    (.X(mute_i),    .A(pg_ok), .B(c_mute));
+  sg13g2_and2_1 u_iso_busy    (.X(busy_i),    .A(pg_ok), .B(c_busy));
+  sg13g2_and2_1 u_iso_done    (.X(done_i),    .A(pg_ok), .B(c_done));
+  sg13g2_and2_1 u_iso_fin     (.X(fin_i),     .A(pg_ok), .B(c_fin));
+  sg13g2_and2_1 u_iso_fin_err (.X(fin_err_i), .A(pg_ok), .B(c_fin_err));
+  for (genvar k = 0; k < 8; k++) begin : g_iso
+    sg13g2_and2_1 u_iso_trial (.X(trial_i[k]),    .A(pg_ok), .B(c_trial[k]));
+    sg13g2_and2_1 u_iso_fcode (.X(fin_code_i[k]), .A(pg_ok), .B(c_fin_code[k]));
+  end
 
-  // ---------------- start catcher and clock gate ----------------
-  logic busy_q, req;
-  wire  req_clr_n = arst_n & ~busy_q;           // start is ignored while busy or en low
+  // start catcher, clocked by start; cleared by reset, en low, or busy (start ignored while busy)
+  logic req;
+  wire  req_clr_n = aon_clr_n & ~busy_i;
   always_ff @(posedge start or negedge req_clr_n)
     if (!req_clr_n) req <= 1'b0;
     else            req <= 1'b1;
 
   logic gclk;
-  sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk), .GATE(req | busy_q));
+  sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk_e), .GATE(req | busy_i));
 
+  // held code and range_err: written only when a search completes
+  logic [7:0] code_q;
+  logic       rerr_q;
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      code_q <= RESET_CODE;
+      rerr_q <= 1'b0;
+    end else if (fin_i) begin
+      code_q <= fin_code_i;
+      rerr_q <= fin_err_i;
+    end
+
+  bp_trim_core #(.WIN(WIN)) u_core (
+    .clk(gclk), .arst_n(rst_n & pg_ok), .req(req), .target(target), .ring_clk(ring_clk),
+    .code_q(code_q), .ring(c_ring), .mute_q(c_mute), .busy(c_busy), .done(c_done),
+    .trial(c_trial), .fin(c_fin), .fin_err(c_fin_err), .fin_code(c_fin_code));
+
+  assign code      = busy_i ? trial_i : code_q;
+  assign ring      = ring_i;
+  assign busy      = busy_i;
+  assign done      = done_i;
+  assign mute      = mute_i | req;
+  assign range_err = rerr_q;
+
+endmodule
+
+
+// The search, on the switched supply VDDC (unpowered while en is low): the req synchroniser,
+// the ring_clk domain, the phases and the compare. Its outputs pass the isolation above.
+module bp_trim_core #(
+  parameter int WIN = 256
+) (
+  input  logic        clk,        // the gated REFCLK
+  input  logic        arst_n,     // rst_n & pg_ok
+  input  logic        req,        // the start catcher
+  input  logic [11:0] target,
+  input  logic        ring_clk,
+  input  logic [7:0]  code_q,     // the held code (kept when a ring does not stop)
+  output logic        ring,
+  output logic        mute_q,
+  output logic        busy,
+  output logic        done,
+  output logic [7:0]  trial,
+  output logic        fin,        // a search completes: write fin_code and fin_err
+  output logic        fin_err,
+  output logic [7:0]  fin_code
+);
+
+  localparam int CW = (WIN > 8) ? $clog2(WIN) : 3;  // phase cycle counter width
+
+  typedef enum logic [2:0] {IDLE, CLEAR, RUN, STOP, HOLD, CMP} phase_t;
+  typedef enum logic [1:0] {S_BITS, S_FOUND, S_NEIGH} stage_t;
+
+  logic busy_q;
   logic req_s1, req_s2;                          // req into the gated REFCLK domain
-  always_ff @(posedge gclk or negedge arst_n)
+  always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) {req_s2, req_s1} <= 2'b00;
     else         {req_s2, req_s1} <= {req_s1, req};
 
@@ -124,7 +210,7 @@ module bp_trim #(
   assign ring = go & ~stop_s2;
 
   logic ack_s1, ack_s2;                          // ring stopped, seen in the REFCLK domain
-  always_ff @(posedge gclk or negedge arst_n)
+  always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) {ack_s2, ack_s1} <= 2'b00;
     else         {ack_s2, ack_s1} <= {ack_s1, stop_s2};
 
@@ -133,11 +219,9 @@ module bp_trim #(
   stage_t      stage;
   logic [CW-1:0] cyc;
   logic [2:0]  bitn;
-  logic [7:0]  trial, acc;
+  logic [7:0]  acc;
   logic [11:0] tgt, cnt_rd, cnt_f;
-  logic        fail, done_q, mute_q;
-  logic [7:0]  code_q;
-  logic        rerr_q;
+  logic        fail, done_q;
 
   // decision of a compare step
   wire        above  = cnt_rd > tgt;                       // ring too fast: keep more delay
@@ -146,8 +230,6 @@ module bp_trim #(
   wire [11:0] dist_n = (cnt_rd > tgt) ? cnt_rd - tgt : tgt - cnt_rd;
 
   // completion: the value written into the held code and range_err
-  logic       fin, fin_err;
-  logic [7:0] fin_code;
   always_comb begin
     fin      = 1'b0;
     fin_err  = 1'b0;
@@ -165,7 +247,7 @@ module bp_trim #(
     end
   end
 
-  always_ff @(posedge gclk or negedge arst_n)
+  always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
       ph <= IDLE; stage <= S_BITS; cyc <= '0; bitn <= 3'd0;
       trial <= 8'd0; acc <= 8'd0; tgt <= '0; cnt_rd <= '0; cnt_f <= '0;
@@ -225,19 +307,8 @@ module bp_trim #(
       endcase
     end
 
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
-      code_q <= RESET_CODE;
-      rerr_q <= 1'b0;
-    end else if (fin) begin
-      code_q <= fin_code;
-      rerr_q <= fin_err;
-    end
 
-  assign code      = busy_q ? trial : code_q;
-  assign busy      = busy_q;
-  assign done      = done_q;
-  assign mute      = mute_q | req;
-  assign range_err = rerr_q;
+  assign busy = busy_q;
+  assign done = done_q;
 
 endmodule

@@ -32,7 +32,7 @@ module bp_trim_run;
   int nwin = 0;
   int w_code[0:31], w_read[0:31];
   always @(posedge ring) begin
-    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = bed.dut.cnt_rd;
+    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = bed.dut.u_core.cnt_rd;
     if (nwin < 32) w_code[nwin] = code;
     $display("window %0d code %0d", nwin, code);
     nwin++;
@@ -81,7 +81,7 @@ module bp_trim_run;
     end
     if (!(done === 1'b1 && busy === 1'b0)) $fatal(1, "the trim did not end within 4000 cycles");
     #1;
-    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = bed.dut.cnt_rd;
+    if (nwin > 0 && nwin <= 32) w_read[nwin-1] = bed.dut.u_core.cnt_rd;
     cnt = -1;
     for (int i = 0; i < nwin && i < 32; i++) if (w_code[i] == code) cnt = w_read[i];
     if ((^{code, range_err}) === 1'bx) $fatal(1, "unknown output");

@@ -128,7 +128,7 @@ module bp_trim_tb;
   bit  async_stop_ok = 1'b0;     // cases that stop RING on purpose without ring_clk
   always @(posedge ring) begin
     t_ring_rise = $realtime;
-    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
+    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.u_core.cnt_rd;
     if (nwin < NW) begin
       w_code[nwin]  = code;
       w_edges[nwin] = 0;
@@ -302,7 +302,7 @@ module bp_trim_tb;
     if (n > trim_cycles_max) trim_cycles_max = n;
     trims++;
     #1;
-    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
+    if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.u_core.cnt_rd;
   endtask
 
   // After a completed trim: outputs, R6 counts, window length, replay, reference, idle.
@@ -530,7 +530,7 @@ module bp_trim_tb;
     #3 start = 1'b1; #100 start = 1'b0;
     n = 0;
     while (busy !== 1'b0 && n < TRIM_BOUND) begin @(posedge clk); n++; end
-    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
+    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.u_core.cnt_rd;
     check(busy === 1'b0, "start while busy: the trim ends");
     verify(t, 1'b1, "start while busy");
     repeat (300) @(posedge clk);
@@ -569,7 +569,7 @@ module bp_trim_tb;
     clk_run = 1'b1;
     n = 0;
     while (busy !== 1'b0 && n < TRIM_BOUND) begin @(posedge clk); n++; end
-    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.cnt_rd;
+    #1 if (nwin > 0 && nwin <= NW) w_read[nwin-1] = bed.dut.u_core.cnt_rd;
     check(busy === 1'b0 && done === 1'b1 && ring === 1'b0, "REFCLK resumed: the trim ends");
     verify(t, 1'b0, "REFCLK stop and resume", 1'b0);
     trim_and_verify(t, "after REFCLK stop and resume");

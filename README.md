@@ -33,7 +33,8 @@ bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring 
 | bp_bias | spice/bp_bias.spice | rhigh keeper, enabled 1 kOhm divider at VDD/2, 40 pF DC block |
 | top | spice/bospulse.spice | the five leaves and estimated wire loads |
 | layout | layout/bp_vcdl.py | the core drawn with the kit's PCells by one klayout.db script (`make layout`; docs/bp_vcdl_layout.png) |
-| bp_trim | rtl/bp_trim.sv | the trim search (SystemVerilog), with tb/ and flow/ |
+| bp_trim | rtl/bp_trim.sv | the trim search (SystemVerilog), with tb/ and flow/; an always-on part (held code, isolation, REFCLK gated by EN) and a core that is unpowered while EN is low |
+| trim logic on cells | spice/bp_trim_gates.spice, spice/bp_trim_logic.spice | bp_trim synthesised onto the kit's standard cells by tools/gates_spice.py (`make gates`, generated), and the core's header switch and clamp (hand-written); the sleep deck simulates them with the macro |
 | model | model/bp_model.sv | real-number model of the macro (code to ring and tap delay, lobes, PORT as the 50 ohm / 40 pF high-pass of their sum), its parameters from block simulations of the extracted core at each corner (bench `model`, docs/model.md); the trim logic's benches run around it |
 | measurement | meas/pulse.py | centre frequency (midpoint of the -10 dB band), -10 dB bandwidth, Vpp, polarity, net area, lobe areas, margin to the channel-0 transmit mask |
 

@@ -101,7 +101,7 @@ the figures of this datasheet were simulated with.
 | MUTE | in | CMOS, VDD | from bp_trim: 1 holds the output devices off | 1 kOhm |
 | RING_OUT | out | CMOS, VDD | tap 5 (C4 polarity), buffered: bp_trim's ring_clk | 10 fF of wire inside bospulse.spice plus 15 fF in the benches (bp_trim's ring_clk input and its wire); 31 to 277 MHz over codes and corners (CI), timed at 842 MHz in flow/bp_trim.sdc |
 | PORT | out, RF | AC-coupled, 0 V DC | the wavelet, through 40 pF | 50 ohm antenna and 0.3 pF pad |
-| REFCLK | in (bp_trim clk) | CMOS, VDD | 32 MHz reference; gated inside, no flop toggles while idle | flow: driven by sg13g2_buf_4, 31.25 ns period |
+| REFCLK | in (bp_trim clk) | CMOS, VDD | 32 MHz reference; enters through an AND with EN and then the clock gate, so no flop toggles while idle or in power-down; may keep running in power-down | flow: driven by sg13g2_buf_4, 31.25 ns period |
 | rst_n | in (bp_trim) | CMOS, VDD | asynchronous reset, active low: clears the search, the held code (to 128) and range_err | |
 | start | in (bp_trim) | CMOS, VDD | rising edge starts a trim; any width; ignored while busy or EN low | |
 | target[11:0] | in (bp_trim) | CMOS, VDD | wanted ring count, 491; taken when busy rises: hold it from start until then | flow: 20 % of the REFCLK period input delay |
@@ -154,6 +154,13 @@ f0, about x % faster.
 5. Wait until RING has been low 10 ns (it is, by the time done rises), then trigger.
 
 EN low during a trim aborts it at once (RING, busy, done and MUTE low) and keeps the old code.
+
+**Power-down of the logic.** While EN is low the trim logic's core (the search: 757 cells) is
+unpowered: a header switch opens its supply and a clamp holds it at VSS
+(spice/bp_trim_logic.spice). The held code, range_err and the start catcher stay powered,
+with the isolation that holds RING, MUTE, busy and done low. After EN rises the core is held
+cleared for two REFCLK edges (its supply comes up within a few ns); a start edge given in
+that time is caught and the trim begins after it, so the sequence above needs no wait.
 
 **range_err.** It means one of three things:
 - the ring at code 0 (the fastest) counts at or below the target: the line is too slow at

@@ -515,3 +515,38 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     0.580 / 0.507 V). f0 agrees (9.4 MHz at ff_hot, 4.1 at tt) and no row is taken on the
     model's Vpp. Open: a lobe shape that sags (a pulse through the 2 ns high-pass of its own
     source) would be the next step.
+
+## Trim logic in power-down (spice/bp_trim_logic.spice, benches/sleep.sp)
+
+92. **The trim logic alone leaked more than the macro's budget.** The first sleep deck with
+    the synthesised logic (all 729 cells on VDD, REFCLK gated by the kit's clock gate) gave
+    9.21 uA at ff_hot against the 5 uA limit (hand run, 2026-12-23; case A 8.73, case B
+    9.21 uA); the logic's own share was about 5.3 uA, 2.3 uA of it in its 106 flops. With no
+    flop toggling it was all leakage, so no clock gating could mend it. Fix: two supply
+    domains. Only the held code, range_err, the start catcher, the power-good synchroniser, the
+    clock gate and 22 isolation ANDs stay on VDD (66 cells); the search (757 cells) runs on
+    VDDC, which a pMOS header (w=20u l=0.2u) connects to VDD while EN is high and an nMOS clamp
+    holds at VSS while EN is low. REFCLK enters through an AND with EN, so in power-down no
+    clock reaches any flop. The core is cleared until pg_ok, two REFCLK edges after EN rises.
+    The logic alone in power-down, REFCLK running: 0.59 uA at ff_hot (hand run of the logic
+    with en low, 200 to 300 ns, 2026-12-23).
+93. **The gate netlist had no clock tree.** In the first sleep deck the clock gate's output
+    drove about 100 flops itself (an edge of about 2 ns), and at ff_hot the logic caught start
+    and clocked, but busy and RING never rose. Yosys places no clock tree. Fix:
+    tools/gates_spice.py puts every net with more than 8 CLK or RESET_B pins behind
+    sg13g2_buf_2 groups of at most 8 (and one sg13g2_buf_8 ahead of more than 4 groups), so
+    every flop of a clock sits behind the same number of buffers.
+94. **KLU took seconds a time step on the macro with its logic.** With `.option klu` a copy of
+    case A (macro and logic, about 9 000 devices) had reached 3 ns of transient after two
+    minutes, while the logic alone ran 300 ns in about 25 s and the macro alone 300 ns in 10 s
+    (ff_hot, hand runs). The same copy with ngspice's Sparse 1.3 reached 196 ns in 100 s,
+    operating point included. Fix: the sleep deck does not select KLU.
+95. **bp_dac's enable inverters latched the EN pin.** The buffered enable inside bp_dac was
+    named en; ngspice reads node names without case, so it was the port EN, and the second
+    inverter drove the pin (found by reading the deck's node list while the logic went into
+    the sleep deck). Fix: the node is enbuf; the nodesets that named xdac.en name xdac.enbuf.
+96. **Decks set vdd and vref after the corner's header.** benches/modes.sp, sleep.sp and
+    vcdl_idle.sp carried `.param vdd=1.2 vref=1.0`; tools/hsim.py writes the corner's .param
+    ahead of the deck, and ngspice keeps the last one, so hand runs of those decks were at
+    1.2 V at every corner (signoff appends its .param after the deck, so CI's were right).
+    Fix: the decks set neither; docs/crossings.md marks the rows that were run so.
