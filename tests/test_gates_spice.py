@@ -1,5 +1,4 @@
 """tools/gates_spice.py: the committed spice/bp_trim_gates.spice is what synthesis writes now."""
-import os
 import shutil
 import subprocess
 import sys
@@ -25,14 +24,10 @@ def test_committed_netlist_is_regenerated_unchanged(tmp_path):
 
 
 def kit_cells():
-    kit = {}
-    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    for line in stdcell.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            kit[words[1]] = words[2:]
-    return kit
+    """Pin order of every kit cell (the generator's own reading of the kit's SPICE)."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    import gates_spice
+    return gates_spice.kit_pins()
 
 
 def subckts():

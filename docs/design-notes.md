@@ -529,18 +529,30 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     holds at VSS while EN is low. REFCLK enters through an AND with EN, so in power-down no
     clock reaches any flop. The core is cleared until pg_ok, two REFCLK edges after EN rises.
     The logic alone in power-down, REFCLK running: 0.59 uA at ff_hot (hand run of the logic
-    with en low, 200 to 300 ns, 2026-12-23).
+    with en low, 200 to 300 ns, 2026-12-23); the sleep bench with it in case A: 3.36 uA at
+    ff_hot, the logic's share 0.61 uA, VDDC 27 uV (`signoff sim signoff/bospulse.toml sleep
+    --corner ff_hot`, 2026-12-23, 26.7 min).
 93. **The gate netlist had no clock tree.** In the first sleep deck the clock gate's output
     drove about 100 flops itself (an edge of about 2 ns), and at ff_hot the logic caught start
     and clocked, but busy and RING never rose. Yosys places no clock tree. Fix:
     tools/gates_spice.py puts every net with more than 8 CLK or RESET_B pins behind
     sg13g2_buf_2 groups of at most 8 (and one sg13g2_buf_8 ahead of more than 4 groups), so
     every flop of a clock sits behind the same number of buffers.
-94. **KLU took seconds a time step on the macro with its logic.** With `.option klu` a copy of
-    case A (macro and logic, about 9 000 devices) had reached 3 ns of transient after two
-    minutes, while the logic alone ran 300 ns in about 25 s and the macro alone 300 ns in 10 s
-    (ff_hot, hand runs). The same copy with ngspice's Sparse 1.3 reached 196 ns in 100 s,
-    operating point included. Fix: the sleep deck does not select KLU.
+94. **The macro with its trim logic does not run through a trim in ngspice.** With `.option klu`
+    a copy of case A (macro and logic, about 9 000 devices) had reached 3 ns of transient after
+    two minutes, while the logic alone ran 300 ns in about 25 s and the macro alone 300 ns in
+    10 s (ff_hot, hand runs, 2026-12-23); with ngspice's Sparse 1.3 the same copy ran 300 ns in
+    147 s, operating point included (case A: 3.34 uA). Case B with the logic (it raises RING
+    itself, EN falls in the ring window) then stopped with "timestep too small", always
+    reported at vrefb: at 6.2 ns as EN rose (trapezoidal rule); at 109 ns, the first gated
+    clock edge, with Gear integration; at 156 ns with VREF decoupled by 1 nF (trapezoidal), also
+    with itl4=50; at 125 ns with abstol=1e-10; with reltol=1e-4 (trapezoidal, 1 nF) it had
+    reached only 110 ns when stopped after 7 minutes, and with KLU 3.9 ns after 2.5 minutes. Not mended: the sleep bench keeps the
+    logic in case A (power-down from power-up, REFCLK running) and case B stays the macro alone
+    with RING from a source; the deck with the logic in both cases is benches/sleep_logic.sp
+    (hand deck), and signoff/pending keeps sleep_logic. The next thing to try is the logic's
+    core as a behavioural block in case B (it is the always-on part and the isolation that
+    decide the power-down state).
 95. **bp_dac's enable inverters latched the EN pin.** The buffered enable inside bp_dac was
     named en; ngspice reads node names without case, so it was the port EN, and the second
     inverter drove the pin (found by reading the deck's node list while the logic went into

@@ -16,9 +16,9 @@ run again unless the F section names the run.
 | R4 | the ring start-up row in ns was out of reach | locked row `ring_startup` in periods, bench `ring` at code 127 | 0 periods at tt, ss_hot, ff_hot, ff_cold; ss_cold did not simulate | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R5 | the cell delay depends on idle history | order output - MIM - NMOS - VSS in every base section; bench `idle` (benches/vcdl_idle.sp): delay of four cells after 4 ns, 10 ns and 10 us, both edges; row `cell_idle_history` (<= 1 %) | unmet, pending: 2.37 % at tt in CI (1.31 % in a hand run without gmin=1e-11): a rising edge 4 ns after a falling one is faster than after 10 ns or 10 us, which agree within 0.12 % in the hand run | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic; `tools/hsim.py tt benches/vcdl_idle.sp` |
 | R6 | the count was cleared after the window and read as 0 | phases clear, run, stop, hold, read in rtl/bp_trim.sv; bench `trim_tb` and the planted fault tests/faults/trim_clear_after_window.patch | trim_tb: failures = 0 of 1428 checks; with the fault: 500 failures | `bash tb/run_tb.sh` (Icarus), and `signoff run` (faults) |
-| R7 | EN falling, REFCLK stopping, start or reset during a trim | EN gates the mux inside bp_vcdl; bp_trim aborts on en low and clears RING asynchronously; trim_tb cases; sleep case B (EN falls while RING = 1) | trim_tb passes its R7 cases; sleep at ff_hot: 2.23 uA, the larger of case A (EN low throughout) and case B | `bash tb/run_tb.sh`; CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
+| R7 | EN falling, REFCLK stopping, start or reset during a trim | EN gates the mux inside bp_vcdl; bp_trim aborts on en low and clears RING asynchronously; trim_tb cases; sleep case B (EN falls while RING = 1, RING from a source: with the logic driving it the deck does not run, design notes 94) | trim_tb passes its R7 cases; sleep at ff_hot: 2.23 uA, the larger of case A (EN low throughout) and case B | `bash tb/run_tb.sh`; CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R8 | the DAC's switch tree has a dead band at ss_cold | one transmission gate between string and VCTRL (1-of-32 decoder); window 0.70 to 1.0 V; bench `dac` (benches/dac_settle.sp), row `dac_settle` (<= 50 ns) | ss_cold by hand (window then 0.65 V): 19.5 ns after EN, 21.9 ns for 31 -> 0; tt in CI (window 0.70 V): 18.6 ns | `tools/hsim.py ss_cold benches/dac_settle.sp`; CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
-| R9 | power-down misses clocked flops and the keeper at ff_hot | clock gate sg13g2_lgcp_1 in bp_trim; rhigh keeper 2 x 1.1 MOhm; bench `sleep` at ff_hot (locked row `powerdown_current`) | 2.23 uA at ff_hot (limit 5); the synthesised trim logic is not in the sleep deck yet (pending) | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
+| R9 | power-down misses clocked flops and the keeper at ff_hot | clock gate sg13g2_lgcp_1 in bp_trim; rhigh keeper 2 x 1.1 MOhm; the trim logic in two supply domains (its core unpowered while EN is low, REFCLK through an AND with EN; design notes 92); the synthesised logic (spice/bp_trim_gates.spice, `make gates`) in the sleep deck's case A with REFCLK running; bench `sleep` at ff_hot (locked row `powerdown_current`) | 3.36 uA at ff_hot (limit 5), case A with the logic, its share 0.61 uA; case B (macro alone) 3.18 uA. Before the power domains: 9.21 uA with the logic all on VDD (hand run, design notes 92). Case B with the logic does not run in ngspice (design notes 94): pending sleep_logic | `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (2026-12-23), schematic and the logic's cells |
 | R10 | Vpp spread without margin | MOS at most about 20 % of each branch in bp_comb; rows `peak_to_peak` at every corner | 0.72 V at tt, 0.71 to 0.73 V over 8 mismatch samples, 0.83 to 0.86 V at ff_hot and ff_cold, 0.61 V at ss_hot (rising edge); ss_cold did not simulate | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R11 | bias divider energy | 2 x 2 kOhm rppd divider, 300 uA; bench `burst` (energy_pj) | 15.9 pJ per pulse at tt (bias, DAC and all); 21 pJ at ff | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 
