@@ -338,6 +338,7 @@ combiner run). Figures below are the **model's**, against the **extracted core's
 |---|---|---|---|---|
 | tt | hand run `python3 benches/bp_bench.py model --corner tt`, 2026-12-23 | 0 (range_err: the extracted core's fastest ring, 105.1 MHz, is below f_ring*) | 462.0 / 465.4 | 466.1 / 463.4 (f0 error 4.08 MHz, limit 15) |
 | ff_hot | `signoff sim signoff/bospulse.toml model --corner ff_hot`, 2026-12-23 | 95 (ring 125.6 MHz on the model: f_ring* falls in the gap between bands 2 and 3) | 526.2 / 531.2 | 535.6 / 530.9 (`BP_CORE=extracted python3 tools/wavelet.py ff_hot 95`) |
+| every corner | CI's bench `model` (`.ci/run` on a clean clone of 0b726fb, 2026-12-23) | tt 0, ss_cold 0, ss_hot 0 (range_err); ff_cold 96; ff_hot 95 | tt 462.0 / 465.4; ss_cold 262.6 / 264.5; ss_hot 273.1 / 273.8; ff_cold 512.8 / 518.3; ff_hot 524.5 / 531.1 | tt: 466.0 / 463.4, f0 error 4.02 MHz (row model_agreement, limit 15); ring error 0.243 % (limit 0.3) |
 
 The model's ring is within 0.244 % of the extracted transistors' at code 52, off its grid (tt).
 Its Vpp is low against the transistors' (tt 0.58 / 0.51 V; ff_hot 0.63 / 0.55 V against 0.81 V
