@@ -46,7 +46,7 @@ drawn larger (docs/design-notes.md 25).
 | F5 | the 0.26 lobes light and short; unequal fan-out | equal driver chains (each P line sees 4.4 um of gate); weights by rppd with contacts, tuned by lobe area at PORT | meas/pulse.py's lobe1_frac..lobe4_frac at every corner | lobes (rising edge, over the largest) 0.26 / 1 / 0.98 / 0.26 at tt; 0.26 to 0.29 for the outer lobes and 0.96 to 1 for the main ones at every corner and edge | CI run; `tools/wavelet.py` (design notes 33) |
 | F6 | not Gaussian-like; 4.6 to 6.3 dB over the transmit mask | each branch two equal halves switched a step apart (design notes 31, 32); meas/pulse.py prints the margin to the IEEE 802.15.4 HRP UWB channel-0 transmit mask | stretch row transmit_mask (>= 0 dB) at every corner | +0.54 / +0.35 dB at tt; -3.61 / -3.65 (ss_cold) and -2.92 / -2.89 dB (ss_hot), where f0 is 326 to 346 MHz (out of range); -3.20 / -3.24 (ff_cold), -0.45 / -0.53 dB (ff_hot): met at tt only (stretch) | CI run |
 | F7 | mismatch after trim four times its budget | edge path devices 2 to 4 times larger (tap splitter, XOR, drivers); shunt switches at 16 and 4 times their area (design notes 25) | mismatch rows (8 samples in CI); 30 samples outside CI (`make mismatch`, tools/mismatch.py) | 8 samples (CI): f0 486.9 to 512.5 MHz, Vpp and -10 dB bandwidth met. 30 samples (docs/mismatch.md): f0 483.1 to 517.5 MHz, mean 498.3, sigma 8.08 MHz; Vpp 0.699 to 0.708 V (sigma 1.9 mV); bandwidth 572 to 601 MHz; every wavelet meets its limits; rise/fall split 0.2 to 21.5 MHz, the largest part of the spread | CI run of c373d09; `make mismatch` (2026-12-23) |
-| F8 | run time 3 to 8 times the budget | ring runs from a settled operating point (EN high from DC, RING at 1 ns, period from the 2nd to the 4th rise); the trim measures only the first unmeasured code of the search's path, then searches again (8 ring runs a trim at every corner); each bench prints ring_runs and ring_seconds; `make pulse` prints each ring run as it ends; pulse, burst and wake at one corner share one trim (build/trim_shared/, trim_shared = 1 in the others' output) | the benches' figures; CI's wall and CPU time (README) | not met: a ring run takes 25 to 50 s at tt on one thread (about 1050 devices, design notes 80), against 10 s. CI on a clean clone of 7069aa6, alone on 8 cores: 47.4 min wall, 270.6 CPU-minutes (user 16158 s + system 76 s; 413 before the shared trim), against 30 min and 120 CPU-minutes | CI run of 7069aa6 (`time bash .ci/run`) |
+| F8 | run time 3 to 8 times the budget | ring runs from a settled operating point (EN high from DC, RING at 1 ns, period from the 2nd to the 4th rise); the trim measures only the first unmeasured code of the search's path, then searches again (8 ring runs a trim at every corner); each bench prints ring_runs and ring_seconds; `make pulse` prints each ring run as it ends; pulse, burst and wake at one corner share one trim (build/trim_shared/, trim_shared = 1 in the others' output) | the benches' figures; CI's wall and CPU time (README) | not met: a ring run takes 25 to 50 s at tt on one thread (about 1050 devices, design notes 80), against 10 s. CI on a clean clone of 0b726fb, alone on 8 cores: 91.7 min wall, 420.5 CPU-minutes (user 25116 s + system 113 s; 270.6 on 7069aa6, before the model bench and the trim logic in the sleep deck, 27 min at ff_hot and as long again for its planted fault), against 30 min and 120 CPU-minutes | CI run of 0b726fb (`time bash .ci/run`) |
 | F9 | ring_clk timed at 250 MHz, below the real ring | bp_trim divides ring_clk by two in its first flop (a kit flop, u_rdiv) and counts the half; flow/bp_trim.sdc times ring_clk at 842 MHz (765 MHz at code 0, ff_cold, schematic, plus 10 %) and the counter at half | bench `flow`: setup and hold slack at slow and fast corners with 5 % derate | 0 route violations, setup slack 0.361 ns, hold slack 0.121 ns (by hand, `bash flow/run_flow.sh`) | CI run; `bash flow/run_flow.sh` |
 | F10 | a wavelet 1 ns after EN, before VCTRL settles | EN hold-off (rppd 50 kOhm into 2.2 pF cap_cmim, emptied while EN is low) and a latch that lets the enable take effect only between lobes | bench wake: settle_ns and early_frac (row wake_quiet <= 0.1) at every corner | settle_ns 90 (tt), 100 (ss_cold, ss_hot), 70 ns (ff_cold, ff_hot); early_frac 0.022 to 0.029 (the bias divider's step at EN): met at every corner | CI run |
 | F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
