@@ -100,15 +100,16 @@ def synthesise(json_out):
 
 
 def spice_module(rtl_name, module, mod_names, pins, counts):
-    """One module as a .subckt body: (ports, lines). mod_names maps yosys module names to
-    (SPICE subckt, its SPICE ports); a child module instance gets VDDC VSS."""
+    """One module as a .subckt body: (ports, lines). ports are (SPICE pin, RTL port, bit index)
+    in the RTL's order. mod_names maps yosys module names to (SPICE subckt, its ports); a child
+    module instance gets VDDC VSS."""
     names = {}                                   # yosys bit number -> SPICE node
     ports = []
     for port, info in module["ports"].items():   # the RTL's order
         bits = info["bits"]
         for i, bit in enumerate(bits):
             node = port if len(bits) == 1 else f"{port}_{i}"
-            ports.append(node)
+            ports.append((node, port, i))
             names[bit] = node
     # public wires name their bits where no port does (probe as v(x....ph_2))
     for wire in sorted(module["netnames"]):
@@ -136,16 +137,7 @@ def spice_module(rtl_name, module, mod_names, pins, counts):
         inst = f"x{name}" if not cell.get("hide_name") else f"x{k}"
         if kind in mod_names:                    # the core
             sub, sub_ports = mod_names[kind]
-            child = child_bits = None
-            conns = []
-            for port in sub_ports:
-                base, _, idx = port.rpartition("_") if port not in cell["connections"] else (port, "", "")
-                if port in cell["connections"]:
-                    bits = cell["connections"][port]
-                    conns.append((port, node(bits[0])))
-                else:
-                    bits = cell["connections"][base]
-                    conns.append((port, node(bits[int(idx)])))
+            conns = [(pin, node(cell["connections"][port][i])) for pin, port, i in sub_ports]
             conns += [("VDD", "VDDC"), ("VSS", "VSS")]
             insts.append([inst, sub, conns])
             continue
@@ -206,7 +198,7 @@ def spice(found, version):
         mod_names[yname] = (sub, ports)
         cell_counts[sub] = counts
         supplies = "VDD VSS" if rtl_name == "bp_trim_core" else "VDD VDDC VSS"
-        blocks.append([f".subckt {sub} {' '.join(ports)} {supplies}", *lines, f".ends {sub}", ""])
+        blocks.append([f".subckt {sub} {' '.join(p for p, _, _ in ports)} {supplies}", *lines, f".ends {sub}", ""])
     head = [
         "* bp_trim_gates: the trim logic rtl/bp_trim.sv on the kit's standard cells, in two supply",
         "* domains: bp_trim_gates (always on, VDD) and its core bp_trim_core_gates (on VDDC).",
