@@ -28,16 +28,11 @@ again, until every code it visits is a transistor figure. Its answer is then the
 bp_trim on the transistor curve. Each ring run's code, frequency and seconds are printed to
 stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
 
-One trim for each circuit and corner: pulse, burst and wake at one corner trim the same netlist
-to the same code, so the first bench to trim writes its answer (code, count, the ring figures it
-measured) to build/trim_shared/KEY.json, KEY the SHA-256 of everything the trim reads (header,
-netlist, the bench scripts, rtl/, tb/, model/, the f_ring* it read); a bench that finds the file takes the code
-from it, and prints trim_shared = 1 with ring_runs = 0 (the runs were counted by the bench that
-made it). Benches that start together wait on the file's lock rather than trim twice. A
-mismatch sample has its own header, so its own key.
-
 A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
-RING rises at 1 ns; the period is taken from the 2nd to the 3rd rising edge of RING_OUT. A run
+RING rises at 1 ns; the period is taken from the 1st to the 2nd rising edge of RING_OUT, with
+ngspice's truncation error held 7x tighter (trtol=1); VCTRL comes from an ideal source at the
+DAC's output through its output resistance, both from an operating point of the whole macro at
+the code (dac_source). A run
 whose operating point fell back to a transient one is a failed run (design review F1).
 
 The model (bench model, model/bp_model.sv): every parameter from block simulations of this
@@ -53,12 +48,10 @@ code and at code 52, off the grid (ring_error_pct). Nothing is taken from anothe
 Exit status is non-zero when any simulation, measurement or search fails.
 """
 import argparse
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -198,14 +191,46 @@ def pwl_edges(name, node, r, times, start, vdd, tr=100e-12):
 # ---------------------------------------------------------------- ring runs and the trim
 
 T_RING = 1e-9             # RING rises here; EN is high from DC, so VCTRL has settled in the op
-# one period, from the 2nd to the 3rd rising edge of RING_OUT: the 1st to 4th periods agreed
-# within 0.02 % at every code tried (extracted core, tt, codes 0 to 255; docs/design-notes.md 29)
-RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=3\n.meas tran f_ring_mhz param='1/tper/1e6'"
+# one period, from the 1st to the 2nd rising edge of RING_OUT: the ring is settled from its first
+# period (docs/design-notes.md 83 and 120); with trtol=1 the period is within 0.1 % of a run four
+# times longer with a four times smaller step (design review F12, `make accuracy`)
+RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=1 targ v(ro) val={h} rise=2\n.meas tran f_ring_mhz param='1/tper/1e6'"
+RING_PERIODS = 2.5        # a ring run stops this many guessed periods after RING rises
 
 
 def dac_source(ctx, code):
-    """VCTRL from bp_dac at the code's D bits (the macro's own path)."""
-    return "xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac"
+    """VCTRL as the macro's own DAC holds it at the code's D bits: an ideal source at the DAC's
+    output voltage through its output resistance, both from an operating point of the ring
+    circuit with bp_dac driving VCTRL (EN high, the line static), run once per D in this bench.
+    In a ring run the DAC is static (EN high from DC, the code held), so only its output and
+    output resistance reach the line; its 386 MOS left the transient, which halved a ring run
+    (docs/design-notes.md 120). Mismatch draws follow the order of instances, and the ring
+    circuit holds bp_vcdl, bp_edge and bp_dac in the order of spice/bospulse.spice, so a sample's
+    ring runs see the line and DAC of its whole-circuit decks."""
+    d = code % BAND
+    got = ctx.__dict__.setdefault("dac_op", {})
+    if d not in got:
+        log = ctx.spice(f"ring/dac_d{d:02d}", ring_circuit(ctx, code, f"""xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
+* a test current into VCTRL: the output resistance from VCTRL's rise
+iinj 0 vctrl 0""") + f"""* straight to gmin stepping: plain Newton from zero failed here every time (singular at the
+* DAC string's nodes), and its attempt cost half the run; the operating point is the same
+.option noopiter
+.control
+op
+echo "vctrl_0 $&v(vctrl)"
+alter iinj dc={TAP_TEST_A}
+op
+echo "vctrl_1 $&v(vctrl)"
+.endc""")
+        m0, m1 = re.search(r"vctrl_0 (\S+)", log), re.search(r"vctrl_1 (\S+)", log)
+        if not (m0 and m1):
+            raise BenchError(f"the DAC's operating point at D = {d} printed no VCTRL")
+        v0, v1 = float(m0.group(1)), float(m1.group(1))
+        if not 0 < v0 < ctx.vdd or not v1 > v0:
+            raise BenchError(f"the DAC's operating point at D = {d}: VCTRL {v0} V, {v1} V with {TAP_TEST_A} A in")
+        got[d] = (v0, (v1 - v0) / TAP_TEST_A)
+    v, r = got[d]
+    return f"vdac vdac_s 0 {v:.7g}\nrdac vdac_s vctrl {r:.6g}"
 
 
 def dac_window(ctx):
@@ -250,11 +275,10 @@ def window_source(ctx, code):
     return f"vwin vwin_s 0 {v:.6g}\nrwin vwin_s vctrl {r:.6g}"
 
 
-def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
-    """Ring run of bp_vcdl (taps on bp_edge) at a code, VCTRL from `vctrl` (bp_dac by default):
-    EN high from DC, RING rising at T_RING. meas: the deck's .meas lines (default: the period
-    from the 2nd to the 3rd rise of RING_OUT, and f_ring_mhz)."""
-    meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
+def ring_circuit(ctx, code, vctrl_lines):
+    """bp_vcdl (taps on bp_edge, the top's wire on VCTRL and RING_OUT) at a code, EN high from
+    DC, RING rising at T_RING, TRIG low; vctrl_lines drive VCTRL and stand after bp_edge, where
+    spice/bospulse.spice has bp_dac."""
     return f"""{supplies(ctx)}
 {static_inputs(ctx, code)}
 ven en_s 0 {ctx.vdd}
@@ -263,15 +287,28 @@ vtrig trig_s 0 0
 rtrig trig_s trig 1k
 vring ring_s 0 pwl(0 0 {T_RING:.4g} 0 {T_RING + 1e-10:.4g} {ctx.vdd})
 rring ring_s ring 100
-{vctrl(ctx, code)}
 xvcdl trig en ring vctrl {" ".join(f"cs{i}" for i in range(NBITS - 5))} t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b ro vdd 0 bp_vcdl
 xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
+{vctrl_lines}
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
 * the line is static in the operating point (TRIG low, RING low): every cell output low, the
 * loopback high; without this the operating point needed source stepping
 .nodeset {ctx.line_nodeset()} v(ro)=0
-.save v(ro)
+"""
+
+
+def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
+    """Ring run of ring_circuit at a code, VCTRL from `vctrl` (the DAC's output by default).
+    meas: the deck's .meas lines (default: the period from the 1st to the 2nd rise of
+    RING_OUT, and f_ring_mhz)."""
+    meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
+    return ring_circuit(ctx, code, vctrl(ctx, code)) + f""".save v(ro)
+* truncation error held 7x tighter than ngspice's default: with the default the period was
+* 0.17 % short of a run with a 4x smaller step (design review F12, docs/design-notes.md 120)
+.option trtol=1
+* the operating point straight by gmin stepping, as the DAC's (the same point, 0.6 s sooner)
+.option noopiter
 .tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
 {meas}
 """
@@ -312,8 +349,8 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
 
 
 def ring_mhz(ctx, code, guess_mhz=130.0, vctrl=dac_source):
-    """Transistor ring frequency at a code, from the 2nd to the 3rd rising edge of RING_OUT."""
-    (f,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, 3.5, guess_mhz, None, ["f_ring_mhz"], vctrl)
+    """Transistor ring frequency at a code, from the 1st to the 2nd rising edge of RING_OUT."""
+    (f,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, RING_PERIODS, guess_mhz, None, ["f_ring_mhz"], vctrl)
     PROGRESS.add(code, f, seconds)
     return f
 
@@ -438,44 +475,12 @@ def figures(text):
     return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text)}
 
 
-def trim_key(ctx):
-    """SHA-256 of what the trim reads; comment lines of the header and netlist are left out (they
-    name the bench)."""
-    h = hashlib.sha256()
-    for f in (ctx.header, ctx.netlist):
-        h.update("".join(l for l in f.read_text().splitlines(True) if not l.lstrip().startswith("*")).encode())
-    h.update(ctx.loads().encode() + repr(F_RING_STAR_MHZ).encode())
-    files = [ROOT / "spice/bp_edge.spice", ROOT / "benches/bp_bench.py",
-             ROOT / "benches/trim_search.py", *sorted((ROOT / "rtl").glob("*")), *sorted((ROOT / "tb").glob("*")),
-             *sorted((ROOT / "model").glob("*"))]
-    for f in files:
-        if f.is_file():
-            h.update(f.name.encode() + f.read_bytes())
-    return h.hexdigest()[:24]
-
-
 def trimmed(ctx, measured=None):
-    """Trim at this corner (or take the trim another bench made of the same circuit and corner),
-    print the trim's figures, return the code. measured, when given, receives the ring figures."""
+    """Trim at this corner, print the trim's figures, return the code. Every bench that needs a
+    code trims on its own: no bench reads a file that another wrote. measured, when given,
+    receives the ring figures."""
     measured = {} if measured is None else measured
-    store = ROOT / "build" / "trim_shared"
-    store.mkdir(parents=True, exist_ok=True)
-    key = trim_key(ctx)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        answer = store / f"{key}.json"
-        if answer.exists():
-            got = json.loads(answer.read_text())
-            measured.update({int(c): f for c, f in got["measured"].items()})
-            code, f, count, err = got["code"], got["f_ring_mhz"], got["count"], got["range_err"]
-            print(f"# trim taken from {answer.name}: {got['ring_runs']} ring runs, {got['ring_seconds']:.1f} s in the bench that made it")
-            print("trim_shared = 1")
-        else:
-            code, f, count, err = trim(ctx, measured)
-            answer.write_text(json.dumps({"code": code, "f_ring_mhz": f, "count": count, "range_err": err,
-                                          "measured": measured, "ring_runs": len(PROGRESS.runs),
-                                          "ring_seconds": sum(r[2] for r in PROGRESS.runs)}))
-            print("trim_shared = 0")
+    code, f, count, err = trim(ctx, measured)
     print_trim(code, f, count, err, target_count())
     return code
 
@@ -624,21 +629,37 @@ def bench_fring(ctx):
     raise BenchError("499.2 MHz is not inside the swept codes")
 
 
-def bench_accuracy(ctx, code):
-    """F12, a hand run: the ring at a code and the wavelets of both edges, with the benches' time
-    steps and with steps four times smaller; prints both and the differences."""
+def bench_accuracy(ctx, code, wavelets=True):
+    """F12, a hand run. The ring at a code as the benches run it, against a run four times longer
+    with a four times smaller step whose period is taken late (8th to 9th rise of RING_OUT), so
+    that it shows the step and the settling together; then (wavelets) the wavelets of both
+    edges with the benches' time steps and with steps four times smaller. Prints both and the
+    differences."""
+    f1 = ring_mhz(ctx, code, prior_mhz(code))
+    h = ctx.vdd / 2
+    late = (f".meas tran tfirst trig v(ro) val={h} rise=1 targ v(ro) val={h} rise=2\n"
+            f".meas tran tlate trig v(ro) val={h} rise=8 targ v(ro) val={h} rise=9")
+    ctx.tstep_div = 4
+    (tfirst, tlate), seconds = measured_ring(ctx, f"accuracy/ring{code:03d}", code, 4 * RING_PERIODS, 0.99 * f1, late,
+                                            ["tfirst", "tlate"])
+    ctx.tstep_div = 1
+    f4 = 1e-6 / tlate
+    print(f"# ring at code {code}: {f1:.4f} MHz as the benches run it ({PROGRESS.runs[-1][2]:.1f} s); "
+          f"{f4:.4f} MHz late in a run 4x longer with a 4x smaller step, {1e-6 / tfirst:.4f} MHz from its "
+          f"first period ({seconds:.1f} s)", flush=True)
+    print(f"ring_change_pct = {100 * abs(f4 / f1 - 1):.4f}")
+    if not wavelets:
+        return
     got = []
     for div in (1, 4):
         ctx.tstep_div = div
-        fr = ring_mhz(ctx, code, prior_mhz(code)) if div == 1 else ring_mhz(ctx, code, got[0][0])
         name = f"accuracy/div{div}"
         ctx.spice(name, top_deck(ctx, code, [300e-9, 400e-9], 5e-9, 420e-9))
         w = [wavelet(ctx.dir / name / "port.txt", t, e) for t, e in ((300e-9, "rise"), (400e-9, "fall"))]
-        got.append((fr, w))
-        print(f"# step / {div}: ring {fr:.4f} MHz; f0 {w[0]['f0_mhz']:.2f} / {w[1]['f0_mhz']:.2f} MHz; "
+        got.append(w)
+        print(f"# step / {div}: f0 {w[0]['f0_mhz']:.2f} / {w[1]['f0_mhz']:.2f} MHz; "
               f"vpp {w[0]['vpp_v']:.4f} / {w[1]['vpp_v']:.4f} V", flush=True)
-    (f1, w1), (f4, w4) = got
-    print(f"ring_change_pct = {100 * abs(f4 / f1 - 1):.4f}")
+    w1, w4 = got
     print(f"f0_change_mhz = {max(abs(a['f0_mhz'] - b['f0_mhz']) for a, b in zip(w1, w4)):.3f}")
     print(f"vpp_change_mv = {1000 * max(abs(a['vpp_v'] - b['vpp_v']) for a, b in zip(w1, w4)):.3f}")
 
@@ -932,6 +953,7 @@ def main(argv=None):
     ap.add_argument("--corner", help="hand runs only (signoff gives the corner itself)")
     ap.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
     ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
+    ap.add_argument("--ring-only", action="store_true", help="accuracy: the ring check alone")
     a = ap.parse_args(argv)
     try:
         ctx = Ctx(a.corner, a.seed)
@@ -944,14 +966,23 @@ def main(argv=None):
                     f"{star:.3f}\n# f_ring* in MHz: written by `make fring` (python3 benches/bp_bench.py fring --corner tt),\n"
                     f"# {hsim.core_name()} at tt, estimated wire loads between blocks.\n")
         elif a.bench == "accuracy":
-            bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0])
+            bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0], not a.ring_only)
         else:
             {"pulse": bench_pulse, "burst": bench_burst, "wake": bench_wake, "ring": bench_ring,
              "range": bench_range, "model": bench_model}[a.bench](ctx)
     except (BenchError, OSError, subprocess.TimeoutExpired, KeyError, ValueError) as e:
         print(f"bp_bench: {e}", file=sys.stderr)
         return 1
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
+
+
+def cpu_seconds():
+    """User and system time of this bench and every simulation it ran (tools/bench_cost.py sums
+    it per bench for the README's table)."""
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":

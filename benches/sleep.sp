@@ -3,7 +3,7 @@
 *   spice/bp_trim_logic.spice: the synthesised rtl/bp_trim.sv on the kit's standard cells, its
 *   core on a supply switched by EN): its code, RING and MUTE drive the macro's pins, RING_OUT is
 *   its ring_clk; REFCLK at 32 MHz (1 ns edges, 100 ohm source), rst_n low for the first 50 ns
-*   (power-up), TARGET tied to 491 (f_ring* 122.504 MHz), TRIG held low. The core unpowered,
+*   (power-up), TARGET tied to 491 (f_ring* 122.614 MHz), TRIG held low. The core unpowered,
 *   the always-on part's clock stopped by EN.
 * Case B: the macro alone, code 128: EN high at 5 ns, RING (from a source) at 20 ns, EN falls at
 *   100 ns with RING still high, and EN must stop the ring by itself (design review R7).

@@ -24,7 +24,7 @@
 //   count = f_ring x WIN / f_REFCLK / 2 + 1 (+ 1/4 on average from the ceiling, - f_ring x
 //   t0 / 2, about 0.1 at 130 MHz with t0 = 1.5 ns), within +/- 1/2 count;
 // the stop retiming's count offset is +1 count of the divided clock, and
-//   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (491.0, so 491, at f_ring* = 122.504 MHz).
+//   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (491.5, so 491, at f_ring* = 122.614 MHz).
 //
 // Clocks and resets
 //  * Two supply domains (design review R9: in power-down only the held code may leak). The

@@ -7,9 +7,12 @@
 * Ports: VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 CS2 RING_OUT PORT
 
 .subckt bospulse VDD VSS VREF EN MUTE RING TRIG D0 D1 D2 D3 D4 CS0 CS1 CS2 RING_OUT PORT
-xdac VREF EN D0 D1 D2 D3 D4 vctrl VDD VSS bp_dac
 xvcdl TRIG EN RING vctrl CS0 CS1 CS2 t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b RING_OUT VDD VSS bp_vcdl
 xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 VDD VSS bp_edge
+* bp_dac third: a mismatch sample draws its devices in the order of instances, and the trim's
+* ring runs and their DAC operating points (benches/bp_bench.py ring_circuit) hold bp_vcdl,
+* bp_edge and bp_dac in this order, so the line they trim is the line of the whole circuit
+xdac VREF EN D0 D1 D2 D3 D4 vctrl VDD VSS bp_dac
 xcomb p1b p2 p3b p4 EN MUTE RING outd VDD VSS bp_comb
 xbias outd PORT EN VDD VSS bp_bias
 * WIRE: VCTRL from the DAC along the line (about 200 um)

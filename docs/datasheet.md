@@ -129,9 +129,9 @@ RING_OUT; en is EN.
 
 **Target.** TARGET = round(f_ring* x WIN / f_REFCLK / 2) + 1 with WIN = 256 REFCLK cycles:
 bp_trim counts the ring divided by two, and its stop retiming adds one count. f_ring* is the
-ring frequency at which the typical transistor wavelet centres on 499.2 MHz: 122.504 MHz
+ring frequency at which the typical transistor wavelet centres on 499.2 MHz: 122.614 MHz
 (signoff/fring_mhz.txt; `make fring` at tt on the schematic, docs/fring.md), so at 32 MHz
-**TARGET = round(122.504 x 256 / 32 / 2) + 1 = 491**. One count is 0.2 % of the ring
+**TARGET = round(122.614 x 256 / 32 / 2) + 1 = 491**. One count is 0.2 % of the ring
 frequency (about 1 MHz of f0). With another REFCLK, compute TARGET from this formula. A
 REFCLK x % above its nominal frequency shortens the window, so the trim makes the ring, and
 f0, about x % faster.
@@ -228,7 +228,7 @@ same code. Energy is VDD and VREF power over [edge - 0.5 ns, edge + 9.5 ns] (too
 Test-mode ring at RING_OUT, bp_dac + bp_vcdl on the schematic with taps on bp_edge, at the
 fastest code (0, all bits 0), the middle code (128, CS2 alone) and the slowest code (255, all
 bits 1). CI run of c373d09 (README rows ring_code_lowest, ring_code_middle, ring_code_highest;
-stretch rows, no limit). f_ring* = 122.504 MHz must lie between code 0 and code 255 with
+stretch rows, no limit). f_ring* = 122.614 MHz must lie between code 0 and code 255 with
 margin.
 
 | corner | code 0 (MHz) | code 128 (MHz) | code 255 (MHz) | range 0 / 255 | f_ring* reachable |

@@ -9,27 +9,35 @@ centres on 499.2 MHz. bp_trim counts the ring divided by two over WIN = 256 REFC
 Run: `make fring` (python3 benches/bp_bench.py fring --corner tt), on the schematic at tt with
 estimated wire loads and the project's simulator options (gmin=1e-11; the whole-circuit decks
 with trtol=1): the trim at tt with the f_ring* committed before, then at five codes around the
-code it found (four apart), a ring run of bp_dac + bp_vcdl and a whole-circuit run with one
-rising and one falling TRIG edge (100 ns apart, after 300 ns of idle); f0 of each wavelet is
-measured by meas/pulse.py, and the mean of the two edges is interpolated to 499.2 MHz in log
-ring frequency between the two codes around it. The script wrote signoff/fring_mhz.txt.
+code it found (four apart), a ring run (bp_vcdl with taps on bp_edge, VCTRL from the DAC's
+operating point, the first period of RING_OUT, trtol=1; docs/design-notes.md 120) and a
+whole-circuit run with one rising and one falling TRIG edge (100 ns apart, after 300 ns of
+idle); f0 of each wavelet is measured by meas/pulse.py, and the mean of the two edges is
+interpolated to 499.2 MHz in log ring frequency between the two codes around it. The script
+wrote signoff/fring_mhz.txt.
 
-Run of 2026-12-23 (second) on the circuit with the shunt switches drawn at 16 and 4 times
-their area (docs/design-notes.md 25); the trim with the earlier f_ring* of 124.805 MHz found
-code 46. Schematic at tt with estimated wire loads; `make fring`, 5 min 16 s wall, 12.2
-CPU-minutes.
+Run of 2026-12-24, after the ring runs changed (the first period, trtol=1, the DAC's output
+from an operating point: the ring reads about 0.1 % higher than with the deck before). The
+trim with the earlier f_ring* of 122.504 MHz found code 53. Schematic at tt with estimated wire
+loads; `BP_BENCH_DIR=build/fring python3 benches/bp_bench.py fring --corner tt`, about 6 min
+wall while other runs shared the machine.
 
 | code | ring (MHz) | f0 rising edge (MHz) | f0 falling edge (MHz) | mean (MHz) | Vpp rise / fall (V) |
 |---|---|---|---|---|---|
-| 38 | 127.902 | 517.17 | 517.05 | 517.11 | 0.702 / 0.700 |
-| 42 | 126.542 | 512.79 | 512.43 | 512.61 | 0.702 / 0.701 |
-| 46 | 125.018 | 508.37 | 507.48 | 507.93 | 0.703 / 0.702 |
-| 50 | 123.409 | 502.85 | 501.35 | 502.10 | 0.704 / 0.703 |
-| 54 | 121.852 | 497.99 | 496.20 | 497.10 | 0.705 / 0.703 |
+| 45 | 125.769 | 510.09 | 509.30 | 509.69 | 0.703 / 0.701 |
+| 49 | 123.859 | 503.72 | 502.77 | 503.25 | 0.704 / 0.702 |
+| 53 | 122.432 | 499.42 | 497.79 | 498.61 | 0.704 / 0.703 |
+| 57 | 120.843 | 494.16 | 492.33 | 493.25 | 0.705 / 0.704 |
+| 61 | 119.492 | 489.76 | 487.61 | 488.69 | 0.706 / 0.705 |
 
-Result: f_ring* = 122.504 MHz, TARGET = round(122.504 x 256 / 32 / 2) + 1 = 491 counts. The
-wavelet's f0 is about 4.06 times the ring frequency here, and the two edges' centres are
-within 1.8 MHz of each other over these codes.
+Result: f_ring* = 122.614 MHz, TARGET = round(122.614 x 256 / 32 / 2) + 1 = round(490.46) + 1 =
+491 counts, the same TARGET as before. The wavelet's f0 is about 4.07 times the ring frequency
+here, and the two edges' centres are within 2.2 MHz of each other over these codes.
+
+The run before (2026-12-23, second), with the ring deck of that day (bp_dac in the transient,
+the 2nd to 3rd period, ngspice's default truncation error), on the same circuit: f_ring* =
+122.504 MHz from codes 38 to 54 (code 50: ring 123.409 MHz, mean f0 502.10 MHz; code 54:
+121.852 MHz, 497.10 MHz).
 
 Not done yet: f_ring* on the extracted core (design review F11). The core is drawn
 (layout/bp_vcdl.py) and its extraction is simulated by signoff/bp_vcdl.toml, but the whole
