@@ -539,13 +539,39 @@ def bench_burst(ctx):
     print(f"energy_pj = {e / n * 1e12:.3f}")
 
 
+WAKE_T_EN = 5e-9          # EN rises (the power-down state from the operating point until then)
+WAKE_PERIOD = 10e-9       # TRIG toggles every 10 ns, 1 ns into each window
+WAKE_N = 16               # contiguous windows from EN, to 160 ns: settle_ns up to 150 ns is seen
+                          #   (70 to 100 ns over nine corners in CI); a later one fails the bench
+WAKE_REF = 380e-9         # the reference edges, after EN: the 40-edge deck's edges 38 and 39 (same
+WAKE_M = 2                #   times and polarities, a rise and a fall)
+WAKE_TMAX = 1e-9          # step cap: the quiet stretches step 1 ns; inside a wavelet trtol=1 sets the step
+
+
+def wake_deck(ctx, code):
+    """The wake deck: EN at 5 ns, WAKE_N TRIG edges every 10 ns from 1 ns after it (no edge
+    left out after EN: early_frac sees any wavelet in the hold-off, F10), a quiet stretch, then
+    WAKE_M edges for the settled reference; returns (deck, pulse.py's --wake arguments)."""
+    t_en, period = WAKE_T_EN, WAKE_PERIOD
+    t_ref = t_en + WAKE_REF
+    edges = [t_en + 1e-9 + k * period for k in range(WAKE_N)] + \
+            [t_ref + 1e-9 + j * period for j in range(WAKE_M)]
+    deck, n = re.subn(r"(?m)^(\.tran \S+ \S+)$", lambda m: f"{m.group(1)} 0 {WAKE_TMAX / ctx.tstep_div:.4g}",
+                      top_deck(ctx, code, edges, t_en, t_ref + WAKE_M * period + 1e-9))
+    if n != 1:
+        raise BenchError("the wake deck's .tran line was not found to set its step cap")
+    return deck, ["--wake", t_en, period, WAKE_N, "--ref", t_ref, WAKE_M]
+
+
 def bench_wake(ctx):
+    """Trim, then the wake deck at the code held; prints pulse.py's table and figures and the
+    deck's own seconds (deck_seconds)."""
     code = trimmed(ctx)
-    t_en, period, n = 100e-9, 10e-9, 40
-    edges = [t_en + 1e-9 + k * period for k in range(n)]
-    ctx.spice("wake", top_deck(ctx, code, edges, t_en, t_en + n * period + 1e-9))
-    got = pulse_py([ctx.dir / "wake" / "port.txt", "--wake", t_en, period, n])
-    print(got.strip())
+    deck, args = wake_deck(ctx, code)
+    t0 = time.time()
+    ctx.spice("wake", deck)
+    print(f"deck_seconds = {time.time() - t0:.1f}")
+    print(pulse_py([ctx.dir / "wake" / "port.txt", *args]).strip())
 
 
 def bench_ring(ctx):

@@ -3,12 +3,12 @@
 
     python3 meas/pulse.py FILE [--col K] [--from T0] [--to T1]
     python3 meas/pulse.py FILE [--col K] --burst T_FIRST PERIOD N [--good F0MIN F0MAX VPPMIN VPPMAX BWMIN]
-    python3 meas/pulse.py FILE [--col K] --wake T_EN PERIOD N
+    python3 meas/pulse.py FILE [--col K] --wake T_EN PERIOD N [--ref T_REF M]
 
 FILE is ngspice `wrdata` text: whitespace-separated numbers, one (time, value) column pair
 per saved vector, so k vectors give 2k columns; --col K picks the K-th vector (0 = first).
 Every pair holds the same times (wr_singlescale and wr_vecnames headers are not read).
-Times are in seconds, values in volts; --from/--to/--burst/--wake take seconds.
+Times are in seconds, values in volts; --from/--to/--burst/--wake/--ref take seconds.
 
 One wavelet in a window [T0, T1]:
   - the ngspice points are linearly resampled onto a uniform 1 ps grid;
@@ -43,17 +43,26 @@ measured as above; with --good, a wavelet counts when its polarity is 1 and f0, 
 are inside the limits; f0_worst_mhz is the f0 farthest from the middle of [F0MIN, F0MAX]
 (on a tie, the higher one).
 
-Wake: windows as in burst with T_FIRST = T_EN. The settled reference is the mean Vpp and the
-mean f0 of the last two windows. A window is settled when its Vpp is within 10 % of the
-settled Vpp and its f0 within 25 MHz of the settled f0; a window below 10 % of the settled
-Vpp, or whose spectrum has no -10 dB band, is not settled. settle_ns is the time from T_EN to
-the start of the first window from which every later window is settled. early_frac = the
-largest Vpp of the windows before that one over the settled Vpp (0 when window 0 is settled).
+Wake: the contiguous windows are as in burst with T_FIRST = T_EN (window k is [T_EN + k*PERIOD,
+T_EN + (k+1)*PERIOD), k = 0..N-1). The reference windows are M more windows of the same PERIOD
+from T_REF (window j is [T_REF + j*PERIOD, T_REF + (j+1)*PERIOD), j = 0..M-1, M >= 2), at or
+after the end of the contiguous ones; without --ref they are the last two contiguous windows
+(M = 2, T_REF = T_EN + (N-2)*PERIOD, and N >= 3). The settled reference is the mean Vpp and the
+mean f0 of the last two reference windows. A window is settled when its Vpp is within 10 % of
+the settled Vpp and its f0 within 25 MHz of the settled f0; a window below 10 % of the settled
+Vpp, or whose spectrum has no -10 dB band, is not settled. Every reference window must be
+settled, and so must the last contiguous window. settle_ns is the time from T_EN to the start
+of the first contiguous window from which every later contiguous window is settled.
+early_frac = the largest Vpp of the contiguous windows before that one over the settled Vpp (0
+when window 0 is settled). The table lists the contiguous windows as k = 0..N-1 and the
+reference windows (with --ref) as r0..r(M-1).
 
 Exit code 0 with the figures on stdout; on any failure (missing, empty, truncated or garbled
 file, NaN, wrong column count, column out of range, short or flat window, a spectrum with no
--10 dB band, a wake that never settles) exit code 2, one line on stderr starting "pulse.py:",
-and no figure on stdout.
+-10 dB band; in wake, a reference window that is flat, has no -10 dB band or is not settled,
+a last contiguous window that is not settled, reference windows that start before the
+contiguous ones end) exit code 2, one line on stderr starting "pulse.py:", and no figure on
+stdout.
 """
 import argparse
 import re
@@ -331,49 +340,78 @@ def judge(rows, f0_min, f0_max, vpp_min, vpp_max, bw_min):
             "bw10_min_mhz": min(r["bw10_mhz"] for r in rows)}
 
 
-def wake(t, v, t_en, period, n):
-    """Settling after enable: (rows, settled Vpp, settled f0 in MHz, settle time in ns)."""
-    if n < 3:
-        raise MeasError(f"wake needs N >= 3 windows (got {n})")
+def _wake_row(cut, ref_vpp):
+    """A window's figures for the wake, or a row with no f0 where it holds no wavelet to measure."""
+    x, vpp = cut
+    if vpp >= WAKE_VPP * ref_vpp and vpp >= FLAT_V:
+        try:
+            return _figures(x, vpp)
+        except MeasError:
+            pass
+    return {"f0_mhz": None, "bw10_mhz": None, "vpp_v": vpp, "polarity": 0}
+
+
+def wake(t, v, t_en, period, n, t_ref=None, m=2):
+    """Settling after enable: (rows, reference rows, settled Vpp, settled f0 in MHz, settle time
+    in ns, early fraction). Without t_ref the reference is the last two of the n windows."""
+    own = t_ref is None          # the reference is the last two contiguous windows
+    if own:
+        if n < 3:
+            raise MeasError(f"wake needs N >= 3 windows without --ref (got {n})")
+        t_ref, m = t_en + (n - 2) * period, 2
+    elif m < 2:
+        raise MeasError(f"wake needs M >= 2 reference windows (got {m})")
+    elif n < 1:
+        raise MeasError(f"wake needs N >= 1 contiguous windows (got {n})")
+    elif period > 0 and t_ref < t_en + n * period - T_TOL:
+        raise MeasError(f"the reference windows start at {t_ref:.4g} s, before the {n} contiguous "
+                        f"windows end at {t_en + n * period:.4g} s")
     wins = _windows(t, t_en, period, n)
+    refs = _windows(t, t_ref, period, m)
     cuts = []
     for k, (a, b) in enumerate(wins):
         try:
             cuts.append(_cut(t, v, a, b, closed=False))
         except MeasError as exc:
             raise MeasError(f"window {k}: {exc}")
-    rows = [None] * n
-    for k in (n - 2, n - 1):
-        x, vpp = cuts[k]
-        if vpp < FLAT_V:
-            raise MeasError(f"window {k}, a reference: flat (Vpp {vpp:.3g} V), nothing settled to")
+    ref_cuts = cuts[n - 2:] if own else []
+    for j, (a, b) in enumerate(refs if not own else ()):
         try:
-            rows[k] = _figures(x, vpp)
+            ref_cuts.append(_cut(t, v, a, b, closed=False))
         except MeasError as exc:
-            raise MeasError(f"window {k}, a reference: {exc}")
-    ref_vpp = (rows[-1]["vpp_v"] + rows[-2]["vpp_v"]) / 2
-    ref_f0 = (rows[-1]["f0_mhz"] + rows[-2]["f0_mhz"]) / 2
-    for k in range(n - 2):
-        x, vpp = cuts[k]
-        if vpp >= WAKE_VPP * ref_vpp and vpp >= FLAT_V:
-            try:
-                rows[k] = _figures(x, vpp)
-            except MeasError:
-                pass
-        if rows[k] is None:
-            rows[k] = {"f0_mhz": None, "bw10_mhz": None, "vpp_v": vpp, "polarity": 0}
-    for r in rows:
+            raise MeasError(f"reference window {j}: {exc}")
+    name = (lambda j: f"window {n - 2 + j}, a reference") if own else (lambda j: f"reference window {j}")
+    last = {}
+    for j in (m - 2, m - 1):
+        x, vpp = ref_cuts[j]
+        if vpp < FLAT_V:
+            raise MeasError(f"{name(j)}: flat (Vpp {vpp:.3g} V), nothing settled to")
+        try:
+            last[j] = _figures(x, vpp)
+        except MeasError as exc:
+            raise MeasError(f"{name(j)}: {exc}")
+    ref_vpp = (last[m - 1]["vpp_v"] + last[m - 2]["vpp_v"]) / 2
+    ref_f0 = (last[m - 1]["f0_mhz"] + last[m - 2]["f0_mhz"]) / 2
+    ref_rows = [last[j] if j in last else _wake_row(c, ref_vpp) for j, c in enumerate(ref_cuts)]
+    rows = [_wake_row(c, ref_vpp) for c in cuts[:n - 2]] + ref_rows if own else \
+        [_wake_row(c, ref_vpp) for c in cuts]
+    for r in rows + ([] if own else ref_rows):
         r["settled"] = (r["f0_mhz"] is not None
                         and abs(r["vpp_v"] - ref_vpp) <= WAKE_VPP * ref_vpp
                         and abs(r["f0_mhz"] - ref_f0) <= WAKE_F0 / 1e6)
+    for j, r in enumerate(ref_rows):
+        if not r["settled"]:
+            raise MeasError(f"{name(j)} is not within 10 % and 25 MHz of the last two reference "
+                            f"windows' mean: never settles")
     if not rows[-1]["settled"]:
-        raise MeasError(f"the last window is not within 10 % and 25 MHz of the last two windows' mean: "
-                        f"never settles")
+        raise MeasError(f"the last contiguous window ({n - 1}, {(wins[-1][0] - t_en) * 1e9:.1f} ns after "
+                        f"T_EN) is not within 10 % and 25 MHz of the reference: not settled "
+                        f"within the contiguous windows")
     k = n - 1
     while k > 0 and rows[k - 1]["settled"]:
         k -= 1
     early = max((rows[j]["vpp_v"] for j in range(k)), default=0.0) / ref_vpp
-    return rows, ref_vpp, ref_f0, (wins[k][0] - t_en) * 1e9, early
+    return rows, ([] if own else ref_rows), ref_vpp, ref_f0, (wins[k][0] - t_en) * 1e9, early
 
 
 # ----------------------------------------------------------------------------------------
@@ -410,6 +448,8 @@ def _args(argv):
     p.add_argument("--good", nargs=5, type=float, metavar=("F0MIN", "F0MAX", "VPPMIN", "VPPMAX", "BWMIN"),
                    help="limits for the burst's count: MHz, MHz, V, V, MHz")
     p.add_argument("--wake", nargs=3, metavar=("T_EN", "PERIOD", "N"))
+    p.add_argument("--ref", nargs=2, metavar=("T_REF", "M"),
+                   help="wake: M reference windows of PERIOD from T_REF (default: the last two of the N)")
     # argparse takes '-5e-09' for an option (its negative-number test knows no exponent):
     # a leading space keeps such a number a value, and float() ignores the space.
     argv = [" " + s if s[:1] == "-" and _is_float(s) else s for s in argv]
@@ -421,12 +461,19 @@ def _args(argv):
                 setattr(a, name, (float(val[0]), float(val[1]), int(val[2])))
             except ValueError:
                 raise MeasError(f"--{name} takes two times in seconds and a count, got {' '.join(val)}")
+    if a.ref is not None:
+        try:
+            a.ref = (float(a.ref[0]), int(a.ref[1]))
+        except ValueError:
+            raise MeasError(f"--ref takes a time in seconds and a count, got {' '.join(a.ref)}")
+        if not a.wake:
+            raise MeasError("--ref applies to --wake only")
     if a.burst and a.wake:
         raise MeasError("--burst and --wake exclude each other")
     if (a.burst or a.wake) and (a.t0 is not None or a.t1 is not None):
         raise MeasError("--from/--to do not combine with --burst or --wake (their windows are given)")
     nums = [x for x in (a.t0, a.t1) if x is not None] + list(a.good or ()) + \
-        [x for w in (a.burst, a.wake) if w for x in w]
+        [x for w in (a.burst, a.wake, a.ref) if w for x in w]
     if not all(np.isfinite(nums)):
         raise MeasError("times and limits must be finite numbers")
     if a.good and not a.burst:
@@ -450,9 +497,10 @@ def run(argv):
                 f"vpp_max_v = {max(r['vpp_v'] for r in rows):.4f}",
                 f"bw10_min_mhz = {min(r['bw10_mhz'] for r in rows):.1f}"]
     elif a.wake:
-        rows, ref_vpp, ref_f0, settle, early = wake(t, v, *a.wake)
+        rows, ref_rows, ref_vpp, ref_f0, settle, early = wake(t, v, *a.wake, *(a.ref or ()))
         out.append("# k f0_mhz bw10_mhz vpp_v polarity settled")
         out += [f"{_row(k, r)} {int(r['settled'])}" for k, r in enumerate(rows)]
+        out += [f"{_row(f'r{j}', r)} {int(r['settled'])}" for j, r in enumerate(ref_rows)]
         out += [f"settled_vpp_v = {ref_vpp:.4f}", f"settled_f0_mhz = {ref_f0:.2f}",
                 f"settle_ns = {settle:.1f}", f"early_frac = {early:.4f}"]
     else:

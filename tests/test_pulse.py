@@ -474,6 +474,102 @@ def test_wake_never_settles(tmp_path):
     assert_fails(res, "never settles")
 
 
+# Wake with reference windows of their own (--ref): N contiguous windows from T_EN, a stretch
+# that is not measured, then M windows from T_REF; the reference is the last two of those.
+
+def wake_ref_file(tmp_path, seq, gap, refs, name="wake_ref.dat"):
+    """seq, then gap (windows not measured), then refs, in consecutive windows from T_EN;
+    returns the file and T_REF."""
+    return wake_file(tmp_path, seq + gap + refs, name), T_EN + (len(seq) + len(gap)) * PERIOD
+
+
+def ref_cli(tmp_path, seq, gap, refs, m=None):
+    path, t_ref = wake_ref_file(tmp_path, seq, gap, refs)
+    return cli(path, "--wake", T_EN, PERIOD, len(seq), "--ref", t_ref, len(refs) if m is None else m)
+
+
+@pytest.mark.parametrize("seq, settle", [
+    ([None, TINY, FULL, FAST, LOW, NEAR] + [FULL] * 4, 50.0),   # as test_wake: last miss is Vpp
+    ([None, TINY, FULL, LOW, FAST, NEAR] + [FULL] * 4, 50.0),   # ... and f0
+    ([FULL] * 3 + [None] + [FULL] * 6, 40.0),
+    ([FULL] * 4 + ["bump"] + [FULL] * 5, 50.0),
+    ([FULL] * 8, 0.0),
+    ([None, None, NEAR, FULL], 20.0),
+    ([FULL], 0.0),                                               # one contiguous window
+])
+def test_wake_ref(tmp_path, seq, settle):
+    res = ref_cli(tmp_path, seq, [None] * 5, [FULL] * 3)
+    got = ok(res)
+    assert got["settle_ns"] == settle
+    assert got["settled_vpp_v"] == pytest.approx(0.70, abs=2e-4)
+    assert [r[0] for r in rows(res.stdout)] == [str(k) for k in range(len(seq))]
+    refs = [line.split() for line in res.stdout.splitlines() if line[:1] == "r"]
+    assert [r[0] for r in refs] == ["r0", "r1", "r2"] and all(r[-1] == "1" for r in refs)
+
+
+def test_wake_ref_same_as_contiguous(tmp_path):
+    """The same waveform gives the same figures whether its last windows are named as the
+    reference or measured as contiguous windows."""
+    seq = [None, TINY, FULL, FAST, LOW, NEAR] + [FULL] * 4
+    whole = ok(cli(wake_file(tmp_path, seq + [FULL] * 3, "a.dat"), "--wake", T_EN, PERIOD, len(seq) + 3))
+    apart = ok(ref_cli(tmp_path, seq, [], [FULL] * 3))
+    assert apart == whole
+
+
+def test_wake_ref_gap_not_measured(tmp_path):
+    """Whatever the stretch between the contiguous and the reference windows holds, it is not measured."""
+    seq = [None, TINY, NEAR] + [FULL] * 5
+    quiet = ok(ref_cli(tmp_path, seq, [None] * 4, [FULL] * 3))
+    busy = ok(ref_cli(tmp_path, seq, [FAST, "bump", LOW, (0.3, 0.88e-9)], [FULL] * 3))
+    assert quiet == busy
+    assert busy["settle_ns"] == 20.0 and busy["early_frac"] == pytest.approx(0.05, abs=2e-3)
+
+
+@pytest.mark.parametrize("seq, early", [
+    ([None, (0.3, 0.88e-9), (0.1, 0.88e-9)] + [FULL] * 5, 0.3),
+    ([None, TINY, FULL, FAST, LOW, NEAR] + [FULL] * 4, 1.0),
+    ([FULL] * 4, 0.0),
+])
+def test_wake_ref_early(tmp_path, seq, early):
+    got = ok(ref_cli(tmp_path, seq, [None] * 3, [FULL] * 2))
+    assert got["early_frac"] == pytest.approx(early, abs=2e-3)
+
+
+def test_wake_ref_is_the_last_two(tmp_path):
+    """The reference is the mean of the last two reference windows, not of all M: a first
+    reference window 7 % low (within 10 %) does not move it."""
+    got = ok(ref_cli(tmp_path, [FULL] * 4, [None] * 2, [NEAR, FULL, FULL]))
+    assert got["settled_vpp_v"] == pytest.approx(0.70, abs=2e-4)
+
+
+@pytest.mark.parametrize("seq, gap, refs, m, words", [
+    ([FULL] * 5 + [LOW], [None] * 2, [FULL] * 3, None, "not settled within the contiguous windows"),
+    ([FULL] * 6, [None] * 2, [FAST] * 3, None, "not settled within the contiguous windows"),
+    ([FULL] * 6, [None] * 2, [LOW, FULL, FULL], None, "reference window 0 is not within"),
+    ([FULL] * 6, [None] * 2, [FULL, (0.7, 0.88e-9)], None, "never settles"),
+    ([FULL] * 6, [None] * 2, [FULL, None, FULL], None, "reference window 1: flat"),
+    ([FULL] * 6, [None] * 2, [FULL, "bump"], None, "reference window 1: the energy spectrum peaks at DC"),
+    ([FULL] * 6, [None] * 2, [FULL] * 3, 1, "M >= 2"),
+    ([FULL] * 6, [None] * 2, [FULL] * 3, 5, "reach outside the data"),
+])
+def test_wake_ref_fails(tmp_path, seq, gap, refs, m, words):
+    assert_fails(ref_cli(tmp_path, seq, gap, refs, m), words)
+
+
+@pytest.mark.parametrize("extra, words", [
+    (lambda path: [path, "--wake", T_EN, PERIOD, 6, "--ref", T_EN + 5 * PERIOD, 3], "before the 6 contiguous windows end"),
+    (lambda path: [path, "--wake", T_EN, PERIOD, 0, "--ref", T_EN + 8 * PERIOD, 3], "N >= 1"),
+    (lambda path: [path, "--burst", T_EN, PERIOD, 6, "--ref", T_EN + 8 * PERIOD, 3], "--ref applies to --wake only"),
+    (lambda path: [path, "--ref", T_EN + 8 * PERIOD, 3], "--ref applies to --wake only"),
+    (lambda path: [path, "--wake", T_EN, PERIOD, 6, "--ref", T_EN + 8 * PERIOD, "x"], "--ref takes a time"),
+    (lambda path: [path, "--wake", T_EN, PERIOD, 6, "--ref", "nan", 3], "finite"),
+    (lambda path: [path, "--wake", T_EN, PERIOD, 6, "--ref", T_EN + 8 * PERIOD], "expected 2 arguments"),
+])
+def test_wake_ref_bad_arguments(tmp_path, extra, words):
+    path, _ = wake_ref_file(tmp_path, [FULL] * 6, [None] * 2, [FULL] * 3)
+    assert_fails(cli(*extra(path)), words)
+
+
 # ---------------------------------------------------------------------------- bad inputs
 
 def assert_fails(res, words=""):
