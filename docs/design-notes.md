@@ -96,6 +96,64 @@ are from the schematic (no layout yet), at tt unless a corner is named.
     RING rises, not 5.5: a schematic ring run at tt went from 29 to 50 s to 15 to 22 s
     (`python3 benches/bp_bench.py trim --corner tt`, 2026-12-23).
 
+110. **The first short wake deck took 325 s, not 240.** The wake deck cut to what its figure
+    needs (EN at 5 ns, 21 TRIG edges every 10 ns to 210 ns after EN, a quiet stretch, then 3
+    edges at the 40-edge deck's edges 37 to 39; `.tran 0.1n 406n 0 1n`) ran 325 s at tt, code
+    52 (its `wake_deck` run as `python3 tools/wake_decks.py tt 52` runs it, 2026-12-24,
+    schematic, on a shared machine): 6456 time points at about 50 ms each. Cause: the cost is
+    in the windows, not in the quiet stretch: a window in the hold-off took about 185 points, a
+    window with a wavelet about 306 (trtol=1 inside the wavelet), the 160 ns quiet stretch 160
+    points at the 1 ns cap. Fix: 16 contiguous windows (to 160 ns after EN; settle_ns was 70 to
+    100 ns at nine corners in CI and docs/crossings.md) and 2 reference windows: 4679 points,
+    199 s. A wake that settles later than 150 ns now fails the bench (pulse.py: not settled
+    within the contiguous windows), also where it would meet the 200 ns row: a failed run,
+    never a pass.
+
+## Wake bench, short deck (benches/bp_bench.py wake, tools/wake_decks.py)
+
+The wake deck up to 9f39509 simulated 500 ns: EN at 100 ns, then 40 TRIG edges every 10 ns,
+all at `.tran 0.1n` (a 0.1 ns step cap everywhere); pulse.py took the settled reference from
+its last two windows. The deck now simulates what settle_ns and early_frac need:
+
+- 0 to 5 ns power-down from the operating point; EN rises at 5 ns.
+- 16 TRIG edges every 10 ns from 6 ns (1 ns into each window [5 + 10k, 15 + 10k) ns, k = 0 to
+  15, rising first): no edge after EN is left out, so a wavelet in the hold-off shows in
+  early_frac (design review F10), and settle_ns is seen up to 150 ns.
+- 165 to 385 ns quiet, TRIG low.
+- Reference: a rising edge at 386 ns and a falling one at 396 ns (EN + 381 and 391 ns, the
+  40-edge deck's edges 38 and 39), windows [385, 395) and [395, 405) ns; stop at 406 ns.
+- `.tran 0.1n 406n 0 1n` with `.option trtol=1` as every whole-circuit deck (note 81): the
+  quiet stretches step at up to 1 ns, inside a wavelet the truncation error sets the step;
+  measured by `pulse.py port.txt --wake 5e-9 1e-8 16 --ref 3.85e-7 2`.
+
+Old against new at tt, code 52 (the code the trim finds at tt), schematic, 2026-12-24, one
+thread a run on a machine shared with other runs (load 2.5 to 6 on 8 cores):
+
+| | 40-edge deck | short deck |
+|---|---|---|
+| command | `python3 tools/wake_decks.py tt 52 --long` | `python3 tools/wake_decks.py tt 52` |
+| settle_ns | 90.0 | 90.0 |
+| early_frac | 0.0229 | 0.0229 |
+| settled Vpp | 0.7040 V | 0.7035 V |
+| settled f0 | 499.53 MHz | 499.63 MHz |
+| time points | 13814 | 4679 |
+| deck seconds | 571.3 | 199.1 (225.8 run again) |
+
+Windows 0 to 15 agree within 0.05 MHz in f0, 0.2 MHz in bw10 and 0.1 mV in Vpp; windows 0 to
+8 put out nothing but the 16.1 mV step of the bias divider at EN (window 0) in both. The
+reference edges after 220 ns of quiet centre 0.15 and 0.04 MHz above the same edges in the
+40-edge train and are 0.7 and 0.4 mV smaller, so the reference moved by 0.10 MHz and 0.5 mV.
+The 40-edge deck spent 1007 time points in the 100 ns before EN (the 0.1 ns cap), about 231
+in a window of the hold-off and 345 in a window with a wavelet (45 of them in its last 4 ns).
+The tt run of the 40-edge deck was made with the code now in tools/wake_decks.py (a scratch
+copy of it); the short deck's figures above were made again by the tool itself, the same to
+the last digit.
+
+The bench under signoff at tt (`signoff sim signoff/bospulse.toml wake --corner tt`,
+2026-12-24): 442 s wall, of which the trim's 8 ring runs 220.6 s and the wake deck 196.3 s;
+code 52, settle_ns 90, early_frac 0.0229, settled Vpp 0.7035 V and f0 499.63 MHz: rows
+wake_time and wake_quiet met on the schematic.
+
 ## Trim logic (rtl/bp_trim.sv, tb/)
 
 13. **A reset race at time 0 in the bench.** Reset asserted at t = 0 before the flops' processes
