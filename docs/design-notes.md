@@ -154,6 +154,15 @@ The bench under signoff at tt (`signoff sim signoff/bospulse.toml wake --corner 
 code 52, settle_ns 90, early_frac 0.0229, settled Vpp 0.7035 V and f0 499.63 MHz: rows
 wake_time and wake_quiet met on the schematic.
 
+At ss_hot, by hand (`BP_BENCH_DIR=build/hand/wake_ss_hot python3 benches/bp_bench.py wake
+--corner ss_hot`, 2026-12-24, schematic, load 4 to 6 on 8 cores): 606 s wall, of which 9 ring
+runs 366.3 s and the deck 206.9 s; the trim ends at code 0 with range_err = 1 (the line's
+fastest code, 82.87 MHz, is below f_ring* there, as in CI); settle_ns 100, early_frac 0.0227,
+settled Vpp 0.6028 V and f0 345.43 MHz. The 40-edge deck at the same code (`python3
+tools/wake_decks.py ss_hot 0 --long`, 523.4 s) gave settle_ns 100, early_frac 0.0226, 0.6030 V
+and 345.36 MHz; windows 10 to 15 agree within 0.15 MHz in f0 and 0.1 mV in Vpp (bw10 of window
+10, the first wavelet after the hold-off, within 0.9 MHz).
+
 ## Trim logic (rtl/bp_trim.sv, tb/)
 
 13. **A reset race at time 0 in the bench.** Reset asserted at t = 0 before the flops' processes
