@@ -4,7 +4,8 @@
     python3 benches/bp_bench.py trim     # the trim alone: prints code, count, f_ring_mhz
     python3 benches/bp_bench.py pulse    # trim, long idle, one rising and one falling TRIG edge
     python3 benches/bp_bench.py burst    # trim, 8 TRIG edges at 100 MHz (4 rising, 4 falling)
-    python3 benches/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns
+    python3 benches/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns to 220 ns,
+                                         # two reference edges at 380 ns
     python3 benches/bp_bench.py ring     # ring at codes 0, 128, 255 and both sides of every band
                                          # boundary; start-up at 255
     python3 benches/bp_bench.py range    # the core alone: ring at the window's ends, target margin
@@ -440,7 +441,16 @@ def print_trim(code, f, count, err, target):
 
 # ---------------------------------------------------------------- the whole circuit
 
+# Step cap of the whole-circuit decks: quiet stretches (the long idle before a pulse, the wake's
+# gap) step at up to 1 ns; inside a wavelet trtol=1 sets the step (design review F12,
+# docs/design-notes.md 110 and 121)
+TOP_TMAX = 1e-9
+
+
 def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
+    """The whole circuit (spice/bospulse.spice) at a code: EN rising at t_en, TRIG toggling at
+    trig_times, PORT on 50 ohm and the pad."""
+    tran = f".tran {0.1e-9 / ctx.tstep_div:.4g} {t_stop:.4g} 0 {TOP_TMAX / ctx.tstep_div:.4g}"
     lines = [f".include {ROOT / 'spice/bospulse.spice'}", supplies(ctx), static_inputs(ctx, code),
              pwl_edges("en", "en", "1k", [t_en], 0.0, ctx.vdd),
              "vmute mute_s 0 0\nrmute mute_s mute 1k\nvring ring_s 0 0\nrring ring_s ring 1k",
@@ -456,7 +466,7 @@ def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
              "* truncation error held 7x tighter than ngspice's default: inside the wavelet the",
              "* default steps moved f0 by about 1 MHz (design review F12; `make accuracy`)",
              ".option trtol=1",
-             f".tran {0.1e-9 / ctx.tstep_div:.4g} {t_stop:.4g}",
+             tran,
              ".control\nrun\nwrdata port.txt v(port)"]
     if save_supply:
         lines.append("wrdata supply.txt i(vdd) i(vref)")
@@ -546,11 +556,11 @@ def bench_burst(ctx):
 
 WAKE_T_EN = 5e-9          # EN rises (the power-down state from the operating point until then)
 WAKE_PERIOD = 10e-9       # TRIG toggles every 10 ns, 1 ns into each window
-WAKE_N = 16               # contiguous windows from EN, to 160 ns: settle_ns up to 150 ns is seen
-                          #   (70 to 100 ns over nine corners in CI); a later one fails the bench
+WAKE_N = 22               # contiguous windows from EN, to 220 ns (even: TRIG ends low, so the
+                          #   reference is a rise and a fall): settle_ns up to the 200 ns limit
+                          #   is seen (70 to 100 ns at the five corners in CI); a later one fails the bench
 WAKE_REF = 380e-9         # the reference edges, after EN: the 40-edge deck's edges 38 and 39 (same
 WAKE_M = 2                #   times and polarities, a rise and a fall)
-WAKE_TMAX = 1e-9          # step cap: the quiet stretches step 1 ns; inside a wavelet trtol=1 sets the step
 
 
 def wake_deck(ctx, code):
@@ -561,10 +571,7 @@ def wake_deck(ctx, code):
     t_ref = t_en + WAKE_REF
     edges = [t_en + 1e-9 + k * period for k in range(WAKE_N)] + \
             [t_ref + 1e-9 + j * period for j in range(WAKE_M)]
-    deck, n = re.subn(r"(?m)^(\.tran \S+ \S+)$", lambda m: f"{m.group(1)} 0 {WAKE_TMAX / ctx.tstep_div:.4g}",
-                      top_deck(ctx, code, edges, t_en, t_ref + WAKE_M * period + 1e-9))
-    if n != 1:
-        raise BenchError("the wake deck's .tran line was not found to set its step cap")
+    deck = top_deck(ctx, code, edges, t_en, t_ref + WAKE_M * period + 1e-9)
     return deck, ["--wake", t_en, period, WAKE_N, "--ref", t_ref, WAKE_M]
 
 

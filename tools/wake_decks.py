@@ -4,7 +4,7 @@
 
     python3 tools/wake_decks.py CORNER CODE [--long] [--dir RUNDIR]
 
-Default: benches/bp_bench.py's wake_deck (EN at 5 ns, 16 TRIG edges every 10 ns, a quiet
+Default: benches/bp_bench.py's wake_deck (EN at 5 ns, 22 TRIG edges every 10 ns, a quiet
 stretch stepped at up to 1 ns, the reference edges 381 and 391 ns after EN).
 --long: the wake deck of benches/bp_bench.py up to 9f39509 (EN at 100 ns, 40 TRIG edges every
 10 ns from 1 ns after it, `.tran 0.1n` to 1 ns past the last window; the reference is the last
@@ -24,6 +24,7 @@ import bp_bench as bb  # noqa: E402
 
 
 def long_deck(ctx, code):
+    bb.TOP_TMAX = 0.1e-9      # that deck's step cap: its print step, 0.1 ns everywhere
     t_en, period, n = 100e-9, 10e-9, 40
     edges = [t_en + 1e-9 + k * period for k in range(n)]
     return bb.top_deck(ctx, code, edges, t_en, t_en + n * period + 1e-9), ["--wake", t_en, period, n]

@@ -629,3 +629,54 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     ahead of the deck, and ngspice keeps the last one, so hand runs of those decks were at
     1.2 V at every corner (signoff appends its .param after the deck, so CI's were right).
     Fix: the decks set neither; docs/crossings.md marks the rows that were run so.
+
+## Benches, third cut: every bench trims alone (benches/bp_bench.py)
+
+120. **Ring runs: 0.17 % slow against a finer step, and the static DAC in every time point.**
+    Hand runs at tt, code 84, schematic, 2026-12-24 (build/exp, 3 to 5 runs sharing the
+    machine, so seconds are rough). The ring deck as it was (bp_dac in the transient, the 2nd
+    to 3rd rise of RING_OUT, 3.5 guessed periods, ngspice's default truncation error, `.tran
+    0.05n`) gave 106.213 MHz in 21 s; the same deck 4x longer with a 4x smaller step 106.395
+    MHz (188 s): 0.171 % apart, against design review F12's 0.1 %. `.option acct`: 15.4 of the
+    18.2 s of analysis were device evaluation (Transient load time), and 386 of the deck's about
+    1030 MOS are bp_dac's, static while the ring runs (EN high from DC, the code held). Tried:
+    the 1st to 2nd rise over 2.5 periods, 106.209 MHz (17 s, same error); trtol=1 with bp_dac in
+    the deck, 106.339 MHz (49 s for 3.5 periods); trtol=2 with the DAC as a source, 106.288 MHz
+    (0.100 %, no margin). The output resistance of the DAC only filters the line's kickback:
+    with VCTRL from an ideal source through 1 ohm, 3, 6.2 and 12 kOhm the ring read 106.352,
+    106.341, 106.329 and 106.344 MHz (within 0.02 %, the runs' own scatter). Fix: a ring run
+    takes VCTRL from an ideal source at the DAC's output through its output resistance, both
+    from an operating point of bp_vcdl, bp_edge and bp_dac at the code (once per D in a bench,
+    `.option noopiter`: plain Newton failed there every time, singular at the DAC string's
+    nodes, and its attempt took half of the 10.6 s), the period from the 1st to the 2nd rise
+    over 2.5 periods, trtol=1. Kept deck at tt, code 84: 106.329 MHz in 13.6 to 19 s plus about
+    5 s of DAC operating point for each new D; against a run 4x longer with a 4x smaller step,
+    read late (8th to 9th rise): 106.3997 MHz, 0.0665 % (`python3 benches/bp_bench.py accuracy
+    --corner tt --code 84 --ring-only`, 2026-12-24); at ss_cold, code 255 (the slowest ring of
+    all): 31.0273 against 31.0333 MHz, 0.0195 %, and the long run's first period read the same
+    31.0333 MHz as its 8th (`... accuracy --corner ss_cold --code 255 --ring-only`; 54.6 s
+    against 518 s). Mismatch: draws follow the order of instances, so spice/bospulse.spice now
+    holds bp_vcdl, bp_edge, bp_dac, bp_comb, bp_bias and the ring circuit the first three in
+    that order; the ring run against the whole macro ringing (RING high, the same code) read
+    0.99922, 0.99947 and 0.99929 of the macro's ring at nominal and seeds 1 and 2, while seed
+    2 moved the macro's ring by +1.2 % (hand runs at tt, code 84): a sample's ring runs see the
+    line of its whole-circuit decks. With the new ring readings f_ring* was found again:
+    122.614 MHz, TARGET 491 as before (docs/fring.md).
+121. **The pulse deck spent most of its time in the idle before the edges.** Under signoff, the
+    pulse bench at tt (`signoff sim signoff/bospulse.toml pulse --corner tt`, 2026-12-24, nine
+    runs at once with its eight mismatch samples) took 268 s for the whole-circuit run (620 ns,
+    EN at 5 ns, edges at 500 and 600 ns) against 28 to 31 s for each ring run: `.tran 0.1n`
+    caps the step at 0.1 ns through the 495 ns of idle. Fix: the whole-circuit decks cap the
+    step at 1 ns (TOP_TMAX, as the wake deck, note 110); inside a wavelet trtol=1 sets the step.
+    tt, code 53 (`build/exp/pulse53.py`, hand runs 2026-12-24): with the 0.1 ns cap f0 499.42 /
+    497.79 MHz, Vpp 0.7044 / 0.7032 V, bw10 582.7 / 578.9 MHz, 161.9 s; with 1 ns 499.42 /
+    497.78 MHz, 0.7044 / 0.7032 V, 582.6 / 578.9 MHz, 60.2 s; with 0.25 ns (a 4x smaller step
+    than kept) 499.42 / 497.78 MHz, 0.7044 / 0.7032 V, 100.2 s. Net area and the mask margin
+    moved by at most 0.0004 and 0.01 dB.
+122. **A short wake deck that could not see a wake of 150 to 200 ns.** With 16 contiguous
+    windows (note 110) a wake settling after 150 ns made the bench fail although the row allows
+    200 ns. Fix: 22 contiguous windows, to 220 ns after EN (an even count, so TRIG ends low and
+    the reference stays a rise and a fall at the 40-edge deck's edges 38 and 39). tt, code 53
+    (`python3 tools/wake_decks.py tt 53`, 2026-12-24, machine shared): settle_ns 90.0,
+    early_frac 0.0229, settled Vpp 0.7037 V, f0 498.56 MHz; 360 s for the deck at a load of 3
+    to 5 on 8 cores.
