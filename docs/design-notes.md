@@ -113,18 +113,19 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 
 The wake deck up to 9f39509 simulated 500 ns: EN at 100 ns, then 40 TRIG edges every 10 ns,
 all at `.tran 0.1n` (a 0.1 ns step cap everywhere); pulse.py took the settled reference from
-its last two windows. The deck now simulates what settle_ns and early_frac need:
+its last two windows. The deck now simulates what settle_ns and early_frac need (as below,
+with 22 contiguous windows since note 122; the runs in this section had 16):
 
 - 0 to 5 ns power-down from the operating point; EN rises at 5 ns.
-- 16 TRIG edges every 10 ns from 6 ns (1 ns into each window [5 + 10k, 15 + 10k) ns, k = 0 to
-  15, rising first): no edge after EN is left out, so a wavelet in the hold-off shows in
-  early_frac (design review F10), and settle_ns is seen up to 150 ns.
-- 165 to 385 ns quiet, TRIG low.
+- 22 TRIG edges every 10 ns from 6 ns (1 ns into each window [5 + 10k, 15 + 10k) ns, k = 0 to
+  21, rising first): no edge after EN is left out, so a wavelet in the hold-off shows in
+  early_frac (design review F10), and settle_ns is seen up to the row's 200 ns.
+- 225 to 385 ns quiet, TRIG low.
 - Reference: a rising edge at 386 ns and a falling one at 396 ns (EN + 381 and 391 ns, the
   40-edge deck's edges 38 and 39), windows [385, 395) and [395, 405) ns; stop at 406 ns.
 - `.tran 0.1n 406n 0 1n` with `.option trtol=1` as every whole-circuit deck (note 81): the
   quiet stretches step at up to 1 ns, inside a wavelet the truncation error sets the step;
-  measured by `pulse.py port.txt --wake 5e-9 1e-8 16 --ref 3.85e-7 2`.
+  measured by `pulse.py port.txt --wake 5e-9 1e-8 22 --ref 3.85e-7 2`.
 
 Old against new at tt, code 52 (the code the trim finds at tt), schematic, 2026-12-24, one
 thread a run on a machine shared with other runs (load 2.5 to 6 on 8 cores):
