@@ -46,3 +46,6 @@ echo "route_violations = $viol"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "flow_seconds = $(( $(date +%s) - T0 ))"
+# user and system time of this script and every tool it waited for (tools/bench_cost.py)
+times > "$WORK/times.txt"
+echo "cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f", 60 * (u[1] + s[1]) + u[2] + s[2] }' "$WORK/times.txt")"
