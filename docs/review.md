@@ -50,5 +50,5 @@ drawn larger (docs/design-notes.md 25).
 | F9 | ring_clk timed at 250 MHz, below the real ring | bp_trim divides ring_clk by two in its first flop (a kit flop, u_rdiv) and counts the half; flow/bp_trim.sdc times ring_clk at 842 MHz (765 MHz at code 0, ff_cold, schematic, plus 10 %) and the counter at half | bench `flow`: setup and hold slack at slow and fast corners with 5 % derate | 0 route violations, setup slack 0.361 ns, hold slack 0.121 ns (by hand, `bash flow/run_flow.sh`) | CI run; `bash flow/run_flow.sh` |
 | F10 | a wavelet 1 ns after EN, before VCTRL settles | EN hold-off (rppd 50 kOhm into 2.2 pF cap_cmim, emptied while EN is low) and a latch that lets the enable take effect only between lobes | bench wake: settle_ns and early_frac (row wake_quiet <= 0.1) at every corner | settle_ns 90 (tt), 100 (ss_cold, ss_hot), 70 ns (ff_cold, ff_hot); early_frac 0.022 to 0.029 (the bias divider's step at EN): met at every corner | CI run |
 | F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
-| F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81); `make accuracy` runs the ring and both wavelets with the benches' steps and with steps four times smaller | `make accuracy` at tt, code 84 | f0 moves 0.120 MHz, Vpp 0.100 mV: met. The ring moves 0.238 % (124.345 to 124.641 MHz): not met (limit 0.1 %); trtol=1 in the ring deck gives 0.06 % at twice the run time, which CI's time can't take yet | `python3 benches/bp_bench.py accuracy --corner tt --code 84` |
+| F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81) and a 1 ns step cap in quiet stretches (design notes 121); ring runs with trtol=1, the first period of RING_OUT, VCTRL from the DAC's operating point (design notes 120); `make accuracy` runs the ring as the benches do against a run 4x longer with a 4x smaller step read at its 8th period, and both wavelets with the benches' steps and with steps four times smaller | `python3 benches/bp_bench.py accuracy --corner tt --code 53` (the code the trim finds at tt); the ring alone at tt code 84 and ss_cold code 255 (`... --ring-only`) | met: ring 122.4320 against 122.5305 MHz, 0.0805 % (limit 0.1 %); f0 and Vpp of both edges the same to 0.01 MHz and 0.1 mV (499.43 / 497.78 MHz, 0.7044 / 0.7032 V). Ring alone: 0.0665 % at tt code 84, 0.0195 % at ss_cold code 255, where the long run's first period read as its 8th (settled from the first period). Before: the ring deck of 2026-12-23 read 0.171 % (tt, code 84) against 0.1 % | hand runs of 2026-12-24 on the schematic, a machine shared with other runs (seconds in design notes 120) |
 | F13 | bp_dac written by a generator | spice/bp_dac.spice hand-written: unit step, tap switch and decoder gates as small subcircuits instanced by hand; tools/gen_bp_dac.py removed | the file itself; bench `dac` (row dac_settle) | 23.4 ns at tt (row dac_settle <= 50 ns); 28.8 ns at ss_cold by hand (design notes 23) | CI run |
