@@ -4,7 +4,7 @@
     python3 benches/bp_bench.py trim     # the trim alone: prints code, count, f_ring_mhz
     python3 benches/bp_bench.py pulse    # trim, long idle, one rising and one falling TRIG edge
     python3 benches/bp_bench.py burst    # trim, 8 TRIG edges at 100 MHz (4 rising, 4 falling)
-    python3 benches/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns to 220 ns,
+    python3 benches/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns to 160 ns,
                                          # two reference edges at 380 ns
     python3 benches/bp_bench.py ring     # ring at codes 0, 128, 255 and both sides of every band
                                          # boundary; start-up at 255
@@ -556,9 +556,10 @@ def bench_burst(ctx):
 
 WAKE_T_EN = 5e-9          # EN rises (the power-down state from the operating point until then)
 WAKE_PERIOD = 10e-9       # TRIG toggles every 10 ns, 1 ns into each window
-WAKE_N = 22               # contiguous windows from EN, to 220 ns (even: TRIG ends low, so the
-                          #   reference is a rise and a fall): settle_ns up to the 200 ns limit
-                          #   is seen (70 to 100 ns at the five corners in CI); a later one fails the bench
+WAKE_N = 16               # contiguous windows from EN, to 160 ns: settle_ns up to 150 ns is seen
+                          #   (70 to 100 ns at the five corners in CI); a later one fails the bench,
+                          #   also below the 200 ns limit (22 windows took the run past 8 min at tt,
+                          #   docs/design-notes.md 122)
 WAKE_REF = 380e-9         # the reference edges, after EN: the 40-edge deck's edges 38 and 39 (same
 WAKE_M = 2                #   times and polarities, a rise and a fall)
 

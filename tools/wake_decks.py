@@ -4,7 +4,7 @@
 
     python3 tools/wake_decks.py CORNER CODE [--long] [--dir RUNDIR]
 
-Default: benches/bp_bench.py's wake_deck (EN at 5 ns, 22 TRIG edges every 10 ns, a quiet
+Default: benches/bp_bench.py's wake_deck (EN at 5 ns, 16 TRIG edges every 10 ns, a quiet
 stretch stepped at up to 1 ns, the reference edges 381 and 391 ns after EN).
 --long: the wake deck of benches/bp_bench.py up to 9f39509 (EN at 100 ns, 40 TRIG edges every
 10 ns from 1 ns after it, `.tran 0.1n` to 1 ns past the last window; the reference is the last

@@ -113,19 +113,19 @@ are from the schematic (no layout yet), at tt unless a corner is named.
 
 The wake deck up to 9f39509 simulated 500 ns: EN at 100 ns, then 40 TRIG edges every 10 ns,
 all at `.tran 0.1n` (a 0.1 ns step cap everywhere); pulse.py took the settled reference from
-its last two windows. The deck now simulates what settle_ns and early_frac need (as below,
-with 22 contiguous windows since note 122; the runs in this section had 16):
+its last two windows. The deck now simulates what settle_ns and early_frac need (note 122
+tried 22 contiguous windows and went back to 16):
 
 - 0 to 5 ns power-down from the operating point; EN rises at 5 ns.
-- 22 TRIG edges every 10 ns from 6 ns (1 ns into each window [5 + 10k, 15 + 10k) ns, k = 0 to
-  21, rising first): no edge after EN is left out, so a wavelet in the hold-off shows in
-  early_frac (design review F10), and settle_ns is seen up to the row's 200 ns.
-- 225 to 385 ns quiet, TRIG low.
+- 16 TRIG edges every 10 ns from 6 ns (1 ns into each window [5 + 10k, 15 + 10k) ns, k = 0 to
+  15, rising first): no edge after EN is left out, so a wavelet in the hold-off shows in
+  early_frac (design review F10), and settle_ns is seen up to 150 ns.
+- 165 to 385 ns quiet, TRIG low.
 - Reference: a rising edge at 386 ns and a falling one at 396 ns (EN + 381 and 391 ns, the
   40-edge deck's edges 38 and 39), windows [385, 395) and [395, 405) ns; stop at 406 ns.
 - `.tran 0.1n 406n 0 1n` with `.option trtol=1` as every whole-circuit deck (note 81): the
   quiet stretches step at up to 1 ns, inside a wavelet the truncation error sets the step;
-  measured by `pulse.py port.txt --wake 5e-9 1e-8 22 --ref 3.85e-7 2`.
+  measured by `pulse.py port.txt --wake 5e-9 1e-8 16 --ref 3.85e-7 2`.
 
 Old against new at tt, code 52 (the code the trim finds at tt), schematic, 2026-12-24, one
 thread a run on a machine shared with other runs (load 2.5 to 6 on 8 cores):
@@ -674,10 +674,12 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     497.78 MHz, 0.7044 / 0.7032 V, 582.6 / 578.9 MHz, 60.2 s; with 0.25 ns (a 4x smaller step
     than kept) 499.42 / 497.78 MHz, 0.7044 / 0.7032 V, 100.2 s. Net area and the mask margin
     moved by at most 0.0004 and 0.01 dB.
-122. **A short wake deck that could not see a wake of 150 to 200 ns.** With 16 contiguous
-    windows (note 110) a wake settling after 150 ns made the bench fail although the row allows
-    200 ns. Fix: 22 contiguous windows, to 220 ns after EN (an even count, so TRIG ends low and
-    the reference stays a rise and a fall at the 40-edge deck's edges 38 and 39). tt, code 53
-    (`python3 tools/wake_decks.py tt 53`, 2026-12-24, machine shared): settle_ns 90.0,
-    early_frac 0.0229, settled Vpp 0.7037 V, f0 498.56 MHz; 360 s for the deck at a load of 3
-    to 5 on 8 cores.
+122. **A wake deck that sees the whole 200 ns costs more than its 8 minutes.** With 16
+    contiguous windows (note 110) a wake settling after 150 ns makes the bench fail although
+    the row allows 200 ns. Tried: 22 contiguous windows, to 220 ns after EN (an even count, so
+    the reference stays a rise and a fall). tt, code 53 (`python3 tools/wake_decks.py tt 53`,
+    2026-12-24, machine shared): settle_ns 90.0, early_frac 0.0229, settled Vpp 0.7037 V, f0
+    498.56 MHz, as with 16; but under signoff (`signoff sim signoff/bospulse.toml wake --corner
+    tt`, load 1 to 3 on 8 cores) the run took 546.8 s wall (user 546.3 s), the deck 361.5 s and
+    8 ring runs 180.5 s, over the 8 minutes a wake run may take. Not kept: the deck has 16
+    contiguous windows again, and a wake later than 150 ns stays a failed run, never a pass.
