@@ -7,19 +7,19 @@ a falling TRIG edge, or a wake, measured by meas/pulse.py.
 Pulse (default): EN rises at 5 ns; TRIG rises at 300 ns and falls at 400 ns (a long idle
 before each edge, as benches/bp_bench.py pulse); PORT into 50 ohm and 0.3 pF. Each wavelet is
 measured in [edge - 1 ns, edge + 15 ns].
-Wake (--wake): EN rises at 100 ns, TRIG toggles every 10 ns from 101 ns, 30 edges; measured
-with pulse.py --wake.
+Wake (--wake): the wake bench's deck (benches/bp_bench.py wake_deck: EN at 5 ns, 16 TRIG edges
+every 10 ns, two reference edges at 385 ns), measured with pulse.py --wake as the bench does.
 The deck is benches/bp_bench.py's top_deck (same sources, loads and spice/bospulse.spice);
-the run goes to build/wavelet/<corner>-<code>[-wake] unless --dir is given. --tmax caps the
-time step (the bench leaves it to ngspice; 20e-12 moves f0 by about 3 MHz and the net area by
-up to 0.035 at tt, docs/design-notes.md 40); --seed takes the kit's mismatch sections. Pulse mode also
+the run goes to build/wavelet/<corner>-<code>[-wake] unless --dir is given. --tmax sets the
+step cap (the benches' is TOP_TMAX, 1 ns, with trtol=1 inside the wavelets; a 20 ps cap
+without trtol=1 moved f0 by about 3 MHz at tt, docs/design-notes.md 40); --seed takes the
+kit's mismatch sections. Pulse mode also
 prints energy_pj per edge: VDD and VREF power integrated over [edge - 0.5 ns, edge + 9.5 ns]
 (one period at 100 MHz, bias and idle current included). Also saves the
 output-device gates (xdut.xcomb.g1a..g4a, g1b, g2b) and OUTD in gates.txt for inspection.
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,7 +45,7 @@ def main(argv=None):
     ap.add_argument("--wake", action="store_true")
     ap.add_argument("--dir")
     ap.add_argument("--seed", type=int)
-    ap.add_argument("--tmax", type=float, help="largest time step in s (default: ngspice's own)")
+    ap.add_argument("--tmax", type=float, help="largest time step in s (default: benches/bp_bench.py TOP_TMAX)")
     ap.add_argument("--save", default="", help="more top-level nodes to write into extra.txt, e.g. 'p1b p2'")
     a = ap.parse_args(argv)
     name = f"{a.corner}-{a.code}" + ("-wake" if a.wake else "") + (f"-s{a.seed}" if a.seed else "")
@@ -53,20 +53,18 @@ def main(argv=None):
     ctx = bb.Ctx(a.corner)
     if a.seed:
         ctx.header.write_text(bb.hsim.header(a.corner, seed=a.seed, blocks=False))
+    if a.tmax:
+        bb.TOP_TMAX = a.tmax
     if a.wake:
-        t_en, period, n = 100e-9, 10e-9, 30
-        edges = [t_en + 1e-9 + k * period for k in range(n)]
-        t_stop = t_en + n * period + 1e-9
+        deck, wake_args = bb.wake_deck(ctx, a.code)
+        deck = deck.replace(".endc", "wrdata supply.txt i(vdd) i(vref)\n.endc")
     else:
-        t_en, edges = 5e-9, [300e-9, 400e-9]
-        t_stop = 420e-9
-    deck = bb.top_deck(ctx, a.code, edges, t_en, t_stop, save_supply=True)
+        deck = bb.top_deck(ctx, a.code, [300e-9, 400e-9], 5e-9, 420e-9, save_supply=True)
+        edges = [300e-9, 400e-9]
     deck = deck.replace(".save v(port)", ".save v(port) v(xdut.xcomb.g1a) v(xdut.xcomb.g2a) "
                         "v(xdut.xcomb.g3a) v(xdut.xcomb.g4a) v(xdut.xcomb.g1b) v(xdut.xcomb.g2b) v(xdut.outd) v(xdut.vctrl)")
     deck = deck.replace(".endc", "wrdata gates.txt v(xdut.xcomb.g1a) v(xdut.xcomb.g2a) v(xdut.xcomb.g3a) "
                         "v(xdut.xcomb.g4a) v(xdut.xcomb.g1b) v(xdut.xcomb.g2b) v(xdut.outd) v(xdut.vctrl)\n.endc")
-    if a.tmax:
-        deck = re.sub(r"(?m)^(\.tran \S+ \S+)$", lambda m: f"{m.group(1)} 0 {a.tmax:g}", deck)
     if a.save:
         nodes = " ".join(f"v(xdut.{n})" for n in a.save.split())
         deck = deck.replace(".save v(port)", f".save {nodes} v(port)")
@@ -82,8 +80,8 @@ def main(argv=None):
     wave = ctx.dir / "run" / "port.txt"
     print(f"# deck {ctx.dir / 'run' / 'deck.sp'} corner {a.corner} code {a.code}")
     if a.wake:
-        out = subprocess.run([sys.executable, str(ROOT / "meas/pulse.py"), str(wave), "--wake",
-                              str(t_en), str(period), str(n)], capture_output=True, text=True)
+        out = subprocess.run([sys.executable, str(ROOT / "meas/pulse.py"), str(wave), *map(str, wake_args)],
+                             capture_output=True, text=True)
         print(out.stdout + out.stderr, end="")
         return out.returncode
     rc = 0
