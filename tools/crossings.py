@@ -27,8 +27,8 @@ import results_table  # tools/results_table.py: the configurations' rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ff_cold_wcs"]
-DECKS = {"dac": "benches/dac_settle.sp", "idle": "benches/vcdl_idle.sp", "sleep": "benches/sleep.sp",
-         "modes": "benches/modes.sp"}
+DECKS = {"dac": "benches/dac_settle.sp", "idle": "benches/vcdl_idle.sp", "modes": "benches/modes.sp"}
+SCRIPTS = {"sleep": "benches/sleep.py"}   # command benches of their own: --corner C --dir FOLDER
 COMMANDS = ["range", "pulse", "wake"]
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan)\b")
 
@@ -51,6 +51,9 @@ def run(bench, corner):
     if bench in DECKS:
         cmd = [sys.executable, str(ROOT / "tools/hsim.py"), corner, str(ROOT / DECKS[bench]), str(folder)]
         env = None
+    elif bench in SCRIPTS:
+        cmd = [sys.executable, str(ROOT / SCRIPTS[bench]), "--corner", corner, "--dir", str(folder)]
+        env = None
     else:
         cmd = [sys.executable, str(ROOT / "benches/bp_bench.py"), bench, "--corner", corner]
         env = dict(__import__("os").environ, BP_BENCH_DIR=str(folder))
@@ -64,7 +67,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", type=int, default=4)
     ap.add_argument("--corners", nargs="+", default=CORNERS)
-    ap.add_argument("--benches", nargs="+", default=list(DECKS) + COMMANDS)
+    ap.add_argument("--benches", nargs="+", default=list(DECKS) + list(SCRIPTS) + COMMANDS)
     a = ap.parse_args(argv)
     limits = rows()
     with ThreadPoolExecutor(a.j) as pool:

@@ -102,3 +102,27 @@ What the misses are:
   modes.sp's had before it got the power-down nodeset. Not mended yet: the same nodeset for
   benches/sleep.sp was written but not run to its end, so it was not kept; listed in
   signoff/pending (crossing_sleep_ss_cold).
+
+## Sleep bench: settling check and ss_cold (hand runs, 2026-12-24)
+
+Bench `sleep` as benches/sleep.py runs it since design notes 99 (case B: the macro with
+rtl/bp_trim.sv in Icarus through d_cosim, EN falling in the logic's first ring window; case A:
+EN low, the logic as the kit's cells; schematic), on the working tree of branch `sleep` ahead of
+its commit, one ngspice thread a run, another run beside it.
+
+Settling, ff_hot: the short run against both transients ten times longer with the same averaging
+windows at their ends (case B 343.75 ns against 3.4375 us, case A 109.375 ns against 1.09375 us).
+
+| figure | short | ten times longer | change |
+|---|---|---|---|
+| idd_ua (the row's figure, case B here) | 3.92288 | 3.75243 | -4.35 % |
+| idd_a_ua (case A: macro and logic) | 3.36626 | 3.36115 | -0.15 % |
+| macro_b_ua (case B's macro) | 3.3022 | 3.13688 | -5.01 % |
+| logic_a_ua (the cells, case A) | 0.62068 | 0.615551 | -0.83 % |
+| run time (wall) | 151 s (B 58 s, A 93 s) | 368 s (B 128 s, A 240 s) | |
+
+Commands: `python3 benches/sleep.py --corner ff_hot` and `python3 benches/sleep.py --corner
+ff_hot --long`. Case A agrees within 2 %; case B does not: its macro's current is still falling
+after EN, as OUTD moves through the 40 pF DC block on the keeper (about 14 us, design notes 100).
+The short run's figure is the higher one, so the row is judged on a current above the settled
+one; the 2 % agreement asked of the short run is not met for case B.

@@ -37,7 +37,7 @@ CI run of c373d09 on the schematic at the five corners; trim time from `bash tb/
 | -10 dB bandwidth | 580 to 584 MHz | 554.6 to 584.1 MHz at tt and ff; **373.6 to 402.3 MHz at ss (missed)** | >= 400 MHz |
 | energy per pulse, 100 MHz rate | 21.07 pJ | (tt only) | <= 50 pJ |
 | wake, EN to a settled wavelet | 90 ns | 70 to 100 ns | <= 200 ns |
-| power-down current | | 3.36 uA at ff_hot, trim logic included (REFCLK running; `signoff sim` of bench sleep, 2026-12-23, schematic) | <= 5 uA |
+| power-down current | | 3.92 uA at ff_hot, trim logic included: after EN falls in a trim's ring window (the logic's cells' leakage added; still settling, so an upper bound: design notes 100); 3.37 uA with EN low throughout, REFCLK running (`signoff sim` of bench sleep, 2026-12-24, schematic) | <= 5 uA |
 | trim time | 2660 REFCLK cycles, 83.1 us at 32 MHz | | |
 
 ## Description

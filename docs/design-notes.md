@@ -516,7 +516,7 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     model's Vpp. Open: a lobe shape that sags (a pulse through the 2 ns high-pass of its own
     source) would be the next step.
 
-## Trim logic in power-down (spice/bp_trim_logic.spice, benches/sleep.sp)
+## Trim logic in power-down (spice/bp_trim_logic.spice, benches/sleep.py, sleep_a.sp, sleep_b.sp)
 
 92. **The trim logic alone leaked more than the macro's budget.** The first sleep deck with
     the synthesised logic (all 729 cells on VDD, REFCLK gated by the kit's clock gate) gave
@@ -562,3 +562,53 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     ahead of the deck, and ngspice keeps the last one, so hand runs of those decks were at
     1.2 V at every corner (signoff appends its .param after the deck, so CI's were right).
     Fix: the decks set neither; docs/crossings.md marks the rows that were run so.
+97. **d_cosim's second analysis ran without ports, and said so only as a warning.** A trial deck
+    of case B (the macro with rtl/bp_trim.sv in Icarus through d_cosim) held a `.tran` line and a
+    `.control` section with `run`, so ngspice ran the transient twice in one session. The first
+    run was right (RING at 203.3 ns, the ring 1.33 V peak-to-peak); in the second, d_cosim printed
+    "Warning: mismatched XSPICE/co-simulator input counts: 17/0" (and 13/0 outputs) as an
+    instance message, its outputs stayed at their initial values, RING never rose, and the run
+    ended normally with every measure but one (ff_hot, hand run, 2026-12-24). Icarus's libvvp
+    starts once in a process. Fix: each deck holds one analysis (benches/sleep_b.sp's control
+    section only sets xtrtol, before the batch analysis); benches/sleep.py fails a run on any
+    d_cosim instance message and when the ring did not run under the logic's RING.
+98. **d_cosim fills a vector from its left end.** In a three-input test deck with the Verilog
+    top's ports declared [2:0], SPICE's first port was bit 2 of the input and the outputs came
+    back reversed the same way. Fix: benches/bp_trim_cosim.sv declares d_in [0:16] and d_out
+    [0:12], so SPICE's k-th port is bit k; the test deck then returned each input on its own
+    output in order.
+99. **One matrix for both cases: each of case B's time steps paid for case A's cells.** With the
+    logic in Icarus in case B and as the kit's cells in case A, one deck (about 11 000 MOS,
+    37 370 equations) ran 1041 s at ff_hot with XSPICE's trtol of 1 (ngspice lowers trtol from 7
+    to 1 for the whole circuit when it holds an 'A' device) and 615 s with `set xtrtol=7` and
+    `.option noopiter` (899 time points, 5025 iterations at about 0.1 s each), against the 3
+    minutes a run may take (hand runs, 2026-12-24; idd_ua 3.909 and 3.910 uA: trtol moved it by
+    0.03 %). Case B's ring and EN edges take most of the time points (case B alone: 636 points,
+    39 s; with RING from a source 606 points, 37 s), and each one evaluates the whole matrix.
+    Two fixed costs came on top: parsing and expanding the kit's MOS subcircuits of the cells
+    (34 s), and the operating point, whose plain Newton start never converges from 0 V with the
+    cells in (76 s with it, 21 s going straight to gmin stepping). Fix: two transients in one
+    run of benches/sleep.py at one corner: case B, the macro with the logic in Icarus
+    (benches/sleep_b.sp, 343.75 ns, EN falling 25 ns after RING rises, note 101), then case A,
+    the macro with the cells from the power-down operating point (benches/sleep_a.sp, 109.4 ns,
+    noopiter); case B's figure adds case A's logic current of the same run. 151 s at ff_hot
+    (case B 58 s, case A 93 s, beside another run), idd_ua 3.923 uA (hand run, 2026-12-24).
+100. **Case B's current is still falling microseconds after EN.** The settling check (both
+    transients ten times longer, the same windows at their ends, ff_hot, hand runs 2026-12-24,
+    docs/crossings.md) gave case A 3.361 against 3.366 uA (-0.15 %), but case B's macro 3.137
+    against 3.302 uA (-5.0 %), so idd_ua 3.752 against 3.923 uA (-4.4 %, against the 2 %
+    wanted). The cause is OUTD: while EN is high the enabled divider holds it at VDD/2; in power-down only the keeper
+    (about 0.72 MOhm a side at ff_hot) and the output devices' leakage set it, through the 40 pF
+    DC block, a time constant of about 14 us. In a trial run of case B alone OUTD was 0.667 V
+    300 to 425 ns after the start and 0.746 V at 3.9 to 4 us, and the VDD current fell with it
+    (3.298 to 3.115 uA); the power-down operating point, OUTD at its leakage level, draws 2.78
+    uA. Not mended: the short window's figure is kept; it lies above the settled current
+    (an upper bound of the power-down current after a wake), and the settling check holds for
+    case A only. A figure of case B that has settled needs tens of microseconds of transient.
+101. **At ss_cold an 11 ns ring window showed no ring.** With EN falling 11 ns after the logic's
+    RING (214 ns), RING_OUT moved 0.8 mV at ss_cold and benches/sleep.py failed the run: at code
+    128 there the first edge takes 12 ns through the line (RING_OUT's first rise at 215.2 ns,
+    the second at 238.2 ns, in a hand run of case B with EN falling at 260 ns, 2026-12-24; at
+    ff_hot the first rise comes at 206.8 ns). Fix: EN falls at 228 ns, 25 ns after RING, and the
+    bench also fails when RING_OUT's first rise is not before EN's fall. At ff_hot case B took
+    58 s instead of 40 s.

@@ -52,3 +52,10 @@ drawn larger (docs/design-notes.md 25).
 | F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
 | F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81); `make accuracy` runs the ring and both wavelets with the benches' steps and with steps four times smaller | `make accuracy` at tt, code 84 | f0 moves 0.120 MHz, Vpp 0.100 mV: met. The ring moves 0.238 % (124.345 to 124.641 MHz): not met (limit 0.1 %); trtol=1 in the ring deck gives 0.06 % at twice the run time, which CI's time can't take yet | `python3 benches/bp_bench.py accuracy --corner tt --code 84` |
 | F13 | bp_dac written by a generator | spice/bp_dac.spice hand-written: unit step, tap switch and decoder gates as small subcircuits instanced by hand; tools/gen_bp_dac.py removed | the file itself; bench `dac` (row dac_settle) | 23.4 ns at tt (row dac_settle <= 50 ns); 28.8 ns at ss_cold by hand (design notes 23) | CI run |
+
+## Review of the second landing (G findings)
+
+| id | finding | what was done | shown by | result | run |
+|---|---|---|---|---|---|
+| G9 | sleep case B with the synthesised logic (EN falling while the logic holds RING = 1) stopped with 'timestep too small' (design notes 94), so the abort was shown only with RING from a source | case B's logic is rtl/bp_trim.sv in Icarus through ngspice's d_cosim (benches/bp_trim_cosim.sv, one input and one output vector; its .vvp built in each run's own folder; bridges 1 ps in, 100 ps out with 100 ps edges); the logic raises RING itself and EN falls 25 ns later; case A keeps the kit's cells with REFCLK running, and case B's figure adds their current from the same run; the two cases are two transients of one run, benches/sleep.py (design notes 97 to 101) | bench `sleep` (command bench, locked row powerdown_current at ff_hot); settling check `--long`; planted fault dac_enable_polarity on a patched copy; ss_cold by hand (docs/crossings.md) | ff_hot: idd_ua 3.923 uA (case B: macro 3.302 + logic 0.621; case A 3.366); RING rose at 203.4 ns, RING_OUT first rose at 206.8 ns (1.46 V peak-to-peak), RING fell at 228.25 ns with EN, RING, MUTE and busy at 0 V and RING_OUT still afterwards; 151 s by hand, 124 s under signoff (met). Settling: case A -0.15 %, case B -5.0 % and idd_ua -4.35 % over a ten times longer run (OUTD through the 40 pF DC block, about 14 us; design notes 100): within 2 % for case A only, the short figure the higher. Fault: 31.23 uA (limit 5), caught. SSCOLD_RESULT | `python3 benches/sleep.py --corner ff_hot` (151 s), `... --long` (368 s), the fault with `patch -p1 < tests/faults/dac_enable_polarity.patch` on a copy (150 s), `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (124 s), all 2026-12-24; schematic, case A's logic on the kit's cells, case B's in Icarus |
+
