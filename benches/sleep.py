@@ -75,7 +75,7 @@ def context(args):
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), env)
     corner = args.corner or "ff_hot"
-    run = Path(args.dir) if args.dir else ROOT / "build/sleep" / (corner + ("-long" if args.long else ""))
+    run = Path(args.dir).resolve() if args.dir else ROOT / "build/sleep" / (corner + ("-long" if args.long else ""))
     run.mkdir(parents=True, exist_ok=True)
     header = run / "header.spice"
     header.write_text(hsim.header(corner, blocks=False))
