@@ -101,7 +101,8 @@ What the misses are:
 - sleep at ss_cold: the deck's operating point failed (timestep too small at node vrefa), as
   modes.sp's had before it got the power-down nodeset. Not mended yet: the same nodeset for
   benches/sleep.sp was written but not run to its end, so it was not kept; listed in
-  signoff/pending (crossing_sleep_ss_cold).
+  signoff/pending (crossing_sleep_ss_cold). The bench of 2026-12-24 (benches/sleep.py): see the
+  section below; case A still has no figure at ss_cold.
 
 ## Sleep bench: settling check and ss_cold (hand runs, 2026-12-24)
 
@@ -126,3 +127,13 @@ ff_hot --long`. Case A agrees within 2 %; case B does not: its macro's current i
 after EN, as OUTD moves through the 40 pF DC block on the keeper (about 14 us, design notes 100).
 The short run's figure is the higher one, so the row is judged on a current above the settled
 one; the 2 % agreement asked of the short run is not met for case B.
+
+ss_cold (`python3 benches/sleep.py --corner ss_cold`, outside CI): case B ran to its end (its
+deck took 27 s): macro_b_ua 0.295368 uA, RING rose at 203.35 ns, RING_OUT first rose at 215.16
+ns (1.166 V peak-to-peak in the window), RING fell at 228.25 ns with EN, MUTE and busy at 0 V
+and RING_OUT still (47 nV peak-to-peak) afterwards. Case A (the logic's cells) has no figure:
+its operating point took about 9 minutes of ngspice's dynamic gmin stepping (about 21 s at
+ff_hot), and its transient had then reached 40 ps after 4 more minutes; one run was stopped
+after 30 minutes, the other after about 21 (design notes 102). So ss_cold has no idd_ua yet;
+signoff/pending keeps crossing_sleep_ss_cold.
+

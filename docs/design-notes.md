@@ -612,3 +612,13 @@ net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml r
     ff_hot the first rise comes at 206.8 ns). Fix: EN falls at 228 ns, 25 ns after RING, and the
     bench also fails when RING_OUT's first rise is not before EN's fall. At ff_hot case B took
     58 s instead of 40 s.
+102. **Case A crawls at ss_cold.** benches/sleep_a.sp (the macro with the logic's 9 000 devices,
+    EN low) spent about 9 minutes in dynamic gmin stepping at ss_cold before its operating point
+    converged (about 21 s at ff_hot), and its transient then reached 40 ps in the next 4 minutes
+    (hand runs, 2026-12-24; one run was stopped after 30 minutes, the other after about 21
+    minutes unfinished). Case B, the macro with the logic in Icarus, ran at ss_cold in 27 s. The
+    old deck with the logic had been stopped unfinished after 32 minutes at ss_cold as well. Not
+    mended: ss_cold has no figure (signoff/pending crossing_sleep_ss_cold; CI runs the bench at
+    ff_hot only). Next to try: the power-down state of the logic as nodesets (VDDC and the core
+    at VSS, the always-on flops' reset states) for the operating point, and the transient's
+    first steps (ngspice's tiny start steps on the cold cells) with the time-step log.
