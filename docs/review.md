@@ -52,3 +52,10 @@ drawn larger (docs/design-notes.md 25).
 | F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
 | F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81) and a 1 ns step cap in quiet stretches (design notes 121); ring runs with trtol=1, the first period of RING_OUT, VCTRL from the DAC's operating point (design notes 120); `make accuracy` runs the ring as the benches do against a run 4x longer with a 4x smaller step read at its 8th period, and both wavelets with the benches' steps and with steps four times smaller | `python3 benches/bp_bench.py accuracy --corner tt --code 53` (the code the trim finds at tt); the ring alone at tt code 84 and ss_cold code 255 (`... --ring-only`) | met: ring 122.4320 against 122.5305 MHz, 0.0805 % (limit 0.1 %); f0 and Vpp of both edges the same to 0.01 MHz and 0.1 mV (499.43 / 497.78 MHz, 0.7044 / 0.7032 V). Ring alone: 0.0665 % at tt code 84, 0.0195 % at ss_cold code 255, where the long run's first period read as its 8th (settled from the first period). Before: the ring deck of 2026-12-23 read 0.171 % (tt, code 84) against 0.1 % | hand runs of 2026-12-24 on the schematic, a machine shared with other runs (seconds in design notes 120) |
 | F13 | bp_dac written by a generator | spice/bp_dac.spice hand-written: unit step, tap switch and decoder gates as small subcircuits instanced by hand; tools/gen_bp_dac.py removed | the file itself; bench `dac` (row dac_settle) | 23.4 ns at tt (row dac_settle <= 50 ns); 28.8 ns at ss_cold by hand (design notes 23) | CI run |
+
+## Review of the second landing (G findings)
+
+| id | finding | what was done | shown by | result | run |
+|---|---|---|---|---|---|
+| G9 | sleep case B with the synthesised logic (EN falling while the logic holds RING = 1) stopped with 'timestep too small' (design notes 94), so the abort was shown only with RING from a source | case B's logic is rtl/bp_trim.sv in Icarus through ngspice's d_cosim (benches/bp_trim_cosim.sv, one input and one output vector; its .vvp built in each run's own folder; bridges 1 ps in, 100 ps out with 100 ps edges); the logic raises RING itself and EN falls 25 ns later; case A keeps the kit's cells with REFCLK running, and case B's figure adds their current from the same run; the two cases are two transients of one run, benches/sleep.py (design notes 97 to 101) | bench `sleep` (command bench, locked row powerdown_current at ff_hot); settling check `--long`; planted fault dac_enable_polarity on a patched copy; ss_cold by hand (docs/crossings.md) | ff_hot: idd_ua 3.923 uA (case B: macro 3.302 + logic 0.621; case A 3.366); RING rose at 203.4 ns, RING_OUT first rose at 206.8 ns (1.46 V peak-to-peak), RING fell at 228.25 ns with EN, RING, MUTE and busy at 0 V and RING_OUT still afterwards; 151 s by hand, 124 s under signoff (met). Settling: case A -0.15 %, case B -5.0 % and idd_ua -4.35 % over a ten times longer run (OUTD through the 40 pF DC block, about 14 us; design notes 100): within 2 % for case A only, the short figure the higher. Fault: 31.23 uA (limit 5), caught. ss_cold by hand: case B ran and stopped (macro 0.295 uA), but case A crawled (9 minutes of gmin stepping, then 40 ps of transient in 4 minutes), so no idd_ua there (design notes 102, pending crossing_sleep_ss_cold) | `python3 benches/sleep.py --corner ff_hot` (151 s), `... --long` (368 s), the fault with `patch -p1 < tests/faults/dac_enable_polarity.patch` on a copy (150 s), `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (124 s), all 2026-12-24; schematic, case A's logic on the kit's cells, case B's in Icarus |
+
