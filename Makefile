@@ -35,12 +35,17 @@ test: unit extract signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The verdict is signoff's last line; the open items are printed whatever it says.
+# The verdict is signoff's last line; the open items are printed whatever it says. The
+# configurations run side by side (the core's checks fill the cores that bospulse's last long
+# runs leave idle), each into its own log, printed whole once both have ended.
 signoff:
-	@status=0; for c in signoff/*.toml; do \
+	@mkdir -p build; status=0; pids=""; confs=""; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  signoff run $$c || status=1; \
+	  n=$$(basename $$c .toml); confs="$$confs $$n"; \
+	  signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for n in $$confs; do echo "--- signoff run signoff/$$n.toml ---"; cat build/signoff-$$n.log; done; \
 	echo "--- signoff/pending (open items) ---"; cat signoff/pending; exit $$status
 
 pulse:
