@@ -46,7 +46,7 @@ drawn larger (docs/design-notes.md 25).
 | F5 | the 0.26 lobes light and short; unequal fan-out | equal driver chains (each P line sees 4.4 um of gate); weights by rppd with contacts, tuned by lobe area at PORT | meas/pulse.py's lobe1_frac..lobe4_frac at every corner | lobes (rising edge, over the largest) 0.26 / 1 / 0.98 / 0.26 at tt; 0.26 to 0.29 for the outer lobes and 0.96 to 1 for the main ones at every corner and edge | CI run; `tools/wavelet.py` (design notes 33) |
 | F6 | not Gaussian-like; 4.6 to 6.3 dB over the transmit mask | each branch two equal halves switched a step apart (design notes 31, 32); meas/pulse.py prints the margin to the IEEE 802.15.4 HRP UWB channel-0 transmit mask | stretch row transmit_mask (>= 0 dB) at every corner | +0.54 / +0.35 dB at tt; -3.61 / -3.65 (ss_cold) and -2.92 / -2.89 dB (ss_hot), where f0 is 326 to 346 MHz (out of range); -3.20 / -3.24 (ff_cold), -0.45 / -0.53 dB (ff_hot): met at tt only (stretch) | CI run |
 | F7 | mismatch after trim four times its budget | edge path devices 2 to 4 times larger (tap splitter, XOR, drivers); shunt switches at 16 and 4 times their area (design notes 25) | mismatch rows (8 samples in CI); 30 samples outside CI (`make mismatch`, tools/mismatch.py) | 8 samples (CI): f0 486.9 to 512.5 MHz, Vpp and -10 dB bandwidth met. 30 samples (docs/mismatch.md): f0 483.1 to 517.5 MHz, mean 498.3, sigma 8.08 MHz; Vpp 0.699 to 0.708 V (sigma 1.9 mV); bandwidth 572 to 601 MHz; every wavelet meets its limits; rise/fall split 0.2 to 21.5 MHz, the largest part of the spread | CI run of c373d09; `make mismatch` (2026-12-23) |
-| F8 | run time 3 to 8 times the budget | ring runs from a settled operating point (EN high from DC, RING at 1 ns, period from the 2nd to the 4th rise); the trim measures only the first unmeasured code of the search's path, then searches again (8 ring runs a trim at every corner); each bench prints ring_runs and ring_seconds; `make pulse` prints each ring run as it ends; pulse, burst and wake at one corner share one trim (build/trim_shared/, trim_shared = 1 in the others' output) | the benches' figures; CI's wall and CPU time (README) | not met: a ring run takes 25 to 50 s at tt on one thread (about 1050 devices, design notes 80), against 10 s. CI on a clean clone of 0b726fb, alone on 8 cores: 91.7 min wall, 420.5 CPU-minutes (user 25116 s + system 113 s; 270.6 on 7069aa6, before the model bench and the trim logic in the sleep deck, 27 min at ff_hot and as long again for its planted fault), against 30 min and 120 CPU-minutes | CI run of 0b726fb (`time bash .ci/run`) |
+| F8 | run time 3 to 8 times the budget | ring runs from a settled operating point (EN high from DC, RING at 1 ns); the trim measures only the first unmeasured code of the search's path, then searches again; each bench prints ring_runs, ring_seconds and cpu_s; since G8 every bench trims alone, the DAC's static transistors left the ring's transient, the period is the first one (design notes 120) | the benches' figures; CI's wall and CPU time and the table per bench (README) | not met: a ring run takes 13 to 19 s at tt on one thread (about 650 devices in the transient, trtol=1), against 10 s; CI on a clean clone of d4d740c: 59.7 min wall and 366.4 CPU-minutes against 30 min and 120 CPU-minutes (91.7 min and 420.5 CPU-minutes on 0b726fb) | CI run of d4d740c (`time bash .ci/run`) |
 | F9 | ring_clk timed at 250 MHz, below the real ring | bp_trim divides ring_clk by two in its first flop (a kit flop, u_rdiv) and counts the half; flow/bp_trim.sdc times ring_clk at 842 MHz (765 MHz at code 0, ff_cold, schematic, plus 10 %) and the counter at half | bench `flow`: setup and hold slack at slow and fast corners with 5 % derate | 0 route violations, setup slack 0.361 ns, hold slack 0.121 ns (by hand, `bash flow/run_flow.sh`) | CI run; `bash flow/run_flow.sh` |
 | F10 | a wavelet 1 ns after EN, before VCTRL settles | EN hold-off (rppd 50 kOhm into 2.2 pF cap_cmim, emptied while EN is low) and a latch that lets the enable take effect only between lobes | bench wake: settle_ns and early_frac (row wake_quiet <= 0.1) at every corner | settle_ns 90 (tt), 100 (ss_cold, ss_hot), 70 ns (ff_cold, ff_hot); early_frac 0.022 to 0.029 (the bias divider's step at EN): met at every corner | CI run |
 | F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
@@ -57,5 +57,6 @@ drawn larger (docs/design-notes.md 25).
 
 | id | finding | what was done | shown by | result | run |
 |---|---|---|---|---|---|
+| G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | 59.7 min wall on 8 cores (met: at most 60), 366.4 CPU-minutes (not met: at most 120 for a 2-core machine); green, SIGNOFF OPEN on both configurations, faults 4 of 4 caught. Wake at tt 385.9 s with its trim (at most 8 min); sleep at ff_hot 124 s (at most 3 min). Ring at tt code 53 within 0.0805 % of a run 4x longer with a 4x smaller step. Per bench: model 77.1, pulse 65.9, ring 55.2, modes 52.7, wake 46.7, burst 36.2 CPU-minutes | clean clone of d4d740c, 2026-12-24, empty HOME; `signoff sim signoff/bospulse.toml wake --corner tt` and `... sleep --corner ff_hot` (2026-12-24) |
 | G9 | sleep case B with the synthesised logic (EN falling while the logic holds RING = 1) stopped with 'timestep too small' (design notes 94), so the abort was shown only with RING from a source | case B's logic is rtl/bp_trim.sv in Icarus through ngspice's d_cosim (benches/bp_trim_cosim.sv, one input and one output vector; its .vvp built in each run's own folder; bridges 1 ps in, 100 ps out with 100 ps edges); the logic raises RING itself and EN falls 25 ns later; case A keeps the kit's cells with REFCLK running, and case B's figure adds their current from the same run; the two cases are two transients of one run, benches/sleep.py (design notes 97 to 101) | bench `sleep` (command bench, locked row powerdown_current at ff_hot); settling check `--long`; planted fault dac_enable_polarity on a patched copy; ss_cold by hand (docs/crossings.md) | ff_hot: idd_ua 3.923 uA (case B: macro 3.302 + logic 0.621; case A 3.366); RING rose at 203.4 ns, RING_OUT first rose at 206.8 ns (1.46 V peak-to-peak), RING fell at 228.25 ns with EN, RING, MUTE and busy at 0 V and RING_OUT still afterwards; 151 s by hand, 124 s under signoff (met). Settling: case A -0.15 %, case B -5.0 % and idd_ua -4.35 % over a ten times longer run (OUTD through the 40 pF DC block, about 14 us; design notes 100): within 2 % for case A only, the short figure the higher. Fault: 31.23 uA (limit 5), caught. ss_cold by hand: case B ran and stopped (macro 0.295 uA), but case A crawled (9 minutes of gmin stepping, then 40 ps of transient in 4 minutes), so no idd_ua there (design notes 102, pending crossing_sleep_ss_cold) | `python3 benches/sleep.py --corner ff_hot` (151 s), `... --long` (368 s), the fault with `patch -p1 < tests/faults/dac_enable_polarity.patch` on a copy (150 s), `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (124 s), all 2026-12-24; schematic, case A's logic on the kit's cells, case B's in Icarus |
 
