@@ -32,8 +32,8 @@ stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
 A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
 RING rises at 1 ns; the period is taken from the 1st to the 2nd rising edge of RING_OUT, with
 ngspice's truncation error held 7x tighter (trtol=1); VCTRL comes from an ideal source at the
-DAC's output through its output resistance, both from an operating point of the whole macro at
-the code (dac_source). A run
+DAC's output through its output resistance, both from an operating point of bp_vcdl, bp_edge
+and bp_dac at the code (dac_source). A run
 whose operating point fell back to a transient one is a failed run (design review F1).
 
 The model (bench model, model/bp_model.sv): every parameter from block simulations of this
@@ -581,9 +581,9 @@ def bench_wake(ctx):
     deck's own seconds (deck_seconds)."""
     code = trimmed(ctx)
     deck, args = wake_deck(ctx, code)
-    t0 = time.time()
+    t0 = time.monotonic()
     ctx.spice("wake", deck)
-    print(f"deck_seconds = {time.time() - t0:.1f}")
+    print(f"deck_seconds = {time.monotonic() - t0:.1f}")
     print(pulse_py([ctx.dir / "wake" / "port.txt", *args]).strip())
 
 
