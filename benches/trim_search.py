@@ -4,7 +4,7 @@
     benches/trim_search.py --curve FILE --target N [--build DIR]
     benches/trim_search.py --params FILE --target N [--port WAVE] [--build DIR]
 
---curve FILE: 256 lines `code f_ring_mhz` (codes 0..255 once each, frequencies > 0; blank
+--curve FILE: 1024 lines `code f_ring_mhz` (codes 0..1023 once each, frequencies > 0; blank
 lines and lines starting with # are skipped), the ring table of model/bp_model.sv.
 --params FILE: the model's parameters (written by benches/bp_bench.py model); the model's own
 code-to-ring curve is searched, and with --port the model's PORT after the trim (a rising TRIG
@@ -32,12 +32,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 SOURCES = [ROOT / "rtl/bp_trim.sv", ROOT / "model/bp_model.sv", ROOT / "tb/bp_trim_bed.sv",
            ROOT / "tb/bp_trim_run.sv"]
-NCODES = 256
+NCODES = 1024                     # code[9:0] = {CS[4:0], D[4:0]}
 TIMEOUT_S = 60
 
 
 def read_curve(path):
-    """Return the 256 frequencies (MHz) by code; raise ValueError on any flaw."""
+    """Return the NCODES frequencies (MHz) by code; raise ValueError on any flaw."""
     text = Path(path).read_text()
     f = {}
     for n, line in enumerate(text.splitlines(), 1):
@@ -64,7 +64,7 @@ def read_curve(path):
 
 
 def run(curve, target, build, params=None, port=None):
-    """curve: 256 frequencies, or None with params (the model's parameter file)."""
+    """curve: NCODES frequencies, or None with params (the model's parameter file)."""
     build.mkdir(parents=True, exist_ok=True)
     if curve is not None:
         table = build / "curve.txt"
@@ -115,7 +115,7 @@ def run(curve, target, build, params=None, port=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ring = ap.add_mutually_exclusive_group(required=True)
-    ring.add_argument("--curve", help="256 lines `code f_ring_mhz`")
+    ring.add_argument("--curve", help="1024 lines `code f_ring_mhz`")
     ring.add_argument("--params", help="the model's parameter file")
     ap.add_argument("--port", help="with --params: write the model's PORT after the trim here")
     ap.add_argument("--target", required=True, type=int, help="target count, 0..4095")

@@ -1,17 +1,21 @@
-# bp_trim: timing constraints (REFCLK 32 MHz; ring tap 5 up to 765 MHz, timed at 842 MHz).
+# bp_trim: timing constraints (REFCLK 32 MHz; ring tap 5 up to ring_fmax_mhz, timed 10 % above it).
 current_design bp_trim
+
+# The ring's fastest frequency, MHz: code 0 at ff_cold, the fastest ring of any corner.
+# PROVISIONAL: 700 MHz stands in until the fastest code of the line with five coarse bits
+# (CS0..CS4) is measured at ff_cold; replace it with that figure. ring_clk is timed at this
+# plus 10 % (design review F9): 770 MHz for 700.
+set ring_fmax_mhz 700.0
 
 set ref_period 31.25
 set io_frac    0.2
 
 # REFCLK; the search runs on it through the clock gate sg13g2_lgcp_1.
 create_clock -name refclk -period $ref_period [get_ports clk]
-# Tap 5 of the ring: about 130 MHz at the trim point, up to 765.2 MHz at code 0 at ff_cold
-# (the fastest ring of any corner: tools/ring_sweep.py ff_cold on the schematic of the
-# three-coarse-bit line, docs/design-notes.md 15 to 24); timed at that plus 10 % (design
-# review F9). It clocks the toggle flop u_rdiv and the two stop retiming flops (both in the core,
-# u_core, which synthesis flattens: the names are matched with a leading *).
-set ring_period [expr {1000.0 / 842.0}]
+# Tap 5 of the ring: about 130 MHz at the trim point, up to ring_fmax_mhz at code 0 at ff_cold;
+# timed at that plus 10 %. It clocks the toggle flop u_rdiv and the two stop retiming flops
+# (both in the core, u_core, which synthesis flattens: the names are matched with a leading *).
+set ring_period [expr {1000.0 / (1.10 * $ring_fmax_mhz)}]
 create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
 # The toggle flop's output clocks the counter at half the ring frequency.
 create_generated_clock -name ring_div -source [get_ports ring_clk] -divide_by 2 \

@@ -1,23 +1,28 @@
 // bp_model: real-number model of the bospulse macro (line, ring mode, edge combiner, output).
 //
-// Inputs code {CS[2:0], D[4:0]}, trig, en, ring, mute; outputs ring_clk (RING_OUT) and port
-// (the PORT voltage into 50 ohm, volts). Every figure below is a parameter read from a file
-// (+bp_params=FILE) written by the bench `model` (benches/bp_bench.py) from block simulations
-// at one corner; without the file, the ring table f_mhz[] is the bench's to fill (the trim
-// logic's self-checking bench sets its own curves) and no wavelet is made.
+// Inputs code[9:0] = {CS[4:0], D[4:0]} (codes 0..1023, 0 the fastest), trig, en, ring, mute;
+// outputs ring_clk (RING_OUT) and port (the PORT voltage into 50 ohm, volts). Every figure
+// below is a parameter read from a file (+bp_params=FILE) written by the bench `model`
+// (benches/bp_bench.py) from block simulations at one corner; without the file, the ring table
+// f_mhz[] is the bench's to fill (the trim logic's self-checking bench sets its own curves) and
+// no wavelet is made.
 //
 // Line (five equal cells of delay tau, a mux and loopback of fixed delay t_fix):
-//   ph(code)     half ring period, from ring runs on a 3 x 3 grid of codes, CS in {0, 3, 7}
+//   ph(code)     half ring period, from ring runs on a 3 x 3 grid of codes, CS in {0, 16, 31}
 //                and D in {0, 16, 31}, interpolated by quadratics in CS and in D:
 //                  ph(cs, d) = sum_i sum_j PH[i][j] L_i(cs) M_j(d)
-//                (L_i, M_j the Lagrange polynomials of the grid), so ph is exact on the grid;
-//   t_fix(code)  mux and loopback, from one tap-timing run at codes 0 and 255, linear in ph
-//                between them: t_fix = TFIX0 + (TFIX255 - TFIX0) (ph - ph(0)) / (ph(255) - ph(0));
+//                (L_i, M_j the Lagrange polynomials of the grid, cs = code / 32, d = code % 32;
+//                file lines `ph i j value`, i the CS index, j the D index), so ph is exact on
+//                the grid;
+//   t_fix(code)  mux and loopback, from one tap-timing run at the fastest and slowest codes
+//                (0 and 1023), linear in ph between them:
+//                  t_fix = TFIX_FAST + (TFIX_SLOW - TFIX_FAST) (ph - ph(0)) / (ph(1023) - ph(0))
+//                (keys tfix_fast_ns, tfix_slow_ns);
 //   tau(code)  = (ph(code) - t_fix(code)) / 5, the cell delay in ring mode;
 //   f_ring     = 1 / (2 (5 tau + t_fix)) = 1 / (2 ph);
 //   tau_p(code) = kappa(code) tau(code), the cell delay of an edge after a long idle (pulse
-//                mode), kappa from the same tap-timing run at codes 0 and 255, linear in ph as
-//                t_fix is (the cells' idle history, design review R5).
+//                mode), kappa from the same tap-timing run at codes 0 and 1023 (keys kappa_fast,
+//                kappa_slow), linear in ph as t_fix is (the cells' idle history, design review R5).
 // Ring mode: ring_clk runs only while en and ring are both high; its first edge enters the
 // line D0 after both are high and reaches tap 5 half a period later, then tap 5 toggles every
 // half period. When ring or en falls, the edge in flight still arrives; if tap 5 was low (a
@@ -46,7 +51,7 @@ module bp_model #(
   parameter real D0_NS = 1.5,         // ring start latency, ns, unless the file gives d0_ns
   parameter real DT_NS = 0.002        // port's time step, ns
 ) (
-  input  logic [7:0] code,
+  input  logic [9:0] code,           // {CS[4:0], D[4:0]}
   input  logic       trig,
   input  logic       en,
   input  logic       ring,
@@ -57,9 +62,9 @@ module bp_model #(
   localparam real PI = 3.14159265358979;
 
   // ---------------- parameters (from the bench's file) ----------------
-  real ph_grid [0:2][0:2];            // half ring period at CS = 0, 3, 7 by D = 0, 16, 31, ns
-  real tfix0 = 0.0, tfix255 = 0.0;    // mux and loopback at codes 0 and 255, ns
-  real kappa0 = 1.0, kappa255 = 1.0;  // pulse-mode over ring-mode cell delay at codes 0 and 255
+  real ph_grid [0:2][0:2];            // half ring period at CS = 0, 16, 31 by D = 0, 16, 31, ns
+  real tfix_fast = 0.0, tfix_slow = 0.0;    // mux and loopback at codes 0 and 1023, ns
+  real kappa_fast = 1.0, kappa_slow = 1.0;  // pulse-mode over ring-mode cell delay at codes 0 and 1023
   real t0 = 0.0;                      // TRIG to tap 1, less one cell delay, ns
   real d0 = D0_NS;                    // ring start latency, ns
   real tau_hp = 2.0;                  // 50 ohm x 40 pF, ns
@@ -71,9 +76,10 @@ module bp_model #(
   bit  have_params = 1'b0;
 
   // ---------------- the line ----------------
-  real f_mhz [0:255];                 // ring frequency by code (from ph, or set by a bench)
-  real tau_ns [0:255];                // cell delay by code, ring mode
-  real taup_ns [0:255];               // cell delay by code, pulse mode
+  localparam int NC = 1024;           // codes
+  real f_mhz [0:NC-1];                // ring frequency by code (from ph, or set by a bench)
+  real tau_ns [0:NC-1];               // cell delay by code, ring mode
+  real taup_ns [0:NC-1];              // cell delay by code, pulse mode
   bit  broken = 1'b0;
 
   function automatic real lagrange(input real x, input real x0, input real x1, input real x2, input int i);
@@ -91,7 +97,7 @@ module bp_model #(
     s  = 0.0;
     for (int i = 0; i < 3; i++)
       for (int j = 0; j < 3; j++)
-        s += ph_grid[i][j] * lagrange(cs, 0.0, 3.0, 7.0, i) * lagrange(d, 0.0, 16.0, 31.0, j);
+        s += ph_grid[i][j] * lagrange(cs, 0.0, 16.0, 31.0, i) * lagrange(d, 0.0, 16.0, 31.0, j);
     return s;
   endfunction
 
@@ -121,13 +127,13 @@ module bp_model #(
       end else begin
         r = $fscanf(fd, "%f", v);
         if (r != 1) $fatal(1, "bp_model: no value for %s", key);
-        if      (key == "tfix0_ns")   tfix0 = v;
-        else if (key == "tfix255_ns") tfix255 = v;
-        else if (key == "kappa0")     kappa0 = v;
-        else if (key == "kappa255")   kappa255 = v;
-        else if (key == "t0_ns")      t0 = v;
-        else if (key == "d0_ns")      d0 = v;
-        else if (key == "tau_hp_ns")  tau_hp = v;
+        if      (key == "tfix_fast_ns") tfix_fast = v;
+        else if (key == "tfix_slow_ns") tfix_slow = v;
+        else if (key == "kappa_fast")   kappa_fast = v;
+        else if (key == "kappa_slow")   kappa_slow = v;
+        else if (key == "t0_ns")        t0 = v;
+        else if (key == "d0_ns")        d0 = v;
+        else if (key == "tau_hp_ns")    tau_hp = v;
         else $fatal(1, "bp_model: unknown key %s", key);
       end
     end
@@ -141,18 +147,18 @@ module bp_model #(
 
   initial begin
     string fname;
-    real ph, ph0, ph255, tf, x;
+    real ph, ph_fast, ph_slow, tf, x;
     port = 0.0;
     if ($value$plusargs("bp_params=%s", fname)) begin
       read_params(fname);
-      ph0 = ph_of(0);
-      ph255 = ph_of(255);
-      for (int c = 0; c < 256; c++) begin
+      ph_fast = ph_of(0);
+      ph_slow = ph_of(NC - 1);
+      for (int c = 0; c < NC; c++) begin
         ph = ph_of(c);
-        x  = (ph - ph0) / (ph255 - ph0);
-        tf = tfix0 + (tfix255 - tfix0) * x;
+        x  = (ph - ph_fast) / (ph_slow - ph_fast);
+        tf = tfix_fast + (tfix_slow - tfix_fast) * x;
         tau_ns[c]  = (ph - tf) / 5.0;
-        taup_ns[c] = (kappa0 + (kappa255 - kappa0) * x) * tau_ns[c];
+        taup_ns[c] = (kappa_fast + (kappa_slow - kappa_fast) * x) * tau_ns[c];
         f_mhz[c]  = 500.0 / ph;                    // 1 / (2 ph), ph in ns
         if (!(tau_ns[c] > 0.0)) $fatal(1, "bp_model: tau <= 0 at code %0d", c);
       end

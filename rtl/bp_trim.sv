@@ -1,30 +1,44 @@
-// bp_trim: ring-count trim of the bospulse code {CS[2:0], D[4:0]}.
+// bp_trim: ring-count trim of the bospulse code {CS[4:0], D[4:0]}.
 //
-// Code 0 is the fastest ring, 255 the slowest, 128 the middle (band 4, D = 0).
+// code[9:0] = {CS[4:0], D[4:0]}: 32 coarse bands (CS, CS4 the MSB) of 32 fine steps (D). Code 0
+// is the fastest ring, 1023 the slowest, 512 the middle (CS = 10000, D = 0).
 // Each step: clear the ring-side flops and the 12-bit saturating counter (2 REFCLK cycles,
 // ring stopped), RING high for WIN REFCLK cycles, stop request retimed into the ring_clk
 // domain so that RING falls on a rising edge of the undivided ring_clk (tap 5 high, so the
 // line's loopback input ~C4 is 0, the level TRIG is held at: no runt, no injected edge), hold
 // 4 cycles, read the count (the ring has stopped), compare with the target. The count is
 // higher when the ring is faster.
-// Search: MSB first over the 8 bits (bit kept when count > target: more delay), then the
+// Search: MSB first over the 10 bits (bit kept when count > target: more delay), then the
 // found code and its neighbour on the other side of the target are measured and the nearer
-// count wins (a tie keeps the found code). 8 + 2 steps of about 266 cycles: about 83 us.
+// count wins (a tie keeps the found code). 10 bit trials and the found code (11 steps), then
+// the neighbour (1 step): 11 + 1 = 12 steps of about 266 cycles (2 clear, 256 ring, the stop's
+// handshake, 4 hold, 1 compare), about 3192 cycles: about 100 us at 32 MHz.
+// The coarse trials all have D = 0, so the search keeps the slowest band whose fastest code
+// still counts above the target, then searches D inside that band. Where the bands overlap
+// (every band's slowest code slower than the next band's fastest) and D is monotonic within a
+// band, the target then lies inside that band's span, and the found code and its neighbour
+// bracket it one fine step apart.
 //
-// Ring clock, divider and count (the ring reaches 765 MHz at code 0 at ff_cold, timed at 842 MHz
-// in flow/bp_trim.sdc): the first ring_clk flop is a toggle flop (u_rdiv, the kit's sg13g2_dfrbp_1 with
-// Q_N into D, cleared like the other ring-side flops); the counter counts rising edges of its
-// output rdiv, half the ring frequency. The two stop flops stay on the undivided ring_clk, so
-// RING still falls on a ring_clk rising edge. With R the number of ring_clk rising edges
-// while RING is high, the count is ceil(R / 2): rdiv rises on the 1st, 3rd, 5th ... edge.
+// Ring clock, divider and count: the ring's fastest frequency (code 0 at ff_cold) is taken as
+// 700 MHz until the line with five coarse bits is measured there, and is timed at 770 MHz (+10 %)
+// in flow/bp_trim.sdc. The first ring_clk flop is a toggle flop (u_rdiv, the kit's
+// sg13g2_dfrbp_1 with Q_N into D, cleared like the other ring-side flops); the counter counts
+// rising edges of its output rdiv, half the ring frequency. The two stop flops stay on the
+// undivided ring_clk, so RING still falls on a ring_clk rising edge. With R the number of
+// ring_clk rising edges while RING is high, the count is ceil(R / 2): rdiv rises on the 1st,
+// 3rd, 5th ... edge.
 //   R = f_ring x (WIN x T_REF - t0) + 2 (+/- 1/2)
 // where t0 is the start latency (RING rising to the first edge entering the line; the first
-// rise at tap 5 follows half a period later) and the 2 are the stop retiming's edges: stop_s1 takes the request on the first ring_clk rise after it,
-// stop_s2 on the second, and RING falls there. So
+// rise at tap 5 follows half a period later) and the 2 are the stop retiming's edges: stop_s1
+// takes the request on the first ring_clk rise after it, stop_s2 on the second, and RING falls
+// there. So
 //   count = f_ring x WIN / f_REFCLK / 2 + 1 (+ 1/4 on average from the ceiling, - f_ring x
 //   t0 / 2, about 0.1 at 130 MHz with t0 = 1.5 ns), within +/- 1/2 count;
 // the stop retiming's count offset is +1 count of the divided clock, and
 //   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (491.5, so 491, at f_ring* = 122.614 MHz).
+// Counter width: a window of WIN = 256 cycles at 32 MHz is 8 us; at 770 MHz the count is
+// 770 MHz / 2 x 8 us + 1 = 3081, within 12 bits (4095 is reached at about 1024 MHz), so the
+// counter and the target stay 12 bits and the counter saturates only on a ring faster than that.
 //
 // Clocks and resets
 //  * Two supply domains (design review R9: in power-down only the held code may leak). The
@@ -61,7 +75,7 @@
 //
 // code drives CS/D: the trial code while busy, else the held code. The held code changes only
 // when a search completes. range_err: the last trim ended at an end code because the target
-// lies outside what codes 0..255 reach (count at code 0 <= target, or count at code 255 >
+// lies outside what codes 0..1023 reach (count at code 0 <= target, or count at code 1023 >
 // target; code = that end code), or its ring did not stop.
 // mute = req | mute_q: high from the start edge until the trim ends, which is at least 5
 // REFCLK cycles after the last RING fall (hold 4 cycles, compare).
@@ -69,16 +83,16 @@
 `timescale 1ns/1ps
 
 module bp_trim #(
-  parameter int         WIN        = 256,    // REFCLK cycles a ring window (count ~ 520 at 130 MHz)
-  parameter logic [7:0] RESET_CODE = 8'd128  // band 4, D = 0: the middle code after reset
+  parameter int         WIN        = 256,     // REFCLK cycles a ring window (count ~ 520 at 130 MHz)
+  parameter logic [9:0] RESET_CODE = 10'd512  // CS = 10000 (band 16), D = 0: the middle code after reset
 ) (
   input  logic        clk,        // REFCLK, 32 MHz
   input  logic        rst_n,      // asynchronous, active low
   input  logic        en,         // macro enable; low aborts a trim at once and unpowers the core
   input  logic        start,      // rising edge starts a trim (ignored while busy or en low)
   input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK / 2 + 1; sampled at start
-  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 765 MHz
-  output logic [7:0]  code,       // {CS[2:0], D[4:0]}
+  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 700 MHz (provisional)
+  output logic [9:0]  code,       // {CS[4:0], D[4:0]}
   output logic        ring,       // ring mode of the line
   output logic        mute,       // output devices off
   output logic        busy,
@@ -98,16 +112,16 @@ module bp_trim #(
 
   // the core's outputs as it drives them (undefined while unpowered) and isolated
   logic       c_ring, c_mute, c_busy, c_done, c_fin, c_fin_err;
-  logic [7:0] c_trial, c_fin_code;
+  logic [9:0] c_trial, c_fin_code;
   logic       ring_i, mute_i, busy_i, done_i, fin_i, fin_err_i;
-  logic [7:0] trial_i, fin_code_i;
+  logic [9:0] trial_i, fin_code_i;
   sg13g2_and2_1 u_iso_ring    (.X(ring_i),    .A(pg_ok), .B(c_ring));
   sg13g2_and2_1 u_iso_mute    (.X(mute_i),    .A(pg_ok), .B(c_mute));
   sg13g2_and2_1 u_iso_busy    (.X(busy_i),    .A(pg_ok), .B(c_busy));
   sg13g2_and2_1 u_iso_done    (.X(done_i),    .A(pg_ok), .B(c_done));
   sg13g2_and2_1 u_iso_fin     (.X(fin_i),     .A(pg_ok), .B(c_fin));
   sg13g2_and2_1 u_iso_fin_err (.X(fin_err_i), .A(pg_ok), .B(c_fin_err));
-  for (genvar k = 0; k < 8; k++) begin : g_iso
+  for (genvar k = 0; k < 10; k++) begin : g_iso
     sg13g2_and2_1 u_iso_trial (.X(trial_i[k]),    .A(pg_ok), .B(c_trial[k]));
     sg13g2_and2_1 u_iso_fcode (.X(fin_code_i[k]), .A(pg_ok), .B(c_fin_code[k]));
   end
@@ -123,7 +137,7 @@ module bp_trim #(
   sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(clk_e), .GATE(req | busy_i));
 
   // held code and range_err: written only when a search completes
-  logic [7:0] code_q;
+  logic [9:0] code_q;
   logic       rerr_q;
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
@@ -159,15 +173,15 @@ module bp_trim_core #(
   input  logic        req,        // the start catcher
   input  logic [11:0] target,
   input  logic        ring_clk,
-  input  logic [7:0]  code_q,     // the held code (kept when a ring does not stop)
+  input  logic [9:0]  code_q,     // the held code (kept when a ring does not stop)
   output logic        ring,
   output logic        mute_q,
   output logic        busy,
   output logic        done,
-  output logic [7:0]  trial,
+  output logic [9:0]  trial,
   output logic        fin,        // a search completes: write fin_code and fin_err
   output logic        fin_err,
-  output logic [7:0]  fin_code
+  output logic [9:0]  fin_code
 );
 
   localparam int CW = (WIN > 8) ? $clog2(WIN) : 3;  // phase cycle counter width
@@ -218,14 +232,14 @@ module bp_trim_core #(
   phase_t      ph;
   stage_t      stage;
   logic [CW-1:0] cyc;
-  logic [2:0]  bitn;
-  logic [7:0]  acc;
+  logic [3:0]  bitn;                             // the bit on trial, 9 (CS4) down to 0 (D0)
+  logic [9:0]  acc;
   logic [11:0] tgt, cnt_rd, cnt_f;
   logic        fail, done_q;
 
   // decision of a compare step
   wire        above  = cnt_rd > tgt;                       // ring too fast: keep more delay
-  wire [7:0]  acc_n  = above ? trial : acc;                // S_BITS: keep or clear the bit
+  wire [9:0]  acc_n  = above ? trial : acc;                // S_BITS: keep or clear the bit
   wire [11:0] dist_f = (cnt_f  > tgt) ? cnt_f  - tgt : tgt - cnt_f;
   wire [11:0] dist_n = (cnt_rd > tgt) ? cnt_rd - tgt : tgt - cnt_rd;
 
@@ -237,10 +251,10 @@ module bp_trim_core #(
     if (ph == HOLD && cyc == CW'(3) && fail) begin
       fin = 1'b1; fin_err = 1'b1;                           // ring did not stop: code kept
     end else if (ph == CMP) begin
-      if (stage == S_FOUND && above && acc == 8'd255) begin
-        fin = 1'b1; fin_err = 1'b1; fin_code = 8'd255;      // slowest code still too fast
-      end else if (stage == S_FOUND && !above && acc == 8'd0) begin
-        fin = 1'b1; fin_err = 1'b1; fin_code = 8'd0;        // fastest code still too slow
+      if (stage == S_FOUND && above && acc == 10'd1023) begin
+        fin = 1'b1; fin_err = 1'b1; fin_code = 10'd1023;    // slowest code still too fast
+      end else if (stage == S_FOUND && !above && acc == 10'd0) begin
+        fin = 1'b1; fin_err = 1'b1; fin_code = 10'd0;       // fastest code still too slow
       end else if (stage == S_NEIGH) begin
         fin = 1'b1; fin_code = (dist_n < dist_f) ? trial : acc;
       end
@@ -249,15 +263,15 @@ module bp_trim_core #(
 
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      ph <= IDLE; stage <= S_BITS; cyc <= '0; bitn <= 3'd0;
-      trial <= 8'd0; acc <= 8'd0; tgt <= '0; cnt_rd <= '0; cnt_f <= '0;
+      ph <= IDLE; stage <= S_BITS; cyc <= '0; bitn <= 4'd0;
+      trial <= 10'd0; acc <= 10'd0; tgt <= '0; cnt_rd <= '0; cnt_f <= '0;
       busy_q <= 1'b0; done_q <= 1'b0; mute_q <= 1'b0; fail <= 1'b0;
       clr_q <= 1'b0; go <= 1'b0; stop_req <= 1'b0;
     end else begin
       case (ph)
         IDLE: if (req_s2) begin
           busy_q <= 1'b1; done_q <= 1'b0; mute_q <= 1'b1; fail <= 1'b0;
-          tgt <= target; stage <= S_BITS; bitn <= 3'd7; acc <= 8'd0; trial <= 8'd128;
+          tgt <= target; stage <= S_BITS; bitn <= 4'd9; acc <= 10'd0; trial <= 10'd512;
           clr_q <= 1'b1; cyc <= '0; ph <= CLEAR;
         end
         CLEAR: if (cyc == CW'(1)) begin                     // 2 cycles: trial code settles too
@@ -288,15 +302,15 @@ module bp_trim_core #(
             case (stage)
               S_BITS: begin
                 acc <= acc_n;
-                if (bitn == 3'd0) begin
+                if (bitn == 4'd0) begin
                   trial <= acc_n; stage <= S_FOUND;
                 end else begin
-                  trial <= acc_n | (8'd1 << (bitn - 3'd1)); bitn <= bitn - 3'd1;
+                  trial <= acc_n | (10'd1 << (bitn - 4'd1)); bitn <= bitn - 4'd1;
                 end
               end
               S_FOUND: begin                                // neighbour across the target
                 cnt_f <= cnt_rd;
-                trial <= above ? acc + 8'd1 : acc - 8'd1;
+                trial <= above ? acc + 10'd1 : acc - 10'd1;
                 stage <= S_NEIGH;
               end
               default: ;

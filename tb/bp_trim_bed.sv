@@ -1,7 +1,7 @@
 // bp_trim and the macro's real-number model (model/bp_model.sv) wired together, for the
 // benches: tb/bp_trim_tb.sv, tb/bp_trim_reset.sv and tb/bp_trim_run.sv. The DUT takes no
 // parameter override, so a synthesised netlist of bp_trim (kit cells) drops in for
-// rtl/bp_trim.sv (WIN = 256, RESET_CODE = 128). The ring's table is bed.rm.f_mhz[code]: the
+// rtl/bp_trim.sv (WIN = 256, RESET_CODE = 512). The ring's table is bed.rm.f_mhz[code]: the
 // model's own (from +bp_params=FILE) or one a bench sets. The model's MUTE is the logic's.
 
 `timescale 1ns/1fs
@@ -16,7 +16,7 @@ module bp_trim_bed #(
   input  logic [11:0] target,
   input  logic        trig,
   output logic        ring_clk,
-  output logic [7:0]  code,
+  output logic [9:0]  code,       // {CS[4:0], D[4:0]}
   output logic        ring,
   output logic        mute,
   output logic        busy,

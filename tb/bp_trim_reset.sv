@@ -1,9 +1,9 @@
 // Reset test of bp_trim in Icarus: every input known from time 0, only the flops' power-up
 // state unknown. rst_n falls (en high, then en low), outputs are checked in reset, after its
 // release, and through one trim around the ring model (tb/bp_trim_bed.sv; linear table, 600
-// to 60 MHz over codes 0..255) and an en-low abort. Prints `unknown_outputs = N`: outputs
+// to 60 MHz over codes 0..1023) and an en-low abort. Prints `unknown_outputs = N`: outputs
 // with an X or Z bit at any check (0 to 6), then `wrong_reset_values = N` (outputs in reset
-// other than code 128 and all flags low) and `checks = N`. Bounded by a count of REFCLK cycles.
+// other than code 512 and all flags low) and `checks = N`. Bounded by a count of REFCLK cycles.
 
 `timescale 1ns/1fs
 
@@ -13,7 +13,7 @@ module bp_trim_reset;
   logic        clk = 1'b0, rst_n = 1'b1, en = 1'b1, start = 1'b0;
   logic [11:0] target = 12'd900;
   wire         ring_clk, ring, mute, busy, done, range_err;
-  wire  [7:0]  code;
+  wire  [9:0]  code;
 
   bp_trim_bed bed (
     .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target), .trig(1'b0),
@@ -27,18 +27,18 @@ module bp_trim_reset;
   bit    bad[NOUT];
   int    checks = 0, wrong = 0;
 
-  function automatic bit unknown(input logic [7:0] v);
+  function automatic bit unknown(input logic [9:0] v);
     return (^v) === 1'bx;
   endfunction
 
   task automatic look(input string when);
     bit u[NOUT];
     u[0] = unknown(code);
-    u[1] = unknown({7'd0, ring});
-    u[2] = unknown({7'd0, mute});
-    u[3] = unknown({7'd0, busy});
-    u[4] = unknown({7'd0, done});
-    u[5] = unknown({7'd0, range_err});
+    u[1] = unknown({9'd0, ring});
+    u[2] = unknown({9'd0, mute});
+    u[3] = unknown({9'd0, busy});
+    u[4] = unknown({9'd0, done});
+    u[5] = unknown({9'd0, range_err});
     for (int i = 0; i < NOUT; i++) begin
       checks++;
       if (u[i]) begin
@@ -49,7 +49,7 @@ module bp_trim_reset;
   endtask
 
   task automatic values(input string when);
-    if (code !== 8'd128)      begin wrong++; $display("%s: code = %b", when, code); end
+    if (code !== 10'd512)     begin wrong++; $display("%s: code = %b", when, code); end
     if (ring !== 1'b0)        begin wrong++; $display("%s: ring = %b", when, ring); end
     if (mute !== 1'b0)        begin wrong++; $display("%s: mute = %b", when, mute); end
     if (busy !== 1'b0)        begin wrong++; $display("%s: busy = %b", when, busy); end
@@ -70,7 +70,7 @@ module bp_trim_reset;
   endtask
 
   initial begin
-    for (int i = 0; i < 256; i++) bed.rm.f_mhz[i] = 600.0 - 540.0 * i / 255.0;
+    for (int i = 0; i < 1024; i++) bed.rm.f_mhz[i] = 600.0 - 540.0 * i / 1023.0;
     #10 rst_n = 1'b0;                         // power-up reset, en high
     repeat (3) @(posedge clk);
     #1 look("reset, en high");

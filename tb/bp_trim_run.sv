@@ -1,5 +1,5 @@
 // One trim of bp_trim around the macro's model (tb/bp_trim_bed.sv), for benches/trim_search.py.
-// The ring: +curve=FILE, 256 lines `code f_ring_mhz` (codes 0..255, each once), or
+// The ring: +curve=FILE, 1024 lines `code f_ring_mhz` (codes 0..1023, each once), or
 // +bp_params=FILE, the model's own parameters (model/bp_model.sv). +target=N (0..4095).
 // +port=FILE (with +bp_params): after the trim, TRIG rises at 300 ns after the trim's end and
 // falls 100 ns later, and the model's PORT is written to FILE as `time_s volt` lines, every
@@ -19,7 +19,7 @@ module bp_trim_run;
   logic        trig = 1'b0;
   real         port;
   wire         ring_clk, ring, mute, busy, done, range_err;
-  wire  [7:0]  code;
+  wire  [9:0]  code;
 
   bp_trim_bed bed (
     .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target), .trig(trig),
@@ -43,7 +43,7 @@ module bp_trim_run;
     int    pfd;
     int    fd, r, c, t, n, cnt;
     real   f;
-    bit    seen[0:255];
+    bit    seen[0:1023];
     if (!$value$plusargs("target=%d", t)) $fatal(1, "no +target=N");
     if (t < 0 || t > 4095) $fatal(1, "target %0d outside 0..4095", t);
     if ($value$plusargs("curve=%s", fname)) begin
@@ -56,13 +56,13 @@ module bp_trim_run;
           if ($feof(fd)) break;
           $fatal(1, "garbled line %0d in %s", n + 1, fname);
         end
-        if (c < 0 || c > 255 || seen[c] || !(f > 0.0)) $fatal(1, "bad entry %0d %f", c, f);
+        if (c < 0 || c > 1023 || seen[c] || !(f > 0.0)) $fatal(1, "bad entry %0d %f", c, f);
         seen[c] = 1'b1;
         bed.rm.f_mhz[c] = f;
         n++;
       end
       $fclose(fd);
-      if (n != 256) $fatal(1, "%0d codes in %s, wants 256", n, fname);
+      if (n != 1024) $fatal(1, "%0d codes in %s, wants 1024", n, fname);
     end else if (!$value$plusargs("bp_params=%s", fname)) begin
       $fatal(1, "no +curve=FILE and no +bp_params=FILE");
     end

@@ -1,12 +1,15 @@
 // Self-checking bench of bp_trim around the macro's model (tb/bp_trim_bed.sv: rtl/bp_trim.sv and
 // model/bp_model.sv, its ring table set by this bench).
 //
-// Codes 0..255 ({CS[2:0], D[4:0]}). Curves (ring frequency per code, MHz): linear, 600 to 60;
-// S-shaped, 520 to 80; eight overlapping coarse bands with an S-shaped fine curve each
-// (slowest of band k slower than fastest of band k+1), 520 to 81; the banded curve with small
-// non-monotonic steps at the fine MSB and the band edges; a fast curve, 1500 to 700, whose
-// counts saturate the 12-bit counter. Targets inside, near both ends (codes 0, 128, 255),
-// at every band boundary and outside the range.
+// Codes 0..1023 ({CS[4:0], D[4:0]}). Curves (ring frequency per code, MHz): linear, 600 to 60;
+// S-shaped, 520 to 80; 32 coarse bands of 32 codes with an S-shaped fine curve each, falling
+// 10 % over D, the fastest of band k+1 at q(k) times that of band k, q falling from 0.955 to
+// 0.910 over k = 0..30: every band's slowest code is slower than the next band's fastest, the
+// overlap 55 % of a band's span at the fast end and 10 % at the slow end, 640 to 65.8 MHz; the
+// banded curve with small non-monotonic steps at the fine MSB and the band edges; a fast curve,
+// 1500 to 700, whose counts saturate the 12-bit counter. Targets inside, near both ends and the
+// middle (codes 0, 512, 1023), at band boundaries (all 31 on the banded curves) and outside
+// the range.
 //
 // Reference: ring_clk is divided by two in bp_trim's first flop and the counter counts the
 // divided clock. redge[code] = f * WIN * T_REF - f * D0 + 2 is the number of ring_clk rising
@@ -15,7 +18,9 @@
 // redge. The count is ceil(edges / 2), so cref[code] = redge / 2 + 1/4 (saturated at 4095)
 // and the DUT's count lies within 1/2 of it. ref_search runs the search on cref and
 // gives the expected code where every decision clears the count noise by REF_MARGIN; targets
-// are nudged until they do. Each trim is also replayed on the counts the bench counted
+// are nudged until they do (over 1024 codes adjacent counts lie about 2 apart or less, so many
+// targets find no such nudge: those are checked against the reference within the count's noise,
+// and the bench prints how many trims were of each kind). Each trim is also replayed on the counts the bench counted
 // itself: trial sequence, decisions, neighbour rule (ties keep the found code), range flag.
 // Checks of R1 (RING falls on a ring_clk rising edge), R6 (the count read is the window's
 // edge count, after the ring stopped), R7 (en low mid-window, start while busy, reset mid-
@@ -31,16 +36,17 @@ module bp_trim_tb;
   localparam real    T_REF      = 31.25;       // ns, 32 MHz
   localparam real    D0         = 1.5;         // ring model start latency, ns
   localparam real    REF_MARGIN = 1.5;         // counts
-  localparam longint MAX_TICKS  = 5_000_000;   // REFCLK half periods (78 ms)
+  localparam longint MAX_TICKS  = 8_000_000;   // REFCLK half periods (125 ms)
   localparam int     TRIM_BOUND = 4000;        // REFCLK cycles a trim may take
-  localparam logic [7:0] RESET_CODE = 8'd128;
-  localparam int     NC         = 256;         // codes
+  localparam logic [9:0] RESET_CODE = 10'd512;
+  localparam int     NC         = 1024;        // codes
+  localparam int     NB         = 10;          // code bits
 
   // Power-up: inputs known, flops unknown; rst_n then falls (a real edge, not a time-0 one).
   logic        clk = 1'b0, rst_n = 1'b1, en = 1'b1, start = 1'b0;
   logic [11:0] target = '0;
   wire         ring_clk, ring, mute, busy, done, range_err;
-  wire  [7:0]  code;
+  wire  [9:0]  code;
 
   bp_trim_bed #(.D0_NS(D0)) bed (
     .clk(clk), .rst_n(rst_n), .en(en), .start(start), .target(target), .trig(1'b0),
@@ -94,7 +100,7 @@ module bp_trim_tb;
   // ---------------- monitors ----------------
   // Samples between clock edges: unknown outputs, held code (changes only at completion).
   bit         mon_on   = 1'b0;
-  logic [7:0] held_ref = RESET_CODE;
+  logic [9:0] held_ref = RESET_CODE;
   initial begin
     #5.0;
     forever begin
@@ -176,23 +182,25 @@ module bp_trim_tb;
 
   task automatic set_curve(input int cv);
     real f, c;
-    real fast[0:7];
+    real fast[0:31];
     int  b, d;
-    fast[0] = 520.0;
-    for (int k = 1; k < 8; k++) fast[k] = 0.8 * fast[k-1];
+    // band k+1's fastest at q(k) x band k's; a band's slowest at 0.9 x its fastest, so the
+    // overlap is (q(k) - 0.9) / 0.1 of a band's span: 55 % at k = 0, 10 % at k = 30
+    fast[0] = 640.0;
+    for (int k = 1; k < 32; k++) fast[k] = (0.955 - 0.045 * (k - 1) / 30.0) * fast[k-1];
     for (int i = 0; i < NC; i++) begin
       b = i >> 5; d = i & 31;
       case (cv)
-        0: f = 600.0 - 540.0 * i / 255.0;                                    // linear
-        1: f = 300.0 - 220.0 * $tanh((i - 128.0) / 60.0) / $tanh(128.0 / 60.0); // S-shaped
-        2: f = fast[b] * (1.0 - 0.26 * s_curve(d / 31.0));                    // overlapping bands
+        0: f = 600.0 - 540.0 * i / 1023.0;                                   // linear
+        1: f = 300.0 - 220.0 * $tanh((i - 512.0) / 240.0) / $tanh(512.0 / 240.0); // S-shaped
+        2: f = fast[b] * (1.0 - 0.10 * s_curve(d / 31.0));                    // overlapping bands
         3: begin                                                             // bands, steps
-             f = fast[b] * (1.0 - 0.26 * s_curve(d / 31.0));
-             if (d >= 16) f = f * 1.006;      // fine MSB step against the slope
-             if (d == 31) f = f * 1.004;      // band edge
-             if (d == 0 && b > 0) f = f * 0.997;
+             f = fast[b] * (1.0 - 0.10 * s_curve(d / 31.0));
+             if (d >= 16) f = f * 1.0025;     // fine MSB step against the slope
+             if (d == 31) f = f * 1.0015;     // band edge: faster than D = 30
+             if (d == 0 && b > 0) f = f * 0.9985;  // band start: slower than D = 1
            end
-        default: f = 1500.0 - 800.0 * i / 255.0;                            // saturates
+        default: f = 1500.0 - 800.0 * i / 1023.0;                           // saturates
       endcase
       bed.rm.f_mhz[i] = f;
       redge[i] = f * 1.0e-3 * (WIN * T_REF - D0) + 2.0;
@@ -211,15 +219,15 @@ module bp_trim_tb;
     real c, cf, cn, tt;
     tt = tgt + 0.5;           // an integer count decides "> tgt" at tgt + 1/2
     acc = 0; margin = 1.0e9;
-    for (int i = 0; i < 8; i++) begin
-      trial = acc | (1 << (7 - i));
+    for (int i = 0; i < NB; i++) begin
+      trial = acc | (1 << (NB - 1 - i));
       c = cref[trial];
       if (c < 4095.0 && absr(c - tt) < margin) margin = absr(c - tt);   // 4095: exact
       if (c > tt) acc = trial;
     end
     cf = cref[acc];
     if (cf < 4095.0 && absr(cf - tt) < margin) margin = absr(cf - tt);
-    if (cf > tt && acc == 255) begin rcode = 255; rerr = 1'b1; return; end
+    if (cf > tt && acc == NC - 1) begin rcode = NC - 1; rerr = 1'b1; return; end
     if (cf < tt && acc == 0)   begin rcode = 0;   rerr = 1'b1; return; end
     nb = (cf > tt) ? acc + 1 : acc - 1;
     cn = cref[nb];
@@ -250,30 +258,30 @@ module bp_trim_tb;
     int acc, trial, nb, df, dn;
     ok = 1'b1; why = ""; rcode = -1; rerr = 1'b0; rp_tie = 0;
     acc = 0;
-    for (int i = 0; i < 8; i++) begin
-      trial = acc | (1 << (7 - i));
+    for (int i = 0; i < NB; i++) begin
+      trial = acc | (1 << (NB - 1 - i));
       if (nwin <= i) begin ok = 0; why = $sformatf("only %0d windows", nwin); return; end
       if (w_code[i] != trial) begin
         ok = 0; why = $sformatf("window %0d at code %0d, search wants %0d", i, w_code[i], trial); return;
       end
       if (w_read[i] > tgt) acc = trial;
     end
-    if (nwin < 9 || w_code[8] != acc) begin
-      ok = 0; why = $sformatf("found-code window: %0d windows, code %0d, wants %0d", nwin, w_code[8], acc);
+    if (nwin < NB + 1 || w_code[NB] != acc) begin
+      ok = 0; why = $sformatf("found-code window: %0d windows, code %0d, wants %0d", nwin, w_code[NB], acc);
       return;
     end
-    if ((w_read[8] > tgt && acc == 255) || (w_read[8] <= tgt && acc == 0)) begin
+    if ((w_read[NB] > tgt && acc == NC - 1) || (w_read[NB] <= tgt && acc == 0)) begin
       rcode = acc; rerr = 1'b1;
-      if (nwin != 9) begin ok = 0; why = $sformatf("%0d windows at an end code, wants 9", nwin); end
+      if (nwin != NB + 1) begin ok = 0; why = $sformatf("%0d windows at an end code, wants %0d", nwin, NB + 1); end
       return;
     end
-    nb = (w_read[8] > tgt) ? acc + 1 : acc - 1;
-    if (nwin != 10 || w_code[9] != nb) begin
-      ok = 0; why = $sformatf("neighbour window: %0d windows, code %0d, wants %0d", nwin, w_code[9], nb);
+    nb = (w_read[NB] > tgt) ? acc + 1 : acc - 1;
+    if (nwin != NB + 2 || w_code[NB + 1] != nb) begin
+      ok = 0; why = $sformatf("neighbour window: %0d windows, code %0d, wants %0d", nwin, w_code[NB + 1], nb);
       return;
     end
-    df = (w_read[8] > tgt) ? w_read[8] - tgt : tgt - w_read[8];
-    dn = (w_read[9] > tgt) ? w_read[9] - tgt : tgt - w_read[9];
+    df = (w_read[NB] > tgt) ? w_read[NB] - tgt : tgt - w_read[NB];
+    dn = (w_read[NB + 1] > tgt) ? w_read[NB + 1] - tgt : tgt - w_read[NB + 1];
     rp_tie = (df == dn);
     rcode = (dn < df) ? nb : acc;
     rerr  = 1'b0;
@@ -327,13 +335,13 @@ module bp_trim_tb;
     end
     replay(tgt, rc, re, ok, why);
     check(ok, $sformatf("%s: search sequence: %s", name, why));
-    check(code === rc[7:0] && range_err === re,
+    check(code === rc[9:0] && range_err === re,
           $sformatf("%s: code %0d range_err %b, replay gives %0d %b", name, code, range_err, rc, re));
     if (use_ref) begin
       ref_search(tgt, pc, pe, m);
       if (m >= REF_MARGIN) begin                 // exact
         n_exact++;
-        check(code === pc[7:0] && range_err === pe,
+        check(code === pc[9:0] && range_err === pe,
               $sformatf("%s: target %0d: code %0d range_err %b, reference %0d %b", name, tgt, code,
                         range_err, pc, pe));
       end else begin                             // within the count noise of the reference
@@ -384,13 +392,13 @@ module bp_trim_tb;
     // ---- curves x targets ----
     for (int cv = 0; cv < 5; cv++) begin
       set_curve(cv);
-      lo = $rtoi($ceil(cref[255]));
+      lo = $rtoi($ceil(cref[NC - 1]));
       hi = $rtoi($floor(cref[0]));
       if (cv < 4) trim_and_verify(hi + 25, $sformatf("curve %0d above code 0", cv));
       else        trim_and_verify(4095, $sformatf("curve %0d target 4095", cv));
-      trim_and_verify(lo - 25, $sformatf("curve %0d below code 255", cv));
+      trim_and_verify(lo - 25, $sformatf("curve %0d below code 1023", cv));
       trim_and_verify(pick_target(hi - 2, -1), $sformatf("curve %0d near code 0", cv));
-      trim_and_verify(pick_target(lo + 2, 1), $sformatf("curve %0d near code 255", cv));
+      trim_and_verify(pick_target(lo + 2, 1), $sformatf("curve %0d near code 1023", cv));
       for (int k = 0; k < 5; k++) begin
         t = lo + 10 + (rnd() % (hi - lo - 20));
         trim_and_verify(pick_target(t, 1), $sformatf("curve %0d target %0d", cv, k));
@@ -401,7 +409,7 @@ module bp_trim_tb;
       end
     end
 
-    // ---- targets at codes near 0, 128 and 255, at band boundaries, and the range ends ----
+    // ---- targets at codes near 0, 512 and 1023, at band boundaries, and the range ends ----
     // Each target is a code's own reference count (nudged clear of the count noise); the found
     // code is checked against the reference search (through trim_and_verify) and must lie
     // within half a local step of the target. Curves: linear, banded, banded with steps.
@@ -410,22 +418,27 @@ module bp_trim_tb;
       int cvs[3];
       real st;
       cvs = '{0, 2, 3};
-      cl = '{1, 2, 3, 126, 127, 128, 129, 130, 252, 253, 254};
-      for (int bb = 1; bb < 8; bb++) begin cl.push_back(32 * bb - 1); cl.push_back(32 * bb); end
       foreach (cvs[j]) begin
         set_curve(cvs[j]);
+        // near the ends and the middle; band boundaries: all 31 on the banded curves, every
+        // fourth on the linear one (it has no bands)
+        cl = '{1, 2, 3, 510, 511, 512, 513, 514, 1020, 1021, 1022};
+        for (int bb = 1; bb < 32; bb++)
+          if (cvs[j] != 0 || bb % 4 == 0) begin cl.push_back(32 * bb - 1); cl.push_back(32 * bb); end
         foreach (cl[i]) begin
-          t = pick_target($rtoi(cref[cl[i]] + 0.5), 1);
+          // nudged away from the nearer end: at 2 counts a code, a target nudged up from code 1
+          // passes code 0's count and leaves the range
+          t = pick_target($rtoi(cref[cl[i]] + 0.5), (cl[i] < NC / 4) ? -1 : 1);
           trim_and_verify(t, $sformatf("curve %0d at code %0d", cvs[j], cl[i]));
           st = 0.0;
           if (code > 0)   st = absr(cref[code] - cref[code - 1]);
-          if (code < 255 && absr(cref[code] - cref[code + 1]) > st) st = absr(cref[code] - cref[code + 1]);
+          if (code < NC - 1 && absr(cref[code] - cref[code + 1]) > st) st = absr(cref[code] - cref[code + 1]);
           check(absr(cref[code] - t) <= st / 2.0 + 1.0 && range_err === 1'b0,
                 $sformatf("curve %0d at code %0d: target %0d, code %0d (%0.2f), step %0.2f, range_err %b",
                           cvs[j], cl[i], t, code, cref[code], st, range_err));
         end
-        // range ends: just inside and just outside at code 0 and at code 255
-        lo = $rtoi($ceil(cref[255]));
+        // range ends: just inside and just outside at code 0 and at code 1023
+        lo = $rtoi($ceil(cref[NC - 1]));
         hi = $rtoi($floor(cref[0]));
         t = pick_target(hi - 1, -1);
         trim_and_verify(t, $sformatf("curve %0d just inside code 0", cvs[j]));
@@ -433,16 +446,16 @@ module bp_trim_tb;
               $sformatf("curve %0d just inside code 0 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
         t = pick_target(hi + 1, 1);
         trim_and_verify(t, $sformatf("curve %0d just outside code 0", cvs[j]));
-        check(code === 8'd0 && range_err === 1'b1,
+        check(code === 10'd0 && range_err === 1'b1,
               $sformatf("curve %0d just outside code 0 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
         t = pick_target(lo + 1, 1);
-        trim_and_verify(t, $sformatf("curve %0d just inside code 255", cvs[j]));
-        check(absr(cref[code] - t) <= absr(cref[255] - t) + 1.0 && range_err === 1'b0,
-              $sformatf("curve %0d just inside code 255 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
+        trim_and_verify(t, $sformatf("curve %0d just inside code 1023", cvs[j]));
+        check(absr(cref[code] - t) <= absr(cref[NC - 1] - t) + 1.0 && range_err === 1'b0,
+              $sformatf("curve %0d just inside code 1023 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
         t = pick_target(lo - 2, -1);
-        trim_and_verify(t, $sformatf("curve %0d just outside code 255", cvs[j]));
-        check(code === 8'd255 && range_err === 1'b1,
-              $sformatf("curve %0d just outside code 255 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
+        trim_and_verify(t, $sformatf("curve %0d just outside code 1023", cvs[j]));
+        check(code === 10'd1023 && range_err === 1'b1,
+              $sformatf("curve %0d just outside code 1023 (target %0d): code %0d range_err %b", cvs[j], t, code, range_err));
       end
     end
 
@@ -455,14 +468,14 @@ module bp_trim_tb;
       for (k = 0; k < 12 && !tied; k++) begin
         t = pick_target(500 + 61 * k, 1);
         run_trim(t, ended);
-        if (!ended || nwin != 10) continue;
-        nf = w_read[8]; nn = w_read[9];
+        if (!ended || nwin != NB + 2) continue;
+        nf = w_read[NB]; nn = w_read[NB + 1];
         if (((nf + nn) % 2) != 0) continue;
         run_trim((nf + nn) / 2, ended);
         if (!ended) continue;
         verify((nf + nn) / 2, 1'b0, "tie");
         tied = (rp_tie != 0);
-        if (tied) check(code === w_code[8][7:0], "tie keeps the found code");
+        if (tied) check(code === w_code[NB][9:0], "tie keeps the found code");
       end
       check(tied, "a neighbour tie was exercised");
     end
@@ -471,7 +484,7 @@ module bp_trim_tb;
     set_curve(0);
     t = pick_target(900, 1);
     run_trim(t, ended);
-    check(ended && nwin >= 9 && w_read[0] > 500, "R6: first window's count read, not 0");
+    check(ended && nwin >= NB + 1 && w_read[0] > 500, "R6: first window's count read, not 0");
     if (ended) verify(t, 1'b1, "R6");
 
     // ---- R7 / second review: en low mid-window, then wake without a trim ----
@@ -494,7 +507,7 @@ module bp_trim_tb;
     #0.01;
     check(ring === 1'b0 && busy === 1'b0 && done === 1'b0 && mute === 1'b0,
           $sformatf("en low: ring=%b busy=%b done=%b mute=%b at once", ring, busy, done, mute));
-    check(code === old_code[7:0], "en low: the held code is back on code");
+    check(code === old_code[9:0], "en low: the held code is back on code");
     #30;
     check(ring_clk === 1'b0, "en low: the ring has stopped");
     idle_watch = 1'b1;                               // power-down: nothing toggles
@@ -502,7 +515,7 @@ module bp_trim_tb;
     en = 1'b1;                                       // wake, no trim
     repeat (100) @(posedge clk);
     check(ring === 1'b0 && mute === 1'b0 && busy === 1'b0 && done === 1'b0 &&
-          code === old_code[7:0], "wake after abort: RING 0, MUTE 0, old code held");
+          code === old_code[9:0], "wake after abort: RING 0, MUTE 0, old code held");
     check(idle_edges == 0, "abort, power-down and wake: no gated-clock or ring edge");
     async_stop_ok = 1'b0;
     trim_and_verify(t_b, "after abort");
@@ -586,7 +599,7 @@ module bp_trim_tb;
     async_stop_ok = 1'b1;
     en = 1'b0;
     #0.01;
-    check(ring === 1'b0 && busy === 1'b0 && mute === 1'b0 && code === old_code[7:0],
+    check(ring === 1'b0 && busy === 1'b0 && mute === 1'b0 && code === old_code[9:0],
           "REFCLK stopped, en low: RING, busy, mute low at once, held code");
     #50;
     #1000;
@@ -607,7 +620,7 @@ module bp_trim_tb;
     idle_watch = 1'b0;
     t = pick_target(700, 1);
     run_trim(t, ended);
-    check(ended && done === 1'b1 && range_err === 1'b1 && code === old_code[7:0] &&
+    check(ended && done === 1'b1 && range_err === 1'b1 && code === old_code[9:0] &&
           ring === 1'b0 && mute === 1'b0, $sformatf(
           "broken ring: done=%b range_err=%b code=%0d (held %0d) ring=%b", done, range_err, code,
           old_code, ring));

@@ -1,16 +1,36 @@
-"""model/bp_model.sv through benches/trim_search.py --params: the model's ring equals the
-equations that benches/bp_bench.py uses for it, its PORT gives a wavelet that meas/pulse.py
-measures, and a parameter file with a line missing or garbled stops the run."""
+"""model/bp_model.sv through benches/trim_search.py --params: the model's ring equals its
+equations (written out below: ph on the grid CS in {0, 16, 31} by D in {0, 16, 31}, quadratics in
+CS and D), its PORT gives a wavelet that meas/pulse.py measures, and a parameter file with a line
+missing, garbled or under an old key stops the run."""
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import bp_bench  # noqa: E402
-
 SCRIPT = ROOT / "benches/trim_search.py"
 PARAMS = ROOT / "tests/cases/bp_model_tt.params"
+NCODES = 1024                   # code[9:0] = {CS[4:0], D[4:0]}
+BAND = 32                       # codes in one coarse band
+GRID_CS = (0, 16, 31)           # the model's ring grid
+GRID_D = (0, 16, 31)
+
+
+def f_ring(params, code):
+    """The model's ring frequency at a code, MHz: 1 / (2 ph), ph the grid's Lagrange form."""
+    ph = {}
+    for line in Path(params).read_text().splitlines():
+        p = line.split()
+        if p and p[0] == "ph":
+            ph[(int(p[1]), int(p[2]))] = float(p[3])
+
+    def lag(x, xs, i):
+        r = 1.0
+        for k, xk in enumerate(xs):
+            if k != i:
+                r *= (x - xk) / (xs[i] - xk)
+        return r
+    cs, d = code // BAND, code % BAND
+    return 500.0 / sum(ph[(i, j)] * lag(cs, GRID_CS, i) * lag(d, GRID_D, j) for i in range(3) for j in range(3))
 
 
 def search(params, target, tmp_path, port=None):
@@ -25,14 +45,14 @@ def figures(out):
 
 
 def test_ring_follows_the_equations(tmp_path):
-    # count = f x 4 + 1: 300 is inside the model's range at tt (45.8 to 105.1 MHz)
+    # count = f x 4 + 1: 300 is inside the file's range (49.8 to 208.3 MHz)
     done = search(PARAMS, 300, tmp_path, tmp_path / "port.txt")
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
     code = int(got["code"])
     assert got["range_err"] == 0
-    assert 0 < code < 255
-    assert abs(got["f_ring_mhz"] - bp_bench.model_f_ring(PARAMS, code)) < 1e-3
+    assert 0 < code < NCODES - 1
+    assert abs(got["f_ring_mhz"] - f_ring(PARAMS, code)) < 1e-3
     # the count lies within a count of the model's ring frequency
     assert abs(got["count"] - (4 * got["f_ring_mhz"] + 1)) <= 1.0
 
@@ -43,7 +63,25 @@ def test_ring_exact_on_the_grid(tmp_path):
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
     assert got["code"] == 0 and got["range_err"] == 1
-    assert abs(got["f_ring_mhz"] - 500.0 / 4.756350) < 1e-3
+    assert abs(got["f_ring_mhz"] - 500.0 / 2.400000) < 1e-3
+
+
+def test_ring_exact_at_the_slowest_code(tmp_path):
+    # a target below the slowest code's count: code 1023 (CS 31, D 31), range_err, ph(2, 2)
+    done = search(PARAMS, 100, tmp_path, tmp_path / "port.txt")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["code"] == NCODES - 1 and got["range_err"] == 1
+    assert abs(got["f_ring_mhz"] - 500.0 / 10.050000) < 1e-3
+
+
+def test_old_keys_fail(tmp_path):
+    # the 8-bit line's keys (codes 0 and 255) are not the model's any more
+    bad = tmp_path / "old.params"
+    bad.write_text(PARAMS.read_text().replace("tfix_fast_ns ", "tfix0_ns "))
+    done = search(bad, 300, tmp_path)
+    assert done.returncode != 0
+    assert "unknown key tfix0_ns" in done.stderr + done.stdout
 
 
 def test_port_is_a_wavelet(tmp_path):

@@ -38,14 +38,14 @@ def test_linear_curve_known_code(tmp_path):
     got = figures(done.stdout)
     assert got["range_err"] == 0
     assert abs(got["code"] - expected_code(curve_of(LINEAR), 900)) <= 1
-    assert abs(got["count"] - 900) <= 6            # one code's step on this curve is about 8.5 counts
+    assert abs(got["count"] - 900) <= 2            # one code's step on this curve is about 2.1 counts
 
 
 def test_targets_outside_the_range_flag_it(tmp_path):
     fast = figures(run(LINEAR, 4095, tmp_path).stdout)
     slow = figures(run(LINEAR, 0, tmp_path).stdout)
     assert (fast["code"], fast["range_err"]) == (0, 1)
-    assert (slow["code"], slow["range_err"]) == (255, 1)
+    assert (slow["code"], slow["range_err"]) == (1023, 1)
 
 
 def test_truncated_curve_fails(tmp_path):
@@ -71,38 +71,39 @@ def test_missing_curve_fails(tmp_path):
 
 
 def test_windows_follow_the_msb_first_search(tmp_path):
-    """Eight bit trials from code 128, the found code, its neighbour; counts as the ring gives."""
+    """Ten bit trials from code 512, the found code, its neighbour; counts as the ring gives."""
     curve = curve_of(LINEAR)
     done = run(LINEAR, 900, tmp_path)
     assert done.returncode == 0, done.stderr
     wins = [tuple(map(int, line.split()[1::2])) for line in done.stdout.splitlines()
             if line.startswith("window ")]
-    assert [k for k, _, _ in wins] == list(range(10)) and figures(done.stdout)["windows"] == 10
+    assert [k for k, _, _ in wins] == list(range(12)) and figures(done.stdout)["windows"] == 12
     acc = 0
-    for bit in range(8):
-        trial = acc | (128 >> bit)
+    for bit in range(10):
+        trial = acc | (512 >> bit)
         assert wins[bit][1] == trial
         if wins[bit][2] > 900:
             acc = trial
-    assert wins[8][1] == acc and abs(wins[9][1] - acc) == 1
+    assert wins[10][1] == acc and abs(wins[11][1] - acc) == 1
     for _, code, count in wins:
         assert abs(count - expected_count(curve[code])) <= 1
 
 
 def test_banded_curve_boundary_and_ends(tmp_path):
-    """Eight overlapping coarse bands (three coarse bits): targets at band-boundary codes, the
-    middle code and both ends end within half a fine step; outside the range the flag is set."""
+    """32 overlapping coarse bands (five coarse bits), overlapping a lot at the fast end and a
+    little at the slow end: targets at band-boundary codes at both ends and in the middle, the
+    middle code and both end codes end within half a fine step; outside the range the flag is set."""
     curve = curve_of(BANDED)
-    for c in (0, 31, 32, 127, 128, 159, 160, 255):
-        # inside the range: a count at code 0 must exceed the target, one at code 255 not
-        t = round(expected_count(curve[c])) + {0: -2, 255: 2}.get(c, 0)
+    for c in (0, 31, 32, 511, 512, 543, 544, 959, 960, 991, 992, 1023):
+        # inside the range: a count at code 0 must exceed the target, one at code 1023 not
+        t = round(expected_count(curve[c])) + {0: -2, 1023: 2}.get(c, 0)
         got = figures(run(BANDED, t, tmp_path).stdout)
         assert got["range_err"] == 0, (c, got)
         # the search may land in the overlapping band: within half a fine step there (plus noise)
         k = got["code"]
-        step = max(abs(expected_count(curve[k]) - expected_count(curve[j])) for j in (k - 1, k + 1) if 0 <= j < 256)
+        step = max(abs(expected_count(curve[k]) - expected_count(curve[j])) for j in (k - 1, k + 1) if 0 <= j < 1024)
         assert abs(got["count"] - t) <= step / 2 + 1, (c, got, step)
     fast = figures(run(BANDED, round(expected_count(curve[0])) + 5, tmp_path).stdout)
-    slow = figures(run(BANDED, round(expected_count(curve[255])) - 5, tmp_path).stdout)
+    slow = figures(run(BANDED, round(expected_count(curve[1023])) - 5, tmp_path).stdout)
     assert (fast["code"], fast["range_err"]) == (0, 1)
-    assert (slow["code"], slow["range_err"]) == (255, 1)
+    assert (slow["code"], slow["range_err"]) == (1023, 1)

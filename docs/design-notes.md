@@ -192,6 +192,19 @@ and 345.36 MHz; windows 10 to 15 agree within 0.15 MHz in f0 and 0.1 mV in Vpp (
     within one count of each other. Fix: the check compares counts (no farther from the target
     than code 255's count, plus one), not codes.
 
+## Trim logic, 10-bit code
+
+130. **Targets at codes 1 to 3 left the range.** The first run of tb/bp_trim_tb.sv over codes
+    0..1023 ({CS[4:0], D[4:0]}) failed 9 checks: on the linear curve and on both banded ones,
+    the targets meant for codes 1, 2 and 3 ended at code 0 with range_err = 1 (linear curve:
+    target 2402, code 0 counts 2400.8). Cause: adjacent codes now lie about 2 counts apart
+    (8.5 over 256 codes), so near code 0 no target clears every decision of the reference
+    search by REF_MARGIN, and the bench's nudge of the target, upward (towards faster codes),
+    passed code 0's count. Fix: a target at a code is nudged away from the nearer end (down
+    for codes below 256, up for the rest); the next run had 0 failures. Over 1024 codes about
+    half the targets find no nudge clear of the noise and are checked against the reference
+    within the count's noise; the bench prints how many.
+
 ## Wavelet (bp_vcdl_tap, spice/bp_edge.spice, spice/bp_comb.spice, meas/pulse.py)
 
 Runs: `python3 tools/wavelet.py CORNER CODE [--wake]` (the whole circuit through
