@@ -1,17 +1,17 @@
 * bp_trim_logic: the trim logic on the kit's standard cells (spice/bp_trim_gates.spice, generated
 * from rtl/bp_trim.sv by tools/gates_spice.py) with the header switch of its core's supply.
 * The always-on part (REFCLK gated by EN, power good, start catcher, clock gate, held code and
-* range_err, isolation) is on VDD; the core (the search, 97 flops and about 660 gates) on VDDC,
+* range_err, isolation) is on VDD; the core (the search, 102 flops and about 710 gates) on VDDC,
 * which the header connects to VDD only while EN is high (design review R9: in power-down the
 * core's leakage, about 5 uA at ff_hot, would exceed the macro's whole budget).
 * Ports: the RTL's, buses from bit 0 up, then VDD VSS. The kit's stdcell SPICE is included by
 * the deck ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice).
 .subckt bp_trim_logic clk rst_n en start target_0 target_1 target_2 target_3 target_4 target_5
 + target_6 target_7 target_8 target_9 target_10 target_11 ring_clk code_0 code_1 code_2 code_3
-+ code_4 code_5 code_6 code_7 ring mute busy done range_err VDD VSS
++ code_4 code_5 code_6 code_7 code_8 code_9 ring mute busy done range_err VDD VSS
 xg clk rst_n en start target_0 target_1 target_2 target_3 target_4 target_5
 + target_6 target_7 target_8 target_9 target_10 target_11 ring_clk code_0 code_1 code_2 code_3
-+ code_4 code_5 code_6 code_7 ring mute busy done range_err VDD vddc VSS bp_trim_gates
++ code_4 code_5 code_6 code_7 code_8 code_9 ring mute busy done range_err VDD vddc VSS bp_trim_gates
 * header gate: low (switch on) while EN is high; the kit's smallest inverter, on VDD
 xpg enb en VDD VSS sg13g2_inv_1
 * header switch, w=20u l=0.2u ng=8: on, about 140 ohm at ff_hot and 180 ohm at ss_cold (hand

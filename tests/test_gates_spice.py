@@ -55,7 +55,7 @@ def test_netlist_uses_kit_cells_with_their_pin_order():
     assert set(subs) == {"bp_trim_gates", "bp_trim_core_gates"}
     top_pins, top_cells = subs["bp_trim_gates"]
     assert top_pins[-3:] == ["VDD", "VDDC", "VSS"]
-    assert len(top_pins) - 3 == 4 + 12 + 1 + 8 + 5            # the RTL's ports, bus bits
+    assert len(top_pins) - 3 == 4 + 12 + 1 + 10 + 5           # the RTL's ports, bus bits
     assert subs["bp_trim_core_gates"][0][-2:] == ["VDD", "VSS"]
     for name, (_, cells) in subs.items():
         assert cells

@@ -14,7 +14,7 @@ RTL's isolation cells, and each is written as its own .subckt:
     .subckt bp_trim_gates <bp_trim's ports> VDD VDDC VSS     (xu_core ... VDDC VSS)
 
 Pins are the RTL's ports in their order, each bus as separate pins from bit 0 up (target_0 ..
-target_11, code_0 .. code_7). Each instance's pins follow the .subckt line of the kit's
+target_11, code_0 .. code_9). Each instance's pins follow the .subckt line of the kit's
 libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice.
 
 Yosys places no clock tree and no buffer on a high fan-out net; a net that drives more than 8
