@@ -27,9 +27,13 @@ rclka clk_s clka 100
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrsta rst_s rsta 1k
 * TARGET = 491 = 0001 1110 1011 (bit 0 first below)
-xa vdda 0 vrefa lo mutea ringa lo codea0 codea1 codea2 codea3 codea4 codea5 codea6 codea7 roa porta bospulse
+* bospulse's pins: VDD VSS VREF EN MUTE RING TRIG D0..D4 CS0..CS4 RING_OUT PORT; code[9:0] =
+* {CS[4:0], D[4:0]}, so code bits 0 to 4 drive D0..D4 and bits 5 to 9 CS0..CS4
+xa vdda 0 vrefa lo mutea ringa lo codea0 codea1 codea2 codea3 codea4 codea5 codea6 codea7 codea8 codea9
++ roa porta bospulse
 xla clka rsta lo lo vdda vdda 0 vdda 0 vdda vdda vdda vdda 0 0 0 roa
-+ codea0 codea1 codea2 codea3 codea4 codea5 codea6 codea7 ringa mutea busya donea rerra vla 0 bp_trim_logic
++ codea0 codea1 codea2 codea3 codea4 codea5 codea6 codea7 codea8 codea9 ringa mutea busya donea rerra
++ vla 0 bp_trim_logic
 * the logic's share of the VDD current (0 V: a meter, the supply is still va)
 vsla vdda vla 0
 rla porta 0 50

@@ -41,21 +41,24 @@ venb enb_s 0 pwl(0 0 5n 0 5.1n {vdd} 228n {vdd} 228.1n 0)
 renb enb_s enb 1k
 vstb stb_s 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0)
 rstb stb_s stb 1k
-xb vddb 0 vrefb enb muteb ringb lo codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 rob portb bospulse
+* bospulse's pins: VDD VSS VREF EN MUTE RING TRIG D0..D4 CS0..CS4 RING_OUT PORT; code[9:0] =
+* {CS[4:0], D[4:0]}, so code bits 0 to 4 drive D0..D4 and bits 5 to 9 CS0..CS4
+xb vddb 0 vrefb enb muteb ringb lo codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8 codeb9
++ rob portb bospulse
 rlb portb 0 50
 cpb portb 0 0.3p
 * ring_clk's load in the cells: the toggle flop's and the two stop flops' CLK pins
 cclkb rob 0 6f
 * d_cosim's ports in benches/bp_trim_cosim.sv's order: clk rst_n en start target[0..11] ring_clk,
-* and code[0..7] ring mute busy done range_err; TARGET = 491 = 0001 1110 1011 (bit 0 first)
+* and code[0..9] ring mute busy done range_err; TARGET = 491 = 0001 1110 1011 (bit 0 first)
 abin [clkb rstb enb stb hi hi lo hi lo hi hi hi hi lo lo lo rob]
 + [dclk drst den dstart dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dring_clk] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 alb [dclk drst den dstart dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dring_clk]
-+ [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dring dmute dbusy ddone drerr] null bp_trim_rtl
++ [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dring dmute dbusy ddone drerr] null bp_trim_rtl
 .model bp_trim_rtl d_cosim simulation="ivlng" sim_args=["bp_trim_cosim.vvp"] delay=100p
-about [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dring dmute dbusy ddone drerr]
-+ [codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 ringb muteb busyb doneb rerrb] bout
+about [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dring dmute dbusy ddone drerr]
++ [codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 codeb8 codeb9 ringb muteb busyb doneb rerrb] bout
 .model bout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 * the operating point is the power-down state (EN low at t = 0): VCTRL at VSS, the DAC's enable
 * inverters, the static line (TRIG and RING low); as in benches/modes.sp
