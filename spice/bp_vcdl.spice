@@ -1,57 +1,61 @@
 * bp_vcdl: the voltage-controlled delay line, its ring-mode mux and its taps (bospulse core).
 *
 * Five equal cells C0..C4. A cell is an inverter pair; BOTH inverter outputs carry the same
-* shunt load, so a rising and a falling edge of the line see the same delay (one loaded rise
-* and one loaded fall per cell either way). A shunt load is
-*   - a base section: two halves, each output - cap_cmim - x - NMOS(gate VCTRL) - VSS. The
-*     switched node x has a DC path to VSS through its NMOS (R5) and, while EN = 0 (VCTRL at
-*     VSS), through a small NMOS on enb (F1). VCTRL (fine trim, from bp_dac) sets how much of the
-*     MIM an edge sees: a switch whose RC is long against the edge hides its MIM.
-*   - seven coarse units (one on CS0, two on CS1, four on CS2: binary weights by repeated
-*     instances). A unit is a transmission gate from the output to a plate y, and from y a MIM
-*     and a weak VCTRL switch to VSS: a small copy of a base half. So a unit adds delay that
-*     VCTRL also trims, and the fine span of a band grows with the coarse code instead of
-*     shrinking as the edges slow down; this is what lets the bands overlap up to code 255.
-*     Off, the gate is open and y is tied to VSS by an NMOS on the complement of its CS line
-*     (F1); the output then sees only the gate's junctions.
-*   Code {CS2 CS1 CS0 D4..D0}: more code, more delay. The delay falls steeply with VCTRL just
-*   below the point where the base switches' RC matches the edge (a cliff near 0.72 V at
-*   ss_hot, lower at fast corners): bp_dac's window starts above it and is denser at its bottom.
-*   Ring with bp_dac (bench ring, taps on bp_edge, CI run of c373d09, this schematic): code
-*   0 / 128 / 255 at tt 153.7 / 85.53 / 58.37 MHz, ss_cold 75.75 / 43.44 / 31.02, ss_hot
-*   82.87 / 46.8 / 32.3, ff_cold 261.2 / 145.2 / 99.33, ff_hot 277.3 / 152.2 / 98.82; the bands
-*   leave gaps of 1.6 to 10.5 % at their boundaries (ring_overlap, signoff/pending).
+* load, so a rising and a falling edge of the line see the same delay (one loaded rise and one
+* loaded fall per cell either way). The load of an inverter output:
+*   - coarse bank, five bits, digital and memory-free: bit k is ONE cap_cmim of 2^k unit areas
+*     behind ONE transmission gate of 2^k unit fingers on the buffered line CSk (cs<k>t, cs<k>b).
+*     Off, the gate is open and the MIM's plate y<k> is tied to VSS by an nMOS on cs<k>b (every
+*     plate has a DC path, design review F1). No VCTRL in the bank: a band's load does not depend
+*     on VCTRL, corner or history (design review G2).
+*   - fine section, the specification's shunt cell: out - cap_cmim - xf - nMOS (gate VCTRL) -
+*     VSS. While out rises, xf follows it as far as the switch lets it and the MIM is partly
+*     hidden; a stronger switch (VCTRL higher) shows more of it. The switch works in moderate to
+*     strong inversion: bp_dac's window starts at the threshold of a replica of this switch
+*     carrying a set current (design review G2), so xf falls back to VSS within one ring half
+*     period after an edge (no idle history, design review R5) at every corner.
+* Code {CS4..CS0 D4..D0}: more code, more delay. Sizing runs (scratch decks of this line with
+* an ideal window of the same replica and string, taps on bp_edge, the wire below;
+* docs/design-notes.md 131 to 134): ring at code 0 / 1023 about 430 / 64 MHz at tt, 230 / 37
+* ss_cold, 220 / 36 ss_hot, 700 / 106 ff_cold, 640 / 97 ff_hot; every carry checked overlaps.
+* The cell nodes' wire (note 26's extraction of the drawn row) is carried by spice/bospulse.spice
+* on this block's nodes, so the sizes below hold against it.
 * Mux (R7): the line's input is TRIG, or ~C4 when RING=1 and EN=1; EN=0 makes the ring
 * impossible. Taps T1..T5 are C0..C4 through equal tap buffers (bp_vcdl_tap);
 * phantom loads make every cell output see the same load: C0..C3 each carry a copy of the
 * loopback inverter's input, C4 carries a copy of a cell's input.
 * RING_OUT = C4 polarity, buffered for the trim logic's ring_clk.
 *
-* Ports: TRIG EN RING VCTRL CS0 CS1 CS2 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
+* Ports: TRIG EN RING VCTRL CS0 CS1 CS2 CS3 CS4 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
 
-.subckt bp_vcdl TRIG EN RING VCTRL CS0 CS1 CS2 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
+.subckt bp_vcdl TRIG EN RING VCTRL CS0 CS1 CS2 CS3 CS4 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
 * ring select: sel = RING & EN
 xsel1 selb RING EN VDD VSS bp_vcdl_nand2
 xsel2 sel selb VDD VSS bp_vcdl_inv
-* enb: ties the base sections' plates to VSS while EN = 0 (VCTRL is then at VSS)
+* enb: ties the fine plates to VSS while EN = 0 (VCTRL is then at VSS)
 xenb enb EN VDD VSS bp_vcdl_inv
-* coarse-trim control lines, buffered once for all ten nodes
+* coarse-trim control lines, buffered once for all ten outputs (static: they settle within the
+* trim's clear phase, whatever the gate load of bit 4's transmission gates)
 xcs0a cs0b CS0 VDD VSS bp_vcdl_inv
 xcs0b cs0t cs0b VDD VSS bp_vcdl_inv
 xcs1a cs1b CS1 VDD VSS bp_vcdl_inv
 xcs1b cs1t cs1b VDD VSS bp_vcdl_inv
 xcs2a cs2b CS2 VDD VSS bp_vcdl_inv
 xcs2b cs2t cs2b VDD VSS bp_vcdl_inv
+xcs3a cs3b CS3 VDD VSS bp_vcdl_inv
+xcs3b cs3t cs3b VDD VSS bp_vcdl_inv
+xcs4a cs4b CS4 VDD VSS bp_vcdl_inv
+xcs4b cs4t cs4b VDD VSS bp_vcdl_inv
 * mux: lin = TRIG when sel=0, ~C4 (lb) when sel=1; NAND-NAND so both edges pass two gates
 xm1 m1 TRIG selb VDD VSS bp_vcdl_nand2
 xm2 m2 lb sel VDD VSS bp_vcdl_nand2
 xm3 lin m1 m2 VDD VSS bp_vcdl_nand2
 * the five cells
-xc0 lin n0 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
-xc1 n0 n1 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
-xc2 n1 n2 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
-xc3 n2 n3 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
-xc4 n3 n4 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b VDD VSS bp_vcdl_cell
+xc0 lin n0 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
+xc1 n0 n1 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
+xc2 n1 n2 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
+xc3 n2 n3 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
+xc4 n3 n4 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
 * loopback from C4 only, and RING_OUT
 xlb lb n4 VDD VSS bp_vcdl_inv
 xro RING_OUT lb VDD VSS bp_vcdl_invx2
@@ -70,58 +74,55 @@ xt5 n4 T5 T5B VDD VSS bp_vcdl_tap
 .ends bp_vcdl
 
 * One delay cell: two loaded inverters.
-.subckt bp_vcdl_cell in out vctrl enb c0 c0b c1 c1b c2 c2b vdd vss
-xh1 in a vctrl enb c0 c0b c1 c1b c2 c2b vdd vss bp_vcdl_half
-xh2 a out vctrl enb c0 c0b c1 c1b c2 c2b vdd vss bp_vcdl_half
+.subckt bp_vcdl_cell in out vctrl enb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b vdd vss
+xh1 in a vctrl enb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b vdd vss bp_vcdl_half
+xh2 a out vctrl enb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b vdd vss bp_vcdl_half
 .ends bp_vcdl_cell
 
-* One loaded inverter: the inverter, its base section and seven coarse units.
-.subckt bp_vcdl_half in out vctrl enb c0 c0b c1 c1b c2 c2b vdd vss
-* inverter: 0.6u/1.5u gives equal rise and fall into the shunt load (PMOS about 2.5x weaker per um)
-xp out in vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-* base section, two halves of 4.9u x 4.9u cap_cmim (36 fF) whose switches differ about 2.3x in
-* strength, so the second is seen only higher in the window (staggered):
-*   a: W/L 0.3/0.13 (a 0.66u switch put the base's cliff inside the window at ss_hot)
-*   b: W/L 0.3/0.3
-* The switches work near threshold, where their Vth mismatch sets how much of the MIM each
-* node hides, differently for the two inverters of a cell: 0.3u/0.13u switches split the
-* rising and falling edges' wavelets by up to 52 MHz over 8 mismatch samples at tt. Each is
-* drawn at 16 times the area for the same W/L (sigma of Vth a quarter): a 1.2u/0.52u,
-* b 1.2u/1.2u.
-xcba out xba cap_cmim w=4.9u l=4.9u
-xsba xba vctrl vss vss sg13_lv_nmos w=1.2u l=0.52u ng=1
-xcbb out xbb cap_cmim w=4.9u l=4.9u
-xsbb xbb vctrl vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1
-* x nodes to VSS while EN = 0 (minimum NMOS: only its junction is on x while EN = 1)
-xpda xba enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpdb xbb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* coarse units: CS0 one, CS1 two, CS2 four
-xu0 out c0 c0b vctrl enb vdd vss bp_vcdl_unit
-xu1 out c1 c1b vctrl enb vdd vss bp_vcdl_unit
-xu2 out c1 c1b vctrl enb vdd vss bp_vcdl_unit
-xu3 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
-xu4 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
-xu5 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
-xu6 out c2 c2b vctrl enb vdd vss bp_vcdl_unit
+* One loaded inverter: the inverter, its fine section and its five coarse bits.
+.subckt bp_vcdl_half in out vctrl enb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b vdd vss
+* inverter 2u/5u (two fingers each): about equal rise and fall (pMOS about 2.5x weaker per um);
+* 2.0/5.0 rather than 1.5/3.75 put code 0 at ss_hot at 220 MHz instead of about 190 with the
+* cell nodes' wire (27.5 and 22.1 fF) on it, far above f_ring* + 8 %
+xp out in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xn out in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* fine section: 8u x 8u cap_cmim (about 100 fF), its top plate on xf. Switch 1u/0.13u, ONE
+* short device: a series pair of 2u devices (the same W/L, four times the area) had the upper
+* device's body effect, so the window (which cannot rise above VREF, 0.98 V at ss_cold) was
+* 60 mV narrower and the fine span at band 15 at ss_hot 2 % against a 3.4 % coarse step (a gap
+* at the MSB carry); a 2u switch at half the current density added its junction to xf and lost
+* a third of the span. The switch's Vth mismatch is held down by its overdrive instead (bp_dac).
+* The MIM: 6u (64 fF) left a gap at ss at the carries of bands 28 and 29; 10u slowed code 0.
+xcf xf out cap_cmim w=8u l=8u
+xsf xf vctrl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* xf to VSS while EN = 0 (minimum nMOS: only its junction is on xf while EN = 1)
+xpf xf enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* coarse bank: bit k = cap_cmim of 2^k units of 3.2u x 3.2u (about 16 fF each), behind a
+* transmission gate of 2^k fingers of 0.3u nMOS and 0.6u pMOS (one device each, scaled by its
+* finger count: the gate's RC is the same for every bit, about 3 kOhm x 16 fF per unit); y<k>
+* tied to VSS when off. The unit sets the range: 3.0u gave ff_cold's slowest code 113.4 MHz,
+* only 8 % under f_ring*; 3.2u moves it to about 106 MHz.
+xtn0 out c0 y0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xtp0 out c0b y0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xpd0 y0 c0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcc0 y0 vss cap_cmim w=3.2u l=3.2u
+xtn1 out c1 y1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xtp1 out c1b y1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+xpd1 y1 c1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcc1 y1 vss cap_cmim w=4.525u l=4.525u
+xtn2 out c2 y2 vss sg13_lv_nmos w=1.2u l=0.13u ng=4
+xtp2 out c2b y2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=4
+xpd2 y2 c2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcc2 y2 vss cap_cmim w=6.4u l=6.4u
+xtn3 out c3 y3 vss sg13_lv_nmos w=2.4u l=0.13u ng=8
+xtp3 out c3b y3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=8
+xpd3 y3 c3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcc3 y3 vss cap_cmim w=9.05u l=9.05u
+xtn4 out c4 y4 vss sg13_lv_nmos w=4.8u l=0.13u ng=16
+xtp4 out c4b y4 vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
+xpd4 y4 c4b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcc4 y4 vss cap_cmim w=12.8u l=12.8u
 .ends bp_vcdl_half
-
-* Coarse unit: transmission gate, plate y, 3.5u x 3.5u cap_cmim (19 fF) to x, weak VCTRL switch.
-* Gate 0.3u/0.3u: a few kOhm, small against the weak switch, and its junctions are all an off
-* unit leaves on the output. Switch 0.3u/1u: weak, so that even in the slow bands (slow edges)
-* part of the unit's MIM is hidden at the bottom of the window; with 0.3u/0.4u or 0.3u/0.5u the
-* top of band 6 stayed faster than the bottom of band 7 at tt (a gap).
-.subckt bp_vcdl_unit node on onb vctrl enb vdd vss
-xtn node on y vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtp node onb y vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* off: y to VSS (F1)
-xpd y onb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xcs y x cap_cmim w=3.5u l=3.5u
-* (drawn 0.6u/2u: four times the area of 0.3u/1u for the same W/L, for matching as the base's)
-xsw x vctrl vss vss sg13_lv_nmos w=0.6u l=2u ng=1
-* EN = 0: x to VSS (F1)
-xpx x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-.ends bp_vcdl_unit
 
 * Tap buffer: a balanced phase splitter, so that true and complement leave through paths of
 * equal depth and load (each XOR/XNOR then sees both inputs of a pair change together).
@@ -135,7 +136,7 @@ xpx x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * remained; cross-coupled inverters of 0.6u/1.4u (0.3u/0.7u left 5 % of net area at tt, code
 * 41, tools/wavelet.py) pull the two crossings together.
 * Devices are 2x to 4x the old minimum ones (matching, design review F7): the input inverter
-* 1u/2.4u is still a small load next to the cell's 72 fF shunt.
+* 1u/2.4u is a small load next to the cell node's inverter, wire and fine MIM.
 .subckt bp_vcdl_tap in t tb vdd vss
 xpa x in vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xna x in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -170,8 +171,8 @@ xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * A cell's input inverter without its load: the phantom of a next cell on C4.
 .subckt bp_vcdl_cellinv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp y a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 .ends bp_vcdl_cellinv
 
 * NAND2 0.8u/1.2u (series NMOS doubled).
