@@ -6,8 +6,10 @@
     python3 benches/bp_bench.py burst    # trim, 8 TRIG edges at 100 MHz (4 rising, 4 falling)
     python3 benches/bp_bench.py wake     # trim, power-down, EN rises, TRIG every 10 ns to 160 ns,
                                          # two reference edges at 380 ns
-    python3 benches/bp_bench.py ring     # ring at codes 0, 128, 255 and both sides of every band
-                                         # boundary; start-up at 255
+    python3 benches/bp_bench.py ring     # ring at codes 0, 512, 1023 and at the window's ends on
+                                         # both sides of two carries; start-up at 1023
+    python3 benches/bp_bench.py idle     # cell delay after a short gap, 10 ns and 10 us of idle,
+                                         # fastest and slowest band, D = 0
     python3 benches/bp_bench.py range    # the core alone: ring at the window's ends, target margin
     python3 benches/bp_bench.py fring    # f_ring*: sweep codes at tt, ring and wavelet, interpolate
     python3 benches/bp_bench.py accuracy # F12: ring and wavelets with 4x smaller time steps
@@ -38,8 +40,8 @@ whose operating point fell back to a transient one is a failed run (design revie
 
 The model (bench model, model/bp_model.sv): every parameter from block simulations of this
 corner, with the core's extraction (build/extracted/bp_vcdl.spice) in place of its schematic:
-ring runs at codes {0, 96, 224} + {0, 16, 31} (half period, and the cell delay in ring mode
-from tap 1 to tap 5), one TRIG-mode run at codes 0 and 255 (the cell delay after a long idle,
+ring runs at codes {0, 512, 992} + {0, 16, 31} (half period, and the cell delay in ring mode
+from tap 1 to tap 5), one TRIG-mode run at codes 0 and 1023 (the cell delay after a long idle,
 TRIG to tap 1, the taps' edge), one combiner run (each lobe alone: amplitude, the level it
 leaves, delays, edge). The parameter file goes to the model; rtl/bp_trim.sv searches on the
 model in Icarus (benches/trim_search.py --params); meas/pulse.py measures the model's PORT.
@@ -73,7 +75,7 @@ F0_MIN, F0_MAX = 474.2, 524.2      # centre frequency, MHz (the specification's 
 VPP_MIN, VPP_MAX = 0.55, 0.90      # V
 BW_MIN = 400.0                     # MHz
 MAX_RUNS = 24                      # ring runs in one trim, at most
-NBITS = 8                          # code {CS2 CS1 CS0 D4..D0}
+NBITS = 10                         # code {CS4..CS0 D4..D0}
 NCODES = 1 << NBITS
 BAND = 32                          # codes in one coarse band (the DAC's 5 bits)
 RING_DIV = 2                       # bp_trim counts ring_clk divided by two in its first flop
@@ -276,6 +278,16 @@ def window_source(ctx, code):
     return f"vwin vwin_s 0 {v:.6g}\nrwin vwin_s vctrl {r:.6g}"
 
 
+def core_wires(inst="xvcdl"):
+    """The estimated wire on the core's own nodes, as spice/bospulse.spice carries it (its lines
+    cw_* on xvcdl.NODE), for a deck whose bp_vcdl instance is `inst` and whose ground is 0."""
+    lines = [ln for ln in (ROOT / "spice/bospulse.spice").read_text().splitlines()
+             if re.match(r"(?i)^cw_\w+\s+xvcdl\.", ln)]
+    if not lines:
+        raise BenchError("spice/bospulse.spice has no wire on the core's nodes")
+    return "\n".join(re.sub(r"(?i)\bVSS\b", "0", ln).replace("xvcdl.", f"{inst}.") for ln in lines)
+
+
 def ring_circuit(ctx, code, vctrl_lines):
     """bp_vcdl (taps on bp_edge, the top's wire on VCTRL and RING_OUT) at a code, EN high from
     DC, RING rising at T_RING, TRIG low; vctrl_lines drive VCTRL and stand after bp_edge, where
@@ -293,6 +305,7 @@ xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
 {vctrl_lines}
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
+{core_wires()}
 * the line is static in the operating point (TRIG low, RING low): every cell output low, the
 * loopback high; without this the operating point needed source stepping
 .nodeset {ctx.line_nodeset()} v(ro)=0
@@ -367,12 +380,12 @@ def target_count():
 # plus a coarse unit per band and a fine part over the DAC's 32 codes a little wider than one
 # unit (the bands overlap). It only steers which codes the first searches visit; every code the
 # final search visits is run on transistors, and measured codes rescale it (interpolated_curve).
-PRIOR_UNIT = 0.43          # one coarse unit, in units of the fixed part (about 4.5:1 over 0..255)
-PRIOR_FINE = 0.49          # the fine span over D = 0..31, in the same units
+PRIOR_UNIT = 0.17          # one coarse unit, in units of the fixed part (about 6.5:1 over 0..1023)
+PRIOR_FINE = 0.45          # the fine span over D = 0..31, in the same units
 
 
 def prior_mhz(code):
-    return 130.0 * (1 + 3.5 * PRIOR_UNIT) / (1 + PRIOR_UNIT * (code // BAND) + PRIOR_FINE * (code % BAND) / (BAND - 1))
+    return 430.0 / (1 + PRIOR_UNIT * (code // BAND) + PRIOR_FINE * (code % BAND) / (BAND - 1))
 
 
 def interpolated_curve(measured):
@@ -587,30 +600,100 @@ def bench_wake(ctx):
     print(pulse_py([ctx.dir / "wake" / "port.txt", *args]).strip())
 
 
+IDLE_LONG = 10e-6           # the long idle of bench idle, s
+
+
+def bench_idle(ctx):
+    """The cell delay must not depend on how long the line idled (design reviews R5, G7): at the
+    fastest and the slowest band with D = 0 (codes 0 and 992), VCTRL from bp_dac itself, TRIG
+    edges after a short gap, 10 ns and 10 us of idle, both edges; the delay of four cells (T1 to
+    T5) of each edge against the edge of the same sense after the short gap. The short gap is
+    the ring's own half period where the trim measures: half a period of f_ring* (4.08 ns), or
+    the ring's half period at the code where that is longer (the slow bands, where an edge takes
+    longer than 4 ns to cross the line and a 4 ns gap would put two edges in it at once); the
+    ring run at the code gives it. The 10 ns gap becomes 2.5 short gaps where that is longer.
+    history_pct is the largest change, in percent, over both codes."""
+    if F_RING_STAR_MHZ is None:
+        raise BenchError("signoff/fring_mhz.txt is missing: run `make fring` first")
+    worst = 0.0
+    h = ctx.vdd / 2
+    for code in (0, NCODES - BAND):
+        f = ring_mhz(ctx, code, prior_mhz(code))
+        short = max(0.5e-6 / F_RING_STAR_MHZ, 0.5e-6 / f)
+        mid = max(10e-9, 2.5 * short)
+        # rise after a long idle (from DC), fall and rise after the short gap, fall and rise after
+        # the middle one, fall and rise after the long one
+        t = [20e-9]
+        for gap in (short, short, mid, mid, IDLE_LONG, IDLE_LONG):
+            t.append(t[-1] + gap)
+        line_delay = 6 / f * 1e-6
+        meas = [f".meas tran dr{k} trig v(t1) val={h} rise={k} targ v(t5) val={h} rise={k}" for k in (2, 3, 4)]
+        meas += [f".meas tran df{k} trig v(t1) val={h} fall={k} targ v(t5) val={h} fall={k}" for k in (1, 2, 3)]
+        log = ctx.spice(f"idle/code{code:04d}", f"""{supplies(ctx)}
+{static_inputs(ctx, code)}
+ven en_s 0 {ctx.vdd}
+ren en_s en 1k
+vring ring_s 0 0
+rring ring_s ring 1k
+{pwl_edges("trig", "trig", 100, t, 0.0, ctx.vdd)}
+xvcdl trig en ring vctrl {" ".join(f"cs{i}" for i in range(NBITS - 5))} t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b ro vdd 0 bp_vcdl
+xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
+xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
+cw_vctrl vctrl 0 20f
+cw_ro ro 0 15f
+{core_wires()}
+.nodeset {ctx.line_nodeset()} v(ro)=0
+.option noopiter
+.save v(t1) v(t5)
+.tran {0.05e-9 / ctx.tstep_div:.4g} {t[-1] + line_delay + 5e-9:.4g} 0 1n
+{chr(10).join(meas)}
+""")
+        dr = [meas_value(log, f"dr{k}") for k in (2, 3, 4)]
+        df = [meas_value(log, f"df{k}") for k in (1, 2, 3)]
+        hist = 100 * max(abs(dr[1] / dr[0] - 1), abs(dr[2] / dr[0] - 1), abs(df[1] / df[0] - 1), abs(df[2] / df[0] - 1))
+        print(f"# code {code}: ring {f:.3f} MHz, gaps {short * 1e9:.2f} / {mid * 1e9:.2f} ns / {IDLE_LONG * 1e6:.0f} us; "
+              f"four cells rising {' / '.join(f'{x * 1e9:.4f}' for x in dr)} ns, falling {' / '.join(f'{x * 1e9:.4f}' for x in df)} ns; "
+              f"history {hist:.3f} %")
+        worst = max(worst, hist)
+    print(f"history_pct = {worst:.3f}")
+    PROGRESS.print_figures()
+
+
+# The carries that bench ring checks (band k-1 at D = 31 against band k at D = 0): the MSB carry
+# (band 16), and the slowest carry that any corner's trim lands near (band 28: ff_cold trims in
+# bands 26 to 29, every other corner in faster bands; docs/design-notes.md 135). Slower carries
+# are met too where the fine span is measured (note 135) but are not on any corner's path.
+CHECKED_CARRIES = (16, 28)
+
+
 def bench_ring(ctx):
-    """Ring frequency at the lowest, middle and highest codes; the range; the step across every
-    coarse band boundary (code 32k-1 to 32k) and the bands' overlap there; the start-up at the
-    slowest code: periods from RING rising until the period at tap 5 (RING_OUT) is within 1 %
-    of its settled value (the mean of periods 9 and 10)."""
-    bounds = [BAND * k for k in range(1, NCODES // BAND)]
-    codes = sorted({0, NCODES // 2, *bounds, *(c - 1 for c in bounds)})
+    """Ring frequency at the lowest, middle and highest codes; the range; at each checked carry
+    (CHECKED_CARRIES) the overlap, f(32k) / f(32k-1) - 1 (the ring speeds up across it), and the
+    fine steps at the window's ends on both sides, f(32k-2) to f(32k-1) and f(32k) to f(32k+1),
+    which are the steps a search can land on there (design review G3); the start-up at the
+    slowest code: periods from RING rising until the period at tap 5 (RING_OUT) is within 1 % of
+    its settled value (the mean of periods 9 and 10). About 11 ring runs."""
+    carries = [BAND * k for k in CHECKED_CARRIES]
+    codes = sorted({0, NCODES // 2, *(c + i for c in carries for i in (-2, -1, 0, 1))})
     f = {c: ring_mhz(ctx, c, prior_mhz(c)) for c in codes}
     meas = "\n".join(f".meas tran q{k} trig v(ro) val={ctx.vdd / 2} rise={k} targ v(ro) val={ctx.vdd / 2} rise={k + 1}"
                      for k in range(1, 11))
-    q, seconds = measured_ring(ctx, "ring/start_slowest", NCODES - 1, 11.5, f[NCODES - BAND] / 1.6, meas,
+    q, seconds = measured_ring(ctx, "ring/start_slowest", NCODES - 1, 11.5, prior_mhz(NCODES - 1), meas,
                                [f"q{k}" for k in range(1, 11)])
     settled = 0.5 * (q[8] + q[9])
     PROGRESS.add(NCODES - 1, 1e-6 / settled, seconds)
     start = max((k + 1 for k in range(10) if abs(q[k] / settled - 1) > 0.01), default=0)
-    # across a boundary the ring speeds up by the overlap (the next band's fastest code is
-    # faster than this band's slowest): step = |f(32k) / f(32k-1) - 1|, overlap = its signed value
-    steps = [f[c] / f[c - 1] - 1 for c in bounds]
+    overlaps = [f[c] / f[c - 1] - 1 for c in carries]
+    steps = [abs(f[c + i] / f[c + i - 1] - 1) for c in carries for i in (-1, 1)]
+    for c, o in zip(carries, overlaps):
+        print(f"# carry {c - 1} -> {c}: {f[c - 1]:.3f} -> {f[c]:.3f} MHz, overlap {100 * o:+.3f} %; "
+              f"fine steps {100 * abs(f[c - 1] / f[c - 2] - 1):.3f} % (D 30 -> 31), {100 * abs(f[c + 1] / f[c] - 1):.3f} % (D 0 -> 1)")
     print(f"f_lowest_mhz = {f[0]:.3f}")
     print(f"f_middle_mhz = {f[NCODES // 2]:.3f}")
     print(f"f_highest_mhz = {1e-6 / settled:.3f}")
     print(f"range_ratio = {f[0] * settled * 1e6:.4f}")
-    print(f"max_step_pct = {100 * max(abs(x) for x in steps):.3f}")
-    print(f"overlap_min_pct = {100 * min(steps):.3f}")
+    print(f"max_step_pct = {100 * max(steps):.3f}")
+    print(f"overlap_min_pct = {100 * min(overlaps):.3f}")
     print(f"start_periods = {start}")
     PROGRESS.print_figures()
 
@@ -618,7 +701,7 @@ def bench_ring(ctx):
 def bench_range(ctx):
     """The core alone (bp_vcdl.toml): the ring at the fastest code (VCTRL at the window's bottom)
     and at the slowest (its top), VCTRL through the DAC's tap resistance; target_margin_pct is
-    the smaller of f(0)/f_ring* and f_ring*/f(255), less 1, in percent."""
+    the smaller of f(0)/f_ring* and f_ring*/f(1023), less 1, in percent."""
     if F_RING_STAR_MHZ is None:
         raise BenchError("signoff/fring_mhz.txt is missing: run `make fring` first")
     fast = ring_mhz(ctx, 0, prior_mhz(0), window_source)
@@ -700,7 +783,7 @@ def bench_accuracy(ctx, code, wavelets=True):
 
 # ---------------------------------------------------------------- the model's parameters
 
-MODEL_CS = (0, 3, 7)       # coarse codes of the model's ring grid (model/bp_model.sv)
+MODEL_CS = (0, 16, 31)     # coarse codes of the model's ring grid (model/bp_model.sv)
 MODEL_D = (0, 16, 31)      # fine codes of the grid
 RCOS_1090 = 0.5903         # 10-90 % time of a raised-cosine step over its duration
 LOBE_SIGN = (1, -1, 1, -1)  # lobes 1..4: +0.26, -1, +1, -0.26
@@ -739,7 +822,7 @@ def model_ring(ctx, code, guess_mhz):
     """Ring run for the model: the half period (RING_OUT's 2nd to 3rd rise, over 2) and, in ring
     mode, the cell delay from tap 1 to tap 5 of the 2nd rising and 2nd falling wave (over 4).
     The period settles at once: the 1st to 4th periods at tt agreed within 0.02 % on the
-    extraction (codes 0 to 255), so one period after the first is taken."""
+    extraction (codes 0 to 1023), so one period after the first is taken."""
     h = ctx.vdd / 2
     meas = (".save v(t1) v(t5)\n"
             f".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=3\n"
@@ -874,7 +957,7 @@ def bench_model(ctx):
         print(f"# ring code {c}: half period {grid[(i, j)][0]:.5f} ns, cell {grid[(i, j)][1]:.5f} ns", flush=True)
     ends = {0: grid[(0, 0)], NCODES - 1: grid[(2, 2)]}
     tfix = {c: ph - 5 * tau for c, (ph, tau) in ends.items()}
-    # 2. TRIG-mode run at codes 0 and 255: pulse-mode cell delay (after a long idle), T0, tap edge
+    # 2. TRIG-mode run at codes 0 and 1023: pulse-mode cell delay (after a long idle), T0, tap edge
     t_rise, t_fall = 3e-9, 3e-9 + 4 * ends[NCODES - 1][0] * 1e-9
     log = m.spice("taps", tap_deck(m, [0, NCODES - 1], t_rise, t_fall, t_fall + 4 * ends[NCODES - 1][0] * 1e-9))
     kappa, t0s, ramps = {}, [], []
@@ -913,8 +996,8 @@ def bench_model(ctx):
     params = m.dir / "bp_model.params"
     text = [f"# bp_model parameters at {ctx.corner}: benches/bp_bench.py model, extracted core",
             *(f"ph {i} {j} {grid[(i, j)][0]:.6f}" for i in range(3) for j in range(3)),
-            f"tfix0_ns {tfix[0]:.6f}", f"tfix255_ns {tfix[NCODES - 1]:.6f}",
-            f"kappa0 {kappa[0]:.6f}", f"kappa255 {kappa[NCODES - 1]:.6f}",
+            f"tfix_fast_ns {tfix[0]:.6f}", f"tfix_slow_ns {tfix[NCODES - 1]:.6f}",
+            f"kappa_fast {kappa[0]:.6f}", f"kappa_slow {kappa[NCODES - 1]:.6f}",
             f"t0_ns {t0:.6f}", f"d0_ns {t0:.6f}", "tau_hp_ns 2.0",
             *(f"lobe {e} {n} {A:.6f} {b:.6f} {dr:.6f} {df:.6f} {te:.6f}" for e, n, A, b, dr, df, te in lobes)]
     params.write_text("\n".join(text) + "\n")
@@ -983,7 +1066,7 @@ def model_f_ring(params, code):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "range", "fring", "accuracy", "model"])
+    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "idle", "range", "fring", "accuracy", "model"])
     ap.add_argument("--corner", help="hand runs only (signoff gives the corner itself)")
     ap.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
     ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
@@ -1003,7 +1086,7 @@ def main(argv=None):
             bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0], not a.ring_only)
         else:
             {"pulse": bench_pulse, "burst": bench_burst, "wake": bench_wake, "ring": bench_ring,
-             "range": bench_range, "model": bench_model}[a.bench](ctx)
+             "idle": bench_idle, "range": bench_range, "model": bench_model}[a.bench](ctx)
     except (BenchError, OSError, subprocess.TimeoutExpired, KeyError, ValueError) as e:
         print(f"bp_bench: {e}", file=sys.stderr)
         return 1

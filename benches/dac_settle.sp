@@ -1,13 +1,12 @@
 * dac_settle: bp_dac settling to 1/2 LSB after EN rises (code 16), code 0 -> 31 and 31 -> 0
 *
 * tools/hsim CORNER benches/dac_settle.sp  (the header supplies models, .temp, vdd and vref)
-* Two DACs on the same inputs: xdac drives the nominal VCTRL load (the delay line's VCTRL gates:
-* ten halves, each one 0.3u/0.13u, one 0.3u/0.3u and seven 0.3u/1u kit nMOS, plus 50 fF cap_cmim
-* of wire), xdac2 twice the gates and the same wire.
+* Two DACs on the same inputs: xdac drives the delay line bp_vcdl itself with the top's VCTRL
+* wire, xdac2 two lines (design review G4).
 * Inputs: sources with 100 ps edges through 1 kOhm. VREF: one source, 100 Ohm to each DAC.
 * Timeline: EN rises at 20 ns (code 16); code 0 at 220 ns; code 31 at 420 ns; code 0 at 620 ns.
 * Final values: mean of the last 20 ns of each 200 ns window. The DAC's steps are non-uniform;
-* LSB is its smallest, one string unit: LSB = (v(code 31) - v(code 0))/63 (63 units, bp_dac).
+* LSB is its smallest, one string unit: LSB = (v(code 31) - v(code 0))/73 (73 units, bp_dac).
 * Settling time: from the start of the input edge to the last time |VCTRL - final| = LSB/2.
 * Prints: settle_en_ns settle_up_ns settle_down_ns (nominal load), the same with _2x, lsb_mv,
 * cload_ff (charge into the nominal load over the 0 -> 31 step / the step), cload2_ff.
@@ -37,42 +36,25 @@ RD0 dls d0 1k
 XDAC vref en d0 d1 d2 d3 d4 vctrl vdd vss bp_dac
 XDAC2 vref2 en d0 d1 d2 d3 d4 vctrl2 vdd vss bp_dac
 
-* VCTRL loads; VML and VML2 are ammeters (0 V) to read the charge into each load
+* VCTRL loads; VML and VML2 are ammeters (0 V) to read the charge into each load. The load is
+* the delay line itself (design review G4): bp_vcdl, static (TRIG and RING low, EN with the
+* DAC's, code 0 on CS), whose ten fine switches' gates and the tap buffers' nothing else hang on
+* VCTRL, plus the top's 20 fF of VCTRL wire (spice/bospulse.spice); xdac2 drives two lines.
 VML vctrl vl 0
-XL1 vl vss line_gates
-XCW vl vss cap_cmim w=5.77u l=5.77u
+XL1 lo en lo vl lo lo lo lo lo l1t1 l1t2 l1t3 l1t4 l1t5 l1b1 l1b2 l1b3 l1b4 l1b5 l1ro vdd vss bp_vcdl
+CW1 vl vss 20f
 VML2 vctrl2 vl2 0
-XL2A vl2 vss line_gates
-XL2B vl2 vss line_gates
-XCW2 vl2 vss cap_cmim w=5.77u l=5.77u
-
-* the delay line's VCTRL gates: ten halves (drain, source, bulk at VSS)
-.subckt half_gates G VSS
-XA VSS G VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB VSS G VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
-XU0 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XU1 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XU2 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XU3 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XU4 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XU5 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XU6 VSS G VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-.ends half_gates
-.subckt line_gates G VSS
-X1 G VSS half_gates
-X2 G VSS half_gates
-X3 G VSS half_gates
-X4 G VSS half_gates
-X5 G VSS half_gates
-X6 G VSS half_gates
-X7 G VSS half_gates
-X8 G VSS half_gates
-X9 G VSS half_gates
-X10 G VSS half_gates
-.ends line_gates
+XL2A lo en lo vl2 lo lo lo lo lo l2t1 l2t2 l2t3 l2t4 l2t5 l2b1 l2b2 l2b3 l2b4 l2b5 l2ro vdd vss bp_vcdl
+XL2B lo en lo vl2 lo lo lo lo lo l3t1 l3t2 l3t3 l3t4 l3t5 l3b1 l3b2 l3b3 l3b4 l3b5 l3ro vdd vss bp_vcdl
+CW2 vl2 vss 20f
+VLO lo 0 0
 
 * the DACs are off in the operating point (EN low): VCTRL at VSS, enb high
+* and the lines static (every cell output low, the loopback high)
 .nodeset v(vctrl)=0 v(vctrl2)=0 v(xdac.enb)=1.08 v(xdac2.enb)=1.08 v(xdac.enbuf)=0 v(xdac2.enbuf)=0
++ v(xl1.n0)=0 v(xl1.xc0.a)=1.08 v(xl1.n1)=0 v(xl1.xc1.a)=1.08 v(xl1.n2)=0 v(xl1.xc2.a)=1.08 v(xl1.n3)=0 v(xl1.xc3.a)=1.08 v(xl1.n4)=0 v(xl1.xc4.a)=1.08 v(xl1.lb)=1.08
++ v(xl2a.n0)=0 v(xl2a.xc0.a)=1.08 v(xl2a.n1)=0 v(xl2a.xc1.a)=1.08 v(xl2a.n2)=0 v(xl2a.xc2.a)=1.08 v(xl2a.n3)=0 v(xl2a.xc3.a)=1.08 v(xl2a.n4)=0 v(xl2a.xc4.a)=1.08 v(xl2a.lb)=1.08
++ v(xl2b.n0)=0 v(xl2b.xc0.a)=1.08 v(xl2b.n1)=0 v(xl2b.xc1.a)=1.08 v(xl2b.n2)=0 v(xl2b.xc2.a)=1.08 v(xl2b.n3)=0 v(xl2b.xc3.a)=1.08 v(xl2b.n4)=0 v(xl2b.xc4.a)=1.08 v(xl2b.lb)=1.08
 .control
 save v(vctrl) v(vctrl2) i(vml) i(vml2) v(en)
 tran 0.2n 820n
@@ -85,7 +67,7 @@ meas tran w16 avg v(vctrl2) from=200n to=220n
 meas tran w0 avg v(vctrl2) from=400n to=420n
 meas tran w31 avg v(vctrl2) from=600n to=620n
 meas tran w0b avg v(vctrl2) from=800n to=820n
-let lsb = (v31 - v0)/63
+let lsb = (v31 - v0)/73
 let hl = lsb/2
 let lsb_mv = lsb*1000
 print lsb_mv

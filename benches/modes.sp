@@ -1,5 +1,5 @@
 * modes: no wavelet at PORT on entering or leaving ring mode, nor on EN rising or falling
-* (design review R1). Two copies of the whole macro, at codes 0 (fastest ring) and 255
+* (design review R1). Two copies of the whole macro, at codes 0 (fastest ring) and 1023
 * (slowest). MUTE is held LOW, so only bp_comb's RING hold-off keeps the output quiet, and RING
 * falls at a moment not retimed to the ring (harder than the trim logic, which retimes it and
 * holds MUTE high as well).
@@ -25,24 +25,24 @@ vlo lo_s 0 0
 rlo lo_s lo 1k
 vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
-x0 vdd 0 vref en lo ring trig lo lo lo lo lo lo lo lo ro0 port0 bospulse
-x255 vdd 0 vref en lo ring trig hi hi hi hi hi hi hi hi ro255 port255 bospulse
+x0 vdd 0 vref en lo ring trig lo lo lo lo lo lo lo lo lo lo ro0 port0 bospulse
+x1023 vdd 0 vref en lo ring trig hi hi hi hi hi hi hi hi hi hi ro1023 port1023 bospulse
 rl0 port0 0 50
 cp0 port0 0 0.3p
-rl255 port255 0 50
-cp255 port255 0 0.3p
+rl1023 port1023 0 50
+cp1023 port1023 0 0.3p
 * the operating point is the power-down state (EN low): VCTRL at VSS, the DAC's enable
 * inverters, the static line (TRIG low); without it ss_cold's failed (design notes 11, 23)
 .nodeset v(x0.vctrl)=0 v(x0.xdac.enb)=1.2 v(x0.xdac.enbuf)=0 v(x0.xvcdl.lin)=0 v(x0.xvcdl.lb)=1.2 v(x0.xvcdl.n0)=0 v(x0.xvcdl.xc0.a)=1.2
-.nodeset v(x0.xvcdl.n1)=0 v(x0.xvcdl.xc1.a)=1.2 v(x0.xvcdl.n2)=0 v(x0.xvcdl.xc2.a)=1.2 v(x0.xvcdl.n3)=0 v(x0.xvcdl.xc3.a)=1.2 v(x0.xvcdl.n4)=0 v(x0.xvcdl.xc4.a)=1.2 v(x255.vctrl)=0 v(x255.xdac.enb)=1.2
-.nodeset v(x255.xdac.enbuf)=0 v(x255.xvcdl.lin)=0 v(x255.xvcdl.lb)=1.2 v(x255.xvcdl.n0)=0 v(x255.xvcdl.xc0.a)=1.2 v(x255.xvcdl.n1)=0 v(x255.xvcdl.xc1.a)=1.2 v(x255.xvcdl.n2)=0 v(x255.xvcdl.xc2.a)=1.2
-.nodeset v(x255.xvcdl.n3)=0 v(x255.xvcdl.xc3.a)=1.2 v(x255.xvcdl.n4)=0 v(x255.xvcdl.xc4.a)=1.2
-.save v(port0) v(port255)
+.nodeset v(x0.xvcdl.n1)=0 v(x0.xvcdl.xc1.a)=1.2 v(x0.xvcdl.n2)=0 v(x0.xvcdl.xc2.a)=1.2 v(x0.xvcdl.n3)=0 v(x0.xvcdl.xc3.a)=1.2 v(x0.xvcdl.n4)=0 v(x0.xvcdl.xc4.a)=1.2 v(x1023.vctrl)=0 v(x1023.xdac.enb)=1.2
+.nodeset v(x1023.xdac.enbuf)=0 v(x1023.xvcdl.lin)=0 v(x1023.xvcdl.lb)=1.2 v(x1023.xvcdl.n0)=0 v(x1023.xvcdl.xc0.a)=1.2 v(x1023.xvcdl.n1)=0 v(x1023.xvcdl.xc1.a)=1.2 v(x1023.xvcdl.n2)=0 v(x1023.xvcdl.xc2.a)=1.2
+.nodeset v(x1023.xvcdl.n3)=0 v(x1023.xvcdl.xc3.a)=1.2 v(x1023.xvcdl.n4)=0 v(x1023.xvcdl.xc4.a)=1.2
+.save v(port0) v(port1023)
 .tran 0.1n 300n
 .meas tran ref0 pp v(port0) from=129n to=145n
-.meas tran ref255 pp v(port255) from=129n to=145n
+.meas tran ref1023 pp v(port1023) from=129n to=145n
 .meas tran s0a pp v(port0) from=5n to=125n
 .meas tran s0b pp v(port0) from=160n to=300n
-.meas tran s255a pp v(port255) from=5n to=125n
-.meas tran s255b pp v(port255) from=160n to=300n
-.meas tran spurious_frac param='max(max(s0a, s0b)/ref0, max(s255a, s255b)/ref255)'
+.meas tran s1023a pp v(port1023) from=5n to=125n
+.meas tran s1023b pp v(port1023) from=160n to=300n
+.meas tran spurious_frac param='max(max(s0a, s0b)/ref0, max(s1023a, s1023b)/ref1023)'

@@ -1,57 +1,67 @@
 * bp_dac: 5-bit fine-trim DAC of bospulse (hand-written)
 *
-* An rppd string from VREF to VSS with its enable switch (pMOS) at the VREF end; a static
-* 1-of-32 decoder of D[4:0] and EN closes ONE transmission gate, between its tap and VCTRL (no
-* tree of series switches, R8). No buffer amplifier: VCTRL settles through the tap resistance
-* and one switch into the delay line's switch gates.
+* An rppd string from VREF to a diode-connected replica of the delay line's fine switch; the
+* string's enable switch (pMOS) at the VREF end. A static 1-of-32 decoder of D[4:0] and EN
+* closes ONE transmission gate, between its tap and VCTRL (no tree of series switches, R8). No
+* buffer amplifier: VCTRL settles through the tap resistance and one switch into the line's
+* ten switch gates.
 *
-* Taps (VREF = 1.00 V, tt; every tap scales with VREF):
-*   t0 = 0.746 VREF: the bottom of the window, just above the delay line's cliff (bp_vcdl: the
-*        delay falls steeply below about 0.72 V at ss_hot, 0.74 V at ss_cold)
-*   steps of non-uniform size, finer at the bottom where the delay curve is steepest (F3):
-*     codes  1..13: 1 unit each (about 4.0 mV)
-*     codes 14..21: 2 units     (about 8 mV)
-*     codes 22..27: 3 units     (about 12 mV)
-*     codes 28..31: 4 units     (about 16 mV)
-*   t31 = VREF less the EN switch's drop (about 5 mV): about 0.995 V
-* Unit step bp_dac_u: rppd w=2u l=1u, 164 Ohm tt (178 ss_cold, 151 ff_hot); 63 units = 10.4 kOhm.
-* Bottom: six bp_dac_rb, rppd w=1u l=19.5u, about 5.08 kOhm each, 30.5 kOhm from t0 to VSS.
-*   string: 40.9 kOhm tt, 24.5 uA at VREF = 1.00 V (limit 40 uA; ff_hot about 27 uA)
-*   tap resistance at t0: 30.5k || 10.4k = 7.7 kOhm (8.4 kOhm ss_cold), the settling's worst case
+* The window follows the switch's threshold (design review G2, G5): tap 0 is the gate of the
+* replica xrep (1/2 the fine switch's width, same length) carrying the string current, so at
+* D = 0 each fine switch of bp_vcdl carries about twice the string current in saturation,
+* whatever the corner: that current empties the switch's plate within one ring half period
+* after an edge (no idle history). The taps above add I x R of the string: the overdrive grows
+* to the top of the window, which sits near VREF (the EN switch and the top section's drop).
+*   string current (VREF - Vgs(xrep)) / 13.5 kOhm: about 30 uA at tt (limit 40 uA)
+*   steps finer at the bottom, where the delay falls fastest with VCTRL (F3):
+*     codes  1..6:  1 unit each
+*     codes  7..14: 2 units
+*     codes 15..31: 3 units    (73 units, 12.0 kOhm, from tap 0 to tap 31)
+*   top section: 9 units (1.48 kOhm) from the EN switch to tap 31, so that tap 31 stays below
+*   VREF by about 45 mV
+* Unit bp_dac_u: rppd w=2u l=1u, 164 Ohm tt (178 ss_cold, 151 ff_hot).
 *
 * Ports: VREF EN D0 D1 D2 D3 D4 VCTRL VDD VSS (D0 the LSB). D = 0: tap 0, VCTRL lowest (fastest
-* ring); D = 31: tap 31, highest. EN = 0: string open at the VREF end, every switch off, VCTRL
-* pulled to VSS; only leakage flows.
+* ring); D = 31: tap 31, highest. EN = 0: string open at the VREF end (the replica then empties
+* it), every switch off, VCTRL pulled to VSS; only leakage flows.
 .subckt bp_dac VREF EN D0 D1 D2 D3 D4 VCTRL VDD VSS
 * enable: enb drives the EN switch and the VCTRL pull-down; enbuf, EN buffered, gates the high
 * predecoder (not named en: ngspice reads node names without case, so en would be the port EN
 * and the two inverters a latch driving the pin)
 xen1 enb EN VDD VSS bp_dac_inv
 xen2 enbuf enb VDD VSS bp_dac_inv
-* EN switch at the VREF end, w=16u ng=4: about 0.2 kOhm on (Vsg = VREF), a 5 mV drop at 25 uA;
+* EN switch at the VREF end, w=16u ng=4: about 0.2 kOhm on (Vsg = VREF), a 6 mV drop at 30 uA;
 * in power-down its gate is at VDD, above VREF, and VREF draws only junction leakage
-xmen t31 enb VREF VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xmen ttop enb VREF VDD sg13_lv_pmos w=16u l=0.13u ng=4
 * VCTRL pull-down, on in power-down: empties the line's gates in a few ns; off, its leakage across
 * the tap resistance moves VCTRL by well under 1 mV
 xmpd VCTRL enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* replica of the fine switch (bp_vcdl_half xsf, 1u/0.13u): half its width, diode-connected
+xrep t0 t0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 *
+* top section, EN switch to tap 31
+xrt1 ttop tp1 VSS bp_dac_u
+xrt2 tp1 tp2 VSS bp_dac_u
+xrt3 tp2 tp3 VSS bp_dac_u
+xrt4 tp3 tp4 VSS bp_dac_u
+xrt5 tp4 tp5 VSS bp_dac_u
+xrt6 tp5 tp6 VSS bp_dac_u
+xrt7 tp6 tp7 VSS bp_dac_u
+xrt8 tp7 tp8 VSS bp_dac_u
+xrt9 tp8 t31 VSS bp_dac_u
 * string, top down: tap k sits steps(k) units above tap k-1
 xr31a t31 t31_1 VSS bp_dac_u
 xr31b t31_1 t31_2 VSS bp_dac_u
-xr31c t31_2 t31_3 VSS bp_dac_u
-xr31d t31_3 t30 VSS bp_dac_u
+xr31c t31_2 t30 VSS bp_dac_u
 xr30a t30 t30_1 VSS bp_dac_u
 xr30b t30_1 t30_2 VSS bp_dac_u
-xr30c t30_2 t30_3 VSS bp_dac_u
-xr30d t30_3 t29 VSS bp_dac_u
+xr30c t30_2 t29 VSS bp_dac_u
 xr29a t29 t29_1 VSS bp_dac_u
 xr29b t29_1 t29_2 VSS bp_dac_u
-xr29c t29_2 t29_3 VSS bp_dac_u
-xr29d t29_3 t28 VSS bp_dac_u
+xr29c t29_2 t28 VSS bp_dac_u
 xr28a t28 t28_1 VSS bp_dac_u
 xr28b t28_1 t28_2 VSS bp_dac_u
-xr28c t28_2 t28_3 VSS bp_dac_u
-xr28d t28_3 t27 VSS bp_dac_u
+xr28c t28_2 t27 VSS bp_dac_u
 xr27a t27 t27_1 VSS bp_dac_u
 xr27b t27_1 t27_2 VSS bp_dac_u
 xr27c t27_2 t26 VSS bp_dac_u
@@ -71,41 +81,48 @@ xr22a t22 t22_1 VSS bp_dac_u
 xr22b t22_1 t22_2 VSS bp_dac_u
 xr22c t22_2 t21 VSS bp_dac_u
 xr21a t21 t21_1 VSS bp_dac_u
-xr21b t21_1 t20 VSS bp_dac_u
+xr21b t21_1 t21_2 VSS bp_dac_u
+xr21c t21_2 t20 VSS bp_dac_u
 xr20a t20 t20_1 VSS bp_dac_u
-xr20b t20_1 t19 VSS bp_dac_u
+xr20b t20_1 t20_2 VSS bp_dac_u
+xr20c t20_2 t19 VSS bp_dac_u
 xr19a t19 t19_1 VSS bp_dac_u
-xr19b t19_1 t18 VSS bp_dac_u
+xr19b t19_1 t19_2 VSS bp_dac_u
+xr19c t19_2 t18 VSS bp_dac_u
 xr18a t18 t18_1 VSS bp_dac_u
-xr18b t18_1 t17 VSS bp_dac_u
+xr18b t18_1 t18_2 VSS bp_dac_u
+xr18c t18_2 t17 VSS bp_dac_u
 xr17a t17 t17_1 VSS bp_dac_u
-xr17b t17_1 t16 VSS bp_dac_u
+xr17b t17_1 t17_2 VSS bp_dac_u
+xr17c t17_2 t16 VSS bp_dac_u
 xr16a t16 t16_1 VSS bp_dac_u
-xr16b t16_1 t15 VSS bp_dac_u
+xr16b t16_1 t16_2 VSS bp_dac_u
+xr16c t16_2 t15 VSS bp_dac_u
 xr15a t15 t15_1 VSS bp_dac_u
-xr15b t15_1 t14 VSS bp_dac_u
+xr15b t15_1 t15_2 VSS bp_dac_u
+xr15c t15_2 t14 VSS bp_dac_u
 xr14a t14 t14_1 VSS bp_dac_u
 xr14b t14_1 t13 VSS bp_dac_u
-xr13a t13 t12 VSS bp_dac_u
-xr12a t12 t11 VSS bp_dac_u
-xr11a t11 t10 VSS bp_dac_u
-xr10a t10 t9 VSS bp_dac_u
-xr9a t9 t8 VSS bp_dac_u
-xr8a t8 t7 VSS bp_dac_u
-xr7a t7 t6 VSS bp_dac_u
+xr13a t13 t13_1 VSS bp_dac_u
+xr13b t13_1 t12 VSS bp_dac_u
+xr12a t12 t12_1 VSS bp_dac_u
+xr12b t12_1 t11 VSS bp_dac_u
+xr11a t11 t11_1 VSS bp_dac_u
+xr11b t11_1 t10 VSS bp_dac_u
+xr10a t10 t10_1 VSS bp_dac_u
+xr10b t10_1 t9 VSS bp_dac_u
+xr9a t9 t9_1 VSS bp_dac_u
+xr9b t9_1 t8 VSS bp_dac_u
+xr8a t8 t8_1 VSS bp_dac_u
+xr8b t8_1 t7 VSS bp_dac_u
+xr7a t7 t7_1 VSS bp_dac_u
+xr7b t7_1 t6 VSS bp_dac_u
 xr6a t6 t5 VSS bp_dac_u
 xr5a t5 t4 VSS bp_dac_u
 xr4a t4 t3 VSS bp_dac_u
 xr3a t3 t2 VSS bp_dac_u
 xr2a t2 t1 VSS bp_dac_u
 xr1a t1 t0 VSS bp_dac_u
-* bottom section, t0 to VSS
-xrb1 t0 b1 VSS bp_dac_rb
-xrb2 b1 b2 VSS bp_dac_rb
-xrb3 b2 b3 VSS bp_dac_rb
-xrb4 b3 b4 VSS bp_dac_rb
-xrb5 b4 b5 VSS bp_dac_rb
-xrb6 b5 VSS VSS bp_dac_rb
 *
 * input inverters: each D pin sees one small gate; dN and dNb feed the predecoders
 xi0 d0b D0 VDD VSS bp_dac_inv
@@ -174,11 +191,6 @@ xs31 t31 VCTRL h7 a3 VDD VSS bp_dac_sw
 .subckt bp_dac_u a b vss
 xr a b vss rppd w=2u l=1u b=0 m=1
 .ends bp_dac_u
-
-* Bottom resistor: rppd w=1u l=19.5u (about 5.08 kOhm tt), six from t0 to VSS.
-.subckt bp_dac_rb a b vss
-xr a b vss rppd w=1u l=19.5u b=0 m=1
-.ends bp_dac_rb
 
 * Tap switch: s = h & a closes a transmission gate from the tap to VCTRL.
 * pMOS 4u ng=2, sized at ss_cold: at the bottom taps (0.73 V there) the nMOS has little Vgs and
