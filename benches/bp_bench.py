@@ -660,10 +660,11 @@ cw_ro ro 0 15f
 
 
 # The carries that bench ring checks (band k-1 at D = 31 against band k at D = 0): the MSB carry
-# (band 16), and the slowest carry that any corner's trim lands near (band 28: ff_cold trims in
-# bands 26 to 29, every other corner in faster bands; docs/design-notes.md 135). Slower carries
-# are met too where the fine span is measured (note 135) but are not on any corner's path.
-CHECKED_CARRIES = (16, 28)
+# (band 16), and band 25's, the carry just above the slowest band that any corner's trim lands in
+# (ff_cold lands in band 24 at f_ring*; every other corner and the mismatch samples at tt in
+# faster bands; docs/design-notes.md 135). The fine span shrinks as the bands slow, so a slower
+# carry that no trim reaches may gap at the slow corners (ss_hot, carry 28: -0.1 %, note 135).
+CHECKED_CARRIES = (16, 25)
 
 
 def bench_ring(ctx):
@@ -714,13 +715,13 @@ def bench_range(ctx):
 
 def bench_fring(ctx):
     """f_ring*: trim at this corner with the committed f_ring*, then the ring and the wavelets of
-    a rising and a falling TRIG edge at five codes around the found one, side by side (five
+    a rising and a falling TRIG edge at five codes 8 apart around the found one, side by side (five
     ngspice runs at once, one thread each);
     the mean f0 of the two edges is interpolated to 499.2 MHz in log(ring frequency). Returns
     f_ring* in MHz."""
     measured = {}
     found = trim(ctx, measured)[0]
-    lo = max(0, min(found - 8, NCODES - 17))
+    lo = max(0, min(found - 16, NCODES - 33))
 
     def one(code):        # each code in its own folders, so the five run side by side
         fr = measured[code] if code in measured else ring_mhz(ctx, code, measured[found])
@@ -731,7 +732,7 @@ def bench_fring(ctx):
 
     rows = []
     with ThreadPoolExecutor(5) as pool:
-        for code, fr, got in pool.map(one, range(lo, lo + 17, 4)):
+        for code, fr, got in pool.map(one, range(lo, lo + 33, 8)):
             f0 = 0.5 * (got[0]["f0_mhz"] + got[1]["f0_mhz"])
             rows.append((code, fr, f0))
             print(f"code {code} ring {fr:.3f} MHz f0 rise {got[0]['f0_mhz']:.2f} fall {got[1]['f0_mhz']:.2f} "

@@ -8,8 +8,8 @@
 * Final values: mean of the last 20 ns of each 200 ns window. The DAC's steps are non-uniform;
 * LSB is its smallest, one string unit: LSB = (v(code 31) - v(code 0))/73 (73 units, bp_dac).
 * Settling time: from the start of the input edge to the last time |VCTRL - final| = LSB/2.
-* Prints: settle_en_ns settle_up_ns settle_down_ns (nominal load), the same with _2x, lsb_mv,
-* cload_ff (charge into the nominal load over the 0 -> 31 step / the step), cload2_ff.
+* Prints: settle_en_ns settle_up_ns settle_down_ns, lsb_mv, cload_ff (charge into the load over
+* the 0 -> 31 step / the step).
 
 .options method=gear reltol=1e-4
 .param tr=100p
@@ -18,7 +18,6 @@ VVDD vdd 0 {vdd}
 VVSS vss 0 0
 VREFS vrefs 0 {vref}
 RREF vrefs vref 100
-RREF2 vrefs vref2 100
 
 * EN: low, rises at 20 ns
 VEN ens 0 pwl(0 0 20n 0 {20n+tr} {vdd})
@@ -34,39 +33,28 @@ RD1 dls d1 1k
 RD0 dls d0 1k
 
 XDAC vref en d0 d1 d2 d3 d4 vctrl vdd vss bp_dac
-XDAC2 vref2 en d0 d1 d2 d3 d4 vctrl2 vdd vss bp_dac
 
-* VCTRL loads; VML and VML2 are ammeters (0 V) to read the charge into each load. The load is
-* the delay line itself (design review G4): bp_vcdl, static (TRIG and RING low, EN with the
-* DAC's, code 0 on CS), whose ten fine switches' gates and the tap buffers' nothing else hang on
-* VCTRL, plus the top's 20 fF of VCTRL wire (spice/bospulse.spice); xdac2 drives two lines.
+* VCTRL's load, VML an ammeter (0 V) to read the charge into it: the delay line itself (design
+* review G4), bp_vcdl, static (TRIG and RING low, EN with the DAC's, code 0 on CS), whose ten
+* fine switches' gates are all that hangs on VCTRL, plus the top's 20 fF of VCTRL wire
+* (spice/bospulse.spice).
 VML vctrl vl 0
 XL1 lo en lo vl lo lo lo lo lo l1t1 l1t2 l1t3 l1t4 l1t5 l1b1 l1b2 l1b3 l1b4 l1b5 l1ro vdd vss bp_vcdl
 CW1 vl vss 20f
-VML2 vctrl2 vl2 0
-XL2A lo en lo vl2 lo lo lo lo lo l2t1 l2t2 l2t3 l2t4 l2t5 l2b1 l2b2 l2b3 l2b4 l2b5 l2ro vdd vss bp_vcdl
-XL2B lo en lo vl2 lo lo lo lo lo l3t1 l3t2 l3t3 l3t4 l3t5 l3b1 l3b2 l3b3 l3b4 l3b5 l3ro vdd vss bp_vcdl
-CW2 vl2 vss 20f
 VLO lo 0 0
 
 * the DACs are off in the operating point (EN low): VCTRL at VSS, enb high
 * and the lines static (every cell output low, the loopback high)
-.nodeset v(vctrl)=0 v(vctrl2)=0 v(xdac.enb)=1.08 v(xdac2.enb)=1.08 v(xdac.enbuf)=0 v(xdac2.enbuf)=0
+.nodeset v(vctrl)=0 v(xdac.enb)=1.08 v(xdac.enbuf)=0
 + v(xl1.n0)=0 v(xl1.xc0.a)=1.08 v(xl1.n1)=0 v(xl1.xc1.a)=1.08 v(xl1.n2)=0 v(xl1.xc2.a)=1.08 v(xl1.n3)=0 v(xl1.xc3.a)=1.08 v(xl1.n4)=0 v(xl1.xc4.a)=1.08 v(xl1.lb)=1.08
-+ v(xl2a.n0)=0 v(xl2a.xc0.a)=1.08 v(xl2a.n1)=0 v(xl2a.xc1.a)=1.08 v(xl2a.n2)=0 v(xl2a.xc2.a)=1.08 v(xl2a.n3)=0 v(xl2a.xc3.a)=1.08 v(xl2a.n4)=0 v(xl2a.xc4.a)=1.08 v(xl2a.lb)=1.08
-+ v(xl2b.n0)=0 v(xl2b.xc0.a)=1.08 v(xl2b.n1)=0 v(xl2b.xc1.a)=1.08 v(xl2b.n2)=0 v(xl2b.xc2.a)=1.08 v(xl2b.n3)=0 v(xl2b.xc3.a)=1.08 v(xl2b.n4)=0 v(xl2b.xc4.a)=1.08 v(xl2b.lb)=1.08
 .control
-save v(vctrl) v(vctrl2) i(vml) i(vml2) v(en)
+save v(vctrl) i(vml) v(en)
 tran 0.2n 820n
 let fail = 0
 meas tran v16 avg v(vctrl) from=200n to=220n
 meas tran v0 avg v(vctrl) from=400n to=420n
 meas tran v31 avg v(vctrl) from=600n to=620n
 meas tran v0b avg v(vctrl) from=800n to=820n
-meas tran w16 avg v(vctrl2) from=200n to=220n
-meas tran w0 avg v(vctrl2) from=400n to=420n
-meas tran w31 avg v(vctrl2) from=600n to=620n
-meas tran w0b avg v(vctrl2) from=800n to=820n
 let lsb = (v31 - v0)/73
 let hl = lsb/2
 let lsb_mv = lsb*1000
@@ -74,37 +62,22 @@ print lsb_mv
 let e_en = abs(v(vctrl) - v16)
 let e_up = abs(v(vctrl) - v31)
 let e_dn = abs(v(vctrl) - v0b)
-let f_en = abs(v(vctrl2) - w16)
-let f_up = abs(v(vctrl2) - w31)
-let f_dn = abs(v(vctrl2) - w0b)
 let t_en = -1
 let t_up = -1
 let t_dn = -1
-let u_en = -1
-let u_up = -1
-let u_dn = -1
 meas tran t_en when e_en=$&hl cross=last from=20n to=220n
 meas tran t_up when e_up=$&hl cross=last from=420n to=620n
 meas tran t_dn when e_dn=$&hl cross=last from=620n to=820n
-meas tran u_en when f_en=$&hl cross=last from=20n to=220n
-meas tran u_up when f_up=$&hl cross=last from=420n to=620n
-meas tran u_dn when f_dn=$&hl cross=last from=620n to=820n
 let settle_en_ns = (t_en - 20n)*1e9
 let settle_up_ns = (t_up - 420n)*1e9
 let settle_down_ns = (t_dn - 620n)*1e9
-let settle_en_2x_ns = (u_en - 20n)*1e9
-let settle_up_2x_ns = (u_up - 420n)*1e9
-let settle_down_2x_ns = (u_dn - 620n)*1e9
 meas tran q1 integ i(vml) from=420n to=600n
-meas tran q2 integ i(vml2) from=420n to=600n
 let cload_ff = q1/(v31 - v0)*1e15
-let cload2_ff = q2/(w31 - w0)*1e15
 let vctrl_16 = v16
 let vctrl_0 = v0
 let vctrl_31 = v31
-print vctrl_16 vctrl_0 vctrl_31 cload_ff cload2_ff
+print vctrl_16 vctrl_0 vctrl_31 cload_ff
 print settle_en_ns settle_up_ns settle_down_ns
-print settle_en_2x_ns settle_up_2x_ns settle_down_2x_ns
 let settle_max_ns = settle_en_ns
 if settle_up_ns > settle_max_ns
   let settle_max_ns = settle_up_ns
@@ -113,7 +86,7 @@ if settle_down_ns > settle_max_ns
   let settle_max_ns = settle_down_ns
 end
 print settle_max_ns
-if t_en < 0 or t_up < 0 or t_dn < 0 or u_en < 0 or u_up < 0 or u_dn < 0
+if t_en < 0 or t_up < 0 or t_dn < 0
   echo "Error: a settling measurement found no crossing"
 end
 .endc

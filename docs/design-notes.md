@@ -463,6 +463,49 @@ decks, not committed).
     memory (the edge must find x at the same voltage whatever the idle), or more drive
     against the wiring (larger inverters and MIMs on a shorter floor plan).
 
+## Delay line and DAC, third cut: five digital coarse bits (spice/bp_vcdl.spice, spice/bp_dac.spice)
+
+Sizing runs: a scratch deck of the line (mux, five cells, taps on bp_edge, phantoms, loopback;
+the cell nodes' wire of note 26 on n0..n4 and the inner nodes), VCTRL from the window's own
+structure (a replica of the fine switch at the bottom of a string from VREF, ideal resistors),
+ring from the 1st to the 2nd rise of RING_OUT, history from TRIG edges after 4 ns, 10 ns and
+2 us of idle. The deck is not committed; the figures below are its runs, on a machine shared
+with other runs.
+
+131. **A window a fixed overdrive above a weakly biased replica kept the idle history.** Fine
+    switch two 0.6u/0.13u in series, VCTRL 0.10 to 0.45 V above a replica at 10 uA: history 25 %
+    at tt, code 0 (4 ns against 2 us idle). While out rises, xf follows it and the MIM hides;
+    the switch's saturation current (3 to 5 uA at 0.1 V of overdrive) then needs about 20 ns to
+    empty a 73 fF plate. Fix: the bottom of the window is set by current, not voltage: the
+    replica carries the string current, so at D = 0 each fine switch carries a set multiple of
+    it (two: the replica is half the switch's width) at every corner. With 40 to 60 uA per switch
+    the history at code 0 fell to 0.2 to 0.6 % (ss_hot, ss_cold).
+132. **Enough current to empty the plate showed the MIM at the slow corners' slow bands.** With
+    the plate emptied in time, the fine span at ss_hot in band 15 was 2.2 % (64.6 to 63.2 MHz)
+    against a coarse step of 3.4 %: a gap at the MSB carry. At ss the window cannot rise above
+    VREF (0.98 V), and the replica's gate sits at 0.78 to 0.83 V there, so the switch's current
+    grows only about threefold over the window. A larger MIM with a proportionally larger switch
+    (8u to 10u, 2u to 3.5u) did not widen it: the replica's higher current density raised the
+    bottom of the window by as much.
+133. **A series pair of switches lost the window to body effect.** The stack of two 2u/0.13u
+    devices (four times the area of one 1u/0.13u, the same W/L) raised the upper device's
+    threshold, so the window was about 60 mV narrower. One 1u/0.13u switch with a 0.5u replica
+    gave, at ss_hot, a fine span in band 15 of 7.5 % (68.3 to 63.2 MHz), the MSB carry +4.4 % and
+    code 0 at 221 MHz, against 2.2 %, -0.2 % and 178 MHz with the pair. A 2u switch at half the
+    current density put its junction on xf and lost a third of the span. The switch is one
+    short device; its Vth mismatch (about 10 mV) meets a moderate to strong overdrive, not a
+    threshold (design review G1).
+134. **Range and the fast corners' slow end.** With 3.0u unit MIMs the slowest code at ff_cold
+    rang at 113.4 MHz, only 8 % under f_ring*; 3.2u units (and the loopback's 39.5 fF of wire)
+    put it at 98.3 MHz. Code 0 at ss_hot is 190.6 MHz; 2u/5u cell inverters instead of
+    1.5u/3.75u kept it well above f_ring* + 8 % with the wire on the cell nodes.
+135. **The slowest carries gap at the slow corners.** bench ring at ss_hot (hand run on the
+    schematic): the MSB carry overlaps by +3.1 %, but carry 28 (code 895 to 896) by -0.1 %: the
+    fine span shrinks as the bands slow, as design review G3 expects, and ss_hot trims in band
+    3 or 4. The fast corners trim slowest: ff_cold near band 24 (ring 169.5 MHz at code 512 and
+    109.0 MHz at code 894). So bench ring checks the MSB carry and carry 25, the first above
+    the slowest band that any corner trims into.
+
 ## Layout (layout/bp_vcdl.py)
 
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
