@@ -159,11 +159,13 @@ TY = MAIN.TY
 RAILNET = {"n": "VSS", "p": "VDD"}
 
 
-def mos(pen, kind, x, w, l, S, D, G, tr, ng=1):
+def mos(pen, kind, x, w, l, S, D, G, tr, ng=1, comb=None):
     """A transistor of ng fingers with its origin at x; diffusions S, D, S, ... from the left.
     A net 'VSS'/'VDD' goes to the rail ('VDD:hi' also to net hi's track), any other to its track
     row tr[net] on a Metal2 stub. Its gates are joined by poly at the channel side, with one
-    contact right of the last diffusion. Returns {net: [x of its stubs]}."""
+    contact right of the last diffusion. comb: a net whose diffusions join on a Metal1 comb on
+    the rail side and leave on one stub, so that its stubs do not run beside the other net's
+    (a transmission gate's plate side). Returns {net: [x of its stubs]}."""
     B = pen.b
     fp = l + 0.38                              # finger pitch
     wf = round(w / ng, 3)
@@ -180,8 +182,18 @@ def mos(pen, kind, x, w, l, S, D, G, tr, ng=1):
     pen.sq("cont", xg, ygc, 0.08)
     pen.sq("m1", xg, ygc, 0.155)
     got = {}
+    cx = [xt for i, xt in enumerate(xd) if (S if i % 2 == 0 else D) == comb]
+    if len(cx) > 1:
+        yr = (B.YNT - wf - 0.45) if n else (B.YPB + wf + 0.45)
+        for xt in cx:
+            pen.box("m1", xt - 0.08, yr, xt + 0.08, (B.YNT - wf + 0.05) if n else (B.YPB + wf - 0.05))
+        pen.box("m1", cx[0] - 0.155, yr - 0.155, cx[-1] + 0.155, yr + 0.155)
+        stub(pen, cx[0], yr, tr[comb], comb)
+        got[comb] = cx[:1]
     for i, xt in enumerate(xd):
         net = S if i % 2 == 0 else D
+        if len(cx) > 1 and net == comb:
+            continue
         got.setdefault(net, []).append(xt)
         if net.split(":")[0] in ("VSS", "VDD"):
             rail, _, tie = net.partition(":")
@@ -254,14 +266,15 @@ def nand2(pen, x, a, b, y, nint, tr, wn, wp):
 XINV = 0.5
 COLS = [("inv", ["xn"], XINV)]
 _x = XINV + pitch(HALF, "xn")
-for name, insts in [("fine", ["xsf", "xpf"])] + [("b%d" % k, ["xtn%d" % k, "xpd%d" % k]) for k in range(NBITS)]:
+for name, insts in [("fine", ["xsf", "xpf"])] + [("b%d" % k, ["xtn%d" % k, "xpd%d" % k][::-1]) for k in range(NBITS)]:
     COLS.append((name, insts, _x))
     _x += sum(pitch(HALF, i) for i in insts)
 XDEV = _x                                       # end of the half's devices
 # MIMs: two shelves above the main band, each MIM over (or near) its devices; its top plate
 # reaches its riser through a TopMetal1 tab and a Metal5 island below the MIM. Coarse plates'
 # bottoms join the VSS sheet; the fine MIM's bottom plate is out, cut out of the sheet.
-SHELVES = [["c%d" % k for k in range(0, NBITS, 2)], ["f"] + ["c%d" % k for k in range(1, NBITS, 2)]]
+SHELVES = [["f"] + ["c%d" % k for k in range(1, NBITS, 2)], ["c%d" % k for k in range(0, NBITS, 2)]]
+FGAP = 1.5                                      # out's plate to the VSS plates and sheet
 YC = MAIN.NW1 + 0.45                            # bottom of the first island strip
 ISL = 1.32                                      # island height
 
@@ -272,22 +285,23 @@ def spans():
     for name, insts, x in COLS:
         wdt = sum(pitch(HALF, i) for i in insts)
         key = "f" if name == "fine" else ("c" + name[1:] if name[0] == "b" else None)
-        if key:
-            sp[key] = (x + 0.15, x + wdt - 1.0)
+        if key:     # (target for the MIM's centre, the riser: a plate diffusion's stub)
+            sp[key] = (x + wdt / 2, x + (0.66 if key == "f" else pitch(HALF, insts[0]) + 0.15))
     return sp
 
 
 def place_mims(P):
     """Per MIM: (x0 of the MIM, y0, side, riser x, tab x, island y). Shelves left to right,
-    each MIM centred over its devices where its neighbours allow."""
+    each MIM centred over its devices where its neighbours allow; MIM edges 1.7 um or more apart
+    (TopMetal1 1.64 um whatever the PCell's inset)."""
     sp, out, yi = spans(), {}, YC
     for shelf in SHELVES:
         ym = yi + ISL + 0.9
         xs, prev = [], 0.25
         for m in shelf:
             s = SIDE[m]
-            gap = 0.6 if (m == "f" or (xs and xs[-1][0] == "f")) else 0.0
-            x0 = max(prev + gap + 0.6, (sp[m][0] + sp[m][1]) / 2 - s / 2)
+            gap = FGAP if (m == "f" or (xs and xs[-1][0] == "f")) else 0.5
+            x0 = max(prev + gap + 0.6, sp[m][0] - s / 2)
             xs.append([m, x0, s])
             prev = x0 + s + 0.6
         lim = P - 0.25                         # compact from the right if the shelf overflows
@@ -295,19 +309,21 @@ def place_mims(P):
             m, x0, s = xs[i]
             x0 = min(x0, lim - 0.6 - s)
             xs[i][1] = x0
-            lim = x0 - 0.6 - (0.6 if (m == "f" or (i and xs[i - 1][0] == "f")) else 0.0)
+            lim = x0 - 0.6 - (FGAP if (m == "f" or (i and xs[i - 1][0] == "f")) else 0.5)
         assert xs[0][1] >= 0.85, "shelf %s does not fit the pitch" % shelf
         bars = []
         for m, x0, s in xs:
-            xr = (sp[m][0] + sp[m][1]) / 2
+            xr = sp[m][1]
             xt = min(max(xr, x0 + 1.2), x0 + s - 1.2)
             out[m] = (x0, ym, s, xr, xt, yi)
             bars.append((min(xr, xt), max(xr, xt)))
         bars.sort()
         assert all(b[0] - a[1] > 1.5 for a, b in zip(bars, bars[1:])), "plate islands of shelf %s meet" % shelf
         assert all(min(abs(xr - t) for t in (0.0, P - 0.6, P)) > 0.6 for xr in (v[3] for v in out.values())), "riser"
-        yi = ym + max(s for _, _, s in xs) + 0.6 + 0.4
-    return out, yi - 0.4
+        # next strip: a tab 1.64 um or more above the highest top plate (the PCell's TopMetal1
+        # reaches 0.05 to 0.37 um inside the MIM's edge, by its side)
+        yi = ym + max(s for _, _, s in xs) + 1.35
+    return out, yi - 0.75
 
 
 P = g(max(XDEV + 0.6, 12.0))                    # pitch of the halves
@@ -327,10 +343,10 @@ def half(cell, kind):
 
     xs = {}
 
-    def dev(k, x, inst, S, D, G):
+    def dev(k, x, inst, S, D, G, comb=None):
         on = live or (kind == "right" and inst in ("xn", "xp"))
         S, D, G = (v if on or v in RAILNET.values() else RAILNET[k] for v in (S, D, G))
-        for net, v in mos(pen, k, x, *size(HALF, inst)[:2], S, D, G, R, ng=size(HALF, inst)[2]).items():
+        for net, v in mos(pen, k, x, *size(HALF, inst)[:2], S, D, G, R, ng=size(HALF, inst)[2], comb=comb if on else None).items():
             xs.setdefault(net, []).extend(v)
     for name, insts, x in COLS:
         if name == "inv":
@@ -343,10 +359,12 @@ def half(cell, kind):
             k = int(name[1:])
             ng = size(HALF, "xtn%d" % k)[2]
             y = "y%d" % k
-            a, b = (y, "out") if ng % 2 == 0 else ("out", y)   # fewer out diffusions
-            dev("n", x, "xtn%d" % k, a, b, "c%d" % k)
-            dev("p", x, "xtp%d" % k, a, b, "c%db" % k)
-            dev("n", x + pitch(HALF, "xtn%d" % k), "xpd%d" % k, "VSS", y, "c%db" % k)
+            # the plate's tie, then the gate from a plate diffusion (no more out diffusions
+            # than plate ones); the gate's plate diffusions on combs
+            dev("n", x, "xpd%d" % k, "VSS", y, "c%db" % k)
+            xt = x + pitch(HALF, "xpd%d" % k)
+            dev("n", xt, "xtn%d" % k, y, "out", "c%d" % k, comb=y)
+            dev("p", xt, "xtp%d" % k, y, "out", "c%db" % k, comb=y)
     if live or kind == "right":
         # the right dummy: only its phantom inverter's output (0.6 um, Metal3 minimum area)
         track(pen, R["out"], min(xs["out"]), P + 0.3 if live else max(xs["out"]) + 0.6, "out")
@@ -379,7 +397,7 @@ def caps(pen, kind, xs):
     # out: to the fine MIM's bottom plate, at its lower margin
     x0, y0, s = MIMS["f"][:3]
     if kind == "live":
-        HOLES.append((x0 - 0.6, y0 - 0.6, x0 + s + 0.6, y0 + s + 0.6))
+        HOLES.append((x0 - 0.6 - FGAP + 0.3, y0 - 0.6 - FGAP + 0.3, x0 + s + 0.6 + FGAP - 0.3, y0 + s + 0.6 + FGAP - 0.3))
         taken = [v[3] for v in MIMS.values()] + [0.0, P - 0.6]
         xo = next(x for x in [x0 + 0.1 * i for i in range(int(s * 10))] if all(abs(x - t) > 0.6 for t in taken))
         pen.via(3, xo, TY[R["out"]])
