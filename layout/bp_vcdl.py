@@ -12,7 +12,7 @@
 #   tap band (y < 0, mirrored): one tap slot (phantom or loopback inverter and tap buffer) at
 #     the foot of each cell's output, RING_OUT; input and tap pins on Metal4 at its bottom edge.
 # A half, left to right: inverter, fine switch and its enb tie, then coarse bit k = 0..4 as its
-# own unit: transmission gate (nMOS under pMOS, 2^k fingers each) and the plate's tie.
+# own unit: the plate's tie, then the transmission gate (nMOS under pMOS, 2^k fingers each).
 # Wiring: Metal1 in devices and rails; Metal2 vertical stubs; Metal3 horizontal tracks; Metal4
 # vertical risers; Metal5 the VSS sheet under the coarse MIMs, plate islands, and the loopback's
 # run in the tap band; TopMetal1 the MIMs' top plates. Bus tracks run the whole row, so every cell
@@ -384,13 +384,17 @@ def caps(pen, kind, xs):
         pen.put(pcell("cmim", w="%gu" % s, l="%gu" % s), x0, y0)
         pen.box("tm1", xt - 0.82, yi + 0.38, xt + 0.82, y0 + 1.0)
         pen.box("tv1", xt - 0.21, yi + ISL - 0.52, xt + 0.21, yi + ISL - 0.1)
-        if kind != "live":
-            continue                            # a dummy's plates are on the VSS sheet
+    if kind != "live":
+        return                                  # a dummy's plates are on the VSS sheet
+    for net in ["xf"] + ["y%d" % k for k in range(NBITS)]:
+        track(pen, R["loc"], min(xs[net]), max(xs[net]), net)
+    # each top plate joined to its net: island under the tab, Metal4 riser from the loc row
+    for m in ["f"] + ["c%d" % k for k in range(NBITS)]:
+        x0, y0, s, xr, xt, yi = MIMS[m]
         net = "xf" if m == "f" else "y" + m[1:]
         isl = (min(xr, xt) - 0.31, yi, max(xr, xt) + 0.31, yi + ISL)
         pen.box("m5", *isl)
         HOLES.append(isl)
-        track(pen, R["loc"], min(xs[net]), max(xs[net]), net)
         pen.via(3, xr, TY[R["loc"]])
         riser(pen, xr, TY[R["loc"]], yi + 0.145, net)
         pen.sq("v4", xr, yi + 0.145, 0.095)

@@ -466,118 +466,55 @@ decks, not committed).
 ## Layout (layout/bp_vcdl.py)
 
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
-loaded inverter's structure and sizes from spice/bp_vcdl.spice. On the schematic with three
-coarse bits, seven VCTRL-trimmed units per inverter and the 14-device tap buffer: 504.6 x
-46.3 um, 23376 um2 and 1684 fF of wiring by `signoff run signoff/bp_vcdl.toml --only
-drc,lvs,pex,faults`, which passes all four (LVS: 616 devices and 20 ports; the dummies' shorted
-devices dropped; the fault patch fails LVS as it should). Wire loads below
-are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each
-net's coupling capacitors; ring figures from `signoff sim signoff/bp_vcdl.toml range`.
+sizes (widths, finger counts, MIM sides) and the number of coarse bits from
+spice/bp_vcdl.spice, and sets the pitch of the halves and the MIM shelves from them. On the
+schematic with five coarse bits (one transmission gate and one MIM per bit): 481.0 x 51.7 um
+(24887 um2 by signoff), halves 36.97 um apart; `signoff run signoff/bp_vcdl.toml --only
+drc,lvs,pex` passes all three, 1686 fF of wiring. Wire loads below are from `signoff extract
+signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each net's capacitors.
 
-60. **Minimum metal area.** The first DRC run gave M1.d on the 0.3u/0.4u base switch's drain
-    in each of the ten halves (the 0.16 um strip and a 0.29 um via pad, under 0.09 um2), and
-    M2.d/M3.d on the lone via stacks that take the VSS Metal5 down at the row's ends and on the
-    phantoms' 0.4 um tracks; later M2.d on gate stubs 0.2 um long. Fix: 0.31 um Metal1 pads on
-    every stub, 0.4 um pads on lone stacks, 0.8 um phantom tracks, stubs at least 0.3 um long.
-61. **Cell nodes carried more wire than devices.** The first cut took every net, buses
-    included, through one channel of Metal3 tracks between the nMOS and pMOS rows: each
-    transmission gate's source and drain stubs ran side by side the channel's height, and the
-    unit plates had tracks of their own. On the two-bit schematic then in spice/ (three units
-    of 1u/2u gates on VSS plates) n0..n3 carried 30.4 fF and each inner node 22.3 fF; on a
-    seven-unit version with plate tie-downs (not committed), the range bench at tt gave 76 MHz
-    at the fastest code on the extracted core against 175 MHz on its schematic, and 184 MHz
-    with the cell nodes' wiring removed from the extracted netlist. Fix: the buses run over the
-    device rows, the channel holds only each half's own nets, a unit plate leaves its nMOS on a
-    short stub and runs on Metal4 through the pMOS drain's via stack to its capacitor, and each
-    tap slot sits at the foot of its cell's output riser: 108.7 MHz on that version (168 MHz
-    without the cell nodes' wiring), and on the two-bit one 18.5 fF on n0..n3 and 13.0 fF on
-    the inner nodes.
-62. **C4's output and T5 loaded differently.** n4 lacked the wire of a next cell's input and
-    the loopback's jumper ran beside the T5B riser, 1 to 2 % on T5 and T5B. Fix: the right
-    dummy's inverter is live on n4 (the schematic's cell-input phantom on C4) with the same
-    jumper and 'in' track as every cell input, and the loopback's jumper sits on the phantom's
-    drain stub. Now n0..n3 29.7 fF, n4 29.5 fF, inner nodes 23.7 fF; T1..T4 3.61 fF, T5
-    3.59 fF; T1B..T4B 5.66 fF, T5B 5.69 fF (the complement net also holds the second tap
-    inverter's gate stubs).
-63. **Seven units with switched plates made the row 792 um long.** The first drawing of this
-    schematic put all 33 nMOS of an inverter in one row: DRC-clean and LVS-matched, but the
-    halves 63.5 um apart (792 x 40 um), and the range bench at tt gave 130 MHz at the fastest
-    code on the extracted core against 564 MHz on the schematic (45 against 60 MHz at the
-    slowest). Fix: each unit's plate switch and enb tie-down go to the tap band's nMOS row
-    under it, which was empty but for the tap slots (now under each base section), on buses of
-    that band fed from the main band's in the left dummy; the units stand 4.27 um apart on two
-    staggered capacitor rows. Now 511 um, 140 MHz and 46 MHz at tt with target_margin_pct 8.2.
-    The cell nodes' 24 to 30 fF of wiring is mostly the 40 um output track and the seven
-    units' stubs; VCTRL carries 208 fF (two 500 um buses and 90 switch gates).
-64. **The tap buffer grew from 4 to 14 devices.** The phase splitter (transmission gate held
-    on, complement inverter, cross-coupled pair) has 1.5u/3.6u output inverters, wider than the
-    band's rows (1u nMOS, 2.4u pMOS), and its eight columns did not fit the 10 um left under a
-    base section. Fix: the tap band has rows of its own (1.5u/3.6u, seven channel rows), the
-    gate's held-on inputs reach VDD and VSS on short tracks from the sources of the
-    neighbouring inverters, and the halves grew from 40.06 to
-    43.49 um so that the slot's eight columns fit between the last unit of one half and the
-    first of the next. The first DRC run then gave NBL.a on the ntap1 at the row's right end,
-    0.48 um inside the NWell's end; the rail's taps now stop 0.8 um earlier. Now 552.5 x 48.7 um,
-    DRC clean, LVS 616 devices and 20 ports, pex 1912 fF, the fault caught (`signoff run
-    signoff/bp_vcdl.toml --only drc,lvs,pex,faults`). `signoff extract`: n0..n3 30.3 fF, n4
-    30.1 fF, inner nodes 23.9 fF, VCTRL 217 fF; T1 8.47 fF, T1B 8.13 fF.
-65. **VCTRL ran the row twice, beside enb.** On note 64's drawing VCTRL carried 216.6 fF, 96.7 of
-    them to enb (main-band rows 0 and 1, 0.3 um apart over 500 um) and 72.6 to VSS. Fix: one
-    VCTRL bus, in the tap band's row over its nMOS row, which its 70 switches use already; the
-    base switches' gate stubs cross the VSS rail to it, and the main channel is one row lower.
-    That left enb on the main band's row 0, 0.6 um across the rail from VCTRL (54.6 fF between
-    them, VCTRL 161.5 fF); VCTRL one row further into the tap band sat beside the unit plates'
-    x tracks (168.5 fF). Fix: enb's main bus goes too (the base tie-downs also reach the tap
-    band's enb), and the main band's row 0 stays empty along the halves: VCTRL 145.7 fF,
-    n0..n3 28.6 fF, inner nodes 22.2 fF.
-66. **A 1 um switch's side contact set the unit pitch.** The tap band's VCTRL switch (0.3u/1u)
-    with its gate contact beside its drain held the units 4.27 um apart. Fix: its contact on
-    its own poly, units 3.7 um apart: halves 39.5 um, row 504.6 um, VCTRL 127.2 fF. The first
-    run raised the cell nodes by 1.1 fF (n0..n3 29.7, inner 23.1 fF): each tie-down's cb stub
-    ran the channel's height 0.95 um from the next unit's out stub (out to the three cb lines
-    4.4 fF a half, against 3.8). Fix: the tie-down takes cb from its own gate's pMOS contact on
-    a short track in the 'in' row, free along the units: n0..n3 29.1 fF, n4 28.9 fF, inner
-    nodes 22.5 fF. Range at tt 138.05 / 45.67 MHz, target_margin_pct 6.6 (on note 64's
-    drawing 133.51 / 45.43 MHz, 3.1; the row asks for 8). Only the fastest code is short of
-    the margin (f_ring* 129.47 MHz against 45.7 MHz at the slowest).
-67. **T and TB loaded 4 % apart, T5 unlike T1..T4.** The t track ran beside lb (0.97 fF, tb
-    0.22 fF), and the base tie-downs' enb stubs end 0.41 um from the cross-coupled pair's gate
-    stubs, which the right dummy under slot 5 lacks (T1 0.40 fF to enb, T5 0.09 fF). Fix: the
-    ro row between t and lb, and the dummies' tie-down gate stubs (on VSS) drawn as deep: T1..T4
-    8.15 fF, T5 8.14 fF, T1B..T4B 8.32 fF, T5B 8.26 fF; range at tt 139.13 / 45.81 MHz,
-    target_margin_pct 7.5 (lb, in the ring, now couples 0.57 fF less to each of T1..T5).
-68. **Tries not kept, and a silent build.** Swapping the out and xbb rows put out beside xba
-    (inner nodes 23.3 fF). Standing a unit plate's riser on its tie-down's drain, 1.7 um from
-    the gate's out stub, gave inner nodes 22.35 fF but n0..n3 30.05 fF (the cell output's riser
-    had to move 0.3 um; its first run moved the tap slot with it onto the last unit's switch:
-    Act.b, Cnt.b, M1.b and an LVS mismatch). `klayout -zz` swallowed the script's exception (a stub
-    clash in the mux after the row swap) and returned 0, so `make layout` kept the old GDS; the
-    script now prints the error and exits 1. What is left on the cell nodes: out couples about
-    0.95 fF to each unit's plate y and 0.6 fF to its cb inside the gate's column, and the output
-    track runs 8 um past the last unit because the eight-column tap slot sets the halves' pitch.
-69. **The loopback ran the row on Metal3.** lb goes from C4's loopback inverter (0.5u/1.2u)
-    back to the mux, about 470 um, and carried 39.0 fF (17.0 to VSS, 9.2 to VDD, 3.3 to enb). Fix: its
-    long run on Metal5, which the tap band has to itself, joined by via stacks at the mux, at
-    C4's loopback jumper and at RING_OUT's gate: 35.5 fF, and T1..T5 lose their 0.4 fF to it
-    (T1..T4 8.01 fF, T5 7.99 fF, T1B..T4B 8.28 fF, T5B 8.23 fF: T and TB 3 % apart, from the
-    z and y rows). The first run gave M4.d on the lone via stack at RING_OUT's gate (0.29 um
-    pads); 0.4 um pads there. Range at tt 140.08 / 45.94 MHz, target_margin_pct 8.2: the row
-    is met at tt.
-70. **The tap band kept two rows for lb and RING_OUT.** With lb on Metal5 its Metal3 row, and
-    ro's, held only RING_OUT's short nets right of slot 5, yet every tap column's stubs crossed
-    them. Fix: five channel rows, RING_OUT's nets on slot rows beyond slot 5, lb's Metal5 run
-    over the pMOS row: n0..n3 28.3 fF, n4 28.1 fF (inner nodes 22.5 fF), T1..T4 7.12 fF, T5
-    7.11 fF, T1B..T4B 7.30 fF, T5B 7.26 fF, lb 35.1 fF, VCTRL 127.5 fF; 504.6 x 46.9 um. Range
-    at tt 142.01 / 46.11 MHz, target_margin_pct 9.7. At ss_hot, on note 69's drawing, the range
-    bench stopped: the ring at code 0 gave too few edges in its 43 ns window.
-71. **The main channel kept a row for the half's input.** 'in' runs only at a half's start and
-    the unit plates' row only along its units. Fix: one row for both, and the tie-downs' cb jog
-    in the xba row (free along the units): four main channel rows, every out stub 0.6 um
-    shorter. n0..n3 27.9 fF, n4 27.7 fF, inner nodes 22.1 fF, lin 9.2 fF, VCTRL 127.6 fF;
-    504.6 x 46.3 um. Range at tt 143.87 / 46.32 MHz, target_margin_pct 11.1. Not kept: the xba
-    and xbb tracks in one row (each plate's switch and tie-down side by side, halves 0.2 um
-    longer) put the cb jogs next to out (inner nodes 23.0 fF); an empty row between out and the
-    pMOS gate contacts gave 22.9 fF.
+Notes 60 to 71 were met on the drawing of the three-bit line (base sections, seven switched
+units, VCTRL and enb in the tap band), which is gone; what they taught is kept in short.
+
+60. **Minimum metal area.** Short stubs and lone via stacks failed M1.d to M4.d. Fix: stubs at
+    least 0.3 um long, 0.4 um pads on lone stacks (still so).
+61. **Cell nodes carried more wire than devices** when every net ran one channel; fix then: the
+    buses over the device rows, only a half's own nets in the channel (still so).
+62. **C4's output loaded unlike C0..C3.** Fix: the right dummy's inverter is live on n4 with a
+    cell input's jumper (still so).
+63. **A 792 um row set the fast end** (130 against 564 MHz at tt on that line); the row was then
+    shortened to 511 um. Superseded by notes 140 to 143.
+64. **The 14-device tap buffer needed rows of its own** (tap band with 1.5u/3.6u rows, eight
+    columns); NBL.a on an ntap1 0.48 um inside the NWell's end: the rail's taps stop 0.8 um
+    earlier (both still so).
+65.-67. (three-bit drawing) VCTRL beside enb, a 1 um switch's contact and the tap slot's
+    neighbours: fixed there by one VCTRL bus, contacts on the gate's own poly and dummies'
+    stubs drawn as deep; the structures are gone.
+68. **A silent build.** `klayout -zz` swallowed the script's exception and returned 0, so
+    `make layout` kept the old GDS; the script prints the error and exits 1 (still so).
+69.-71. (three-bit drawing) The loopback lb runs back to the mux on Metal5 in the tap band
+    (still so: 32.8 fF now); the channel rows were cut to four there.
+
+140. **Transmission gates' plate stubs beside out's.** The first drawing of the five-bit line
+    (every diffusion on its own Metal2 stub to the channel) was DRC-clean and LVS-matched, but
+    n0..n3 carried 55.5 fF and the inner nodes 50.7 fF: the plate (y) and out stubs of each
+    gate alternate 0.51 um apart across the channel, and n1 coupled 15.3 fF to its y4 and 7.8
+    to y3, a load that stays on out while the bit is off (y tied to VSS), i.e. at the fast end.
+    Fix: a gate's plate diffusions join on a Metal1 comb on the rail side and leave on one stub
+    beside the plate's tie: 36.5 and 31.6 fF.
+141. **The fine MIM's bottom plate (out) 0.3 um from the VSS sheet.** The Metal5 sheet under the
+    coarse MIMs ran round the out plate's edge, and the out riser ran under the lower shelf's
+    VSS plates. Fix: the fine MIM on the lower shelf, next to the devices, and the sheet and
+    coarse plates 1.5 um clear of it: n0..n3 30.3 fF, n4 30.2 fF, inner nodes 25.5 fF.
+142. **TM1.b between shelves.** A DRC run gave 12 TM1.b (a tab 1.50 um above the lower
+    shelf's plate): the PCell's TopMetal1 reaches 0.05 to 0.37 um inside the MIM's edge,
+    depending on its side (0.115 um at 9.05 um), not the 0.34 um the spacing assumed. Fix: the
+    strip and the MIM spacing (1.7 um edge to edge) hold whatever the inset.
+143. **M3.d on the right dummy.** Its phantom inverter's output track was 0.4 um long
+    (0.12 um2). Fix: 0.6 um longer.
+    What is left: the wire on the cell nodes is now mostly the out track, one pitch long
+    (36.97 um, set by the sixteen-finger gate of bit 4 and the ties in the nMOS row), and its
+    coupling to VSS (12 fF of n1's 30.3); the tap band is empty but for the five slots.
 
 ## Real-number model (model/bp_model.sv, bench model)
 
