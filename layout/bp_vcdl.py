@@ -43,8 +43,9 @@ def size(sub, inst):
 
 HALF = "bp_vcdl_half"
 NBITS = sum(1 for t in subckt(HALF).splitlines() if t.split()[:1] and t.split()[0].startswith("xtn"))
-SIDE = {"f": size(HALF, "xcf")[0]}
-SIDE.update({"c%d" % k: size(HALF, "xcc%d" % k)[0] for k in range(NBITS)})
+# MIM sides on the 5 nm grid (an off-grid side fails DRC; LVS allows 1 %)
+SIDE = {"f": round(size(HALF, "xcf")[0] / 0.005) * 0.005}
+SIDE.update({"c%d" % k: round(size(HALF, "xcc%d" % k)[0] / 0.005) * 0.005 for k in range(NBITS)})
 assert all(size(HALF, "xcc%d" % k)[0] == size(HALF, "xcc%d" % k)[1] for k in range(NBITS)), "MIMs are square"
 
 ly = db.Layout()
@@ -346,7 +347,9 @@ def half(cell, kind):
     def dev(k, x, inst, S, D, G, comb=None):
         on = live or (kind == "right" and inst in ("xn", "xp"))
         S, D, G = (v if on or v in RAILNET.values() else RAILNET[k] for v in (S, D, G))
-        for net, v in mos(pen, k, x, *size(HALF, inst)[:2], S, D, G, R, ng=size(HALF, inst)[2], comb=comb if on else None).items():
+        # the right dummy's live inverter is bp_vcdl_cellinv (xph4)
+        sub = "bp_vcdl_cellinv" if kind == "right" and inst in ("xn", "xp") else HALF
+        for net, v in mos(pen, k, x, *size(sub, inst)[:2], S, D, G, R, ng=size(sub, inst)[2], comb=comb if on else None).items():
             xs.setdefault(net, []).extend(v)
     for name, insts, x in COLS:
         if name == "inv":
