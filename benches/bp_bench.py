@@ -715,13 +715,14 @@ def bench_range(ctx):
 
 def bench_fring(ctx):
     """f_ring*: trim at this corner with the committed f_ring*, then the ring and the wavelets of
-    a rising and a falling TRIG edge at five codes 8 apart around the found one, side by side (five
+    a rising and a falling TRIG edge at five codes of the found code's band (D = 0, 8, 16, 24, 31:
+    the bands overlap, so codes across a carry are not in ring order), side by side (five
     ngspice runs at once, one thread each);
     the mean f0 of the two edges is interpolated to 499.2 MHz in log(ring frequency). Returns
     f_ring* in MHz."""
     measured = {}
     found = trim(ctx, measured)[0]
-    lo = max(0, min(found - 16, NCODES - 33))
+    band = found // BAND
 
     def one(code):        # each code in its own folders, so the five run side by side
         fr = measured[code] if code in measured else ring_mhz(ctx, code, measured[found])
@@ -732,7 +733,7 @@ def bench_fring(ctx):
 
     rows = []
     with ThreadPoolExecutor(5) as pool:
-        for code, fr, got in pool.map(one, range(lo, lo + 33, 8)):
+        for code, fr, got in pool.map(one, [band * BAND + d for d in (0, 8, 16, 24, 31)]):
             f0 = 0.5 * (got[0]["f0_mhz"] + got[1]["f0_mhz"])
             rows.append((code, fr, f0))
             print(f"code {code} ring {fr:.3f} MHz f0 rise {got[0]['f0_mhz']:.2f} fall {got[1]['f0_mhz']:.2f} "

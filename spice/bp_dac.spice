@@ -7,8 +7,8 @@
 * ten switch gates.
 *
 * The window follows the switch's threshold (design review G2, G5): tap 0 is the gate of the
-* replica xrep (1/2 the fine switch's width, same length) carrying the string current, so at
-* D = 0 each fine switch of bp_vcdl carries about twice the string current in saturation,
+* replica xrep (0.5u, the fine switch's length; the switch is 1.2u) carrying the string current,
+* so at D = 0 each fine switch of bp_vcdl carries about 2.4 times the string current in saturation,
 * whatever the corner: that current empties the switch's plate within one ring half period
 * after an edge (no idle history). The taps above add I x R of the string: the overdrive grows
 * to the top of the window, which sits near VREF (the EN switch and the top section's drop).
@@ -36,7 +36,7 @@ xmen ttop enb VREF VDD sg13_lv_pmos w=16u l=0.13u ng=4
 * VCTRL pull-down, on in power-down: empties the line's gates in a few ns; off, its leakage across
 * the tap resistance moves VCTRL by well under 1 mV
 xmpd VCTRL enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* replica of the fine switch (bp_vcdl_half xsf, 1u/0.13u): half its width, diode-connected
+* replica of the fine switch (bp_vcdl_half xsf, 1.2u/0.13u): 0.5u, diode-connected
 xrep t0 t0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 *
 * top section, EN switch to tap 31

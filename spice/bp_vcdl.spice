@@ -57,13 +57,13 @@ xc2 n1 n2 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp
 xc3 n2 n3 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
 xc4 n3 n4 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
 * loopback from C4 only, and RING_OUT
-xlb lb n4 VDD VSS bp_vcdl_inv
+xlb lb n4 VDD VSS bp_vcdl_invlb
 xro RING_OUT lb VDD VSS bp_vcdl_invx2
 * phantom loads: the loopback inverter's input on C0..C3, a cell's input on C4
-xph0 ph0 n0 VDD VSS bp_vcdl_inv
-xph1 ph1 n1 VDD VSS bp_vcdl_inv
-xph2 ph2 n2 VDD VSS bp_vcdl_inv
-xph3 ph3 n3 VDD VSS bp_vcdl_inv
+xph0 ph0 n0 VDD VSS bp_vcdl_invlb
+xph1 ph1 n1 VDD VSS bp_vcdl_invlb
+xph2 ph2 n2 VDD VSS bp_vcdl_invlb
+xph3 ph3 n3 VDD VSS bp_vcdl_invlb
 xph4 ph4 n4 VDD VSS bp_vcdl_cellinv
 * taps
 xt1 n0 T1 T1B VDD VSS bp_vcdl_tap
@@ -86,15 +86,17 @@ xh2 a out vctrl enb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b vdd vss bp_vcdl_half
 * cell nodes' wire (27.5 and 22.1 fF) on it, far above f_ring* + 8 %
 xp out in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 xn out in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-* fine section: 8u x 8u cap_cmim (about 100 fF), its top plate on xf. Switch 1u/0.13u, ONE
+* fine section: 9u x 9u cap_cmim (about 125 fF), its top plate on xf. Switch 1.2u/0.13u, ONE
 * short device: a series pair of 2u devices (the same W/L, four times the area) had the upper
 * device's body effect, so the window (which cannot rise above VREF, 0.98 V at ss_cold) was
 * 60 mV narrower and the fine span at band 15 at ss_hot 2 % against a 3.4 % coarse step (a gap
 * at the MSB carry); a 2u switch at half the current density added its junction to xf and lost
-* a third of the span. The switch's Vth mismatch is held down by its overdrive instead (bp_dac).
-* The MIM: 6u (64 fF) left a gap at ss at the carries of bands 28 and 29; 10u slowed code 0.
-xcf xf out cap_cmim w=8u l=8u
-xsf xf vctrl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* a third of the span (docs/design-notes.md 133). The switch's Vth mismatch is held down by its overdrive instead (bp_dac).
+* The MIM: with 8u and a 1u switch the carries of bands 26 to 28 gapped by 0.01 to 0.24 % at
+* ss_hot; 9u with a 1.2u switch (the same current per fF, the replica unchanged) overlap there by
+* +0.3 to +0.6 % (docs/design-notes.md 135).
+xcf xf out cap_cmim w=9u l=9u
+xsf xf vctrl vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 * xf to VSS while EN = 0 (minimum nMOS: only its junction is on xf while EN = 1)
 xpf xf enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * coarse bank: bit k = cap_cmim of 2^k units of 3.2u x 3.2u (about 16 fF each), behind a
@@ -157,11 +159,21 @@ xpc2 t tb vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
 xnc2 t tb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends bp_vcdl_tap
 
-* Plain inverter, 0.5u/1.2u: control lines, loopback, phantoms.
+* Plain inverter, 0.5u/1.2u: control lines and enables.
 .subckt bp_vcdl_inv y a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bp_vcdl_inv
+
+* Loopback inverter 2u/4.8u (two fingers each), and its phantoms on C0..C3. The mux and the
+* loopback are the ring's fixed part, which the cells' trimmed delay does not see: with the
+* 0.5u/1.2u inverter driving the loop's wire the ring at f_ring* gave f0 6.9 % higher at ss_cold
+* than at ff_cold (the slow corner's fixed part longer, so its cells shorter); 2u/4.8u halved
+* that (docs/design-notes.md 136).
+.subckt bp_vcdl_invlb y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+.ends bp_vcdl_invlb
 
 * Inverter 1u/2.4u: RING_OUT drives the wire to the trim logic.
 .subckt bp_vcdl_invx2 y a vdd vss
