@@ -2,7 +2,7 @@
 * Run by benches/sleep.py together with benches/sleep_b.sp (the bench's figure is the larger of
 * the two cases' supply currents); the header (corner, vdd, vref) and the leaves come first.
 * EN low throughout, REFCLK running (32 MHz, 1 ns edges, 100 ohm source), rst_n low for the first
-* 10 ns (power-up), no start, TARGET 491 (f_ring* 122.614 MHz), TRIG low. The trim logic is
+* 10 ns (power-up), no start, TARGET 486 (f_ring* 121.310 MHz), TRIG low. The trim logic is
 * bp_trim_logic (spice/bp_trim_logic.spice: the synthesised rtl/bp_trim.sv of
 * spice/bp_trim_gates.spice, its core unpowered behind the header while EN is low); its code,
 * RING and MUTE drive the macro's pins and RING_OUT is its ring_clk. Its VDD current passes its
@@ -26,12 +26,12 @@ vclk clk_s 0 pulse(0 {vdd} 15n 1n 1n 14.625n 31.25n)
 rclka clk_s clka 100
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrsta rst_s rsta 1k
-* TARGET = 491 = 0001 1110 1011 (bit 0 first below)
+* TARGET = 486 = 0001 1110 0110 (bit 0 first below)
 * bospulse's pins: VDD VSS VREF EN MUTE RING TRIG D0..D4 CS0..CS4 RING_OUT PORT; code[9:0] =
 * {CS[4:0], D[4:0]}, so code bits 0 to 4 drive D0..D4 and bits 5 to 9 CS0..CS4
 xa vdda 0 vrefa lo mutea ringa lo codea0 codea1 codea2 codea3 codea4 codea5 codea6 codea7 codea8 codea9
 + roa porta bospulse
-xla clka rsta lo lo vdda vdda 0 vdda 0 vdda vdda vdda vdda 0 0 0 roa
+xla clka rsta lo lo 0 vdda vdda 0 0 vdda vdda vdda vdda 0 0 0 roa
 + codea0 codea1 codea2 codea3 codea4 codea5 codea6 codea7 codea8 codea9 ringa mutea busya donea rerra
 + vla 0 bp_trim_logic
 * the logic's share of the VDD current (0 V: a meter, the supply is still va)

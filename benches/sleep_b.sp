@@ -50,8 +50,8 @@ cpb portb 0 0.3p
 * ring_clk's load in the cells: the toggle flop's and the two stop flops' CLK pins
 cclkb rob 0 6f
 * d_cosim's ports in benches/bp_trim_cosim.sv's order: clk rst_n en start target[0..11] ring_clk,
-* and code[0..9] ring mute busy done range_err; TARGET = 491 = 0001 1110 1011 (bit 0 first)
-abin [clkb rstb enb stb hi hi lo hi lo hi hi hi hi lo lo lo rob]
+* and code[0..9] ring mute busy done range_err; TARGET = 486 = 0001 1110 0110 (bit 0 first)
+abin [clkb rstb enb stb lo hi hi lo lo hi hi hi hi lo lo lo rob]
 + [dclk drst den dstart dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dring_clk] bin
 .model bin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 alb [dclk drst den dstart dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dring_clk]

@@ -4,7 +4,7 @@
 
     python3 tools/ring_sweep.py CORNER CODES [--jobs N] [--out DIR] [--late]
 
-CODES: comma list of codes and ranges (0..255), e.g. 0,31,32,64-95,255.
+CODES: comma list of codes and ranges (0..1023), e.g. 0,31,32,64-95,1023.
 One ngspice run a code, each in its own folder under DIR (default build/ring/CORNER), at most
 --jobs (default 2, at most 3) at once, one thread each. Deck: EN high from DC (the operating
 point has VCTRL settled and the line static, TRIG low), RING rising through 100 ohm at 1 ns,
@@ -13,6 +13,8 @@ guess; the period is the 2nd to the 4th rising edge of RING_OUT. A run whose ope
 fell back to a transient one is a failed run. With --late the deck runs 16 periods and also
 measures the 10th to the 14th edge (the check that the short window gives the settled ring).
 Prints: corner code f_mhz seconds op-method, then the largest step between adjacent codes run.
+The deck carries no estimated wire on the core's own nodes (spice/bospulse.spice's CORE WIRE
+lines, which the benches' ring runs carry), so its rings run faster than the benches'.
 """
 import argparse, re, subprocess, sys, time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,18 +24,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import hsim  # noqa: E402
 
-# rough ring frequency at codes 0 and 255 (MHz), only to size the transient
-GUESS = {"tt": (300, 55), "ss_cold": (150, 28), "ss_hot": (140, 25), "ff_cold": (600, 90), "ff_hot": (450, 70)}
+# rough ring frequency at codes 0 and 1023 (MHz), only to size the transient
+GUESS = {"tt": (370, 58), "ss_cold": (200, 33), "ss_hot": (190, 33), "ff_cold": (610, 98), "ff_hot": (560, 90)}
 
 
 def guess(corner, code):
     f0, f1 = GUESS[corner]
-    return f0 * (f1 / f0) ** (code / 255)
+    return f0 * (f1 / f0) ** (code / 1023)
 
 
 def deck(corner, code, t_stop, late):
     _, vdd, _, _, vref = hsim.CORNERS[corner]
-    pins = {f"d{i}": code >> i & 1 for i in range(5)} | {f"cs{i}": code >> (5 + i) & 1 for i in range(3)}
+    pins = {f"d{i}": code >> i & 1 for i in range(5)} | {f"cs{i}": code >> (5 + i) & 1 for i in range(5)}
     src = "\n".join(f"v{p} {p}_s 0 {vdd if b else 0}\nr{p} {p}_s {p} 1k" for p, b in pins.items())
     h = vdd / 2
     # the schematic's hierarchy names the cells' inner outputs xc{i}.a (bp_bench.py's
@@ -60,7 +62,7 @@ vring ring_s 0 pwl(0 0 1n 0 1.1n {vdd})
 rring ring_s ring 100
 {src}
 xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
-xvcdl trig en ring vctrl cs0 cs1 cs2 t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b ro vdd 0 bp_vcdl
+xvcdl trig en ring vctrl cs0 cs1 cs2 cs3 cs4 t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b ro vdd 0 bp_vcdl
 xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f

@@ -5,29 +5,29 @@ A trimmed sub-GHz impulse-radio UWB pulse generator macro in IHP SG13G2 (sg13_lv
 four-lobe wavelet (+0.26, -1, +1, -0.26) centred on 499.2 MHz (IEEE 802.15.4 HRP UWB
 channel 0) into a 50 ohm port. An on-macro trim owns the centre frequency: the delay line runs
 as a ring, its cycles are counted against the reference clock, and a binary search sets the
-8-bit code {CS[2:0], D[4:0]} (3 coarse bits of switched capacitance, 5 fine bits of a
-resistor-string DAC on the shunt switches' gates). The microcontroller runs the trim at wake
+10-bit code {CS[4:0], D[4:0]} (5 digital coarse bits of switched capacitance, 5 fine bits of
+a resistor-string DAC on the fine shunt switches' gates). The microcontroller runs the trim at wake
 whenever temperature or supply has moved, and the code is held between bursts.
 
 ```
- EN MUTE RING  CS[2:0]                       VREF D[4:0]  EN
+ EN MUTE RING  CS[4:0]                       VREF D[4:0]  EN
   |   |   |      |                             |    |     |
-TRIG -> bp_vcdl: mux - C0 - C1 - C2 - C3 - C4   bp_dac -- VCTRL --> shunt NMOS of C0..C4
-        (EN gates RING)  |T1   |T2   |T3   |T4  |T5          (fine trim, 5 bits)
+TRIG -> bp_vcdl: mux - C0 - C1 - C2 - C3 - C4   bp_dac -- VCTRL --> fine shunt NMOS of C0..C4
+        (EN gates RING)  |T1   |T2   |T3   |T4  |T5          (window on a replica of that switch)
                          v     v     v     v    v   loopback ~C4 -> mux ; RING_OUT -> bp_trim
         bp_edge:  P1=T1^T2  P2=T2^T3  P3=T3^T4  P4=T4^T5
         bp_comb:  weak buffers -> MP1(+0.26) MN2(-1) MP3(+1) MN4(-0.26) -> OUTD
                   (on: EN settled & ~MUTE & RING low >= 10 ns, taking effect between lobes)
         bp_bias:  OUTD held at VDD/2 -- 40 pF cap_cmim --> PORT --> 50 ohm antenna
 bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring counted
-        divided by two, stop on a ring edge, hold, read, compare with TARGET -> CODE[7:0]
+        divided by two, stop on a ring edge, hold, read, compare with TARGET -> CODE[9:0]
         held; MUTE high during the trim
 ```
 
 | block | file | what it is |
 |---|---|---|
-| bp_dac | spice/bp_dac.spice | 5-bit rppd string, steps of 4 to 16 mV (finest at the bottom), window 0.746 to 0.995 VREF, one transmission gate to VCTRL (1-of-32 decoder), EN switch at the VREF end |
-| bp_vcdl | spice/bp_vcdl.spice | the core: mux gated by EN, five shunt-capacitor cells (both outputs loaded; base section and a coarse bank of 1, 2 and 4 units, every plate with a DC path in every state), balanced tap splitters (true and complement through equal depth), phantom loads, loopback, RING_OUT |
+| bp_dac | spice/bp_dac.spice | 5-bit rppd string from VREF to a diode-connected replica of the fine switch (the window's bottom follows its threshold at a set current), steps of 1, 2 and 3 units (finest at the bottom), one transmission gate to VCTRL (1-of-32 decoder), EN switch at the VREF end |
+| bp_vcdl | spice/bp_vcdl.spice | the core: mux gated by EN, five cells (both outputs loaded by a fine shunt cell, MIM in series with one VCTRL nMOS, and a five-bit digital bank of binary MIMs behind transmission gates; every plate with a DC path in every state), balanced tap splitters (true and complement through equal depth), phantom loads, loopback, RING_OUT |
 | bp_edge | spice/bp_edge.spice | one symmetric XOR for all four pulses (XNOR by swapping an input's true and complement), buffered |
 | bp_comb | spice/bp_comb.spice | equal driver chains, each branch two equal halves switched one step apart (rounded lobes), rppd-set weights 0.26 : 1 by lobe area, enable with RING and EN hold-offs |
 | bp_bias | spice/bp_bias.spice | rhigh keeper, enabled 1 kOhm divider at VDD/2, 40 pF DC block |

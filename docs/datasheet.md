@@ -47,15 +47,15 @@ centred on 499.2 MHz (IEEE 802.15.4 HRP UWB channel 0) into a 50 ohm port. The l
 four intervals between five taps of a voltage-controlled delay line of shunt-capacitor cells;
 an edge combiner turns each adjacent tap pair into one elementary pulse, and a push-pull
 combiner of weighted pMOS sources and nMOS sinks sums them on a drain node at VDD/2, which
-reaches PORT through 40 pF. The centre frequency follows the cell delay, which the 8-bit code
-{CS[2:0], D[4:0]} sets: 3 coarse bits of switched capacitance and 5 fine bits of a resistor
+reaches PORT through 40 pF. The centre frequency follows the cell delay, which the 10-bit code
+{CS[4:0], D[4:0]} sets: 5 coarse bits of switched capacitance and 5 fine bits of a resistor
 string DAC (VCTRL on the shunt switches' gates). The trim is part of the macro: in ring mode
 the line's tap 5 is fed back inverted to its input, bp_trim counts the ring against REFCLK and
 binary-searches the code whose ring count is nearest TARGET; the code is held until the next
 trim.
 
 ```
-            VREF  D[4:0] EN                 EN MUTE RING CS[2:0]
+            VREF  D[4:0] EN                 EN MUTE RING CS[4:0]
               |     |    |                   |   |    |     |
               +-- bp_dac (5-bit rppd string) -- VCTRL --+   |
                                                         v   v
@@ -69,7 +69,7 @@ trim.
                                                    |
            bp_bias:  OUTD held at VDD/2 --- 40 pF cap_cmim ---> PORT ---> 50 ohm antenna
 
- bp_trim (logic): REFCLK, rst_n, EN, start, target[11:0] -> code[7:0] = {CS, D}, RING, MUTE,
+ bp_trim (logic): REFCLK, rst_n, EN, start, target[11:0] -> code[9:0] = {CS, D}, RING, MUTE,
                   busy, done, range_err;  ring_clk <- RING_OUT
 ```
 
@@ -96,7 +96,7 @@ the figures of this datasheet were simulated with.
 | EN | in | CMOS, VDD | 1: on (DAC string, bias divider, then after the hold-off the output devices); 0: power-down, ring impossible; also bp_trim's en (aborts a trim) | 1 kOhm, 100 ps edge |
 | TRIG | in | CMOS, VDD | every edge, rising or falling, gives one wavelet; edges at least 10 ns apart; hold low during a trim | 100 ohm, 100 ps edge |
 | D0..D4 | in | CMOS, VDD | fine code (D0 the LSB), from bp_trim code[4:0]; static | 1 kOhm |
-| CS0..CS2 | in | CMOS, VDD | coarse code, from bp_trim code[7:5]; static | 1 kOhm |
+| CS0..CS4 | in | CMOS, VDD | coarse code, from bp_trim code[9:5]; static | 1 kOhm |
 | RING | in | CMOS, VDD | from bp_trim: 1 (with EN = 1) closes the ring; the output stays off until RING has been low for 10 ns | 1 kOhm (100 ohm in the ring decks) |
 | MUTE | in | CMOS, VDD | from bp_trim: 1 holds the output devices off | 1 kOhm |
 | RING_OUT | out | CMOS, VDD | tap 5 (C4 polarity), buffered: bp_trim's ring_clk | 10 fF of wire inside bospulse.spice plus 15 fF in the benches (bp_trim's ring_clk input and its wire); 31 to 277 MHz over codes and corners (CI), timed at 842 MHz in flow/bp_trim.sdc |
@@ -109,7 +109,7 @@ the figures of this datasheet were simulated with.
 | done | out (bp_trim) | CMOS, VDD | 1 from the end of a trim until the next start (EN low or rst_n clears it) | flow: 10 fF |
 | range_err | out (bp_trim) | CMOS, VDD | 1: the last trim ended at an end code (target out of reach) or its ring did not stop | flow: 10 fF |
 
-bp_trim's code[7:0], ring and mute drive D0..D4/CS0..CS2, RING and MUTE; ring_clk is
+bp_trim's code[9:0], ring and mute drive D0..D4/CS0..CS4, RING and MUTE; ring_clk is
 RING_OUT; en is EN.
 
 ## Operating conditions

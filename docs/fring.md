@@ -16,6 +16,29 @@ idle); f0 of each wavelet is measured by meas/pulse.py, and the mean of the two 
 interpolated to 499.2 MHz in log ring frequency between the two codes around it. The script
 wrote signoff/fring_mhz.txt.
 
+Run of 2026-12-24 on the rebuilt line (five digital coarse bits, the fine cell on one short
+switch, the window on its replica; docs/design-notes.md 131 to 136), with the core's estimated
+wire on its nodes (spice/bospulse.spice). The trim with a provisional f_ring* of 120.9 MHz (from
+a hand pulse run) found code 365; the five codes are band 11's at D = 0, 8, 16, 24 and 31 (the
+bands overlap, so codes across a carry are not in ring order). Schematic at tt;
+`BP_BENCH_DIR=... python3 benches/bp_bench.py fring --corner tt`, about 8 min wall while other
+runs shared the machine.
+
+| code | ring (MHz) | f0 rising edge (MHz) | f0 falling edge (MHz) | mean (MHz) | Vpp rise / fall (V) |
+|---|---|---|---|---|---|
+| 352 | 126.735 | 517.92 | 520.00 | 518.96 | 0.702 / 0.700 |
+| 360 | 123.892 | 508.07 | 509.67 | 508.87 | 0.703 / 0.701 |
+| 368 | 118.934 | 489.68 | 490.55 | 490.12 | 0.706 / 0.704 |
+| 376 | 113.509 | 469.48 | 469.76 | 469.62 | 0.710 / 0.708 |
+| 383 | 111.098 | 461.31 | 461.09 | 461.20 | 0.712 / 0.710 |
+
+Result: f_ring* = 121.310 MHz, TARGET = round(121.310 x 256 / 32 / 2) + 1 = round(485.24) + 1 =
+486 counts. The wavelet's f0 is about 4.11 times the ring frequency here (4.07 on the
+three-bit line: the loopback's fixed part is another share of the period), and the two edges'
+centres are within 2.1 MHz of each other over these codes.
+
+Earlier runs on the three-bit line (design notes 25), for the record:
+
 Run of 2026-12-24, after the ring runs changed (the first period, trtol=1, the DAC's output
 from an operating point: the ring reads about 0.1 % higher than with the deck before). The
 trim with the earlier f_ring* of 122.504 MHz found code 53. Schematic at tt with estimated wire
