@@ -251,9 +251,9 @@ def riser(pen, x, ya, yb, net):
     pen.risers.append((x, x, min(ya, yb), max(ya, yb), net))
 
 
-def inv(pen, x, a, y, wn, wp, tr):
-    mos(pen, "n", x, wn, 0.13, "VSS", y, a, tr)
-    mos(pen, "p", x, wp, 0.13, "VDD", y, a, tr)
+def inv(pen, x, a, y, wn, wp, tr, ngn=1, ngp=1):
+    mos(pen, "n", x, wn, 0.13, "VSS", y, a, tr, ng=ngn)
+    mos(pen, "p", x, wp, 0.13, "VDD", y, a, tr, ng=ngp)
 
 
 def nand2(pen, x, a, b, y, nint, tr, wn, wp):
@@ -418,7 +418,10 @@ assert sorted(t.split()[0] for t in TAPSUB.splitlines() if t.split() and t[0] ==
     "xpa xna xtn xtp xpt xnt xpz xnz xpb xnb xpc1 xnc1 xpc2 xnc2".split()), "tap buffer changed"
 TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, ph=7, tb=7, lo=8, t=8, ro=4, lb=6)
 YLB = TAP.YGP + 0.6                # lb's Metal5 run along the tap band, over its pMOS row
-XTC = [1.0 + 1.7 * i for i in range(8)]
+# columns: the first holds the loopback inverter (or its phantom), bp_vcdl_invlb, as wide as
+# its fingers need; the tap buffer's one-finger devices 1.7 um apart after it
+LBN, LBP = size("bp_vcdl_invlb", "xn"), size("bp_vcdl_invlb", "xp")
+XTC = [1.0] + [1.0 + max(pitch("bp_vcdl_invlb", i) for i in ("xn", "xp")) + 1.7 * i for i in range(7)]
 XTIN = 0.5                         # the cell output's riser: the slot sits at its foot
 XPIN_T, XPIN_TB = XTC[4] + 0.66 + 5.34, XTC[5] + 0.66 + 5.34
 S_, D_, G_ = 0.15, 0.66, 1.2       # a column's source, drain and gate contact x
@@ -429,7 +432,7 @@ def tapslot(cell):
     pen = Pen(cell, band=TAP)
     w = lambda inst: size("bp_vcdl_tap", inst)[0]
     c = XTC
-    inv(pen, c[0], "in_", "ph", INV[0], INV[1], TR_T)
+    inv(pen, c[0], "in_", "ph", LBN[0], LBP[0], TR_T, LBN[2], LBP[2])
     mos(pen, "n", c[1], w("xna"), 0.13, "VSS", "x", "in_", TR_T)
     mos(pen, "p", c[1], w("xpa"), 0.13, "VDD:hi", "x", "in_", TR_T)
     mos(pen, "n", c[2], w("xtn"), 0.13, "x", "y", "hi", TR_T)

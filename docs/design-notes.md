@@ -511,10 +511,15 @@ with other runs.
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
 sizes (widths, finger counts, MIM sides) and the number of coarse bits from
 spice/bp_vcdl.spice, and sets the pitch of the halves and the MIM shelves from them. On the
-schematic with five coarse bits (one transmission gate and one MIM per bit): 481.0 x 51.7 um
-(24887 um2 by signoff), halves 36.97 um apart; `signoff run signoff/bp_vcdl.toml --only
-drc,lvs,pex` passes all three, 1686 fF of wiring. Wire loads below are from `signoff extract
-signoff/bp_vcdl.toml` (Magic, capacitance only), summed over each net's capacitors.
+schematic with five coarse bits (one transmission gate and one MIM per bit), the loopback
+inverter and its phantoms at 2u/4.8u (two fingers), the fine MIM 9u on a 1.2u switch:
+481.0 x 51.9 um (24983 um2 by signoff), halves 36.97 um apart; `signoff run
+signoff/bp_vcdl.toml --only drc,lvs,pex,faults` passes all four, 1686 fF of wiring. Wire loads
+below are from `signoff extract signoff/bp_vcdl.toml` (Magic, capacitance only), summed over
+each net's capacitors; on this drawing n0..n3 30.5 fF, n4 30.4 fF, the inner nodes xc0.a to
+xc4.a 25.8 fF, lb 32.8 fF. The two-finger inverter widens each tap slot's first column by one
+finger pitch (0.51 um, the slot still one cell at the foot of each cell's output); the 1.2 um
+switch finger raises the main band's nMOS row by 0.2 um; the 9u MIM fits the pitch.
 
 Notes 60 to 71 were met on the drawing of the three-bit line (base sections, seven switched
 units, VCTRL and enb in the tap band), which is gone; what they taught is kept in short.
