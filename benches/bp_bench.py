@@ -41,7 +41,7 @@ whose operating point fell back to a transient one is a failed run (design revie
 The model (bench model, model/bp_model.sv): every parameter from block simulations of this
 corner, with the core's extraction (build/extracted/bp_vcdl.spice) in place of its schematic:
 ring runs at codes {0, 512, 992} + {0, 16, 31} (half period, and the cell delay in ring mode
-from tap 1 to tap 5), one TRIG-mode run at codes 0 and 1023 (the cell delay after a long idle,
+from tap 1 to tap 5), one TRIG-mode run at the two grid codes around f_ring* (the cell delay after a long idle,
 TRIG to tap 1, the taps' edge), one combiner run (each lobe alone: amplitude, the level it
 leaves, delays, edge). The parameter file goes to the model; rtl/bp_trim.sv searches on the
 model in Icarus (benches/trim_search.py --params); meas/pulse.py measures the model's PORT.
@@ -116,6 +116,23 @@ class Ctx:
             self.netlist.write_text("".join(hsim.leaf_path(leaf).read_text() + "\n" for leaf in hsim.LEAVES))
             self.env = hsim.environment(self.dir)
 
+    def schematic_core(self):
+        """True where the netlist's bp_vcdl is the schematic (whose hierarchy has bp_vcdl_cell),
+        False where it is the core's flat extraction."""
+        return bool(re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", self.netlist.read_text()))
+
+    def top(self):
+        """The top level to .include: spice/bospulse.spice, or where the core is its extraction
+        a copy in this run's folder without the estimated wire on the core's nodes (the
+        extraction carries its own)."""
+        src = ROOT / "spice/bospulse.spice"
+        if self.schematic_core():
+            return src
+        dst = self.dir / "bospulse_extracted_core.spice"
+        dst.write_text("* spice/bospulse.spice without its CORE WIRE lines (the core is extracted)\n" +
+                       "".join(ln + "\n" for ln in src.read_text().splitlines() if not CORE_WIRE.match(ln)))
+        return dst
+
     def loads(self):
         """The taps' next stage, bp_edge, from spice/ where the netlist does not hold it (the
         core's own configuration lists bp_vcdl alone)."""
@@ -187,7 +204,7 @@ def pwl_edges(name, node, r, times, start, vdd, tr=100e-12):
         pts.append((t, level))
         level = vdd - level
         pts.append((t + tr, level))
-    body = " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
+    body = " ".join(f"{t:.9g} {v:.4g}" for t, v in pts)
     return f"v{name} {node}_s 0 pwl({body})\nr{name} {node}_s {node} {r}"
 
 
@@ -278,11 +295,16 @@ def window_source(ctx, code):
     return f"vwin vwin_s 0 {v:.6g}\nrwin vwin_s vctrl {r:.6g}"
 
 
-def core_wires(inst="xvcdl"):
+CORE_WIRE = re.compile(r"(?i)^cw_\w+\s+xvcdl\.")
+
+
+def core_wires(ctx, inst="xvcdl"):
     """The estimated wire on the core's own nodes, as spice/bospulse.spice carries it (its lines
-    cw_* on xvcdl.NODE), for a deck whose bp_vcdl instance is `inst` and whose ground is 0."""
-    lines = [ln for ln in (ROOT / "spice/bospulse.spice").read_text().splitlines()
-             if re.match(r"(?i)^cw_\w+\s+xvcdl\.", ln)]
+    cw_* on xvcdl.NODE), for a deck whose bp_vcdl instance is `inst` and whose ground is 0; none
+    where the netlist's core is its extraction, which carries its own wire."""
+    if not ctx.schematic_core():
+        return ""
+    lines = [ln for ln in (ROOT / "spice/bospulse.spice").read_text().splitlines() if CORE_WIRE.match(ln)]
     if not lines:
         raise BenchError("spice/bospulse.spice has no wire on the core's nodes")
     return "\n".join(re.sub(r"(?i)\bVSS\b", "0", ln).replace("xvcdl.", f"{inst}.") for ln in lines)
@@ -305,7 +327,7 @@ xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
 {vctrl_lines}
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
-{core_wires()}
+{core_wires(ctx)}
 * the line is static in the operating point (TRIG low, RING low): every cell output low, the
 * loopback high; without this the operating point needed source stepping
 .nodeset {ctx.line_nodeset()} v(ro)=0
@@ -464,7 +486,7 @@ def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
     """The whole circuit (spice/bospulse.spice) at a code: EN rising at t_en, TRIG toggling at
     trig_times, PORT on 50 ohm and the pad."""
     tran = f".tran {0.1e-9 / ctx.tstep_div:.4g} {t_stop:.4g} 0 {TOP_TMAX / ctx.tstep_div:.4g}"
-    lines = [f".include {ROOT / 'spice/bospulse.spice'}", supplies(ctx), static_inputs(ctx, code),
+    lines = [f".include {ctx.top()}", supplies(ctx), static_inputs(ctx, code),
              pwl_edges("en", "en", "1k", [t_en], 0.0, ctx.vdd),
              "vmute mute_s 0 0\nrmute mute_s mute 1k\nvring ring_s 0 0\nrring ring_s ring 1k",
              pwl_edges("trig", "trig", "100", trig_times, 0.0, ctx.vdd),
@@ -641,7 +663,7 @@ xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
 xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
-{core_wires()}
+{core_wires(ctx)}
 .nodeset {ctx.line_nodeset()} v(ro)=0
 .option noopiter
 .save v(t1) v(t5)
@@ -957,13 +979,24 @@ def bench_model(ctx):
             guess = 0.9 * 500.0 / (p0 + (p1 - p0) * c / (NCODES - 1))
         grid[(i, j)] = model_ring(m, c, guess)
         print(f"# ring code {c}: half period {grid[(i, j)][0]:.5f} ns, cell {grid[(i, j)][1]:.5f} ns", flush=True)
-    ends = {0: grid[(0, 0)], NCODES - 1: grid[(2, 2)]}
+    # 2. TRIG-mode run at the two grid codes whose half periods bracket f_ring*'s (the trim lands
+    # there at every corner; at code 0 the ring's 1.2 ns half period leaves the fine plates no
+    # time to empty, so its ring-mode cell delay is another line's, docs/design-notes.md 136):
+    # pulse-mode cell delay (after a long idle), T0, tap edge
+    if F_RING_STAR_MHZ is None:
+        raise BenchError("signoff/fring_mhz.txt is missing: run `make fring` first")
+    ph_star = 500.0 / F_RING_STAR_MHZ
+    by_ph = sorted((grid[(i, j)][0], MODEL_CS[i] * BAND + MODEL_D[j], (i, j)) for i in range(3) for j in range(3))
+    below = [r for r in by_ph if r[0] <= ph_star] or by_ph[:1]
+    above = [r for r in by_ph if r[0] > ph_star] or by_ph[-1:]
+    lo, hi = (below[-1], above[0]) if below[-1] != above[0] else (by_ph[-2], by_ph[-1])
+    ends = {lo[1]: grid[lo[2]], hi[1]: grid[hi[2]]}
+    c_fast, c_slow = lo[1], hi[1]
     tfix = {c: ph - 5 * tau for c, (ph, tau) in ends.items()}
-    # 2. TRIG-mode run at codes 0 and 1023: pulse-mode cell delay (after a long idle), T0, tap edge
-    t_rise, t_fall = 3e-9, 3e-9 + 4 * ends[NCODES - 1][0] * 1e-9
-    log = m.spice("taps", tap_deck(m, [0, NCODES - 1], t_rise, t_fall, t_fall + 4 * ends[NCODES - 1][0] * 1e-9))
+    t_rise, t_fall = 3e-9, 3e-9 + 4 * ends[c_slow][0] * 1e-9
+    log = m.spice("taps", tap_deck(m, [c_fast, c_slow], t_rise, t_fall, t_fall + 4 * ends[c_slow][0] * 1e-9))
     kappa, t0s, ramps = {}, [], []
-    for k, c in enumerate((0, NCODES - 1)):
+    for k, c in enumerate((c_fast, c_slow)):
         taus = []
         for edge in ("rise", "fall"):
             tk = [meas_value(log, f"c{k}{edge}{i}") for i in range(1, 6)]
@@ -976,11 +1009,8 @@ def bench_model(ctx):
         print(f"# code {c}: cell delay after idle {taus[0]:.5f} / {taus[1]:.5f} ns (rise / fall), in ring mode {ends[c][1]:.5f} ns")
     t0, ramp = sum(t0s) / len(t0s), sum(ramps) / len(ramps)
     # 3. combiner run: each lobe alone at the pulse-mode cell delay of f_ring*
-    if F_RING_STAR_MHZ is None:
-        raise BenchError("signoff/fring_mhz.txt is missing: run `make fring` first")
-    ph_star = 500.0 / F_RING_STAR_MHZ
-    a = (ph_star - ends[0][0]) / (ends[NCODES - 1][0] - ends[0][0])
-    width = (kappa[0] + a * (kappa[NCODES - 1] - kappa[0])) * (ph_star - (tfix[0] + a * (tfix[NCODES - 1] - tfix[0]))) / 5
+    a = (ph_star - ends[c_fast][0]) / (ends[c_slow][0] - ends[c_fast][0])
+    width = (kappa[c_fast] + a * (kappa[c_slow] - kappa[c_fast])) * (ph_star - (tfix[c_fast] + a * (tfix[c_slow] - tfix[c_fast]))) / 5
     cr, cf = 5e-9, 25e-9
     m.spice("comb", comb_deck(m, width * 1e-9, ramp * 1e-9, cr, cf, 45e-9))
     rows = np.loadtxt(m.dir / "comb" / "outd.txt")
@@ -998,8 +1028,9 @@ def bench_model(ctx):
     params = m.dir / "bp_model.params"
     text = [f"# bp_model parameters at {ctx.corner}: benches/bp_bench.py model, extracted core",
             *(f"ph {i} {j} {grid[(i, j)][0]:.6f}" for i in range(3) for j in range(3)),
-            f"tfix_fast_ns {tfix[0]:.6f}", f"tfix_slow_ns {tfix[NCODES - 1]:.6f}",
-            f"kappa_fast {kappa[0]:.6f}", f"kappa_slow {kappa[NCODES - 1]:.6f}",
+            f"ph_fast_ns {ends[c_fast][0]:.6f}", f"ph_slow_ns {ends[c_slow][0]:.6f}",
+            f"tfix_fast_ns {tfix[c_fast]:.6f}", f"tfix_slow_ns {tfix[c_slow]:.6f}",
+            f"kappa_fast {kappa[c_fast]:.6f}", f"kappa_slow {kappa[c_slow]:.6f}",
             f"t0_ns {t0:.6f}", f"d0_ns {t0:.6f}", "tau_hp_ns 2.0",
             *(f"lobe {e} {n} {A:.6f} {b:.6f} {dr:.6f} {df:.6f} {te:.6f}" for e, n, A, b, dr, df, te in lobes)]
     params.write_text("\n".join(text) + "\n")

@@ -14,14 +14,15 @@
 //                (L_i, M_j the Lagrange polynomials of the grid, cs = code / 32, d = code % 32;
 //                file lines `ph i j value`, i the CS index, j the D index), so ph is exact on
 //                the grid;
-//   t_fix(code)  mux and loopback, from one tap-timing run at the fastest and slowest codes
-//                (0 and 1023), linear in ph between them:
-//                  t_fix = TFIX_FAST + (TFIX_SLOW - TFIX_FAST) (ph - ph(0)) / (ph(1023) - ph(0))
+//   t_fix(code)  mux and loopback, from one tap-timing run at two codes of half periods PH_FAST
+//                and PH_SLOW (keys ph_fast_ns, ph_slow_ns; without them codes 0 and 1023),
+//                linear in ph between them:
+//                  t_fix = TFIX_FAST + (TFIX_SLOW - TFIX_FAST) (ph - PH_FAST) / (PH_SLOW - PH_FAST)
 //                (keys tfix_fast_ns, tfix_slow_ns);
 //   tau(code)  = (ph(code) - t_fix(code)) / 5, the cell delay in ring mode;
 //   f_ring     = 1 / (2 (5 tau + t_fix)) = 1 / (2 ph);
 //   tau_p(code) = kappa(code) tau(code), the cell delay of an edge after a long idle (pulse
-//                mode), kappa from the same tap-timing run at codes 0 and 1023 (keys kappa_fast,
+//                mode), kappa from the same tap-timing run at the same two codes (keys kappa_fast,
 //                kappa_slow), linear in ph as t_fix is (the cells' idle history, design review R5).
 // Ring mode: ring_clk runs only while en and ring are both high; its first edge enters the
 // line D0 after both are high and reaches tap 5 half a period later, then tap 5 toggles every
@@ -65,6 +66,7 @@ module bp_model #(
   real ph_grid [0:2][0:2];            // half ring period at CS = 0, 16, 31 by D = 0, 16, 31, ns
   real tfix_fast = 0.0, tfix_slow = 0.0;    // mux and loopback at codes 0 and 1023, ns
   real kappa_fast = 1.0, kappa_slow = 1.0;  // pulse-mode over ring-mode cell delay at codes 0 and 1023
+  real ph_fast_in = 0.0, ph_slow_in = 0.0;  // half periods where tfix and kappa were taken (0: codes 0, 1023)
   real t0 = 0.0;                      // TRIG to tap 1, less one cell delay, ns
   real d0 = D0_NS;                    // ring start latency, ns
   real tau_hp = 2.0;                  // 50 ohm x 40 pF, ns
@@ -131,6 +133,8 @@ module bp_model #(
         else if (key == "tfix_slow_ns") tfix_slow = v;
         else if (key == "kappa_fast")   kappa_fast = v;
         else if (key == "kappa_slow")   kappa_slow = v;
+        else if (key == "ph_fast_ns")   ph_fast_in = v;
+        else if (key == "ph_slow_ns")   ph_slow_in = v;
         else if (key == "t0_ns")        t0 = v;
         else if (key == "d0_ns")        d0 = v;
         else if (key == "tau_hp_ns")    tau_hp = v;
@@ -151,8 +155,9 @@ module bp_model #(
     port = 0.0;
     if ($value$plusargs("bp_params=%s", fname)) begin
       read_params(fname);
-      ph_fast = ph_of(0);
-      ph_slow = ph_of(NC - 1);
+      ph_fast = (ph_fast_in > 0.0) ? ph_fast_in : ph_of(0);
+      ph_slow = (ph_slow_in > 0.0) ? ph_slow_in : ph_of(NC - 1);
+      if (!(ph_slow > ph_fast)) $fatal(1, "bp_model: ph_slow_ns must exceed ph_fast_ns");
       for (int c = 0; c < NC; c++) begin
         ph = ph_of(c);
         x  = (ph - ph_fast) / (ph_slow - ph_fast);

@@ -506,6 +506,27 @@ with other runs.
     109.0 MHz at code 894). So bench ring checks the MSB carry and carry 25, the first above
     the slowest band that any corner trims into.
 
+136. **The ring's fixed part moved f0 between corners.** With the three-bit line's loopback
+    inverter (0.5u/1.2u) driving the loop's wire, the trim at f_ring* gave f0 528 MHz at ss_cold
+    against 495 at ff_cold (hand pulse runs on the schematic, f_ring* 114.07 MHz then): the mux
+    and loopback are part of the ring's period but not of a cell's delay, and at the slow corner
+    they take longer, so its trimmed cells are shorter. A 2u/4.8u loopback inverter (and the same
+    phantoms on C0..C3) gave f0 / ring 4.23 at ss_cold, 4.13 at tt and 4.09 at ff_hot (against
+    4.64, 4.38 and 4.34): the drift halved. The model (bench model) took its mux and loopback
+    delay and its pulse-mode factor from codes 0 and 1023 and interpolated them; at code 0 the
+    ring's 1.2 ns half period leaves the fine plates no time to empty, so the pulse-mode cell
+    delay there was 1.42 times the ring's, and the model's wavelet at tt came out at 407 MHz
+    against 489 MHz on the transistors. It now takes both at the two grid codes whose half
+    periods bracket f_ring*'s, where every corner trims.
+137. **Idle history against the slow carries at ss_hot.** bench idle at ss_hot, code 0 (the
+    fastest band, D = 0), with the replica 0.5u: 1.42 % (the four cells 2.136 ns falling after a
+    4.12 ns gap, 2.166 after 10 ns and 10 us). With a 0.4u replica (25 % more current in each
+    switch at D = 0): 0.65 %, but carry 25 at ss_hot gapped by 0.13 % (39.756 to 39.703 MHz at
+    codes 799 and 800), the carry next to ff_cold's trim. The replica stays 0.5u; the row
+    cell_idle_history stays open (signoff/pending). A first run of the idle bench had written its
+    TRIG edges' times with four digits, so the edges after 10 us had no rise time; the times are
+    now written with nine.
+
 ## Layout (layout/bp_vcdl.py)
 
 The core is drawn by one klayout.db script with the kit's PCells (`make layout`); it reads the
