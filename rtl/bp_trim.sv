@@ -19,8 +19,8 @@
 // band, the target then lies inside that band's span, and the found code and its neighbour
 // bracket it one fine step apart.
 //
-// Ring clock, divider and count: the ring's fastest frequency (code 0 at ff_cold) is taken as
-// 700 MHz until the line with five coarse bits is measured there, and is timed at 770 MHz (+10 %)
+// Ring clock, divider and count: the ring's fastest frequency (code 0 at ff_cold, 665.9 MHz on
+// the schematic) is taken as 700 MHz, and is timed at 770 MHz (+10 %)
 // in flow/bp_trim.sdc. The first ring_clk flop is a toggle flop (u_rdiv, the kit's
 // sg13g2_dfrbp_1 with Q_N into D, cleared like the other ring-side flops); the counter counts
 // rising edges of its output rdiv, half the ring frequency. The two stop flops stay on the
@@ -91,7 +91,7 @@ module bp_trim #(
   input  logic        en,         // macro enable; low aborts a trim at once and unpowers the core
   input  logic        start,      // rising edge starts a trim (ignored while busy or en low)
   input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK / 2 + 1; sampled at start
-  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 700 MHz (provisional)
+  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 700 MHz
   output logic [9:0]  code,       // {CS[4:0], D[4:0]}
   output logic        ring,       // ring mode of the line
   output logic        mute,       // output devices off
