@@ -71,3 +71,12 @@ Earlier runs: 124.805 MHz (the same circuit before the switches were drawn large
 89, falling edge 1.4 to 9.6 MHz above the rising edge), 129.471 MHz (codes 24 to 48 of the
 first landing's two-coarse-bit line, mean of both edges), and before it 131.789 MHz (rising
 edge only, without gmin=1e-11).
+
+## The ring tells f0 across a carry
+
+Design note 28's line gave one ring frequency and two centre frequencies 48 MHz apart in two
+bands. On the rebuilt line, at tt on the schematic (hand runs of 2026-12-24): code 346 (band
+10, D = 26) rings at 118.577 MHz and its wavelets centre at 489.51 / 489.42 MHz (rise / fall,
+`python3 tools/wavelet.py tt 346`); code 368 (band 11, D = 16) rings at 118.934 MHz with f0
+489.68 / 490.55 MHz (the run above). Scaled to the same ring frequency (f0 in proportion to the
+ring) the two bands' mean centres differ by 0.8 MHz (limit 5 MHz).
