@@ -1,6 +1,6 @@
 """model/bp_model.sv through benches/trim_search.py --params: the model's ring equals its
-equations (written out below: ph on the grid CS in {0, 16, 31} by D in {0, 16, 31}, quadratics in
-CS and D), its PORT gives a wavelet that meas/pulse.py measures, and a parameter file with a line
+equations (benches/bp_bench.py model_f_ring: ph on the grid CS in {0, 16, 31} by D in {0, 16, 31},
+quadratics in CS and D), its PORT gives a wavelet that meas/pulse.py measures, and a parameter file with a line
 missing, garbled or under an old key stops the run."""
 import subprocess
 import sys
@@ -9,28 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches/trim_search.py"
 PARAMS = ROOT / "tests/cases/bp_model_tt.params"
-NCODES = 1024                   # code[9:0] = {CS[4:0], D[4:0]}
-BAND = 32                       # codes in one coarse band
-GRID_CS = (0, 16, 31)           # the model's ring grid
-GRID_D = (0, 16, 31)
-
-
-def f_ring(params, code):
-    """The model's ring frequency at a code, MHz: 1 / (2 ph), ph the grid's Lagrange form."""
-    ph = {}
-    for line in Path(params).read_text().splitlines():
-        p = line.split()
-        if p and p[0] == "ph":
-            ph[(int(p[1]), int(p[2]))] = float(p[3])
-
-    def lag(x, xs, i):
-        r = 1.0
-        for k, xk in enumerate(xs):
-            if k != i:
-                r *= (x - xk) / (xs[i] - xk)
-        return r
-    cs, d = code // BAND, code % BAND
-    return 500.0 / sum(ph[(i, j)] * lag(cs, GRID_CS, i) * lag(d, GRID_D, j) for i in range(3) for j in range(3))
+sys.path.insert(0, str(ROOT / "benches"))
+from bp_bench import NCODES, model_f_ring as f_ring  # noqa: E402  (the model's ring equations, as the bench uses them)
 
 
 def search(params, target, tmp_path, port=None):
