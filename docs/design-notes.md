@@ -503,8 +503,9 @@ with other runs.
     schematic): the MSB carry overlaps by +3.1 %, but carry 28 (code 895 to 896) by -0.1 %: the
     fine span shrinks as the bands slow, as design review G3 expects, and ss_hot trims in band
     3 or 4. The fast corners trim slowest: ff_cold near band 24 (ring 169.5 MHz at code 512 and
-    109.0 MHz at code 894). So bench ring checks the MSB carry and carry 25, the first above
-    the slowest band that any corner trims into.
+    109.0 MHz at code 894). So bench ring checks the MSB carry and carry 25, the carry into the
+    slowest band that any corner trims into (with f_ring* 121.310 MHz, CI's run of 8ca476f:
+    ff_cold found code 807, band 25).
 
 136. **The ring's fixed part moved f0 between corners.** With the three-bit line's loopback
     inverter (0.5u/1.2u) driving the loop's wire, the trim at f_ring* gave f0 528 MHz at ss_cold
