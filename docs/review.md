@@ -59,7 +59,7 @@ drawn larger (docs/design-notes.md 25).
 |---|---|---|---|---|---|
 | G1 | the matching resize (longer channels) was another device and halved the fast end | the line rebuilt (design notes 131 to 135): the fine switch is one short 1.2u/0.13u device whose Vth mismatch meets a moderate to strong overdrive set by current (bp_dac's replica), not a longer channel; a series pair of short devices was tried and lost 60 mV of window to body effect (note 133) | bench ring at ss_cold and ss_hot (fastest code against f_ring* + 8 %); bench range on the extraction | ss_hot code 0 190.6 MHz, ss_cold about 200 MHz against f_ring* + 8 % = 131.0 MHz (hand runs of bench ring and bench model on the schematic and the extraction); range on the extraction: target_margin_pct 59.0 (ss_cold), 25.7 % (ff_cold); CI's figures in the README | hand runs of 2026-12-24; CI run of this landing |
 | G2 | VCTRL switches inside the coarse units made range, overlap and memory fight | five digital coarse bits (one scaled transmission gate and one binary MIM per bit, plate tied to VSS when off, no VCTRL in the bank); the fine section the specification's cell, its window on a replica of its switch carrying the string current (spice/bp_vcdl.spice, spice/bp_dac.spice) | bench ring (range, overlap at the checked carries, every corner); bench range of bp_vcdl.toml | hand runs: range 6.37 (tt), 5.75 (ss_hot), 6.23 (ff_cold); overlap +4.9 / +1.5 % (tt), +3.1 % at the MSB carry (ss_hot), +2.4 % or more (ff_cold); CI's figures in the README | hand runs of bench ring, 2026-12-24, schematic; CI run of this landing |
-| G3 | ring_step's 2 % across band boundaries can't hold on an overlapping line | the row now takes the fine steps at the window's ends on both sides of the checked carries (the MSB carry and carry 25, the one above ff_cold's trim band), trim_step at the found code stays; the limit is unchanged; the fine section was sized at the slowest band trimmed into (notes 135, 137) | bench ring (max_step_pct, overlap_min_pct); bench pulse (trim_step) | hand runs: steps 0.14 % (tt), 0.16 % (ss_hot), 0.18 % (ff_cold); at carry 28, which no corner trims into, ss_hot gapped by 0.1 % (note 135); CI's figures in the README | hand runs, 2026-12-24; CI run of this landing |
+| G3 | ring_step's 2 % across band boundaries can't hold on an overlapping line | the row now takes the fine steps at the window's ends on both sides of the checked carries (the MSB carry and carry 25, the carry into the band where ff_cold's trim lands, code 807 in CI), trim_step at the found code stays; the limit is unchanged; the fine section was sized at the slowest band trimmed into (notes 135, 137) | bench ring (max_step_pct, overlap_min_pct); bench pulse (trim_step) | hand runs: steps 0.14 % (tt), 0.16 % (ss_hot), 0.18 % (ff_cold); at carry 28, which no corner trims into, ss_hot gapped by 0.1 % (note 135); CI's figures in the README | hand runs, 2026-12-24; CI run of this landing |
 | G4 | the DAC bench loaded VCTRL with old switch sizes, and ss_cold's settling was likely over 50 ns | benches/dac_settle.sp drives bp_vcdl itself (static) with the top's 20 fF of VCTRL wire; the row dac_settle runs at every corner | bench dac | hand runs: 11.1 ns at ss_cold (with two lines on the output 12.1 ns), 8.7 ns at tt (limit 50); CI's figures in the README | `tools/hsim.py ss_cold benches/dac_settle.sp`, `... tt ...`, 2026-12-24, schematic |
 | G5 | VREF pairs with the corners the way that widens the range; a window ratiometric to VREF moves the other way | the window's bottom follows the fine switch's threshold at a set current (replica), its top sits near VREF | crossings with VREF 1.02 V at ss and 0.98 V at ff (docs/crossings.md) | not run for this landing: the crossings and the 30 mismatch samples at tt are recorded outside CI and were not run on the rebuilt line | none yet |
 | G6 | the model's rows passed because its search failed | the model now takes its mux and loopback delay and its pulse-mode factor at the grid codes around f_ring* (note 136); the grid over CS {0, 16, 31} and D {0, 16, 31} is still quadratic, so its rows stay pending (signoff/pending, bospulse:spec:model_*, ring_model_error) | bench model at tt and every corner | hand run before note 136: ring 2.62 % off at the found code, f0 82 MHz low; CI's figures in the README | hand run of bench model at tt on the extraction, 2026-12-24; CI run of this landing |
