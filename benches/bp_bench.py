@@ -684,8 +684,9 @@ cw_ro ro 0 15f
 # The carries that bench ring checks (band k-1 at D = 31 against band k at D = 0): the MSB carry
 # (band 16), and band 25's, the carry into the slowest band that any corner's trim lands in
 # (ff_cold's trim found code 807, band 25, in CI's run of 8ca476f; every other corner and the
-# mismatch samples at tt land in faster bands; docs/design-notes.md 135). The fine span shrinks as the bands slow, so a slower
-# carry that no trim reaches may gap at the slow corners (ss_hot, carry 28: -0.1 %, note 135).
+# mismatch samples at tt land in faster bands; docs/design-notes.md 135). The fine span shrinks
+# as the bands slow, so a slower carry that no trim reaches may gap at the slow corners (ss_hot,
+# carry 28: -0.1 %, note 135).
 CHECKED_CARRIES = (16, 25)
 
 

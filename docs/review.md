@@ -62,7 +62,7 @@ drawn larger (docs/design-notes.md 25).
 | G3 | ring_step's 2 % across band boundaries can't hold on an overlapping line | the row now takes the fine steps at the window's ends on both sides of the checked carries (the MSB carry and carry 25, the carry into the band where ff_cold's trim lands, code 807 in CI), trim_step at the found code stays; the limit is unchanged; the fine section was sized at the slowest band trimmed into (notes 135, 137) | bench ring (max_step_pct, overlap_min_pct); bench pulse (trim_step) | hand runs: steps 0.14 % (tt), 0.16 % (ss_hot), 0.18 % (ff_cold); at carry 28, which no corner trims into, ss_hot gapped by 0.1 % (note 135); CI's figures in the README | hand runs, 2026-12-24; CI run of this landing |
 | G4 | the DAC bench loaded VCTRL with old switch sizes, and ss_cold's settling was likely over 50 ns | benches/dac_settle.sp drives bp_vcdl itself (static) with the top's 20 fF of VCTRL wire; the row dac_settle runs at every corner | bench dac | hand runs: 11.1 ns at ss_cold (with two lines on the output 12.1 ns), 8.7 ns at tt (limit 50); CI's figures in the README | `tools/hsim.py ss_cold benches/dac_settle.sp`, `... tt ...`, 2026-12-24, schematic |
 | G5 | VREF pairs with the corners the way that widens the range; a window ratiometric to VREF moves the other way | the window's bottom follows the fine switch's threshold at a set current (replica), its top sits near VREF | crossings with VREF 1.02 V at ss and 0.98 V at ff (docs/crossings.md) | not run for this landing: the crossings and the 30 mismatch samples at tt are recorded outside CI and were not run on the rebuilt line | none yet |
-| G6 | the model's rows passed because its search failed | the model now takes its mux and loopback delay and its pulse-mode factor at the grid codes around f_ring* (note 136); the grid over CS {0, 16, 31} and D {0, 16, 31} is still quadratic, so its rows stay pending (signoff/pending, bospulse:spec:model_*, ring_model_error) | bench model at tt and every corner | hand run before note 136: ring 2.62 % off at the found code, f0 82 MHz low; CI's figures in the README | hand run of bench model at tt on the extraction, 2026-12-24; CI run of this landing |
+| G6 | the model's rows passed because its search failed | the model now takes its mux and loopback delay and its pulse-mode factor at the grid codes around f_ring* (note 136); the grid over CS {0, 16, 31} and D {0, 16, 31} is still quadratic, so two of its rows stay pending (signoff/pending: ring_model_error at tt, model_centre_frequency at ss_cold) | bench model at tt and every corner | hand run before note 136: ring 2.62 % off at the found code, f0 82 MHz low; CI's figures in the README | hand run of bench model at tt on the extraction, 2026-12-24; CI run of this landing |
 | G7 | the idle deck ran one code at tt only | bench idle is a command bench at every corner, at the fastest and slowest band with D = 0, VCTRL from bp_dac; the short gap is the ring's half period at f_ring* (4.12 ns) or at the code where longer (the slow bands), then 10 ns (or 2.5 short gaps) and 10 us | bench idle (row cell_idle_history, every corner) | not met: 1.42 % at ss_hot code 0 (hand run; note 137); 0.40 % at ff_cold code 0; three attempts recorded in signoff/pending; CI's figures in the README | hand runs of bench idle, 2026-12-24, schematic |
 | G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | 59.7 min wall on 8 cores (met: at most 60), 366.4 CPU-minutes (not met: at most 120 for a 2-core machine); green, SIGNOFF OPEN on both configurations, faults 4 of 4 caught. Wake at tt 385.9 s with its trim (at most 8 min); sleep at ff_hot 124 s (at most 3 min). Ring at tt code 53 within 0.0805 % of a run 4x longer with a 4x smaller step. Per bench: model 77.1, pulse 65.9, ring 55.2, modes 52.7, wake 46.7, burst 36.2 CPU-minutes | clean clone of d4d740c, 2026-12-24, empty HOME; `signoff sim signoff/bospulse.toml wake --corner tt` and `... sleep --corner ff_hot` (2026-12-24) |
 | G9 | sleep case B with the synthesised logic (EN falling while the logic holds RING = 1) stopped with 'timestep too small' (design notes 94), so the abort was shown only with RING from a source | case B's logic is rtl/bp_trim.sv in Icarus through ngspice's d_cosim (benches/bp_trim_cosim.sv, one input and one output vector; its .vvp built in each run's own folder; bridges 1 ps in, 100 ps out with 100 ps edges); the logic raises RING itself and EN falls 25 ns later; case A keeps the kit's cells with REFCLK running, and case B's figure adds their current from the same run; the two cases are two transients of one run, benches/sleep.py (design notes 97 to 101) | bench `sleep` (command bench, locked row powerdown_current at ff_hot); settling check `--long`; planted fault dac_enable_polarity on a patched copy; ss_cold by hand (docs/crossings.md) | ff_hot: idd_ua 3.923 uA (case B: macro 3.302 + logic 0.621; case A 3.366); RING rose at 203.4 ns, RING_OUT first rose at 206.8 ns (1.46 V peak-to-peak), RING fell at 228.25 ns with EN, RING, MUTE and busy at 0 V and RING_OUT still afterwards; 151 s by hand, 124 s under signoff (met). Settling: case A -0.15 %, case B -5.0 % and idd_ua -4.35 % over a ten times longer run (OUTD through the 40 pF DC block, about 14 us; design notes 100): within 2 % for case A only, the short figure the higher. Fault: 31.23 uA (limit 5), caught. ss_cold by hand: case B ran and stopped (macro 0.295 uA), but case A crawled (9 minutes of gmin stepping, then 40 ps of transient in 4 minutes), so no idd_ua there (design notes 102, pending crossing_sleep_ss_cold) | `python3 benches/sleep.py --corner ff_hot` (151 s), `... --long` (368 s), the fault with `patch -p1 < tests/faults/dac_enable_polarity.patch` on a copy (150 s), `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (124 s), all 2026-12-24; schematic, case A's logic on the kit's cells, case B's in Icarus |
