@@ -897,7 +897,7 @@ def comb_deck(ctx, width, ramp, t_rise, t_fall, t_stop):
     50 ohm and the pad; copy n sees lobe n alone: taps 1..n switch at t, taps n+1..5 at t +
     width (both edges), so only the gate of taps n and n+1 is active, for width. Tap sources are
     ramps of `ramp` (the taps' own edge, from the TRIG-mode run), true and complement."""
-    lines = [supplies(ctx), f"ven en 0 {ctx.vdd}", "vmute mute 0 0", "vring ring 0 0"]
+    lines = [supplies(ctx), f"ven en 0 {ctx.vdd}", "vmute mute 0 0", "vring ring 0 0", "vtrig trig 0 0"]
     for n in range(1, 5):
         for i in range(1, 6):
             t0 = 0.0 if i <= n else width
@@ -907,7 +907,7 @@ def comb_deck(ctx, width, ramp, t_rise, t_fall, t_stop):
             lines.append(f"cw_t{i}_{n} t{i}_{n} 0 6f\ncw_t{i}b_{n} t{i}b_{n} 0 6f")
         taps = " ".join(f"t{i}_{n}" for i in range(1, 6)) + " " + " ".join(f"t{i}b_{n}" for i in range(1, 6))
         p = f"p1b_{n} p2_{n} p3b_{n} p4_{n}"
-        lines += [f"xedge{n} {taps} {p} vdd 0 bp_edge", f"xcomb{n} {p} en mute ring outd_{n} vdd 0 bp_comb",
+        lines += [f"xedge{n} {taps} {p} vdd 0 bp_edge", f"xcomb{n} {p} en mute ring trig outd_{n} vdd 0 bp_comb",
                   f"xbias{n} outd_{n} port_{n} en vdd 0 bp_bias", f"rl{n} port_{n} 0 50", f"cp{n} port_{n} 0 0.3p",
                   f"cw_outd{n} outd_{n} 0 50f"]
         lines += [f"cw_p{k}_{n} {q} 0 8f" for k, q in enumerate(p.split(), 1)]

@@ -13,7 +13,7 @@ xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 VDD VSS bp_edge
 * ring runs and their DAC operating points (benches/bp_bench.py ring_circuit) hold bp_vcdl,
 * bp_edge and bp_dac in this order, so the line they trim is the line of the whole circuit
 xdac VREF EN D0 D1 D2 D3 D4 vctrl VDD VSS bp_dac
-xcomb p1b p2 p3b p4 EN MUTE RING outd VDD VSS bp_comb
+xcomb p1b p2 p3b p4 EN MUTE RING TRIG outd VDD VSS bp_comb
 xbias outd PORT EN VDD VSS bp_bias
 * WIRE: VCTRL from the DAC along the line (about 200 um)
 cw_vctrl vctrl VSS 20f

@@ -32,9 +32,9 @@
 * at once; EN or RING only turn them on after their delay. A branch gate is held off
 * (nMOS gate low, pMOS gate high) whenever ON is low, so turning off cannot make a pulse.
 *
-* Ports: P1B P2 P3B P4 EN MUTE RING OUTD VDD VSS
+* Ports: P1B P2 P3B P4 EN MUTE RING TRIG OUTD VDD VSS
 
-.subckt bp_comb P1B P2 P3B P4 EN MUTE RING OUTD VDD VSS
+.subckt bp_comb P1B P2 P3B P4 EN MUTE RING TRIG OUTD VDD VSS
 * --- ring hold-off ---
 xrd RING rc VSS rppd w=0.5u l=38u b=0 m=1
 xcd rc VSS cap_cmim w=27u l=27u
@@ -54,8 +54,9 @@ xno x RING rd MUTE VDD VSS bp_comb_nor3
 xna onrb x EN ed VDD VSS bp_comb_nand3
 xnr onr onrb VDD VSS bp_comb_inv
 * A hold-off that ends while a wavelet is in flight would cut a runt out of it. So onr takes
-* effect only while no lobe is active: q = SR latch, set by onr & idle, reset by ~onr (at
-* once); ON = onr & q. idle = P1B & ~P2 & P3B & ~P4, each P line loaded by one small inverter.
+* effect only while no lobe is active: q = SR latch, set by onr & idle & quiet (below), reset by
+* ~onr (at once); ON = onr & q. idle = P1B & ~P2 & P3B & ~P4, each P line loaded by one small
+* inverter.
 xq1 q1 P1B VDD VSS bp_comb_inv
 xq2 q2 P2 VDD VSS bp_comb_inv
 xq3 q3 P3B VDD VSS bp_comb_inv
@@ -63,7 +64,32 @@ xq4 q4 P4 VDD VSS bp_comb_inv
 xi13 n13 q1 q3 VDD VSS bp_comb_nor2
 xid idleb n13 q2 q4 VDD VSS bp_comb_nand3
 xsi idle idleb VDD VSS bp_comb_inv
-xss setb onr idle VDD VSS bp_comb_nand2
+* The latch is set only while no wavelet is under way or on its way:
+*   - idle has lasted about 0.7 ns: at the boundary of two lobes the next P line moves a few ps
+*     after this one (252.178 / 252.181 ns at ss_hot), a glitch of idle. rppd 0.5u x 19u (about
+*     10 kOhm) into an 8.2u cap_cmim (about 100 fF), two inverters;
+*   - TRIG has not moved for about 3 ns (quiet): a wavelet reaches the P lines 1.4 ns after its
+*     TRIG edge at ss_hot (lin, cell C0, tap, XOR, buffer), and a hold-off that ended in that
+*     time set the latch while lobe 1 was already on its way: ON rose 0.57 ns into lobe 1 and cut
+*     it (the wake at ss_hot: first wavelet at 448.7 MHz, full Vpp; docs/design-notes.md 41).
+*     rppd 0.5u x 38u (20 kOhm) into a 12u cap_cmim (about 220 fF): tau 4.3 ns, about 3 ns to the
+*     inverter's threshold, far more than the 1.4 ns and far less than the 10 ns between edges
+*     of a 100 MHz burst. quiet = TRIG & trd | ~TRIG & ~trd.
+xrid idle idr VSS rppd w=0.5u l=19u b=0 m=1
+xcid idr VSS cap_cmim w=8.2u l=8.2u
+xid1 idrb idr VDD VSS bp_comb_inv
+xid2 idld idrb VDD VSS bp_comb_inv
+xrt TRIG trc VSS rppd w=0.5u l=38u b=0 m=1
+xct trc VSS cap_cmim w=12u l=12u
+xt1 trcb trc VDD VSS bp_comb_inv
+xt2 trd trcb VDD VSS bp_comb_inv
+xt3 trigb TRIG VDD VSS bp_comb_inv
+xt4 tqa TRIG trd VDD VSS bp_comb_nand2
+xt5 tqb trigb trcb VDD VSS bp_comb_nand2
+xt6 quiet tqa tqb VDD VSS bp_comb_nand2
+xsa sab idle idld quiet VDD VSS bp_comb_nand3
+xsb sa sab VDD VSS bp_comb_inv
+xss setb onr sa VDD VSS bp_comb_nand2
 xsr set setb VDD VSS bp_comb_inv
 xl1 q onrb qb VDD VSS bp_comb_nor2
 xl2 qb set q VDD VSS bp_comb_nor2

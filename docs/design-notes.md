@@ -289,6 +289,25 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     20 ps runs at tt, ss_hot and ff_cold. The benches' figures keep this error until F12 is
     settled.
 
+41. **A hold-off that ended as a wavelet started cut its first lobe.** CI's run of 8ca476f:
+    wake_quiet 1.0111 at ss_hot: the first wavelet after the hold-off (window 10) at 448.7 MHz
+    and full Vpp, every later one settled. A scratch run of the wake deck at ss_hot, code 102,
+    with bp_comb's nodes saved: the hold-off ended (onr) at 107.36 ns, lobe 1 began on P1B at
+    107.38 ns, but idle fell only at 107.71 ns (the P lines' small inverters, NOR2, NAND3,
+    inverter), so the latch was set and ON rose at 107.95 ns, 0.57 ns into lobe 1. The P
+    lines give the latch no warning: a wavelet is already at the output when idle falls. A
+    filter that made idle last 0.7 ns (first tried, on the reading that idle glitched between
+    lobes) did not change it: early_frac 1.0111 again. Fix: the latch is also held off while
+    TRIG has moved in the last 3 ns or so (TRIG through rppd 20 kOhm into a 12u cap_cmim, an
+    XNOR of TRIG and its delayed copy): the P lines follow TRIG by 1.4 ns at ss_hot, so the
+    latch is set before a wavelet starts or after it has passed. The idle filter stays for the
+    lobe boundaries, where the next P line moves 3 ps after this one (P1B and P2 crossing 0.6 V
+    at 252.178 and 252.181 ns in a pulse deck at ss_hot). The first draft of the XNOR named its
+    NAND outputs qa and qb, and qb was the latch's own node: ON fell after lobe 1 in every
+    wavelet; renamed. With the fix: the wake deck at ss_hot, code 102, early_frac 0.0237 and
+    settle_ns 110 (window 10 empty, 11 settled); bench wake at tt 0.0229 and 90 ns; bench burst
+    at ss_cold 8 wavelets of 8 (hand runs, schematic).
+
 ## Delay line and DAC, second cut: three coarse bits (spice/bp_vcdl.spice, spice/bp_dac.spice)
 
 Figures below are from ring runs of bp_dac + bp_vcdl with taps on bp_edge
