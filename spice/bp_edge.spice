@@ -32,6 +32,19 @@ xd5 T5 T5B VSS VDD d5 VDD VSS bp_edge_xor
 * phantom outputs carry a buffer's input, as the real ones do
 xdb1 d1 d1o VDD VSS bp_edge_buf
 xdb5 d5 d5o VDD VSS bp_edge_buf
+* Complement taps held back: in the whole circuit each tap's complement crossed VDD/2 about 10 ps
+* before its true (t - tb +7 to +13 ps at tt, +3 to +13 at ff_hot, +7 to +17 at ss_hot, both
+* edges), and an XOR lobe is timed by the complement at one end and the true at the other, so
+* the XNOR lobes came out 40 to 60 ps longer than the XOR ones on a falling edge and about as
+* long on a rising one: net area -3.0 / +5.1 % at ss_hot (docs/design-notes.md 42). About
+* 8.3 fF on each complement (MIM 2.3u x 2.3u: 1.5 fF/um2 and 0.04 fF/um of edge) evens the two:
+* +8 fF left t - tb at 0 to 8 ps at tt, +14 fF turned the split round (scratch decks of the
+* whole circuit at the trimmed code, both edges, at tt, ss_hot and ff_hot; not kept).
+xk1 T1B VSS cap_cmim w=2.3u l=2.3u
+xk2 T2B VSS cap_cmim w=2.3u l=2.3u
+xk3 T3B VSS cap_cmim w=2.3u l=2.3u
+xk4 T4B VSS cap_cmim w=2.3u l=2.3u
+xk5 T5B VSS cap_cmim w=2.3u l=2.3u
 .ends bp_edge
 
 * XOR from true and complement inputs, y = A ^ B.

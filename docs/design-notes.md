@@ -308,6 +308,21 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     settle_ns 110 (window 10 empty, 11 settled); bench wake at tt 0.0229 and 90 ns; bench burst
     at ss_cold 8 wavelets of 8 (hand runs, schematic).
 
+42. **Complement taps a little ahead of the true ones.** CI's run of 8ca476f: net area -3.0 /
+    +5.1 % at ss_hot (rising / falling edge), -3.1 / +4.9 at ss_cold, -1.3 / +3.8 at tt. Scratch
+    decks of the whole circuit at the trimmed codes, taps and P lines saved, crossings at VDD/2:
+    each tap's complement crossed 3 to 17 ps before its true at every corner and on both edges.
+    An XOR lobe (P2, P4) starts on the complement of one tap and ends on the true of the next on
+    a rising edge, and the other way round on a falling one, so the skew lengthens one kind of
+    lobe on one edge: XNOR minus XOR width -3 / +40 ps at tt, +12 / +59 at ss_hot, -8 / +27 at
+    ff_hot. The tap buffers are drawn (layout/bp_vcdl.py), so the skew is evened in bp_edge: a
+    2.3u x 2.3u cap_cmim (about 8.3 fF) on each complement tap. Trials with ideal capacitors:
+    +8 fF at tt gave 17 / 24 ps, +14 fF turned the split round (30 / 12); +10 fF at ss_hot 53 /
+    26 and at ff_hot 10 / 14. With the MIMs, at the codes CI found (scratch runs of the pulse
+    deck, schematic): net area +2.69 / -0.45 % at ss_hot, +0.95 / +1.65 at tt, -1.28 / +0.38 at
+    ff_hot, +2.32 / -0.10 at ss_cold; f0 and Vpp within 1.5 MHz and 2.5 mV of CI's. Bench pulse at
+    ss_hot (its own trim, code 102): +2.66 / +0.14 %, split 1.04 MHz (hand run, schematic).
+
 ## Delay line and DAC, second cut: three coarse bits (spice/bp_vcdl.spice, spice/bp_dac.spice)
 
 Figures below are from ring runs of bp_dac + bp_vcdl with taps on bp_edge
