@@ -34,8 +34,9 @@ stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
 A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
 RING rises at 1 ns; the period is taken from the 1st to the 2nd rising edge of RING_OUT, with
 ngspice's truncation error held 7x tighter (trtol=1); VCTRL comes from an ideal source at the
-DAC's output through its output resistance, both from an operating point of bp_vcdl, bp_edge
-and bp_dac at the code (dac_source). A run
+DAC's output through its output resistance, both from an operating point of bp_dac at the
+code (with bp_vcdl and bp_edge at a mismatch sample; dac_source). The run ends once its
+measures have their values (.option autostop). A run
 whose operating point fell back to a transient one is a failed run (design review F1).
 
 The model (bench model, model/bp_model.sv): every parameter from block simulations of this
@@ -115,6 +116,10 @@ class Ctx:
             # BP_CORE=extracted (tools/hsim.py leaf_path)
             self.netlist.write_text("".join(hsim.leaf_path(leaf).read_text() + "\n" for leaf in hsim.LEAVES))
             self.env = hsim.environment(self.dir)
+        self.mismatch = "_mismatch" in self.header.read_text()
+        if self.schematic_core():
+            return
+        self.netlist = without_shorted_devices(self.netlist, self.dir / "cells_run.spice")
 
     def schematic_core(self):
         """True where the netlist's bp_vcdl is the schematic (whose hierarchy has bp_vcdl_cell),
@@ -166,6 +171,24 @@ class Ctx:
         if hsim.TRANSIENT_OP.search(log):
             raise BenchError(f"the operating point fell back to a transient one in {folder} (F1)")
         return log
+
+
+SHORTED_MOS = re.compile(r"(?i)^\s*x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_[np]mos\b")
+
+
+def without_shorted_devices(src, dst):
+    """A copy of the netlist src at dst without the MOS whose four terminals are one net (the
+    drawn core's dummies, all on VSS or all on VDD): such a device carries no current and puts
+    no capacitance between two nodes, yet cost 13 % of an extracted ring run (code 512 at tt:
+    99.400 MHz with them and without them, 46.8 s against 40.8 s; docs/design-notes.md 123).
+    Returns dst, or src where there is none."""
+    lines = src.read_text().splitlines()
+    keep = [ln for ln in lines if not ((m := SHORTED_MOS.match(ln)) and len({t.lower() for t in m.groups()}) == 1)]
+    if len(keep) == len(lines):
+        return src
+    dst.write_text(f"* {src.name} without its {len(lines) - len(keep)} MOS whose four terminals are one net "
+                   "(benches/bp_bench.py without_shorted_devices)\n" + "\n".join(keep) + "\n")
+    return dst
 
 
 def meas_value(log, name):
@@ -220,8 +243,9 @@ RING_PERIODS = 2.5        # a ring run stops this many guessed periods after RIN
 
 def dac_source(ctx, code):
     """VCTRL as the macro's own DAC holds it at the code's D bits: an ideal source at the DAC's
-    output voltage through its output resistance, both from an operating point of the ring
-    circuit with bp_dac driving VCTRL (EN high, the line static), run once per D in this bench.
+    output voltage through its output resistance, both from an operating point of bp_dac (EN
+    high; at a mismatch sample the whole ring circuit with bp_dac driving VCTRL), run once per D
+    in this bench.
     In a ring run the DAC is static (EN high from DC, the code held), so only its output and
     output resistance reach the line; its 386 MOS left the transient, which halved a ring run
     (docs/design-notes.md 120). Mismatch draws follow the order of instances, and the ring
@@ -230,9 +254,15 @@ def dac_source(ctx, code):
     d = code % BAND
     got = ctx.__dict__.setdefault("dac_op", {})
     if d not in got:
-        log = ctx.spice(f"ring/dac_d{d:02d}", ring_circuit(ctx, code, f"""xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
+        dac = """xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
 * a test current into VCTRL: the output resistance from VCTRL's rise
-iinj 0 vctrl 0""") + f"""* straight to gmin stepping: plain Newton from zero failed here every time (singular at the
+iinj 0 vctrl 0"""
+        # At a corner bp_dac alone: the line and bp_edge draw no DC current from VCTRL, and the
+        # operating point is the same to the last digit printed, in 1.3 s against 3.5 s (tt, D = 5).
+        # A mismatch sample keeps the whole ring circuit, so that its draws fall as they do there.
+        circuit = ring_circuit(ctx, code, dac) if ctx.mismatch else \
+            f"{supplies(ctx)}\n{static_inputs(ctx, code)}\nven en 0 {ctx.vdd}\n{dac}\n"
+        log = ctx.spice(f"ring/dac_d{d:02d}", circuit + f"""* straight to gmin stepping: plain Newton from zero failed here every time (singular at the
 * DAC string's nodes), and its attempt cost half the run; the operating point is the same
 .option noopiter
 .control
@@ -345,6 +375,8 @@ def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
 .option trtol=1
 * the operating point straight by gmin stepping, as the DAC's (the same point, 0.6 s sooner)
 .option noopiter
+* the run ends once every measure has its value (the same period, 40 % sooner at code 992 at tt)
+.option autostop
 .tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
 {meas}
 """
@@ -665,9 +697,11 @@ cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
 {core_wires(ctx)}
 .nodeset {ctx.line_nodeset()} v(ro)=0
-.option noopiter
+* the edges stepped as the ring runs are (trtol=1); the idles at up to 10 ns a step: a 1 ns cap
+* made 20 000 steps of nothing and ran past the bench's 15 minutes at the slow band
+.option noopiter trtol=1
 .save v(t1) v(t5)
-.tran {0.05e-9 / ctx.tstep_div:.4g} {t[-1] + line_delay + 5e-9:.4g} 0 1n
+.tran {0.05e-9 / ctx.tstep_div:.4g} {t[-1] + line_delay + 5e-9:.4g} 0 10n
 {chr(10).join(meas)}
 """)
         dr = [meas_value(log, f"dr{k}") for k in (2, 3, 4)]
@@ -839,6 +873,7 @@ def extracted_ctx(ctx):
     m.dir.mkdir(parents=True, exist_ok=True)
     m.netlist = m.dir / "cells_extracted.spice"
     m.netlist.write_text("\n".join(keep) + "\n* bp_vcdl: the core's extraction\n" + ext.read_text() + "\n")
+    m.netlist = without_shorted_devices(m.netlist, m.dir / "cells_extracted_run.spice")
     m.window = None
     return m
 
@@ -888,7 +923,7 @@ def tap_deck(ctx, codes, t_rise, t_fall, t_stop):
             lines.append(f".meas tran c{k}{edge}90 when v(t3_{k})={0.9 * ctx.vdd} {edge}={n}")
     lines += [f".meas tran ctrigrise when v(trig)={h} rise=1", f".meas tran ctrigfall when v(trig)={h} fall=1",
               f".nodeset {' '.join(nodeset)}", ".save v(trig) " + " ".join(f"v(t{i}_{k})" for k in range(len(codes)) for i in range(1, 6)),
-              f".tran 0.05n {t_stop:.4g}"]
+              "* ends once every measure has its value", ".option autostop", f".tran 0.05n {t_stop:.4g}"]
     return "\n".join(lines)
 
 

@@ -797,3 +797,30 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     tt`, load 1 to 3 on 8 cores) the run took 546.8 s wall (user 546.3 s), the deck 361.5 s and
     8 ring runs 180.5 s, over the 8 minutes a wake run may take. Not kept: the deck has 16
     contiguous windows again, and a wake later than 150 ns stays a failed run, never a pass.
+
+123. **CI's CPU time, 335 minutes against 120.** CI's run of 8ca476f (clean clone, 8 cores)
+    spent, per bench: model 79 CPU-minutes at five corners and 19 more in the combiner fault's
+    run, pulse 40 (13 trims), wake 25, ring 22, burst 18, and bench idle ran past its time-out
+    at every corner. Hand runs, 2026-12-24, schematic unless named, a few runs sharing the
+    machine:
+    - bench idle stepped its 10 us idles at 1 ns (`.tran ... 0 1n`): 20 000 steps with nothing
+      moving. With the step free up to 10 ns and trtol=1 the bench took 122 s at tt (history
+      0.260 %, CI 0.283 %) and 155 s at ss_hot (1.602 %).
+    - A ring run ran 2.5 guessed periods where 1.5 are measured. `.option autostop` ends it
+      once its measures have their values: code 992 at tt 60.5995 MHz either way, 10.3 s of
+      analysis against 6.3 s. Bench model's first guesses are low on purpose (a guess too high
+      runs again, longer), so its runs gain most: code 0 at tt on the extraction 21.5 s, against
+      123 s in CI.
+    - The DAC's operating point for each new D ran on the whole ring circuit. At a corner it now
+      runs on bp_dac alone (the line and bp_edge draw no DC current from VCTRL): VCTRL 0.721278 /
+      0.727311 V either way (tt, D = 5, without and with the test current), 1.3 s against 3.5
+      s. A mismatch sample keeps the whole circuit, so that its draws fall as in its other decks.
+    - The extraction holds 142 MOS whose four terminals are one net (the drawn dummies); without
+      them code 512 at tt read 99.400 MHz as with them, in 40.8 s against 46.8 s.
+    - Tried and not kept: merging the extraction's parallel fingers into one device of ng
+      fingers. Code 512 at tt read 95.363 MHz against 99.400 (18.9 s against 46.8 s): the kit's
+      PSP device with ng fingers carries less capacitance than as many separate ones (16 x 0.3u
+      nMOS, off, drain 3.34 fF apart against 2.47 fF merged; the same DC current).
+    A trim at ss_hot then took 81 s of CPU, its ten ring runs 71.4 s against 101.4 s for the
+    same ten codes before; the pulse bench at ss_hot 142 s against 182 s in CI's run (eight
+    benches at once there, four here).
