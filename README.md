@@ -178,15 +178,16 @@ runs are in docs/crossings.md and docs/mismatch.md.
 TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1: bp_trim counts the ring divided by two in its
 first flop, and its stop retiming adds one count. f_ring* is the ring frequency at which the
 typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (docs/fring.md):
-122.614 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
-491. Every bench that needs a code trims on its own, at its own corner (no bench reads a file
+121.310 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
+486. Every bench that needs a code trims on its own, at its own corner (no bench reads a file
 that another bench wrote): transistor ring runs of bp_vcdl (taps on bp_edge) give the ring
 frequency at each code that bp_trim's search visits in Icarus (the first code on its path not
 yet measured, then the search again), until every visited code is a transistor figure; the
 code found drives the whole circuit. In a ring run VCTRL comes from the DAC's output voltage
-and output resistance, taken from an operating point of bp_vcdl, bp_edge and bp_dac at that
-code (the DAC is static while the ring runs); the period is the first one of RING_OUT, with
-ngspice's truncation error held 7x tighter than its default (docs/design-notes.md 120).
+and output resistance, taken from an operating point of bp_dac at that code (of bp_vcdl,
+bp_edge and bp_dac at a mismatch sample; the DAC is static while the ring runs); the period is
+the first one of RING_OUT, with ngspice's truncation error held 7x tighter than its default,
+and the run ends once it is measured (docs/design-notes.md 120, 123).
 
 ## Documents
 
