@@ -32,11 +32,16 @@ cp0 port0 0 0.3p
 rl1023 port1023 0 50
 cp1023 port1023 0 0.3p
 * the operating point is the power-down state (EN low): VCTRL at VSS, the DAC's enable
-* inverters, the static line (TRIG low); without it ss_cold's failed (design notes 11, 23)
-.nodeset v(x0.vctrl)=0 v(x0.xdac.enb)=1.2 v(x0.xdac.enbuf)=0 v(x0.xvcdl.lin)=0 v(x0.xvcdl.lb)=1.2 v(x0.xvcdl.n0)=0 v(x0.xvcdl.xc0.a)=1.2
-.nodeset v(x0.xvcdl.n1)=0 v(x0.xvcdl.xc1.a)=1.2 v(x0.xvcdl.n2)=0 v(x0.xvcdl.xc2.a)=1.2 v(x0.xvcdl.n3)=0 v(x0.xvcdl.xc3.a)=1.2 v(x0.xvcdl.n4)=0 v(x0.xvcdl.xc4.a)=1.2 v(x1023.vctrl)=0 v(x1023.xdac.enb)=1.2
-.nodeset v(x1023.xdac.enbuf)=0 v(x1023.xvcdl.lin)=0 v(x1023.xvcdl.lb)=1.2 v(x1023.xvcdl.n0)=0 v(x1023.xvcdl.xc0.a)=1.2 v(x1023.xvcdl.n1)=0 v(x1023.xvcdl.xc1.a)=1.2 v(x1023.xvcdl.n2)=0 v(x1023.xvcdl.xc2.a)=1.2
-.nodeset v(x1023.xvcdl.n3)=0 v(x1023.xvcdl.xc3.a)=1.2 v(x1023.xvcdl.n4)=0 v(x1023.xvcdl.xc4.a)=1.2
+* inverters, the static line (TRIG low); without it ss_cold's failed (design notes 11, 23). Also
+* the combiner's latch reset (q low) and its TRIG and idle filters settled (TRIG low, the P lines
+* idle), and VDD's nodes at {vdd}: with the line's alone, at 1.2 V at every corner, ss_cold's
+* failed in CI's run of e0677be, after the filters came (docs/design-notes.md 43)
+.nodeset v(x0.vctrl)=0 v(x0.xdac.enb)={vdd} v(x0.xdac.enbuf)=0 v(x0.xvcdl.lin)=0 v(x0.xvcdl.lb)={vdd} v(x0.xvcdl.n0)=0 v(x0.xvcdl.xc0.a)={vdd}
+.nodeset v(x0.xvcdl.n1)=0 v(x0.xvcdl.xc1.a)={vdd} v(x0.xvcdl.n2)=0 v(x0.xvcdl.xc2.a)={vdd} v(x0.xvcdl.n3)=0 v(x0.xvcdl.xc3.a)={vdd} v(x0.xvcdl.n4)=0 v(x0.xvcdl.xc4.a)={vdd} v(x1023.vctrl)=0 v(x1023.xdac.enb)={vdd}
+.nodeset v(x1023.xdac.enbuf)=0 v(x1023.xvcdl.lin)=0 v(x1023.xvcdl.lb)={vdd} v(x1023.xvcdl.n0)=0 v(x1023.xvcdl.xc0.a)={vdd} v(x1023.xvcdl.n1)=0 v(x1023.xvcdl.xc1.a)={vdd} v(x1023.xvcdl.n2)=0 v(x1023.xvcdl.xc2.a)={vdd}
+.nodeset v(x1023.xvcdl.n3)=0 v(x1023.xvcdl.xc3.a)={vdd} v(x1023.xvcdl.n4)=0 v(x1023.xvcdl.xc4.a)={vdd}
+.nodeset v(x0.xcomb.q)=0 v(x0.xcomb.qb)={vdd} v(x0.xcomb.trc)=0 v(x0.xcomb.trd)=0 v(x0.xcomb.quiet)={vdd} v(x0.xcomb.idr)={vdd} v(x0.xcomb.idld)={vdd}
+.nodeset v(x1023.xcomb.q)=0 v(x1023.xcomb.qb)={vdd} v(x1023.xcomb.trc)=0 v(x1023.xcomb.trd)=0 v(x1023.xcomb.quiet)={vdd} v(x1023.xcomb.idr)={vdd} v(x1023.xcomb.idld)={vdd}
 .save v(port0) v(port1023)
 .tran 0.1n 300n
 .meas tran ref0 pp v(port0) from=129n to=145n

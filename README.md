@@ -17,7 +17,7 @@ TRIG -> bp_vcdl: mux - C0 - C1 - C2 - C3 - C4   bp_dac -- VCTRL --> fine shunt N
                          v     v     v     v    v   loopback ~C4 -> mux ; RING_OUT -> bp_trim
         bp_edge:  P1=T1^T2  P2=T2^T3  P3=T3^T4  P4=T4^T5
         bp_comb:  weak buffers -> MP1(+0.26) MN2(-1) MP3(+1) MN4(-0.26) -> OUTD
-                  (on: EN settled & ~MUTE & RING low >= 10 ns, taking effect between lobes)
+                  (on: EN settled & ~MUTE & RING low >= 10 ns, taking effect between wavelets)
         bp_bias:  OUTD held at VDD/2 -- 40 pF cap_cmim --> PORT --> 50 ohm antenna
 bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring counted
         divided by two, stop on a ring edge, hold, read, compare with TARGET -> CODE[9:0]

@@ -323,6 +323,16 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     ff_hot, +2.32 / -0.10 at ss_cold; f0 and Vpp within 1.5 MHz and 2.5 mV of CI's. Bench pulse at
     ss_hot (its own trim, code 102): +2.66 / +0.14 %, split 1.04 MHz (hand run, schematic).
 
+43. **The modes deck's operating point at ss_cold failed again.** CI's run of e0677be (the
+    combiner's TRIG and idle filters, the MIMs on the complement taps): bench modes at ss_cold
+    stopped at its operating point (dynamic and true gmin stepping and source stepping failed,
+    then 'Transient op failed, timestep too small'); the other corners and every other deck
+    ran. Its .nodeset held the line, VCTRL and the DAC's enables only, and set VDD's nodes to
+    1.2 V at every corner (1.08 V at ss). Fix: the nodesets take {vdd}, and the combiner's
+    latch (q low) and its filters (TRIG low, the P lines idle) are set too. Hand run
+    (`python3 tools/hsim.py ss_cold benches/modes.sp ...`, 2026-12-24, schematic): dynamic gmin
+    stepping completed, spurious_frac 0.0268 against 0.1, 667 s.
+
 ## Delay line and DAC, second cut: three coarse bits (spice/bp_vcdl.spice, spice/bp_dac.spice)
 
 Figures below are from ring runs of bp_dac + bp_vcdl with taps on bp_edge

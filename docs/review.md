@@ -42,13 +42,13 @@ drawn larger (docs/design-notes.md 25).
 | F1 | floating MIM plates; operating points by source stepping or a transient fall-back, ss_cold failing | every plate has a DC path in every state: an off coarse unit's plate to VSS by an nMOS on its CS complement, every switched node to VSS by an nMOS on ~EN (spice/bp_vcdl.spice); ring decks give the static line, whole-circuit decks the power-down state, as `.nodeset`; a run whose operating point falls back to a transient one fails its bench (benches/bp_bench.py, and benches/op_check.py as the `post` of every plain deck) | every bench's log at every corner | ss_cold now simulates pulse, burst and wake (in the first run their whole-circuit decks failed with 'timestep too small' at node vref; the power-down nodeset mended it); in the CI run one deck still fell back to a transient operating point and failed ('timestep too small'): modes at ss_cold, whose deck has no power-down nodeset yet (pending); 7 of the 308 ngspice logs still converged by source stepping (modes at tt, ss_hot and ff_cold, three ring runs at ss_hot), the others by Newton or gmin stepping | CI run; `tools/ring_sweep.py` (206 ring runs, one transient fall-back at ss_cold code 8, design notes 22) |
 | F2 | the code did not cover the corner spread | a third coarse bit: code {CS[2:0], D[4:0]}, coarse units 1, 2 and 4 with their own weak VCTRL switch (design notes 16); bp_trim, its benches and the flow follow; then three attempts at the range on the drawn core (design notes 26 to 28) | ring bench (rows ring_range >= 3.75) on the schematic; core bench `range` (locked row trim_coverage >= 8 %) on the extracted core | not met on the line kept (design notes 25): ring range 2.44 to 2.81 on the schematic, ss_cold and ss_hot stop at code 0 with range_err; extracted core margin -14.2 % (tt), -54.3 % (ss_cold), -51.9 % (ss_hot), 43.0 % (ff_cold), 42.3 % (ff_hot) with f_ring* 122.504 MHz. Design notes 26: with every MIM hidden the extraction reaches only 128.6 MHz at ss_cold (its wiring). Design notes 28's line (units without VCTRL switches, 1.5x inverters, a window that tracks the switch threshold) met trim_coverage on its extraction (13.3 to 87.3 %) with range 4.2 to 4.75, but its idle history was 15 to 18 %, so it was not kept | CI run; `signoff run signoff/bp_vcdl.toml` (2026-12-23) |
 | F3 | holes and steep steps in the code | bands overlap by design (units trimmed by VCTRL too); bp_dac hand-written with 4 mV steps at the bottom of its window up to 16 mV at the top; then two attempts at the line (design notes 27, 28) | rows ring_step (band boundaries), ring_overlap, trim_step (both neighbours of the found code) at every corner | ring_step and ring_overlap not met on the line kept: gaps at the band boundaries of 5.75 % (tt), 10.53 % (ss_cold), 7.12 % (ss_hot), 5.56 % (ff_cold), 1.58 % (ff_hot). Design notes 27's line (lower window) nested the bands (code 32 38 to 66 % faster than 31); 28's overlapped at every boundary by +1.7 to +26.7 % on its extraction (ring_overlap met, ring_step not) but was not kept. trim_step: 0.27 % (tt, code 52), 0.25 % (ss_cold), 0.29 % (ss_hot), 0.19 % (ff_cold, code 186), 0.42 % (ff_hot, code 189): met, but at ss_cold and ss_hot only because the trim ran out of range at code 0 (with the first, smaller switches: 3.27 % at ss_cold, 2.40 % at ss_hot, on the cliff of design notes 17, 19) | CI run of c373d09 |
-| F4 | falling-edge wavelets not zero-mean; rise/fall split 10 to 21 MHz | balanced tap splitter (inverter-inverter beside TG-inverter, cross-coupled pair); one symmetric XOR for all four pulses | rows edge_split (<= 5 MHz) and net_area (<= 5 %) at every corner; meas/pulse.py's net_area_frac | split 0.87 (tt), 1.70 (ss_cold), 0.77 (ss_hot), 1.46 (ff_cold), 1.38 MHz (ff_hot): met; net area at most 3.87 % (tt falling edge), 2.49, 2.95, 3.00, 2.57 %: met (first run, smaller switches: split 8.7 MHz at tt, 8.0 at ss_hot) | CI run |
+| F4 | falling-edge wavelets not zero-mean; rise/fall split 10 to 21 MHz | balanced tap splitter (inverter-inverter beside TG-inverter, cross-coupled pair); one symmetric XOR for all four pulses; on the rebuilt line 8.3 fF (a 2.3u MIM) on each complement tap in bp_edge, as the complement crossed 3 to 17 ps before the true in the whole circuit (design notes 42) | rows edge_split (<= 5 MHz) and net_area (<= 5 %) at every corner; meas/pulse.py's net_area_frac | split 0.54 (tt), 1.24 (ss_cold), 1.04 (ss_hot), 0.58 (ff_cold), 0.76 MHz (ff_hot): met; net area rising / falling 0.98 / 1.86 (tt), 2.16 / 0.25 (ss_cold), 2.66 / 0.14 (ss_hot), 0.25 / 1.92 (ff_cold), 1.20 / 0.13 % (ff_hot): met (before the MIMs, CI's run of 8ca476f: 5.14 % at ss_hot, falling edge) | CI run of e0677be, 2026-12-24, schematic |
 | F5 | the 0.26 lobes light and short; unequal fan-out | equal driver chains (each P line sees 4.4 um of gate); weights by rppd with contacts, tuned by lobe area at PORT | meas/pulse.py's lobe1_frac..lobe4_frac at every corner | lobes (rising edge, over the largest) 0.26 / 1 / 0.98 / 0.26 at tt; 0.26 to 0.29 for the outer lobes and 0.96 to 1 for the main ones at every corner and edge | CI run; `tools/wavelet.py` (design notes 33) |
 | F6 | not Gaussian-like; 4.6 to 6.3 dB over the transmit mask | each branch two equal halves switched a step apart (design notes 31, 32); meas/pulse.py prints the margin to the IEEE 802.15.4 HRP UWB channel-0 transmit mask | stretch row transmit_mask (>= 0 dB) at every corner | +0.54 / +0.35 dB at tt; -3.61 / -3.65 (ss_cold) and -2.92 / -2.89 dB (ss_hot), where f0 is 326 to 346 MHz (out of range); -3.20 / -3.24 (ff_cold), -0.45 / -0.53 dB (ff_hot): met at tt only (stretch) | CI run |
 | F7 | mismatch after trim four times its budget | edge path devices 2 to 4 times larger (tap splitter, XOR, drivers); shunt switches at 16 and 4 times their area (design notes 25) | mismatch rows (8 samples in CI); 30 samples outside CI (`make mismatch`, tools/mismatch.py) | 8 samples (CI): f0 486.9 to 512.5 MHz, Vpp and -10 dB bandwidth met. 30 samples (docs/mismatch.md): f0 483.1 to 517.5 MHz, mean 498.3, sigma 8.08 MHz; Vpp 0.699 to 0.708 V (sigma 1.9 mV); bandwidth 572 to 601 MHz; every wavelet meets its limits; rise/fall split 0.2 to 21.5 MHz, the largest part of the spread | CI run of c373d09; `make mismatch` (2026-12-23) |
 | F8 | run time 3 to 8 times the budget | ring runs from a settled operating point (EN high from DC, RING at 1 ns); the trim measures only the first unmeasured code of the search's path, then searches again; each bench prints ring_runs, ring_seconds and cpu_s; since G8 every bench trims alone, the DAC's static transistors left the ring's transient, the period is the first one (design notes 120) | the benches' figures; CI's wall and CPU time and the table per bench (README) | not met: a ring run takes 13 to 19 s at tt on one thread (about 650 devices in the transient, trtol=1), against 10 s; CI on a clean clone of d4d740c: 59.7 min wall and 366.4 CPU-minutes against 30 min and 120 CPU-minutes (91.7 min and 420.5 CPU-minutes on 0b726fb) | CI run of d4d740c (`time bash .ci/run`) |
 | F9 | ring_clk timed at 250 MHz, below the real ring | bp_trim divides ring_clk by two in its first flop (a kit flop, u_rdiv) and counts the half; flow/bp_trim.sdc times ring_clk at 842 MHz (765 MHz at code 0, ff_cold, schematic, plus 10 %) and the counter at half | bench `flow`: setup and hold slack at slow and fast corners with 5 % derate | 0 route violations, setup slack 0.361 ns, hold slack 0.121 ns (by hand, `bash flow/run_flow.sh`) | CI run; `bash flow/run_flow.sh` |
-| F10 | a wavelet 1 ns after EN, before VCTRL settles | EN hold-off (rppd 50 kOhm into 2.2 pF cap_cmim, emptied while EN is low) and a latch that lets the enable take effect only between lobes | bench wake: settle_ns and early_frac (row wake_quiet <= 0.1) at every corner | settle_ns 90 (tt), 100 (ss_cold, ss_hot), 70 ns (ff_cold, ff_hot); early_frac 0.022 to 0.029 (the bias divider's step at EN): met at every corner | CI run |
+| F10 | a wavelet 1 ns after EN, before VCTRL settles | EN hold-off (rppd 50 kOhm into 2.2 pF cap_cmim, emptied while EN is low) and a latch that lets the enable take effect only between wavelets: set only while idle has lasted 0.7 ns and TRIG has been quiet for about 3 ns, since a hold-off that ended as lobe 1 was on its way cut it at ss_hot (design notes 41) | bench wake: settle_ns and early_frac (row wake_quiet <= 0.1) at every corner | settle_ns 90 (tt), 100 (ss_cold), 110 (ss_hot), 70 ns (ff_cold, ff_hot); early_frac 0.0225 to 0.0283 (the bias divider's step at EN): met at every corner (CI's run of 8ca476f before the TRIG filter: 1.0111 at ss_hot) | CI run of e0677be, 2026-12-24, schematic |
 | F11 | f_ring* interpolated across a non-monotonic f0, no count offset | `make fring` again on the repaired circuit (trim, then five codes side by side); TARGET includes the stop retiming's +1 count and the divide by two | docs/fring.md | f_ring* = 122.504 MHz, TARGET = 491, on the schematic at tt, after the shunt switches were drawn larger (the run before that gave 124.805). Not on the extracted core: the core is not put back into the whole circuit (its extraction misses the range); on design notes 28's extraction the ring no longer told f0 (two codes of equal ring frequency 48 MHz apart in f0) | `make fring` (tt) |
 | F12 | simulation accuracy not shown | whole-circuit decks with trtol=1 (design notes 81) and a 1 ns step cap in quiet stretches (design notes 121); ring runs with trtol=1, the first period of RING_OUT, VCTRL from the DAC's operating point (design notes 120); `make accuracy` runs the ring as the benches do against a run 4x longer with a 4x smaller step read at its 8th period, and both wavelets with the benches' steps and with steps four times smaller | `python3 benches/bp_bench.py accuracy --corner tt --code 53` (the code the trim finds at tt); the ring alone at tt code 84 and ss_cold code 255 (`... --ring-only`) | met: ring 122.4320 against 122.5305 MHz, 0.0805 % (limit 0.1 %); f0 and Vpp of both edges the same to 0.01 MHz and 0.1 mV (499.43 / 497.78 MHz, 0.7044 / 0.7032 V). Ring alone: 0.0665 % at tt code 84, 0.0195 % at ss_cold code 255, where the long run's first period read as its 8th (settled from the first period). Before: the ring deck of 2026-12-23 read 0.171 % (tt, code 84) against 0.1 % | hand runs of 2026-12-24 on the schematic, a machine shared with other runs (seconds in design notes 120) |
 | F13 | bp_dac written by a generator | spice/bp_dac.spice hand-written: unit step, tap switch and decoder gates as small subcircuits instanced by hand; tools/gen_bp_dac.py removed | the file itself; bench `dac` (row dac_settle) | 23.4 ns at tt (row dac_settle <= 50 ns); 28.8 ns at ss_cold by hand (design notes 23) | CI run |
@@ -57,13 +57,13 @@ drawn larger (docs/design-notes.md 25).
 
 | id | finding | what was done | shown by | result | run |
 |---|---|---|---|---|---|
-| G1 | the matching resize (longer channels) was another device and halved the fast end | the line rebuilt (design notes 131 to 135): the fine switch is one short 1.2u/0.13u device whose Vth mismatch meets a moderate to strong overdrive set by current (bp_dac's replica), not a longer channel; a series pair of short devices was tried and lost 60 mV of window to body effect (note 133) | bench ring at ss_cold and ss_hot (fastest code against f_ring* + 8 %); bench range on the extraction | ss_hot code 0 190.6 MHz, ss_cold about 200 MHz against f_ring* + 8 % = 131.0 MHz (hand runs of bench ring and bench model on the schematic and the extraction); range on the extraction: target_margin_pct 59.0 (ss_cold), 25.7 % (ff_cold); CI's figures in the README | hand runs of 2026-12-24; CI run of this landing |
-| G2 | VCTRL switches inside the coarse units made range, overlap and memory fight | five digital coarse bits (one scaled transmission gate and one binary MIM per bit, plate tied to VSS when off, no VCTRL in the bank); the fine section the specification's cell, its window on a replica of its switch carrying the string current (spice/bp_vcdl.spice, spice/bp_dac.spice) | bench ring (range, overlap at the checked carries, every corner); bench range of bp_vcdl.toml | hand runs: range 6.37 (tt), 5.75 (ss_hot), 6.23 (ff_cold); overlap +4.9 / +1.5 % (tt), +3.1 % at the MSB carry (ss_hot), +2.4 % or more (ff_cold); CI's figures in the README | hand runs of bench ring, 2026-12-24, schematic; CI run of this landing |
-| G3 | ring_step's 2 % across band boundaries can't hold on an overlapping line | the row now takes the fine steps at the window's ends on both sides of the checked carries (the MSB carry and carry 25, the carry into the band where ff_cold's trim lands, code 807 in CI), trim_step at the found code stays; the limit is unchanged; the fine section was sized at the slowest band trimmed into (notes 135, 137) | bench ring (max_step_pct, overlap_min_pct); bench pulse (trim_step) | hand runs: steps 0.14 % (tt), 0.16 % (ss_hot), 0.18 % (ff_cold); at carry 28, which no corner trims into, ss_hot gapped by 0.1 % (note 135); CI's figures in the README | hand runs, 2026-12-24; CI run of this landing |
-| G4 | the DAC bench loaded VCTRL with old switch sizes, and ss_cold's settling was likely over 50 ns | benches/dac_settle.sp drives bp_vcdl itself (static) with the top's 20 fF of VCTRL wire; the row dac_settle runs at every corner | bench dac | hand runs: 11.1 ns at ss_cold (with two lines on the output 12.1 ns), 8.7 ns at tt (limit 50); CI's figures in the README | `tools/hsim.py ss_cold benches/dac_settle.sp`, `... tt ...`, 2026-12-24, schematic |
+| G1 | the matching resize (longer channels) was another device and halved the fast end | the line rebuilt (design notes 131 to 135): the fine switch is one short 1.2u/0.13u device whose Vth mismatch meets a moderate to strong overdrive set by current (bp_dac's replica), not a longer channel; a series pair of short devices was tried and lost 60 mV of window to body effect (note 133) | bench ring at ss_cold and ss_hot (fastest code against f_ring* + 8 %); bench range on the extraction | code 0 rings at 197.6 MHz (ss_cold) and 189.3 MHz (ss_hot) against f_ring* + 8 % = 131.0 MHz; the trim finds code 102 or 103 there and f0 514.9 / 516.2 (ss_cold) and 491.7 / 492.7 MHz (ss_hot), where the three-bit line stopped at code 0 (327.7 and 345.7 MHz); range on the extraction: trim_coverage 59.1 % (ss_cold) to 25.7 % (ff_cold), met | CI run of e0677be, 2026-12-24, schematic; bp_vcdl's range on the extracted core |
+| G2 | VCTRL switches inside the coarse units made range, overlap and memory fight | five digital coarse bits (one scaled transmission gate and one binary MIM per bit, plate tied to VSS when off, no VCTRL in the bank); the fine section the specification's cell, its window on a replica of its switch carrying the string current (spice/bp_vcdl.spice, spice/bp_dac.spice) | bench ring (range, overlap at the checked carries, every corner); bench range of bp_vcdl.toml | range 6.85 (tt), 5.93 (ss_cold), 5.74 (ss_hot), 6.82 (ff_cold), 6.72 (ff_hot), at least 3.75; least overlap at the checked carries +2.93, +1.32, +0.83, +4.01 and +3.08 %: met | CI run of e0677be, 2026-12-24, schematic |
+| G3 | ring_step's 2 % across band boundaries can't hold on an overlapping line | the row now takes the fine steps at the window's ends on both sides of the checked carries (the MSB carry and carry 25, the carry into the band where ff_cold's trim lands, code 807 in CI), trim_step at the found code stays; the limit is unchanged; the fine section was sized at the slowest band trimmed into (notes 135, 137) | bench ring (max_step_pct, overlap_min_pct); bench pulse (trim_step) | ring_step (fine steps at the window's ends beside the MSB carry and carry 25) 0.17 to 0.21 %, trim_step 0.28 to 0.85 %: met at every corner; carry 28, which no corner trims into, gapped by 0.1 % at ss_hot in a hand run (note 135) | CI run of e0677be, 2026-12-24, schematic |
+| G4 | the DAC bench loaded VCTRL with old switch sizes, and ss_cold's settling was likely over 50 ns | benches/dac_settle.sp drives bp_vcdl itself (static) with the top's 20 fF of VCTRL wire; the row dac_settle runs at every corner | bench dac | dac_settle 8.8 (tt), 11.3 (ss_cold), 10.7 (ss_hot), 7.2 (ff_cold), 7.2 ns (ff_hot) against 50: met | CI run of e0677be, 2026-12-24, schematic |
 | G5 | VREF pairs with the corners the way that widens the range; a window ratiometric to VREF moves the other way | the window's bottom follows the fine switch's threshold at a set current (replica), its top sits near VREF | crossings with VREF 1.02 V at ss and 0.98 V at ff (docs/crossings.md) | not run for this landing: the crossings and the 30 mismatch samples at tt are recorded outside CI and were not run on the rebuilt line | none yet |
-| G6 | the model's rows passed because its search failed | the model now takes its mux and loopback delay and its pulse-mode factor at the grid codes around f_ring* (note 136); the grid over CS {0, 16, 31} and D {0, 16, 31} is still quadratic, so two of its rows stay pending (signoff/pending: ring_model_error at tt, model_centre_frequency at ss_cold) | bench model at tt and every corner | hand run before note 136: ring 2.62 % off at the found code, f0 82 MHz low; CI's figures in the README | hand run of bench model at tt on the extraction, 2026-12-24; CI run of this landing |
-| G7 | the idle deck ran one code at tt only | bench idle is a command bench at every corner, at the fastest and slowest band with D = 0, VCTRL from bp_dac; the short gap is the ring's half period at f_ring* (4.12 ns) or at the code where longer (the slow bands), then 10 ns (or 2.5 short gaps) and 10 us | bench idle (row cell_idle_history, every corner) | not met: 1.42 % at ss_hot code 0 (hand run; note 137); 0.40 % at ff_cold code 0; three attempts recorded in signoff/pending; CI's figures in the README | hand runs of bench idle, 2026-12-24, schematic |
-| G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | 59.7 min wall on 8 cores (met: at most 60), 366.4 CPU-minutes (not met: at most 120 for a 2-core machine); green, SIGNOFF OPEN on both configurations, faults 4 of 4 caught. Wake at tt 385.9 s with its trim (at most 8 min); sleep at ff_hot 124 s (at most 3 min). Ring at tt code 53 within 0.0805 % of a run 4x longer with a 4x smaller step. Per bench: model 77.1, pulse 65.9, ring 55.2, modes 52.7, wake 46.7, burst 36.2 CPU-minutes | clean clone of d4d740c, 2026-12-24, empty HOME; `signoff sim signoff/bospulse.toml wake --corner tt` and `... sleep --corner ff_hot` (2026-12-24) |
+| G6 | the model's rows passed because its search failed | the model now takes its mux and loopback delay and its pulse-mode factor at the grid codes around f_ring* (note 136); the grid over CS {0, 16, 31} and D {0, 16, 31} is still quadratic, so two of its rows stay pending (signoff/pending: ring_model_error at tt, model_centre_frequency at ss_cold) | bench model at tt and every corner | model_centre_frequency 495.2, 524.09, 495.2, 504.58 and 488.81 MHz (tt, ss_cold, ss_hot, ff_cold, ff_hot; ss_cold 0.11 MHz inside its limit), model_agreement 10.9 MHz and model_net_area 2.55 % at tt: met; ring_model_error 2.62 % at tt: not met, pending (the grid is still quadratic) | CI run of e0677be, 2026-12-24, schematic; the model's parameters from the extracted core |
+| G7 | the idle deck ran one code at tt only | bench idle is a command bench at every corner, at the fastest and slowest band with D = 0, VCTRL from bp_dac; the short gap is the ring's half period at f_ring* (4.12 ns) or at the code where longer (the slow bands), then 10 ns (or 2.5 short gaps) and 10 us | bench idle (row cell_idle_history, every corner) | not met: 3.277 % at ss_cold and 1.590 % at ss_hot, code 0; 0.255 % (tt), 0.079 % (ff_cold), 0.071 % (ff_hot); the slowest band 0.014 to 0.027 %; three attempts recorded in signoff/pending (design notes 131, 137) | CI run of e0677be, 2026-12-24, schematic |
+| G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py; on the rebuilt line a ring run ends once measured (autostop), the DAC's operating point runs on bp_dac alone at a corner, the extraction's dummies leave the decks, and bench idle steps its 10 us idles at up to 10 ns (notes 123) | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | 39.8 min wall on 8 cores (met: at most 60), 212.4 CPU-minutes (user 211.2, system 1.2; not met: at most 120 for a 2-core machine), against 66.7 min and 335.7 CPU-minutes for 8ca476f. Per bench: model 46.0 (9.6 of them the combiner fault's run), modes 38.0, pulse 31.6, wake 25.3, burst 17.6, ring 16.0, idle 12.8 CPU-minutes. The run was red: modes at ss_cold found no operating point (design notes 43) | clean clone of e0677be, 2026-12-24, empty HOME, nothing else running |
 | G9 | sleep case B with the synthesised logic (EN falling while the logic holds RING = 1) stopped with 'timestep too small' (design notes 94), so the abort was shown only with RING from a source | case B's logic is rtl/bp_trim.sv in Icarus through ngspice's d_cosim (benches/bp_trim_cosim.sv, one input and one output vector; its .vvp built in each run's own folder; bridges 1 ps in, 100 ps out with 100 ps edges); the logic raises RING itself and EN falls 25 ns later; case A keeps the kit's cells with REFCLK running, and case B's figure adds their current from the same run; the two cases are two transients of one run, benches/sleep.py (design notes 97 to 101) | bench `sleep` (command bench, locked row powerdown_current at ff_hot); settling check `--long`; planted fault dac_enable_polarity on a patched copy; ss_cold by hand (docs/crossings.md) | ff_hot: idd_ua 3.923 uA (case B: macro 3.302 + logic 0.621; case A 3.366); RING rose at 203.4 ns, RING_OUT first rose at 206.8 ns (1.46 V peak-to-peak), RING fell at 228.25 ns with EN, RING, MUTE and busy at 0 V and RING_OUT still afterwards; 151 s by hand, 124 s under signoff (met). Settling: case A -0.15 %, case B -5.0 % and idd_ua -4.35 % over a ten times longer run (OUTD through the 40 pF DC block, about 14 us; design notes 100): within 2 % for case A only, the short figure the higher. Fault: 31.23 uA (limit 5), caught. ss_cold by hand: case B ran and stopped (macro 0.295 uA), but case A crawled (9 minutes of gmin stepping, then 40 ps of transient in 4 minutes), so no idd_ua there (design notes 102, pending crossing_sleep_ss_cold) | `python3 benches/sleep.py --corner ff_hot` (151 s), `... --long` (368 s), the fault with `patch -p1 < tests/faults/dac_enable_polarity.patch` on a copy (150 s), `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (124 s), all 2026-12-24; schematic, case A's logic on the kit's cells, case B's in Icarus |
 
