@@ -6,17 +6,24 @@ specification's ranges allow beyond signoff's five, and at ss_cold.
 
 Corners (tools/hsim.py): ss_cold (slow and cold), ff_hot_lowv (fast, 85 C, 1.08 V), ss_hot_bcs
 (slow MOS with best-case resistors and capacitors), ff_cold_wcs (fast MOS with worst-case
-ones). Benches, by block: bp_dac `dac` (benches/dac_settle.sp); bp_vcdl `idle`
-(benches/vcdl_idle.sp) and `range` (the core at the window's ends); bp_edge, bp_comb and
-bp_bias `pulse` (trim, then one wavelet of each edge) and `wake`; the macro in power-down
-`sleep`; ring entry and exit `modes`. Each run has its own folder under build/crossings/, one
-ngspice thread, JOBS runs at once (default 4). Every figure is held to its row in
-signoff/bospulse.toml or its included limits (signoff/bp_vcdl.limits.toml for range);
-a run that fails is a failed case. Prints the table in Markdown; docs/crossings.md keeps it
-with the run that made it.
+ones), and the four slow and fast corners with VREF at the other end of its +/- 2 % (design
+review G5): ss_cold_vref102 and ss_hot_vref102 (VREF 1.02 V), ff_cold_vref098 and
+ff_hot_vref098 (0.98 V). Benches, by block: bp_dac `dac` (benches/dac_settle.sp); bp_vcdl
+`idle` (python3 benches/bp_bench.py idle: codes 0 and 992 after short and long idles) and
+`range` (the core at the window's ends); bp_edge, bp_comb and bp_bias `pulse` (trim, then one
+wavelet of each edge) and `wake`; the macro in power-down `sleep` (benches/sleep.py); ring
+entry and exit `modes` (benches/modes.sp). Each run has its own folder under build/crossings/,
+one ngspice thread, JOBS runs at once (default 4). A run may take an hour, sleep 20 minutes
+(at ss_cold its operating point takes about 9 minutes of gmin stepping); a run that times out
+is stopped with its simulations and is a failed run. Every figure is held to its row in
+signoff/bospulse.toml or its included limits (signoff/bp_vcdl.limits.toml for range); a run
+that fails is a failed case. Prints the table in Markdown; docs/crossings.md keeps it with the
+run that made it.
 """
 import argparse
+import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -26,10 +33,12 @@ from pathlib import Path
 import results_table  # tools/results_table.py: the configurations' rows
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ff_cold_wcs"]
-DECKS = {"dac": "benches/dac_settle.sp", "idle": "benches/vcdl_idle.sp", "modes": "benches/modes.sp"}
+CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ff_cold_wcs",
+           "ss_cold_vref102", "ss_hot_vref102", "ff_cold_vref098", "ff_hot_vref098"]
+DECKS = {"dac": "benches/dac_settle.sp", "modes": "benches/modes.sp"}
 SCRIPTS = {"sleep": "benches/sleep.py"}   # command benches of their own: --corner C --dir FOLDER
-COMMANDS = ["range", "pulse", "wake"]
+COMMANDS = ["idle", "range", "pulse", "wake"]   # python3 benches/bp_bench.py BENCH --corner C
+TIMEOUT_S = {"sleep": 1200}                     # seconds a run may take; others 3600
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan)\b")
 
 
@@ -56,10 +65,20 @@ def run(bench, corner):
         env = None
     else:
         cmd = [sys.executable, str(ROOT / "benches/bp_bench.py"), bench, "--corner", corner]
-        env = dict(__import__("os").environ, BP_BENCH_DIR=str(folder))
-    done = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=3600)
-    figs = [(k, float(v)) for k, v in FIGURE.findall(done.stdout)]
-    err = "" if done.returncode == 0 else (done.stderr.strip().splitlines() or ["exit %d" % done.returncode])[-1]
+        env = dict(os.environ, BP_BENCH_DIR=str(folder))
+    limit = TIMEOUT_S.get(bench, 3600)
+    # a session of its own, so that a time-out stops the bench's simulators with it
+    proc = subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True, start_new_session=True)
+    try:
+        out, errtext = proc.communicate(timeout=limit)
+        err = "" if proc.returncode == 0 else (errtext.strip().splitlines() or ["exit %d" % proc.returncode])[-1]
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        out, _ = proc.communicate()
+        err = f"timed out after {limit / 60:.0f} min, stopped"
+    (folder / "stdout.txt").write_text(out)
+    figs = [(k, float(v)) for k, v in FIGURE.findall(out)]
     return bench, corner, figs, err, time.monotonic() - t0
 
 
