@@ -1,56 +1,69 @@
 # Mismatch after trim, 30 samples (outside CI)
 
-Run: `make mismatch` (python3 tools/mismatch.py -n 30 -j 4) on the working tree that became
-commit c373d09, 2026-12-23: the pulse bench at tt on the schematic (estimated wire loads), one
-mismatch sample per seed 1 to 30 (the kit's *_mismatch model sections), each trimmed on its own
-to f_ring* = 122.504 MHz, then one rising and one falling TRIG edge after a long idle. 78.7 min
-wall, 190 CPU-minutes. All 30 samples ran; none failed. Limits (the specification's):
+Run: `python3 tools/mismatch.py -n 30 -j 5 > build/mismatch.out 2> build/mismatch.err` under
+`/usr/bin/time -v`, on a clean working tree of commit fe3f5d6, 2026-12-24 (17:58 to 18:30
+UTC), right after the crossings (docs/crossings.md): the pulse bench at tt on the schematic
+(spice/, the core's schematic with its estimated wire), one mismatch sample per seed 1 to 30
+(the kit's *_mismatch model sections, `.option seed=k`), each in its own folder
+build/mismatch/seedK and trimmed on its own to f_ring* = 121.310 MHz (TARGET 486), then one
+rising and one falling TRIG edge after a long idle. Five runs at a time, one ngspice thread a
+run. 32.0 min wall, 122.8 CPU-minutes (user 121.9, system 0.9); a signoff run of another
+checkout shared the machine's 8 cores throughout (load average about 13), so the wall time is
+longer than on an idle machine. All 30 samples ran; none failed. Limits (the specification's):
 f0 474.2 to 524.2 MHz, Vpp 0.55 to 0.90 V, -10 dB bandwidth at least 400 MHz.
 
 | seed | code | f0 rise / fall (MHz) | Vpp rise / fall (V) | bw10 rise / fall (MHz) |
 |---|---|---|---|---|
-| 1 | 54 | 497.3 / 500.5 | 0.705 / 0.700 | 583 / 588 |
-| 2 | 53 | 491.5 / 512.5 | 0.706 / 0.701 | 575 / 592 |
-| 3 | 51 | 499.5 / 500.1 | 0.703 / 0.703 | 583 / 577 |
-| 4 | 49 | 486.9 / 487.3 | 0.704 / 0.703 | 574 / 582 |
-| 5 | 51 | 503.0 / 491.4 | 0.703 / 0.703 | 593 / 572 |
-| 6 | 48 | 490.0 / 508.3 | 0.707 / 0.702 | 574 / 586 |
-| 7 | 51 | 509.1 / 492.9 | 0.703 / 0.703 | 601 / 572 |
-| 8 | 54 | 502.9 / 494.2 | 0.703 / 0.703 | 589 / 574 |
-| 9 | 48 | 501.9 / 499.4 | 0.703 / 0.702 | 586 / 583 |
-| 10 | 52 | 515.9 / 517.5 | 0.702 / 0.700 | 594 / 585 |
-| 11 | 45 | 483.1 / 498.6 | 0.706 / 0.703 | 578 / 579 |
-| 12 | 46 | 493.5 / 512.9 | 0.703 / 0.699 | 580 / 585 |
-| 13 | 57 | 510.4 / 488.8 | 0.701 / 0.703 | 587 / 582 |
-| 14 | 51 | 507.4 / 500.2 | 0.702 / 0.702 | 588 / 586 |
-| 15 | 45 | 507.0 / 500.0 | 0.702 / 0.701 | 586 / 581 |
-| 16 | 54 | 498.3 / 497.1 | 0.705 / 0.707 | 591 / 580 |
-| 17 | 52 | 499.6 / 489.3 | 0.704 / 0.700 | 586 / 586 |
-| 18 | 51 | 502.7 / 491.5 | 0.703 / 0.702 | 595 / 578 |
-| 19 | 56 | 492.3 / 492.1 | 0.704 / 0.705 | 586 / 577 |
-| 20 | 54 | 499.2 / 495.2 | 0.701 / 0.701 | 581 / 582 |
-| 21 | 50 | 511.7 / 504.1 | 0.701 / 0.701 | 594 / 582 |
-| 22 | 54 | 508.4 / 495.3 | 0.702 / 0.702 | 587 / 572 |
-| 23 | 49 | 492.0 / 503.8 | 0.708 / 0.701 | 578 / 586 |
-| 24 | 53 | 488.6 / 494.1 | 0.704 / 0.702 | 577 / 592 |
-| 25 | 52 | 497.8 / 491.9 | 0.706 / 0.703 | 586 / 572 |
-| 26 | 56 | 488.7 / 485.1 | 0.706 / 0.703 | 587 / 577 |
-| 27 | 48 | 487.2 / 505.8 | 0.705 / 0.701 | 578 / 589 |
-| 28 | 52 | 494.8 / 502.2 | 0.703 / 0.702 | 582 / 580 |
-| 29 | 51 | 494.0 / 503.5 | 0.703 / 0.704 | 587 / 582 |
-| 30 | 54 | 490.8 / 497.7 | 0.705 / 0.704 | 573 / 589 |
+| 1 | 364 | 485.4 / 501.7 | 0.707 / 0.703 | 575 / 587 |
+| 2 | 364 | 496.2 / 495.8 | 0.701 / 0.703 | 585 / 582 |
+| 3 | 363 | 499.4 / 503.7 | 0.704 / 0.703 | 586 / 586 |
+| 4 | 385 | 500.1 / 498.3 | 0.703 / 0.703 | 583 / 584 |
+| 5 | 365 | 496.8 / 502.3 | 0.706 / 0.706 | 579 / 582 |
+| 6 | 386 | 497.1 / 484.7 | 0.701 / 0.704 | 585 / 573 |
+| 7 | 385 | 492.3 / 496.2 | 0.702 / 0.705 | 585 / 580 |
+| 8 | 360 | 487.7 / 503.8 | 0.705 / 0.703 | 577 / 578 |
+| 9 | 388 | 498.8 / 498.9 | 0.703 / 0.703 | 582 / 586 |
+| 10 | 364 | 493.7 / 495.9 | 0.703 / 0.704 | 588 / 585 |
+| 11 | 366 | 490.4 / 499.9 | 0.702 / 0.701 | 577 / 584 |
+| 12 | 389 | 497.1 / 502.6 | 0.703 / 0.702 | 579 / 595 |
+| 13 | 364 | 497.7 / 500.1 | 0.702 / 0.703 | 580 / 586 |
+| 14 | 362 | 504.4 / 504.1 | 0.703 / 0.701 | 590 / 579 |
+| 15 | 362 | 494.6 / 500.0 | 0.702 / 0.702 | 580 / 583 |
+| 16 | 365 | 496.3 / 494.3 | 0.701 / 0.701 | 578 / 581 |
+| 17 | 364 | 511.0 / 498.3 | 0.702 / 0.704 | 590 / 576 |
+| 18 | 364 | 497.3 / 503.3 | 0.704 / 0.702 | 580 / 584 |
+| 19 | 364 | 499.0 / 502.4 | 0.704 / 0.702 | 580 / 588 |
+| 20 | 364 | 502.9 / 503.6 | 0.702 / 0.700 | 589 / 589 |
+| 21 | 365 | 491.9 / 498.7 | 0.703 / 0.703 | 581 / 580 |
+| 22 | 364 | 498.5 / 499.5 | 0.703 / 0.703 | 587 / 579 |
+| 23 | 365 | 491.4 / 506.6 | 0.706 / 0.703 | 574 / 593 |
+| 24 | 366 | 500.0 / 501.8 | 0.704 / 0.702 | 583 / 586 |
+| 25 | 365 | 494.8 / 497.1 | 0.704 / 0.702 | 587 / 584 |
+| 26 | 386 | 504.8 / 504.0 | 0.702 / 0.702 | 579 / 583 |
+| 27 | 364 | 497.7 / 496.1 | 0.702 / 0.702 | 585 / 574 |
+| 28 | 360 | 502.8 / 493.7 | 0.703 / 0.703 | 579 / 583 |
+| 29 | 364 | 495.3 / 506.5 | 0.703 / 0.702 | 575 / 587 |
+| 30 | 386 | 503.8 / 492.1 | 0.699 / 0.703 | 585 / 577 |
 
 | figure | least | greatest | mean | sigma |
 |---|---|---|---|---|
-| f0_mhz | 483.1 | 517.5 | 498.3 | 8.08 |
-| vpp_v | 0.6988 | 0.7076 | 0.703 | 0.0019 |
-| bw10_mhz | 571.9 | 600.8 | 583.1 | 6.52 |
-| split_mhz | 0.2 | 21.51 | 9.062 | 6.49 |
+| f0_mhz | 484.7 | 511 | 498.4 | 5.11 |
+| vpp_v | 0.6991 | 0.7072 | 0.7028 | 0.00147 |
+| bw10_mhz | 573.3 | 595 | 582.6 | 4.77 |
+| split_mhz | 0.04 | 16.25 | 5.748 | 5.13 |
 
 30 samples measured, 0 failed
 
-Every wavelet of the 60 meets the three limits: f0 483.1 to 517.5 MHz (mean 498.3, sigma 8.08
-MHz over both edges), so the nearest is 8.9 MHz inside the lower limit, about 1.9 sigma. The
-spread is mostly the rise/fall split (0.2 to 21.5 MHz, mean 9.1): the trim sets the ring, the
-mean of the two edges, and the line's shunt switches differ between a cell's two inverters
-(docs/design-notes.md 25). The 8 samples of CI (signoff's own seeds) gave 486.9 to 512.5 MHz.
+Every wavelet of the 60 meets the three limits; no row is missed. f0 484.7 to 511.0 MHz (mean
+498.4, sigma 5.11 MHz over both edges): the nearest is 10.5 MHz inside the lower limit, and the
+mean is 24.2 MHz (4.7 sigma) from it. Vpp 0.699 to 0.707 V, bandwidth 573 to 595 MHz.
+
+The spread is mostly the rise/fall split (0.04 to 16.25 MHz, mean 5.7): the trim sets the ring,
+the mean of the two edges, and the line's shunt switches differ between a cell's two inverters
+(docs/design-notes.md 25). Row edge_split (<= 5 MHz) is judged at the corners, not on mismatch
+samples; here 14 of the 30 samples split by more than 5 MHz (seed 1 16.3, seed 8 16.1, seed 23
+15.2 MHz). The codes found lie on both sides of code 384: 360 to 366 (band 11, D 8 to 14) in
+23 samples, 385 to 389 (band 12, D 1 to 5) in 7.
+
+CI's 8 mismatch samples (signoff's run of e0677be on this machine, 2026-12-24) gave the same
+f0 as seeds 1 to 8 here, edge by edge within the rounding above (484.7 to 503.8 MHz).
