@@ -300,6 +300,11 @@ def dac_window(ctx):
 vhi hi 0 {ctx.vdd}
 vlo lo 0 0
 {chr(10).join(dac)}
+* the enables set (EN high) and straight to gmin stepping, as the DAC's own operating point: at
+* ss_cold with VREF 1.02 V the plain start failed every stepping and fell back to a transient
+* operating point (crossings, docs/design-notes.md 44)
+.nodeset {' '.join(f"v(x{n}.enb)=0 v(x{n}.enbuf)={ctx.vdd}" for n in "abcd")}
+.option noopiter
 .control
 op
 echo "window va $&v(va) vb $&v(vb) vc $&v(vc) vd $&v(vd)"

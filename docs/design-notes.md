@@ -333,6 +333,16 @@ measured by meas/pulse.py in [edge - 1 ns, edge + 15 ns]). Figures are rising / 
     (`python3 tools/hsim.py ss_cold benches/modes.sp ...`, 2026-12-24, schematic): dynamic gmin
     stepping completed, spurious_frac 0.0268 against 0.1, 667 s.
 
+44. **bench range's DAC window at ss_cold with VREF 1.02 V fell back to a transient operating
+    point.** Crossings at fe3f5d6 (docs/crossings.md): the window deck, four copies of bp_dac at
+    D = 0 and 31 with and without the test current, failed dynamic and true gmin stepping and
+    source stepping at ss_cold_vref102, and the bench refused the fallback, so that crossing had
+    no target margin. Fix: the deck sets the enables (EN high: enb low, enbuf high) and goes
+    straight to gmin stepping (`.option noopiter`), as the DAC's operating point in a ring run
+    does. Hand run (`python3 benches/bp_bench.py range --corner ss_cold_vref102`, 2026-12-24,
+    schematic): dynamic gmin stepping completed; window 0.7619 to 0.9883 V, fastest code 181.97
+    MHz, slowest 33.28 MHz, target margin 50.0 % against 8.
+
 ## Delay line and DAC, second cut: three coarse bits (spice/bp_vcdl.spice, spice/bp_dac.spice)
 
 Figures below are from ring runs of bp_dac + bp_vcdl with taps on bp_edge
