@@ -127,37 +127,39 @@ signoff/pending, the list of what is not met or not built yet. `signoff`'s last 
 verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list.
 
-CI's time: `.ci/run` on a clean clone of d4d740c beside a copy of shared/, with an empty HOME
-and CI=true, nothing else running, timed with bash's `time` (2026-12-24): **59.7 min wall on 8
-cores and 366.4 CPU-minutes** (user 364.5 min, system 1.9 min); green, both configurations
-SIGNOFF OPEN, faults 4 of 4 caught. Within the 60 minutes on 8 cores, but over the 120
-CPU-minutes that a 2-core machine needs (design review F8, G8). The commit after it puts the
-model's row ahead of the modes row again (runs start in row order; the model's run at ss_cold,
-16.8 min, is the longest), which was not timed by a whole run. Before: 91.7 min wall and
-420.5 CPU-minutes (clean clone of 0b726fb, 2026-12-23).
+CI's time: `.ci/run` on a clean clone of e0677be beside a copy of shared/, with an empty HOME
+and CI=true, nothing else running, timed with bash's `time` (2026-12-24): **39.8 min wall on 8
+cores and 212.4 CPU-minutes** (user 211.2 min, system 1.2 min). Within the 60 minutes on 8
+cores, but over the 120 CPU-minutes that a 2-core machine needs (design review G8; design notes
+123 give what was cut: ring runs that end once measured, the DAC's operating point on bp_dac
+alone, the extraction's dummies out of the decks, bench idle's idles stepped at up to 10 ns).
+That run was red on one figure: the modes deck at ss_cold found no operating point (design notes
+43); the commit after it mends the deck's nodesets, and its own run is named below the results.
+Before: 66.7 min wall and 335.7 CPU-minutes (clean clone of 8ca476f, 2026-12-24).
 
 Cost per bench in that run, summed over corners, samples and planted faults (`python3
 tools/bench_cost.py` on the run's build/signoff folders: a command bench's `cpu_s` line, user
 and system time of the bench and every simulation it ran; a plain deck's wall time, one ngspice
-thread, which reads high where more than 8 runs shared the cores). signoff's own checks (DRC,
-LVS, extraction, lock) and the unit tests, layout and extraction of `make test` are the rest.
+thread). modes at ss_cold stopped at its operating point there; run alone by hand it took 667 s
+more. signoff's own checks (DRC, LVS, extraction, lock) and the unit tests, layout and
+extraction of `make test` are the rest.
 
 | configuration | bench | runs | spec CPU-min | fault CPU-min | total CPU-min | taken from |
 |---|---|---|---|---|---|---|
-| bospulse | model | 6 | 66.1 | 11.0 | 77.1 | cpu_s lines |
-| bospulse | pulse | 13 | 65.9 | 0.0 | 65.9 | cpu_s lines |
-| bospulse | ring | 5 | 55.2 | 0.0 | 55.2 | cpu_s lines |
-| bospulse | modes | 5 | 52.7 | 0.0 | 52.7 | wall time, one thread |
-| bospulse | wake | 5 | 46.7 | 0.0 | 46.7 | cpu_s lines |
-| bospulse | burst | 5 | 36.2 | 0.0 | 36.2 | cpu_s lines |
-| bp_vcdl | range | 5 | 9.7 | 0.0 | 9.7 | cpu_s lines |
-| bospulse | flow | 1 | 6.6 | 0.0 | 6.6 | cpu_s lines |
-| bospulse | sleep | 2 | 2.7 | 2.3 | 5.0 | wall time, one thread |
-| bospulse | idle | 1 | 4.1 | 0.0 | 4.1 | wall time, one thread |
-| bospulse | dac | 1 | 1.9 | 0.0 | 1.9 | wall time, one thread |
-| bospulse | trim_tb | 2 | 0.6 | 0.8 | 1.4 | wall time, one thread |
+| bospulse | model | 6 | 36.4 | 9.6 | 46.0 | cpu_s lines |
+| bospulse | modes | 5 | 38.0 | 0.0 | 38.0 | wall time, one thread |
+| bospulse | pulse | 13 | 31.6 | 0.0 | 31.6 | cpu_s lines |
+| bospulse | wake | 5 | 25.3 | 0.0 | 25.3 | cpu_s lines |
+| bospulse | burst | 5 | 17.6 | 0.0 | 17.6 | cpu_s lines |
+| bospulse | ring | 5 | 16.0 | 0.0 | 16.0 | cpu_s lines |
+| bospulse | idle | 5 | 12.8 | 0.0 | 12.8 | cpu_s lines |
+| bp_vcdl | range | 5 | 5.8 | 0.0 | 5.8 | cpu_s lines |
+| bospulse | dac | 5 | 4.8 | 0.0 | 4.8 | wall time, one thread |
+| bospulse | flow | 1 | 4.1 | 0.0 | 4.1 | cpu_s lines |
+| bospulse | sleep | 2 | 1.8 | 2.0 | 3.8 | wall time, one thread |
+| bospulse | trim_tb | 2 | 1.0 | 1.7 | 2.8 | wall time, one thread |
 | bospulse | trim_reset | 1 | 0.0 | 0.0 | 0.0 | wall time, one thread |
-| all benches | | 52 | | | 362.5 | |
+| all benches | | 60 | | | 208.6 | |
 
 Where things are: benches/ holds every bench, the plain ngspice decks (`*.sp`) and the command
 benches' script (benches/bp_bench.py, with benches/trim_search.py for the search in Icarus);

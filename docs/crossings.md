@@ -215,3 +215,15 @@ crossings, 491.7 to 516.2 MHz over all eight). Not run at these corners: the oth
 The hand runs of bench sleep of 2026-12-24 on the three-bit line (the settling check at ff_hot
 against a ten times longer run, and ss_cold) are in this file as it stood at e0677be
 (`git show e0677be:docs/crossings.md`); they were not run again here.
+
+Runs again after the mends (hand runs, 2026-12-24, schematic, the machine otherwise quiet):
+- modes, ss_cold and ss_cold_vref102, with the deck of bb25356 (nodesets for the combiner's latch
+  and filters, VDD's nodes at the corner's supply; docs/design-notes.md 43): the operating point
+  converged by dynamic gmin stepping; spurious_frac 0.0268 (ss_cold, 667 s) and 0.0261
+  (ss_cold_vref102, 527 s), against 0.1: met (`python3 tools/hsim.py CORNER benches/modes.sp`).
+- range, ss_cold_vref102, with the window deck of a485116 (its enables set, straight to gmin
+  stepping; design notes 44): window 0.7619 to 0.9883 V, fastest code 181.97 MHz, slowest 33.28
+  MHz, target_margin_pct 50.0 against 8: met (`python3 benches/bp_bench.py range --corner
+  ss_cold_vref102`).
+- sleep at ss_cold and ss_cold_vref102 was not run again: case A still does not finish in 20
+  minutes (signoff/pending crossing_sleep_ss_cold).
