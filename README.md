@@ -131,7 +131,10 @@ bp_vcdl SIGNOFF PASS, faults 4 of 4 caught. Within the 60 minutes on 8 cores, bu
 CPU-minutes that a 2-core machine needs (design review G8; design notes 123 give what was cut:
 ring runs that end once measured, the DAC's operating point on bp_dac alone, the extraction's
 dummies out of the decks, bench idle's idles stepped at up to 10 ns). Before: 66.7 min wall
-and 335.7 CPU-minutes (clean clone of 8ca476f, 2026-12-24).
+and 335.7 CPU-minutes (clean clone of 8ca476f, 2026-12-24). The run of f2fcce8 (a clean clone, empty HOME, bash's `time`,
+nothing else running; it differs from 67186f1 only in README.md and docs/review.md) was green too,
+bospulse SIGNOFF OPEN and bp_vcdl SIGNOFF PASS, in 35.5 min wall and 192.3 CPU-minutes (user 191.3,
+system 1.0).
 
 Cost per bench in that run, summed over corners, samples and planted faults (`python3
 tools/bench_cost.py` on the run's build/signoff folders: a command bench's `cpu_s` line, user
