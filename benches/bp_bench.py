@@ -16,6 +16,8 @@
     python3 benches/bp_bench.py model    # the real-number model's parameters from the extracted
                                          # core's blocks, the search on the model, its wavelet;
                                          # at tt the extracted transistors at the model's code
+    python3 benches/bp_bench.py modes    # benches/modes.sp at code 0 and at code 1023: ring entry
+                                         # and exit, EN's edges, MUTE low
 
 Under signoff (a [[bench]] command) the corner comes from $SIGNOFF_HEADER (models, .temp, vdd,
 vref), the blocks from $SIGNOFF_NETLIST, and every run goes into $SIGNOFF_DIR. By hand
@@ -119,7 +121,7 @@ class Ctx:
         self.mismatch = "_mismatch" in self.header.read_text()
         if self.schematic_core():
             return
-        self.netlist = without_shorted_devices(self.netlist, self.dir / "cells_run.spice")
+        self.netlist = compact_extraction(self.netlist, self.dir / "cells_run.spice")
 
     def schematic_core(self):
         """True where the netlist's bp_vcdl is the schematic (whose hierarchy has bp_vcdl_cell),
@@ -173,21 +175,69 @@ class Ctx:
         return log
 
 
-SHORTED_MOS = re.compile(r"(?i)^\s*x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_[np]mos\b")
+EXTRACTED_MOS = re.compile(r"(?i)^\s*(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+GEOMETRY = ("as", "ad", "ps", "pd")
 
 
-def without_shorted_devices(src, dst):
-    """A copy of the netlist src at dst without the MOS whose four terminals are one net (the
-    drawn core's dummies, all on VSS or all on VDD): such a device carries no current and puts
-    no capacitance between two nodes, yet cost 13 % of an extracted ring run (code 512 at tt:
-    99.400 MHz with them and without them, 46.8 s against 40.8 s; docs/design-notes.md 123).
-    Returns dst, or src where there is none."""
+def si_value(text):
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not m:
+        raise BenchError(f"an extracted device's value {text!r} is not a number")
+    return float(m.group(1)) * SI[m.group(2)]
+
+
+def compact_extraction(src, dst):
+    """A copy of the netlist src at dst with the extraction's MOS in fewer instances, the same
+    circuit (docs/design-notes.md 124):
+    - the MOS whose four terminals are one net are left out (the drawn core's dummies, all on
+      VSS or all on VDD): such a device carries no current and puts no capacitance between two
+      nodes (code 512 at tt: 99.400 MHz with and without them; note 123);
+    - parallel fingers, the same W and L on the same four nets, become one instance with m = the
+      finger count and each finger's mean AS, AD, PS and PD (a finger drawn the other way round,
+      drain for source, counted with its AS and AD swapped). The kit's wrapper passes m to the
+      PSP model's MULT, which scales every current and charge, and the junction charges are
+      linear in area and perimeter, so every node keeps its current and its junction. A
+      mismatch draw falls once on the group, with the kit's sigma over sqrt(m), not finger by
+      finger. Code 0 at tt on the extraction with a 5 ps step: 2.480988 ns either way, to the
+      last digit printed, in a third of the time.
+    Only MOS lines that give AS, AD, PS and PD (the extraction's) are touched; the schematic
+    blocks around them pass as they are. Returns dst, or src where nothing changed."""
     lines = src.read_text().splitlines()
-    keep = [ln for ln in lines if not ((m := SHORTED_MOS.match(ln)) and len({t.lower() for t in m.groups()}) == 1)]
-    if len(keep) == len(lines):
+    out, groups, dummies = [], {}, 0
+    for ln in lines:
+        m = EXTRACTED_MOS.match(ln)
+        if not m:
+            out.append(ln)
+            continue
+        name, d, g, s, b, model, rest = m.groups()
+        if len({t.lower() for t in (d, g, s, b)}) == 1:
+            dummies += 1
+            continue
+        params = dict(kv.split("=", 1) for kv in rest.split())
+        if not all(k in params for k in GEOMETRY) or params.get("m", "1") != "1" or params.get("ng", "1") != "1":
+            out.append(ln)
+            continue
+        geo = [si_value(params.pop(k)) for k in GEOMETRY]
+        params.pop("m", None)
+        if d.lower() > s.lower():          # one orientation per group: drain on the lesser net
+            d, s, geo = s, d, [geo[1], geo[0], geo[3], geo[2]]
+        key = (model.lower(), d.lower(), g.lower(), s.lower(), b.lower(), tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = (len(out), name, (d, g, s, b), model, params, [])
+            out.append(None)
+        groups[key][5].append(geo)
+    for i, name, nets, model, params, geos in groups.values():
+        n = len(geos)
+        mean = [sum(g[k] for g in geos) / n for k in range(4)]
+        out[i] = (f"{name} {' '.join(nets)} {model} " + " ".join(f"{k}={v}" for k, v in params.items()) + " " +
+                  " ".join(f"{k}={v:.6g}" for k, v in zip(GEOMETRY, mean)) + f" m={n}")
+    merged = sum(len(g[5]) for g in groups.values()) - len(groups)
+    if not dummies and not merged:
         return src
-    dst.write_text(f"* {src.name} without its {len(lines) - len(keep)} MOS whose four terminals are one net "
-                   "(benches/bp_bench.py without_shorted_devices)\n" + "\n".join(keep) + "\n")
+    dst.write_text(f"* {src.name} compacted (benches/bp_bench.py compact_extraction): {dummies} MOS with their "
+                   f"four terminals on one net left out, {sum(len(g[5]) for g in groups.values())} fingers in "
+                   f"{len(groups)} instances\n" + "\n".join(out) + "\n")
     return dst
 
 
@@ -659,6 +709,30 @@ def bench_wake(ctx):
     print(pulse_py([ctx.dir / "wake" / "port.txt", *args]).strip())
 
 
+MODES_DECK = ROOT / "benches/modes.sp"
+
+
+def bench_modes(ctx):
+    """Ring entry and exit and EN's edges with MUTE low (design review R1): benches/modes.sp, one
+    copy of the whole macro, run at code 0 and at code 1023, each in its own run; spurious_frac
+    is the larger of the two."""
+    text = MODES_DECK.read_text()
+    inc = re.compile(r"(?m)^\.include spice/bospulse\.spice$")
+    par = re.compile(r"(?m)^\.param code_high=0$")
+    if not (inc.search(text) and par.search(text)):
+        raise BenchError(f"{MODES_DECK} lacks its .include of spice/bospulse.spice or its .param code_high=0")
+    worst = 0.0
+    for code, high in ((0, 0), (NCODES - 1, 1)):
+        body = par.sub(f".param code_high={high}", inc.sub(f".include {ctx.top()}", text))
+        log = ctx.spice(f"modes/code{code:04d}", body)
+        frac = meas_value(log, "spurious_frac")
+        print(f"# code {code}: reference {meas_value(log, 'ref'):.4f} V, before {meas_value(log, 'sa'):.4f} V, "
+              f"after {meas_value(log, 'sb'):.4f} V")
+        print(f"spurious_frac_code{code} = {frac:.4g}")
+        worst = max(worst, frac)
+    print(f"spurious_frac = {worst:.4g}")
+
+
 IDLE_LONG = 10e-6           # the long idle of bench idle, s
 
 
@@ -878,7 +952,7 @@ def extracted_ctx(ctx):
     m.dir.mkdir(parents=True, exist_ok=True)
     m.netlist = m.dir / "cells_extracted.spice"
     m.netlist.write_text("\n".join(keep) + "\n* bp_vcdl: the core's extraction\n" + ext.read_text() + "\n")
-    m.netlist = without_shorted_devices(m.netlist, m.dir / "cells_extracted_run.spice")
+    m.netlist = compact_extraction(m.netlist, m.dir / "cells_extracted_run.spice")
     m.window = None
     return m
 
@@ -1140,7 +1214,7 @@ def model_f_ring(params, code):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "idle", "range", "fring", "accuracy", "model"])
+    ap.add_argument("bench", choices=["trim", "pulse", "burst", "wake", "ring", "idle", "range", "fring", "accuracy", "model", "modes"])
     ap.add_argument("--corner", help="hand runs only (signoff gives the corner itself)")
     ap.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
     ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
@@ -1160,7 +1234,7 @@ def main(argv=None):
             bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0], not a.ring_only)
         else:
             {"pulse": bench_pulse, "burst": bench_burst, "wake": bench_wake, "ring": bench_ring,
-             "idle": bench_idle, "range": bench_range, "model": bench_model}[a.bench](ctx)
+             "idle": bench_idle, "range": bench_range, "model": bench_model, "modes": bench_modes}[a.bench](ctx)
     except (BenchError, OSError, subprocess.TimeoutExpired, KeyError, ValueError) as e:
         print(f"bp_bench: {e}", file=sys.stderr)
         return 1

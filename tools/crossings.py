@@ -12,7 +12,7 @@ ff_hot_vref098 (0.98 V). Benches, by block: bp_dac `dac` (benches/dac_settle.sp)
 `idle` (python3 benches/bp_bench.py idle: codes 0 and 992 after short and long idles) and
 `range` (the core at the window's ends); bp_edge, bp_comb and bp_bias `pulse` (trim, then one
 wavelet of each edge) and `wake`; the macro in power-down `sleep` (benches/sleep.py); ring
-entry and exit `modes` (benches/modes.sp). Each run has its own folder under build/crossings/,
+entry and exit `modes` (python3 benches/bp_bench.py modes: benches/modes.sp at codes 0 and 1023). Each run has its own folder under build/crossings/,
 one ngspice thread, JOBS runs at once (default 4). A run may take an hour, sleep 20 minutes
 (at ss_cold its operating point takes about 9 minutes of gmin stepping); a run that times out
 is stopped with its simulations and is a failed run. Every figure is held to its row in
@@ -35,9 +35,9 @@ import results_table  # tools/results_table.py: the configurations' rows
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ff_cold_wcs",
            "ss_cold_vref102", "ss_hot_vref102", "ff_cold_vref098", "ff_hot_vref098"]
-DECKS = {"dac": "benches/dac_settle.sp", "modes": "benches/modes.sp"}
+DECKS = {"dac": "benches/dac_settle.sp"}
 SCRIPTS = {"sleep": "benches/sleep.py"}   # command benches of their own: --corner C --dir FOLDER
-COMMANDS = ["idle", "range", "pulse", "wake"]   # python3 benches/bp_bench.py BENCH --corner C
+COMMANDS = ["idle", "range", "pulse", "wake", "modes"]   # python3 benches/bp_bench.py BENCH --corner C
 TIMEOUT_S = {"sleep": 1200}                     # seconds a run may take; others 3600
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan)\b")
 

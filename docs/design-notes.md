@@ -844,3 +844,26 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     A trim at ss_hot then took 81 s of CPU, its ten ring runs 71.4 s against 101.4 s for the
     same ten codes before; the pulse bench at ss_hot 142 s against 182 s in CI's run (eight
     benches at once there, four here).
+124. **The extraction's fingers, and the modes deck's two copies stepped together.** CI's run of
+    f2fcce8 (192.3 CPU-minutes): bench model 33.4 CPU-minutes and its fault run 7.2, 22.9 of
+    them ring runs on the extraction (19 to 38 s each); modes 39.7 at five corners. Hand runs at
+    tt, 2026-12-24, two or three runs sharing the machine:
+    - The extraction holds each drawn finger as an instance: 866 MOS where the schematic has
+      290. Parallel fingers (the same W and L on the same four nets) now become one instance
+      with m = the finger count and their mean AS, AD, PS and PD, a finger drawn the other way
+      round counted with its junctions swapped (benches/bp_bench.py compact_extraction; 866
+      fingers in 314 instances). The kit's wrapper passes m to the PSP model's MULT, and the
+      junction charge is linear in area and perimeter, so this is the same circuit, unlike note
+      123's merge into ng fingers, for which the kit's wrapper computes its own, smaller
+      junctions. Code 0 with a 5 ps step: 2.480988 ns either way, to the last digit printed;
+      at the bench's step code 512 read 10.06024 against 10.05979 ns (11.8 against 29.3 CPU-s),
+      code 1023 17.46713 against 17.46763 ns, within the step's own scatter. Bench model at tt:
+      222.8 CPU-s, its ring runs 10 to 13 s; f0_error 11.05 MHz, ring_error 2.605 %, net area
+      2.550 %, against 10.90 MHz, 2.619 % and 2.550 % in CI's run.
+    - benches/modes.sp held two copies of the macro, at codes 0 and 1023, in one transient, so
+      both stepped at the union of their rings' time steps. It now holds one copy, and bench
+      modes (a command) runs it at each code: 290.7 CPU-s for both runs against 420.8 s of
+      analysis for the old deck, run beside it; spurious_frac 0.0357 (code 0) and 0.0200
+      (code 1023) against 0.0351 for the pair. The deck keeps its own step (0.1 ns cap,
+      ngspice's truncation error): with trtol=1 and a 1 ns cap, as the other whole-circuit
+      decks, code 1023 took 159.5 s against 97.7 s, at 0.0206 against 0.0200.
