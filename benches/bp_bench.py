@@ -58,8 +58,10 @@ import math
 import os
 import re
 import resource
+import select
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -157,22 +159,176 @@ class Ctx:
             v += [f"v({line}.xc{i}.a)={self.vdd}" for i in range(5)]
         return " ".join(v)
 
-    def spice(self, name, body):
-        """Run one ngspice deck in its own folder; return the log text. Raises on any error."""
+    def spice(self, name, body, session=False):
+        """Run one ngspice deck in its own folder; return the log text. Raises on any error.
+        session: the deck may run in an ngspice that holds the same circuit already (Session),
+        with only its sources' and resistors' values altered; its folder still gets the whole
+        deck, which run alone gives the same figures."""
         folder = self.dir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "deck.sp"
-        deck.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
-                        f"{self.loads()}{body}\n.end\n")
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env, capture_output=True, text=True, timeout=1800)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
+        text = (f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
+                f"{self.loads()}{body}\n.end\n")
+        deck.write_text(text)
+        if session:
+            log = Session.run(self, folder, text)
+        else:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env, capture_output=True, text=True,
+                                  timeout=SPICE_TIMEOUT_S)
+            log = done.stdout + done.stderr
+            (folder / "run.log").write_text(log)
+            if done.returncode != 0:
+                raise BenchError(f"ngspice failed in {folder}: exit {done.returncode}")
         bad = hsim.ERRORS.search(log)
-        if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed in {folder}: {bad.group(0) if bad else 'exit ' + str(done.returncode)}")
+        if bad:
+            raise BenchError(f"ngspice failed in {folder}: {bad.group(0)}")
         if hsim.TRANSIENT_OP.search(log):
             raise BenchError(f"the operating point fell back to a transient one in {folder} (F1)")
         return log
+
+
+SPICE_TIMEOUT_S = 1800     # one simulation, at most
+# a line whose value a session may alter: a source or resistor of a plain value
+ALTERABLE = re.compile(r"(?i)^([vir]\S*)\s+(\S+)\s+(\S+)\s+([-+]?[0-9.]+(?:e[-+]?\d+)?[a-z]*)\s*$")
+
+
+class Session:
+    """One ngspice in pipe mode (`ngspice -p`) that holds a circuit for the runs of a bench that
+    differ only in the values of sources and resistors: the ring runs at different codes, the
+    DAC's operating points at different D. A run alters what changed, then gives the deck's own
+    commands (its .control block, or `tran` with its .tran line). Parsing and expanding the
+    kit's device wrappers cost about 1.2 s of a 7 s ring run at tt; they happen once. Altered
+    runs read what fresh runs of the same decks read: ring at tt, CS2 0 / 1 / 0 in one session,
+    8.256128 / 10.02868 / 8.256128 ns, as three batch runs (docs/design-notes.md 125). The
+    circuit is parsed once, so a mismatch sample's draws are those of a fresh run of its deck.
+    Ctx.close ends every session; a bench's cpu_s counts them once they have ended."""
+
+    lock = threading.Lock()
+
+    def __init__(self, ctx, folder, text, key):
+        self.key, self.busy, self.count = key, True, 0
+        self.dir = folder.parent / (folder.name + "_session")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        circuit, _, _ = self.split(text)
+        (self.dir / "deck.sp").write_text("\n".join(circuit) + "\n")
+        self.log = open(self.dir / "session.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.dir, env=ctx.env, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.values = {}            # element -> value it holds now (None: unknown, alter it)
+        for line in circuit:
+            m = ALTERABLE.match(line)
+            if m:
+                self.values[m.group(1).lower()] = m.group(4)
+        loaded = self.command("")
+        bad = hsim.ERRORS.search(loaded)
+        if bad:
+            self.close()
+            raise BenchError(f"ngspice could not load {self.dir / 'deck.sp'}: {bad.group(0)}")
+
+    @staticmethod
+    def split(text):
+        """(the deck without its title, .tran and .control lines, its alterable values as they
+        are; the key: those lines with the values left out; the deck's commands)"""
+        lines = text.splitlines()[1:]
+        circuit, key, commands, control = [], [], [], False
+        for line in lines:
+            low = line.strip().lower()
+            if low.startswith(".control"):
+                control = True
+                continue
+            if control:
+                if low.startswith(".endc"):
+                    control = False
+                else:
+                    commands.append(line.strip())
+                continue
+            if low.startswith(".tran"):
+                commands.append(line.strip()[1:])
+                continue
+            circuit.append(line)
+            m = ALTERABLE.match(line)
+            key.append(f"{m.group(1)} {m.group(2)} {m.group(3)} *" if m else line)
+        return circuit, tuple(key), commands
+
+    def command(self, text, timeout=SPICE_TIMEOUT_S):
+        """Send commands and an echo of a mark; return what ngspice printed up to the mark."""
+        self.count += 1
+        mark = f"@@bp_bench {self.count}@@"
+        end = re.compile(rb"(?m)^" + re.escape(mark.encode()) + rb"\r?$")
+        try:
+            self.proc.stdin.write((text + f"\necho {mark}\n").encode())
+            self.proc.stdin.flush()
+        except OSError as e:
+            raise BenchError(f"the ngspice session in {self.dir} ended: {e}") from None
+        buf, t0 = b"", time.monotonic()
+        while not end.search(buf):
+            if time.monotonic() - t0 > timeout:
+                self.close()
+                raise BenchError(f"the ngspice session in {self.dir} timed out after {timeout} s")
+            ready, _, _ = select.select([self.proc.stdout], [], [], 5.0)
+            if ready:
+                chunk = os.read(self.proc.stdout.fileno(), 1 << 16)
+                if not chunk:
+                    raise BenchError(f"the ngspice session in {self.dir} ended: {buf.decode(errors='replace')[-300:]}")
+                buf += chunk
+        out = buf.decode(errors="replace")
+        self.log.write(out)
+        self.log.flush()
+        # the commands as ngspice echoes them after its prompt are not its output
+        return "".join(ln for ln in out.splitlines(keepends=True)
+                       if not re.match(r"ngspice \d+ -> ", ln) and mark not in ln)
+
+    @classmethod
+    def run(cls, ctx, folder, text):
+        circuit, key, commands = cls.split(text)
+        sessions = ctx.__dict__.setdefault("sessions", [])
+        with cls.lock:
+            free = [x for x in sessions if x.key == key and not x.busy]
+            session = free[0] if free else None
+            if session:
+                session.busy = True
+        if session is None:
+            session = cls(ctx, folder, text, key)
+            with cls.lock:
+                sessions.append(session)
+        try:
+            alters = []
+            for line in circuit:
+                m = ALTERABLE.match(line)
+                if m and session.values.get(m.group(1).lower()) != m.group(4):
+                    name, value = m.group(1).lower(), m.group(4)
+                    alters.append(f"alter {name} = {value}" if name.startswith("r") else f"alter {name} dc={value}")
+                    session.values[name] = value
+            for c in commands:          # what the deck's own commands alter is unknown after them
+                m = re.match(r"(?i)alter\s+(\S+)", c)
+                if m:
+                    session.values[m.group(1).lower()] = None
+            log = session.command("\n".join(alters + commands + ["destroy all"]))
+            (folder / "run.log").write_text(f"* run in the ngspice session of {session.dir}: "
+                                            f"{'; '.join(alters) or 'no value altered'}\n" + log)
+            if hsim.ERRORS.search(log):     # the session's state is not trusted after an error
+                session.close()
+                with cls.lock:
+                    sessions.remove(session)
+            return log
+        finally:
+            session.busy = False
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write(b"quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+
+def close_sessions(ctx):
+    for session in ctx.__dict__.pop("sessions", []) if ctx else []:
+        session.close()
 
 
 EXTRACTED_MOS = re.compile(r"(?i)^\s*(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
@@ -287,7 +443,8 @@ T_RING = 1e-9             # RING rises here; EN is high from DC, so VCTRL has se
 # one period, from the 1st to the 2nd rising edge of RING_OUT: the ring is settled from its first
 # period (docs/design-notes.md 83 and 120); with trtol=1 the period is within 0.1 % of a run four
 # times longer with a four times smaller step (design review F12, `make accuracy`)
-RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=1 targ v(ro) val={h} rise=2\n.meas tran f_ring_mhz param='1/tper/1e6'"
+# (the frequency is 1/tper, taken here: a .meas param line fails when a session runs it again)
+RING_PERIOD_MEAS = ".meas tran tper trig v(ro) val={h} rise=1 targ v(ro) val={h} rise=2"
 RING_PERIODS = 2.5        # a ring run stops this many guessed periods after RING rises
 
 
@@ -312,7 +469,7 @@ iinj 0 vctrl 0"""
         # A mismatch sample keeps the whole ring circuit, so that its draws fall as they do there.
         circuit = ring_circuit(ctx, code, dac) if ctx.mismatch else \
             f"{supplies(ctx)}\n{static_inputs(ctx, code)}\nven en 0 {ctx.vdd}\n{dac}\n"
-        log = ctx.spice(f"ring/dac_d{d:02d}", circuit + f"""* straight to gmin stepping: plain Newton from zero failed here every time (singular at the
+        log = ctx.spice(f"ring/dac_d{d:02d}", session=True, body=circuit + f"""* straight to gmin stepping: plain Newton from zero failed here every time (singular at the
 * DAC string's nodes), and its attempt cost half the run; the operating point is the same
 .option noopiter
 .control
@@ -422,7 +579,7 @@ cw_ro ro 0 15f
 def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
     """Ring run of ring_circuit at a code, VCTRL from `vctrl` (the DAC's output by default).
     meas: the deck's .meas lines (default: the period from the 1st to the 2nd rise of
-    RING_OUT, and f_ring_mhz)."""
+    RING_OUT)."""
     meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
     return ring_circuit(ctx, code, vctrl(ctx, code)) + f""".save v(ro)
 * truncation error held 7x tighter than ngspice's default: with the default the period was
@@ -463,7 +620,7 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
         t_stop = T_RING + stretch * periods / (guess_mhz * 1e6)
         t0 = time.monotonic()
         try:
-            log = ctx.spice(name, ring_deck(ctx, code, t_stop, meas, vctrl))
+            log = ctx.spice(name, ring_deck(ctx, code, t_stop, meas, vctrl), session=True)
             return [meas_value(log, n) for n in names], time.monotonic() - t0
         except BenchError as e:
             if "measure" not in str(e).lower() and "no figure" not in str(e):
@@ -473,7 +630,10 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
 
 def ring_mhz(ctx, code, guess_mhz=130.0, vctrl=dac_source):
     """Transistor ring frequency at a code, from the 1st to the 2nd rising edge of RING_OUT."""
-    (f,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, RING_PERIODS, guess_mhz, None, ["f_ring_mhz"], vctrl)
+    (tper,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, RING_PERIODS, guess_mhz, None, ["tper"], vctrl)
+    if not tper > 0:
+        raise BenchError(f"the ring at code {code} gave a period of {tper} s")
+    f = 1e-6 / tper
     PROGRESS.add(code, f, seconds)
     return f
 
@@ -1220,6 +1380,7 @@ def main(argv=None):
     ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
     ap.add_argument("--ring-only", action="store_true", help="accuracy: the ring check alone")
     a = ap.parse_args(argv)
+    ctx = None
     try:
         ctx = Ctx(a.corner, a.seed)
         if a.bench == "trim":
@@ -1239,6 +1400,7 @@ def main(argv=None):
         print(f"bp_bench: {e}", file=sys.stderr)
         return 1
     finally:
+        close_sessions(ctx)         # before cpu_s: a child's time counts once it has ended
         print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -867,3 +867,16 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
       (code 1023) against 0.0351 for the pair. The deck keeps its own step (0.1 ns cap,
       ngspice's truncation error): with trtol=1 and a 1 ns cap, as the other whole-circuit
       decks, code 1023 took 159.5 s against 97.7 s, at 0.0206 against 0.0200.
+125. **Every ring run parsed the kit's device wrappers again.** A ring run at tt spends about 1.2 s
+    of its 7 s reading and expanding the deck (the kit's MOS wrapper is a subcircuit with its
+    own parameter file, expanded for each of the deck's 432 MOS) and a DAC operating point
+    about 1 s of its 1.6 s. A bench's ring runs differ only in the code's sources and the DAC's
+    source and resistance, and its DAC operating points only in the D sources. They now run in
+    an ngspice session in pipe mode (benches/bp_bench.py Session): the circuit is read once, a
+    run alters the values that changed and gives the deck's own commands; each run's folder
+    still gets its whole deck. The .meas param line of the ring period (f_ring_mhz) failed when
+    run again ("insertnumber: fails"), so the frequency is now taken from tper in the bench.
+    Hand runs at tt, 2026-12-24, the machine shared with one other run: the trim read the same
+    ten codes and found code 365 at 121.122 MHz either way (code 320: 134.525 against 134.524
+    MHz, the last digit), the DAC's six operating points the same to the last digit, in 72.3
+    CPU-s against 78.0 s with fresh runs.
