@@ -936,11 +936,12 @@ cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
 {core_wires(ctx)}
 .nodeset {ctx.line_nodeset()} v(ro)=0
-* the edges stepped as the ring runs are (trtol=1); the idles at up to 10 ns a step: a 1 ns cap
-* made 20 000 steps of nothing and ran past the bench's 15 minutes at the slow band
+* the edges stepped as the ring runs are (trtol=1); the idles at up to 100 ns a step: a 1 ns cap
+* made 20 000 steps of nothing and ran past the bench's 15 minutes at the slow band, and 10 ns
+* read the same delays within 0.002 % in 1.6 times the time (docs/design-notes.md 126)
 .option noopiter trtol=1
 .save v(t1) v(t5)
-.tran {0.05e-9 / ctx.tstep_div:.4g} {t[-1] + line_delay + 5e-9:.4g} 0 10n
+.tran {0.05e-9 / ctx.tstep_div:.4g} {t[-1] + line_delay + 5e-9:.4g} 0 {100e-9 / ctx.tstep_div:.4g}
 {chr(10).join(meas)}
 """)
         dr = [meas_value(log, f"dr{k}") for k in (2, 3, 4)]

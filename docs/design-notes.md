@@ -880,3 +880,9 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     ten codes and found code 365 at 121.122 MHz either way (code 320: 134.525 against 134.524
     MHz, the last digit), the DAC's six operating points the same to the last digit, in 72.3
     CPU-s against 78.0 s with fresh runs.
+126. **Bench idle stepped its 10 us idles at 10 ns.** 3010 time points, most of them with nothing
+    moving. With the step free up to 100 ns the idle deck at ss_hot, code 0 (hand runs,
+    2026-12-24, both decks at once) read the four cells' delays 2.162333 / 2.184880 / 2.184901
+    ns rising and 2.134673 / 2.168355 / 2.168572 ns falling, against the same figures and
+    2.168612 ns for the last with the 10 ns cap (0.002 %), in 1218 time points and 35.0 CPU-s
+    against 56.6 s; the bench's history 1.588 % against CI's 1.590 % (run of f2fcce8).
