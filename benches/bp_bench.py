@@ -201,9 +201,10 @@ class Session:
     runs read what fresh runs of the same decks read: ring at tt, CS2 0 / 1 / 0 in one session,
     8.256128 / 10.02868 / 8.256128 ns, as three batch runs (docs/design-notes.md 125). The
     circuit is parsed once, so a mismatch sample's draws are those of a fresh run of its deck.
-    Ctx.close ends every session; a bench's cpu_s counts them once they have ended."""
+    close_sessions ends every session, before the bench prints cpu_s."""
 
     lock = threading.Lock()
+    every = []                  # the process's sessions, of every ctx (close_sessions ends them)
 
     def __init__(self, ctx, folder, text, key):
         self.key, self.busy, self.count = key, True, 0
@@ -281,7 +282,7 @@ class Session:
     @classmethod
     def run(cls, ctx, folder, text):
         circuit, key, commands = cls.split(text)
-        sessions = ctx.__dict__.setdefault("sessions", [])
+        sessions = cls.every
         with cls.lock:
             free = [x for x in sessions if x.key == key and not x.busy]
             session = free[0] if free else None
@@ -326,8 +327,12 @@ class Session:
         self.log.close()
 
 
-def close_sessions(ctx):
-    for session in ctx.__dict__.pop("sessions", []) if ctx else []:
+def close_sessions():
+    """End every session: before cpu_s, since a simulator's time counts once it has ended and
+    been waited for (an ngspice left running when the bench exits would be nobody's child)."""
+    with Session.lock:
+        ended, Session.every[:] = list(Session.every), []
+    for session in ended:
         session.close()
 
 
@@ -1331,11 +1336,19 @@ def bench_model(ctx):
         return
     # 6. at tt: the extracted transistors at the model's code, the ring at the code and off the grid
     t_r, t_f = 300e-9, 400e-9
-    m.spice("pulse", top_deck(m, code, [t_r, t_f], 5e-9, t_f + 20e-9))
-    tr_w = [wavelet(m.dir / "pulse" / "port.txt", tt, e) for tt, e in ((t_r, "rise"), (t_f, "fall"))]
+    try:
+        m.spice("pulse", top_deck(m, code, [t_r, t_f], 5e-9, t_f + 20e-9))
+        tr_w = [wavelet(m.dir / "pulse" / "port.txt", tt, e) for tt, e in ((t_r, "rise"), (t_f, "fall"))]
+    except BenchError as e:
+        # the transistors' figures fail (nan, so model_agreement fails), the model's rows above
+        # keep theirs: the planted combiner fault's circuit stopped here at 88.6 ns, "timestep
+        # too small", once its parallel fingers were merged (docs/design-notes.md 124)
+        print(f"# the extracted transistors' wavelets at code {code} failed: {e}")
+        tr_w = [dict.fromkeys(WAVELET_KEYS, math.nan) for _ in range(2)]
     for e, w in zip(("rise", "fall"), tr_w):
         print(f"f0_transistors_{e}_mhz = {w['f0_mhz']:.3f}\nvpp_transistors_{e}_v = {w['vpp_v']:.4f}")
-    print(f"f0_error_mhz = {max(abs(a['f0_mhz'] - b['f0_mhz']) for a, b in zip(model_w, tr_w)):.3f}")
+    f0_err = [abs(a["f0_mhz"] - b["f0_mhz"]) for a, b in zip(model_w, tr_w)]
+    print(f"f0_error_mhz = {math.nan if any(map(math.isnan, f0_err)) else max(f0_err):.3f}")
     # the ring at the found code and at a code off the grid; ring_error_pct is the larger error
     # (at a grid code the model's ph is that code's own ring run, so its error is 0 there)
     grid_codes = {cs * BAND + d for cs in MODEL_CS for d in MODEL_D}
@@ -1381,7 +1394,6 @@ def main(argv=None):
     ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
     ap.add_argument("--ring-only", action="store_true", help="accuracy: the ring check alone")
     a = ap.parse_args(argv)
-    ctx = None
     try:
         ctx = Ctx(a.corner, a.seed)
         if a.bench == "trim":
@@ -1401,7 +1413,7 @@ def main(argv=None):
         print(f"bp_bench: {e}", file=sys.stderr)
         return 1
     finally:
-        close_sessions(ctx)         # before cpu_s: a child's time counts once it has ended
+        close_sessions()
         print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

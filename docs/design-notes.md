@@ -867,6 +867,16 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
       (code 1023) against 0.0351 for the pair. The deck keeps its own step (0.1 ns cap,
       ngspice's truncation error): with trtol=1 and a 1 ns cap, as the other whole-circuit
       decks, code 1023 took 159.5 s against 97.7 s, at 0.0206 against 0.0200.
+    - In CI's run of fb5dcba the planted combiner fault's model run stopped in its last deck,
+      the extracted transistors' wavelets at tt: "timestep too small" at 88.59 ns, where the
+      enable hold-off ends, and the bench exited 1, so the fault's row had no value and the
+      fault counted as not caught. The same deck with the extraction's dummies kept (not merged)
+      stopped at the same time; with trtol=2, abstol 10 pA, a 0.5 ns step cap or gear it ran
+      through, and without the fault it runs (CI's run of fb5dcba). A failed transistor deck
+      there now prints the transistors' figures as nan (model_agreement then fails) and the
+      bench goes on with the model's own rows. The same run undercounted CI's CPU: the model's
+      sessions on the extraction were left running when the bench ended, so their time was
+      nobody's; every session now ends before the bench prints cpu_s.
 125. **Every ring run parsed the kit's device wrappers again.** A ring run at tt spends about 1.2 s
     of its 7 s reading and expanding the deck (the kit's MOS wrapper is a subcircuit with its
     own parameter file, expanded for each of the deck's 432 MOS) and a DAC operating point
