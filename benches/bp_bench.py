@@ -24,7 +24,7 @@ vref), the blocks from $SIGNOFF_NETLIST, and every run goes into $SIGNOFF_DIR. B
 (`make pulse`), --corner NAME writes the same header from tools/hsim and takes spice/bp_*.spice.
 
 The trim (one procedure for every bench that needs a code):
-transistor ring runs of bp_dac + bp_vcdl (taps loaded by bp_edge, RING_OUT by its wire) give
+transistor ring runs of bp_dac + bp_vcdl (taps open, bp_edge left out; RING_OUT on its wire) give
 the ring frequency at a code; rtl/bp_trim.sv searches the code-to-ring curve in Icarus against
 TARGET (benches/trim_search.py). The curve is measured where the search needs it: the search
 runs on a curve interpolated from the codes measured so far; the first code on its path (in
@@ -557,10 +557,13 @@ def core_wires(ctx, inst="xvcdl"):
     return "\n".join(re.sub(r"(?i)\bVSS\b", "0", ln).replace("xvcdl.", f"{inst}.") for ln in lines)
 
 
-def ring_circuit(ctx, code, vctrl_lines):
+def ring_circuit(ctx, code, vctrl_lines, edge=True):
     """bp_vcdl (taps on bp_edge, the top's wire on VCTRL and RING_OUT) at a code, EN high from
     DC, RING rising at T_RING, TRIG low; vctrl_lines drive VCTRL and stand after bp_edge, where
-    spice/bospulse.spice has bp_dac."""
+    spice/bospulse.spice has bp_dac. edge=False leaves bp_edge out, the taps' outputs open (see
+    ring_mhz)."""
+    xedge = ("xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge" if edge else
+             "* bp_edge left out: the ring's period does not see the taps' load (ring_mhz)")
     return f"""{supplies(ctx)}
 {static_inputs(ctx, code)}
 ven en_s 0 {ctx.vdd}
@@ -570,7 +573,7 @@ rtrig trig_s trig 1k
 vring ring_s 0 pwl(0 0 {T_RING:.4g} 0 {T_RING + 1e-10:.4g} {ctx.vdd})
 rring ring_s ring 100
 xvcdl trig en ring vctrl {" ".join(f"cs{i}" for i in range(NBITS - 5))} t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b ro vdd 0 bp_vcdl
-xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
+{xedge}
 {vctrl_lines}
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
@@ -581,12 +584,12 @@ cw_ro ro 0 15f
 """
 
 
-def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source):
+def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source, edge=True):
     """Ring run of ring_circuit at a code, VCTRL from `vctrl` (the DAC's output by default).
     meas: the deck's .meas lines (default: the period from the 1st to the 2nd rise of
-    RING_OUT)."""
+    RING_OUT); edge: bp_edge on the taps."""
     meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
-    return ring_circuit(ctx, code, vctrl(ctx, code)) + f""".save v(ro)
+    return ring_circuit(ctx, code, vctrl(ctx, code), edge) + f""".save v(ro)
 * truncation error held 7x tighter than ngspice's default: with the default the period was
 * 0.17 % short of a run with a 4x smaller step (design review F12, docs/design-notes.md 120)
 .option trtol=1
@@ -617,7 +620,7 @@ class Progress:
 PROGRESS = Progress()
 
 
-def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_source):
+def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_source, edge=True):
     """Run the ring at a code for T_RING + `periods` periods of the guess, then 2.5 and 6 times
     longer while a measure finds too few edges (a slower ring than guessed); return the values
     of the measures in names and the seconds of the run that gave them. Other failures raise."""
@@ -625,7 +628,7 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
         t_stop = T_RING + stretch * periods / (guess_mhz * 1e6)
         t0 = time.monotonic()
         try:
-            log = ctx.spice(name, ring_deck(ctx, code, t_stop, meas, vctrl), session=True)
+            log = ctx.spice(name, ring_deck(ctx, code, t_stop, meas, vctrl, edge), session=True)
             return [meas_value(log, n) for n in names], time.monotonic() - t0
         except BenchError as e:
             if "measure" not in str(e).lower() and "no figure" not in str(e):
@@ -634,8 +637,14 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
 
 
 def ring_mhz(ctx, code, guess_mhz=130.0, vctrl=dac_source):
-    """Transistor ring frequency at a code, from the 1st to the 2nd rising edge of RING_OUT."""
-    (tper,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, RING_PERIODS, guess_mhz, None, ["tper"], vctrl)
+    """Transistor ring frequency at a code, from the 1st to the 2nd rising edge of RING_OUT.
+    The run leaves bp_edge out: the taps' buffers isolate the line from it, and its XNORs cost
+    40 % of a run (5.74 against 3.34 s at tt, code 365). Nine codes (0, 365, 1023) at tt,
+    ss_cold and ff_cold read within 0.03 % of the run with bp_edge near f_ring*, and within
+    0.1 % at the fastest codes (400 to 670 MHz), where the run without bp_edge takes fewer time
+    points and reads a little slower; docs/design-notes.md 127."""
+    (tper,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, RING_PERIODS, guess_mhz, None, ["tper"], vctrl,
+                                     edge=False)
     if not tper > 0:
         raise BenchError(f"the ring at code {code} gave a period of {tper} s")
     f = 1e-6 / tper
@@ -982,7 +991,7 @@ def bench_ring(ctx):
     meas = "\n".join(f".meas tran q{k} trig v(ro) val={ctx.vdd / 2} rise={k} targ v(ro) val={ctx.vdd / 2} rise={k + 1}"
                      for k in range(1, 11))
     q, seconds = measured_ring(ctx, "ring/start_slowest", NCODES - 1, 11.5, prior_mhz(NCODES - 1), meas,
-                               [f"q{k}" for k in range(1, 11)])
+                               [f"q{k}" for k in range(1, 11)], edge=False)
     settled = 0.5 * (q[8] + q[9])
     PROGRESS.add(NCODES - 1, 1e-6 / settled, seconds)
     start = max((k + 1 for k in range(10) if abs(q[k] / settled - 1) > 0.01), default=0)
@@ -1062,7 +1071,7 @@ def bench_accuracy(ctx, code, wavelets=True):
             f".meas tran tlate trig v(ro) val={h} rise=8 targ v(ro) val={h} rise=9")
     ctx.tstep_div = 4
     (tfirst, tlate), seconds = measured_ring(ctx, f"accuracy/ring{code:03d}", code, 4 * RING_PERIODS, 0.99 * f1, late,
-                                            ["tfirst", "tlate"])
+                                            ["tfirst", "tlate"], edge=False)
     ctx.tstep_div = 1
     f4 = 1e-6 / tlate
     print(f"# ring at code {code}: {f1:.4f} MHz as the benches run it ({PROGRESS.runs[-1][2]:.1f} s); "

@@ -2,8 +2,8 @@
 * (design review R1). One copy of the whole macro, at code 0 (fastest ring, code_high = 0) or
 * 1023 (slowest, code_high = 1); bench modes (benches/bp_bench.py modes) runs this deck at both,
 * each in a run of its own: the two copies in one deck stepped together at the union of both
-* rings' time steps, 434 s at tt in CI's run of f2fcce8 against 184 + 98 s apart (hand runs,
-* tt, 2026-12-24, the same figures; docs/design-notes.md 124). MUTE is held LOW, so only
+* rings' time steps: 421 s of analysis at tt against 291 CPU-s for both apart (hand runs,
+* 2026-12-24, the same figures; docs/design-notes.md 124). MUTE is held LOW, so only
 * bp_comb's RING hold-off keeps the output quiet, and RING falls at a moment not retimed to the
 * ring (harder than the trim logic, which retimes it and holds MUTE high as well).
 *   10 ns   EN rises (TRIG low)
@@ -43,7 +43,9 @@ cp port 0 0.3p
 .nodeset v(xm.xvcdl.xc0.a)={vdd} v(xm.xvcdl.xc1.a)={vdd} v(xm.xvcdl.xc2.a)={vdd} v(xm.xvcdl.xc3.a)={vdd} v(xm.xvcdl.xc4.a)={vdd}
 .nodeset v(xm.xcomb.q)=0 v(xm.xcomb.qb)={vdd} v(xm.xcomb.trc)=0 v(xm.xcomb.trd)=0 v(xm.xcomb.quiet)={vdd} v(xm.xcomb.idr)={vdd} v(xm.xcomb.idld)={vdd}
 .save v(port)
-.tran 0.1n 300n
+* ngspice's own truncation error, the step free up to 1 ns in the quiet stretches (a 0.1 ns cap
+* made 3000 steps of nothing; the same figures within 0.001, docs/design-notes.md 128)
+.tran 0.1n 300n 0 1n
 .meas tran ref pp v(port) from=129n to=145n
 .meas tran sa pp v(port) from=5n to=125n
 .meas tran sb pp v(port) from=160n to=300n

@@ -178,9 +178,9 @@ runs are in docs/crossings.md and docs/mismatch.md.
 TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1: bp_trim counts the ring divided by two in its
 first flop, and its stop retiming adds one count. f_ring* is the ring frequency at which the
 typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (docs/fring.md):
-121.310 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
+121.291 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
 486. Every bench that needs a code trims on its own, at its own corner (no bench reads a file
-that another bench wrote): transistor ring runs of bp_vcdl (taps on bp_edge) give the ring
+that another bench wrote): transistor ring runs of bp_vcdl (taps open: bp_edge leaves the period alone, design notes 127) give the ring
 frequency at each code that bp_trim's search visits in Icarus (the first code on its path not
 yet measured, then the search again), until every visited code is a transistor figure; the
 code found drives the whole circuit. In a ring run VCTRL comes from the DAC's output voltage

@@ -896,3 +896,28 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     ns rising and 2.134673 / 2.168355 / 2.168572 ns falling, against the same figures and
     2.168612 ns for the last with the 10 ns cap (0.002 %), in 1218 time points and 35.0 CPU-s
     against 56.6 s; the bench's history 1.588 % against CI's 1.590 % (run of f2fcce8).
+127. **The ring runs carried bp_edge's XNORs.** A ring run loaded the taps with bp_edge, whose
+    XNORs switch at every tap edge: 119 of the deck's 432 MOS and more time points. The taps'
+    buffers (bp_vcdl_tap: an input inverter, then the splitter) stand between the line and
+    bp_edge, so the period hardly sees it. Hand runs, 2026-12-24 (tools: a scratch script that
+    ran benches/bp_bench.py's ring deck with and without the xedge line, with 5 fF on each tap
+    instead, at codes 0, 365 and 1023): the period without bp_edge, against with it, -0.063 /
+    -0.003 / +0.006 % at tt, +0.006 / +0.023 / +0.009 % at ss_cold, -0.096 / -0.044 / +0.006 % at
+    ff_cold (5 fF per tap: the same within 0.03 %). The fastest codes (400 to 670 MHz) read a
+    little slower without it, as a coarser step does (fewer forced time points), not as a
+    lighter load would. A ring run for the trim, bench ring and bench range (ring_mhz) and the
+    start-up run now leave bp_edge out: code 365 at tt in 3.34 against 5.74 CPU-s; the trim at
+    tt 37.8 CPU-s against 72.3, the same ten codes, code 365 at 121.119 against 121.122 MHz.
+    The model's ring runs keep it (they time the taps), and so do the DAC's operating points at
+    a mismatch sample (the draws follow the order of instances). F12 with the new deck
+    (`python3 benches/bp_bench.py accuracy --ring-only`): against a run with a 4x smaller step
+    the first period moved 0.037 % (tt, code 365), 0.068 % (ss_cold, code 100) and 0.033 %
+    (ff_cold, code 750), within F12's 0.1 %; against that run's 8th period, which adds the
+    ring's settling, 0.037, 0.124 and 0.033 %, where the deck with bp_edge read 0.101 % at
+    ss_cold, code 100 (its first period 0.056 % off its 8th there).
+128. **The modes deck stepped its quiet stretches at 0.1 ns.** `.tran 0.1n 300n` caps the step at
+    its print step, so the 180 ns without ringing took at least 1800 steps. With the step free
+    up to 1 ns (ngspice's own truncation error still sets it wherever something moves) bench
+    modes at tt (hand run, 2026-12-24, beside a five-thread run) took 208.0 CPU-s against 290.7;
+    spurious_frac 0.03554 / 0.01994 (codes 0 / 1023) against 0.03569 / 0.0200, references
+    0.4397 / 0.7835 V against 0.4378 / 0.7812 V.

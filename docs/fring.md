@@ -9,20 +9,34 @@ centres on 499.2 MHz. bp_trim counts the ring divided by two over WIN = 256 REFC
 Run: `make fring` (python3 benches/bp_bench.py fring --corner tt), on the schematic at tt with
 estimated wire loads and the project's simulator options (gmin=1e-11; the whole-circuit decks
 with trtol=1): the trim at tt with the f_ring* committed before, then at five codes around the
-code it found (four apart), a ring run (bp_vcdl with taps on bp_edge, VCTRL from the DAC's
+code it found (four apart), a ring run (bp_vcdl with its taps open, bp_edge left out, design notes 127; VCTRL from the DAC's
 operating point, the first period of RING_OUT, trtol=1; docs/design-notes.md 120) and a
 whole-circuit run with one rising and one falling TRIG edge (100 ns apart, after 300 ns of
 idle); f0 of each wavelet is measured by meas/pulse.py, and the mean of the two edges is
 interpolated to 499.2 MHz in log ring frequency between the two codes around it. The script
 wrote signoff/fring_mhz.txt.
 
-Run of 2026-12-24 on the rebuilt line (five digital coarse bits, the fine cell on one short
-switch, the window on its replica; docs/design-notes.md 131 to 136), with the core's estimated
-wire on its nodes (spice/bospulse.spice). The trim with a provisional f_ring* of 120.9 MHz (from
-a hand pulse run) found code 365; the five codes are band 11's at D = 0, 8, 16, 24 and 31 (the
-bands overlap, so codes across a carry are not in ring order). Schematic at tt;
-`BP_BENCH_DIR=... python3 benches/bp_bench.py fring --corner tt`, about 8 min wall while other
-runs shared the machine.
+Run of 2026-12-24 at 23:15 UTC on the rebuilt line, after the complement taps' MIMs (design
+notes 42), the sessions of ring runs (notes 125) and the ring runs without bp_edge (notes 127).
+The trim with the f_ring* committed before (121.310 MHz) found code 365; the five codes are band
+11's at D = 0, 8, 16, 24 and 31. Schematic at tt; `BP_BENCH_DIR=/tmp/fring python3
+benches/bp_bench.py fring --corner tt`, 77 s wall and 232 CPU-s with one other run beside it.
+
+| code | ring (MHz) | f0 rising edge (MHz) | f0 falling edge (MHz) | mean (MHz) | Vpp rise / fall (V) |
+|---|---|---|---|---|---|
+| 352 | 126.725 | 518.73 | 519.64 | 519.18 | 0.701 / 0.700 |
+| 360 | 123.889 | 508.64 | 509.29 | 508.97 | 0.702 / 0.702 |
+| 368 | 118.930 | 490.15 | 490.14 | 490.14 | 0.706 / 0.705 |
+| 376 | 113.515 | 469.89 | 469.58 | 469.74 | 0.709 / 0.709 |
+| 383 | 111.117 | 461.71 | 460.82 | 461.26 | 0.711 / 0.710 |
+
+Result: f_ring* = 121.291 MHz, TARGET = round(121.291 x 256 / 32 / 2) + 1 = round(485.16) + 1 =
+486 counts, the TARGET of the run before. The two edges' centres are within 0.9 MHz of each
+other over these codes (2.1 MHz in the run before, whose complement taps crossed a little early).
+
+The run before, on the rebuilt line before the complement taps' MIMs, with ring runs that loaded
+the taps with bp_edge. The trim with a provisional f_ring* of 120.9 MHz (from a hand pulse run)
+found code 365. Schematic at tt; about 8 min wall while other runs shared the machine.
 
 | code | ring (MHz) | f0 rising edge (MHz) | f0 falling edge (MHz) | mean (MHz) | Vpp rise / fall (V) |
 |---|---|---|---|---|---|
@@ -32,7 +46,7 @@ runs shared the machine.
 | 376 | 113.509 | 469.48 | 469.76 | 469.62 | 0.710 / 0.708 |
 | 383 | 111.098 | 461.31 | 461.09 | 461.20 | 0.712 / 0.710 |
 
-Result: f_ring* = 121.310 MHz, TARGET = round(121.310 x 256 / 32 / 2) + 1 = round(485.24) + 1 =
+Result then: f_ring* = 121.310 MHz, TARGET = round(121.310 x 256 / 32 / 2) + 1 = round(485.24) + 1 =
 486 counts. The wavelet's f0 is about 4.11 times the ring frequency here (4.07 on the
 three-bit line: the loopback's fixed part is another share of the period), and the two edges'
 centres are within 2.1 MHz of each other over these codes.
