@@ -124,17 +124,19 @@ signoff/pending, the list of what is not met or not built yet. `signoff`'s last 
 verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list.
 
-CI's time: `.ci/run` on a clean clone of 67186f1 beside a copy of shared/, with an empty HOME
-and CI=true, nothing else running, timed with bash's `time` (2026-12-24): **36.3 min wall on 8
-cores and 202.5 CPU-minutes** (user 201.5 min, system 1.1 min); green, bospulse SIGNOFF OPEN and
-bp_vcdl SIGNOFF PASS, faults 4 of 4 caught. Within the 60 minutes on 8 cores, but over the 120
-CPU-minutes that a 2-core machine needs (design review G8; design notes 123 give what was cut:
-ring runs that end once measured, the DAC's operating point on bp_dac alone, the extraction's
-dummies out of the decks, bench idle's idles stepped at up to 10 ns). Before: 66.7 min wall
-and 335.7 CPU-minutes (clean clone of 8ca476f, 2026-12-24). The run of f2fcce8 (a clean clone, empty HOME, bash's `time`,
-nothing else running; it differs from 67186f1 only in README.md and docs/review.md) was green too,
-bospulse SIGNOFF OPEN and bp_vcdl SIGNOFF PASS, in 35.5 min wall and 192.3 CPU-minutes (user 191.3,
-system 1.0).
+CI's time: `.ci/run` on a clean clone of 651379a beside a copy of shared/, with an empty HOME
+and CI=true, nothing else running, timed with `/usr/bin/time` (2026-12-24, 23:21 UTC): **23.2 min
+wall on 8 cores and 135.6 CPU-minutes** (user 134.8 min, system 0.8 min); green, bospulse SIGNOFF
+OPEN and bp_vcdl SIGNOFF PASS, faults 4 of 4 caught. Within 30 minutes on 8 cores, but still
+over the 120 CPU-minutes that a 2-core machine needs (design review G8). Design notes 123 to 128
+give what was cut: ring runs that end once measured, the DAC's operating point on bp_dac alone,
+the extraction's dummies out and its parallel fingers as one instance with m, bench modes as one
+copy of the macro a run, ring runs and DAC operating points in one ngspice session a bench, ring
+runs without bp_edge, and the long idles of benches idle and modes stepped coarser where nothing
+moves. Before: 192.3 CPU-minutes and 35.5 min wall (clean clone of f2fcce8), 335.7 and 66.7 min
+(8ca476f). The machine's own speed moves these figures: the same ring deck took 5.8 CPU-s at
+23:10 and 7.7 s at 00:05 (2026-12-24, alone both times), the same pulse deck 36.7 s at 22:20
+beside one other run and 50.2 s alone at 00:00.
 
 Cost per bench in that run, summed over corners, samples and planted faults (`python3
 tools/bench_cost.py` on the run's build/signoff folders: a command bench's `cpu_s` line, user
@@ -144,20 +146,20 @@ extraction of `make test` are the rest.
 
 | configuration | bench | runs | spec CPU-min | fault CPU-min | total CPU-min | taken from |
 |---|---|---|---|---|---|---|
-| bospulse | model | 6 | 35.7 | 7.2 | 42.8 | cpu_s lines |
-| bospulse | modes | 5 | 39.7 | 0.0 | 39.7 | wall time, one thread |
-| bospulse | pulse | 13 | 30.8 | 0.0 | 30.8 | cpu_s lines |
-| bospulse | wake | 5 | 24.7 | 0.0 | 24.7 | cpu_s lines |
-| bospulse | burst | 5 | 16.1 | 0.0 | 16.1 | cpu_s lines |
-| bospulse | ring | 5 | 13.7 | 0.0 | 13.7 | cpu_s lines |
-| bospulse | idle | 5 | 11.7 | 0.0 | 11.7 | cpu_s lines |
-| bp_vcdl | range | 5 | 5.0 | 0.0 | 5.0 | cpu_s lines |
-| bospulse | flow | 1 | 4.2 | 0.0 | 4.2 | cpu_s lines |
-| bospulse | dac | 5 | 4.1 | 0.0 | 4.1 | wall time, one thread |
-| bospulse | sleep | 2 | 1.7 | 1.6 | 3.3 | wall time, one thread |
-| bospulse | trim_tb | 2 | 1.1 | 1.5 | 2.6 | wall time, one thread |
+| bospulse | modes | 5 | 23.5 | 0.0 | 23.5 | cpu_s lines |
+| bospulse | model | 6 | 17.4 | 3.9 | 21.4 | cpu_s lines |
+| bospulse | pulse | 13 | 20.1 | 0.0 | 20.1 | cpu_s lines |
+| bospulse | wake | 5 | 20.0 | 0.0 | 20.0 | cpu_s lines |
+| bospulse | burst | 5 | 12.8 | 0.0 | 12.8 | cpu_s lines |
+| bospulse | idle | 5 | 8.5 | 0.0 | 8.5 | cpu_s lines |
+| bospulse | ring | 5 | 7.8 | 0.0 | 7.8 | cpu_s lines |
+| bospulse | dac | 5 | 5.3 | 0.0 | 5.3 | wall time, one thread |
+| bospulse | flow | 1 | 4.3 | 0.0 | 4.3 | cpu_s lines |
+| bospulse | sleep | 2 | 1.7 | 2.1 | 3.8 | wall time, one thread |
+| bospulse | trim_tb | 2 | 1.1 | 1.8 | 3.0 | wall time, one thread |
+| bp_vcdl | range | 5 | 1.4 | 0.0 | 1.4 | cpu_s lines |
 | bospulse | trim_reset | 1 | 0.0 | 0.0 | 0.0 | wall time, one thread |
-| all benches | | 60 | | | 198.6 | |
+| all benches | | 60 | | | 131.8 | |
 
 Where things are: benches/ holds every bench, the plain ngspice decks (`*.sp`) and the command
 benches' script (benches/bp_bench.py, with benches/trim_search.py for the search in Icarus);
