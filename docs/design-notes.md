@@ -921,3 +921,21 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     modes at tt (hand run, 2026-12-24, beside a five-thread run) took 208.0 CPU-s against 290.7;
     spurious_frac 0.03554 / 0.01994 (codes 0 / 1023) against 0.03569 / 0.0200, references
     0.4397 / 0.7835 V against 0.4378 / 0.7812 V.
+129. **Where a whole-circuit deck's time goes (for the CPU still over 120).** Hand runs at tt,
+    2026-12-24, the decks of CI's runs; nothing here changed a bench.
+    - The wake deck: 5227 accepted and 2242 rejected time points, 3.8 Newton iterations a
+      point; about 220 points in each 10 ns window of the hold-off, 330 once wavelets come out,
+      10 in each 10 ns of the quiet stretch; 86 % of the analysis is device evaluation.
+    - The pulse deck with trtol=2: f0 +0.27 / +0.10 MHz and net area 0.0107 / 0.0174 against
+      0.0098 / 0.0186 (a run with 4x smaller steps read as trtol=1, to 0.01 MHz and 0.0001), for
+      8 % less time; trtol=3: 29 % less but net area 0.0063 / 0.0123. Not kept: F12's margin on
+      f0 and the net-area rows are worth more than the time.
+    - KLU in place of Sparse 1.3: factor and solve halved, but they are a tenth of the run; no
+      gain. `.option newtrunc`: the same steps.
+    - bp_dac's decoder (385 MOS of the macro's 1108 instances) is static in every deck after EN.
+      With its gates as behavioural sources (a bound only, not a circuit: its output was wrong)
+      the pulse deck's analysis took 30.8 s against 45.8 s. A decoder of fewer devices is the
+      one change left that would cut every whole-circuit deck by a large part; a pMOS-only tap
+      switch would save 96 MOS (R8's settling at ss_cold to be shown again).
+    - The same commit's CI took 135.6 and 179.6 CPU-minutes 35 minutes apart (README): the
+      machine's speed moves the figure by a third.
