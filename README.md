@@ -135,8 +135,8 @@ copy of the macro a run, ring runs and DAC operating points in one ngspice sessi
 runs without bp_edge, and the long idles of benches idle and modes stepped coarser where nothing
 moves. Before: 192.3 CPU-minutes and 35.5 min wall (clean clone of f2fcce8), 335.7 and 66.7 min
 (8ca476f). The machine's own speed moves these figures: the same ring deck took 5.8 CPU-s at
-23:10 and 7.7 s at 00:05 (2026-12-24, alone both times), the same pulse deck 36.7 s at 22:20
-beside one other run and 50.2 s alone at 00:00. The next clean-clone run, of 7d76770 (the same code; it
+about 23:05 and 7.7 s at about 23:50 (2026-12-24, alone both times), the same pulse deck 36.7 s
+at about 22:15 beside one other run and 50.2 s alone at about 23:50. The next clean-clone run, of 7d76770 (the same code; it
 changes only README.md and docs/review.md), started at 23:56 UTC: green, SIGNOFF OPEN and PASS,
 faults 4 of 4 caught, in 30.0 min wall and **179.6 CPU-minutes** (user 178.4, system 1.2); its
 five wake decks took 243 to 374 s against 165 to 232 s in the run of 651379a.
