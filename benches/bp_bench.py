@@ -206,11 +206,10 @@ class Session:
     lock = threading.Lock()
     every = []                  # the process's sessions, of every ctx (close_sessions ends them)
 
-    def __init__(self, ctx, folder, text, key):
+    def __init__(self, ctx, folder, circuit, key):
         self.key, self.busy, self.count = key, True, 0
         self.dir = folder.parent / (folder.name + "_session")
         self.dir.mkdir(parents=True, exist_ok=True)
-        circuit, _, _ = self.split(text)
         (self.dir / "deck.sp").write_text("\n".join(circuit) + "\n")
         self.log = open(self.dir / "session.log", "w")
         self.proc = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.dir, env=ctx.env, stdin=subprocess.PIPE,
@@ -289,7 +288,7 @@ class Session:
             if session:
                 session.busy = True
         if session is None:
-            session = cls(ctx, folder, text, key)
+            session = cls(ctx, folder, circuit, key)
             with cls.lock:
                 sessions.append(session)
         try:
@@ -304,16 +303,25 @@ class Session:
                 m = re.match(r"(?i)alter\s+(\S+)", c)
                 if m:
                     session.values[m.group(1).lower()] = None
-            log = session.command("\n".join(alters + commands + ["destroy all"]))
+            try:
+                log = session.command("\n".join(alters + commands + ["destroy all"]))
+            except BenchError:          # the session ended or timed out: never used again
+                session.drop()
+                raise
+            if hsim.ERRORS.search(log):     # the session's state is not trusted after an error
+                session.drop()
             (folder / "run.log").write_text(f"* run in the ngspice session of {session.dir}: "
                                             f"{'; '.join(alters) or 'no value altered'}\n" + log)
-            if hsim.ERRORS.search(log):     # the session's state is not trusted after an error
-                session.close()
-                with cls.lock:
-                    sessions.remove(session)
             return log
         finally:
             session.busy = False
+
+    def drop(self):
+        """End this session and take it off the list of sessions to reuse."""
+        self.close()
+        with Session.lock:
+            if self in Session.every:
+                Session.every.remove(self)
 
     def close(self):
         if self.proc.poll() is None:
@@ -393,12 +401,12 @@ def compact_extraction(src, dst):
         mean = [sum(g[k] for g in geos) / n for k in range(4)]
         out[i] = (f"{name} {' '.join(nets)} {model} " + " ".join(f"{k}={v}" for k, v in params.items()) + " " +
                   " ".join(f"{k}={v:.6g}" for k, v in zip(GEOMETRY, mean)) + f" m={n}")
-    merged = sum(len(g[5]) for g in groups.values()) - len(groups)
-    if not dummies and not merged:
+    fingers = sum(len(g[5]) for g in groups.values())
+    if not dummies and fingers == len(groups):
         return src
     dst.write_text(f"* {src.name} compacted (benches/bp_bench.py compact_extraction): {dummies} MOS with their "
-                   f"four terminals on one net left out, {sum(len(g[5]) for g in groups.values())} fingers in "
-                   f"{len(groups)} instances\n" + "\n".join(out) + "\n")
+                   f"four terminals on one net left out, {fingers} fingers in {len(groups)} instances\n" +
+                   "\n".join(out) + "\n")
     return dst
 
 
