@@ -139,7 +139,9 @@ about 23:05 and 7.7 s at about 23:50 (2026-12-24, alone both times), the same pu
 at about 22:15 beside one other run and 50.2 s alone at about 23:50. The next clean-clone run, of 7d76770 (the same code; it
 changes only README.md and docs/review.md), started at 23:56 UTC: green, SIGNOFF OPEN and PASS,
 faults 4 of 4 caught, in 30.0 min wall and **179.6 CPU-minutes** (user 178.4, system 1.2); its
-five wake decks took 243 to 374 s against 165 to 232 s in the run of 651379a.
+five wake decks took 243 to 374 s against 165 to 232 s in the run of 651379a. The last run, of 33b2016 (`git clone . /tmp/x && cd /tmp/x &&
+time HOME=$(mktemp -d) bash .ci/run`, 2026-12-25 at 01:35 UTC): green, SIGNOFF OPEN and PASS,
+faults 4 of 4 caught, **25.3 min wall and 153.7 CPU-minutes** (user 152.7, system 1.0): over 120.
 
 Cost per bench in that run, summed over corners, samples and planted faults (`python3
 tools/bench_cost.py` on the run's build/signoff folders: a command bench's `cpu_s` line, user
