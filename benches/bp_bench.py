@@ -523,7 +523,7 @@ vlo lo 0 0
 * the enables set (EN high) and straight to gmin stepping, as the DAC's own operating point: at
 * ss_cold with VREF 1.02 V the plain start failed every stepping and fell back to a transient
 * operating point (crossings, docs/design-notes.md 44)
-.nodeset {' '.join(f"v(x{n}.enb)=0 v(x{n}.enbuf)={ctx.vdd}" for n in "abcd")}
+.nodeset {' '.join(f"v(x{n}.enb)=0" for n in "abcd")}
 .option noopiter
 .control
 op
@@ -751,9 +751,12 @@ def print_trim(code, f, count, err, target):
 TOP_TMAX = 1e-9
 
 
-def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
+def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False, fine=True):
     """The whole circuit (spice/bospulse.spice) at a code: EN rising at t_en, TRIG toggling at
-    trig_times, PORT on 50 ohm and the pad."""
+    trig_times, PORT on 50 ohm and the pad. fine: ngspice's truncation error held 7x tighter
+    (trtol=1), as a deck that measures a wavelet's f0, Vpp and shape needs (F12); without it,
+    ngspice's default, for a deck whose figures are coarser than the wavelets' step error (the
+    wake deck, WAKE_FINE)."""
     tran = f".tran {0.1e-9 / ctx.tstep_div:.4g} {t_stop:.4g} 0 {TOP_TMAX / ctx.tstep_div:.4g}"
     lines = [f".include {ctx.top()}", supplies(ctx), static_inputs(ctx, code),
              pwl_edges("en", "en", "1k", [t_en], 0.0, ctx.vdd),
@@ -763,13 +766,15 @@ def top_deck(ctx, code, trig_times, t_en, t_stop, save_supply=False):
              "cw_ro ro 0 15f",
              "* the operating point is the power-down state (EN low until t_en): VCTRL at VSS, the",
              "* DAC's enable inverters, the static line; without it ss_cold's failed (design review F1)",
-             f".nodeset v(xdut.vctrl)=0 v(xdut.xdac.enb)={ctx.vdd} v(xdut.xdac.enbuf)=0 {ctx.line_nodeset('xdut.xvcdl')}",
+             f".nodeset v(xdut.vctrl)=0 v(xdut.xdac.enb)={ctx.vdd} {ctx.line_nodeset('xdut.xvcdl')}",
              "* PORT: 50 ohm antenna and 0.3 pF of pad",
              "rload port 0 50\ncpad port 0 0.3p",
              f".save v(port) i(vdd) i(vref)",
-             "* truncation error held 7x tighter than ngspice's default: inside the wavelet the",
-             "* default steps moved f0 by about 1 MHz (design review F12; `make accuracy`)",
-             ".option trtol=1",
+             *(["* truncation error held 7x tighter than ngspice's default: inside the wavelet the",
+                "* default steps moved f0 by about 1 MHz (design review F12; `make accuracy`)",
+                ".option trtol=1"] if fine else
+               ["* ngspice's default truncation error: this deck's figures are coarser than its step",
+                "* error (benches/bp_bench.py WAKE_FINE)"]),
              tran,
              ".control\nrun\nwrdata port.txt v(port)"]
     if save_supply:
@@ -866,9 +871,17 @@ WAKE_N = 16               # contiguous windows from EN, to 160 ns: settle_ns up 
                           #   docs/design-notes.md 122)
 WAKE_REF = 380e-9         # the reference edges, after EN: the 40-edge deck's edges 38 and 39 (same
 WAKE_M = 2                #   times and polarities, a rise and a fall)
+# The wake deck runs at ngspice's default truncation error, not the 7x tighter one of the decks
+# that measure a wavelet: its figures are the first window (10 ns apart) whose wavelet is within
+# 10 % of the settled Vpp and 25 MHz of the settled f0, and a ratio of peak-to-peak voltages,
+# against which the default step's error (about 2 MHz and 2 mV on a wavelet at tt) is small. At
+# the five corners settle_ns read the same and early_frac within 0.001 as with trtol=1 and as
+# with trtol=1 and a 4x smaller step (`python3 benches/bp_bench.py accuracy --wake`), in half
+# the time (docs/design-notes.md 145).
+WAKE_FINE = False
 
 
-def wake_deck(ctx, code):
+def wake_deck(ctx, code, fine=WAKE_FINE):
     """The wake deck: EN at 5 ns, WAKE_N TRIG edges every 10 ns from 1 ns after it (no edge
     left out after EN: early_frac sees any wavelet in the hold-off, F10), a quiet stretch, then
     WAKE_M edges for the settled reference; returns (deck, pulse.py's --wake arguments)."""
@@ -876,7 +889,7 @@ def wake_deck(ctx, code):
     t_ref = t_en + WAKE_REF
     edges = [t_en + 1e-9 + k * period for k in range(WAKE_N)] + \
             [t_ref + 1e-9 + j * period for j in range(WAKE_M)]
-    deck = top_deck(ctx, code, edges, t_en, t_ref + WAKE_M * period + 1e-9)
+    deck = top_deck(ctx, code, edges, t_en, t_ref + WAKE_M * period + 1e-9, fine=fine)
     return deck, ["--wake", t_en, period, WAKE_N, "--ref", t_ref, WAKE_M]
 
 
@@ -1100,6 +1113,33 @@ def bench_accuracy(ctx, code, wavelets=True):
     w1, w4 = got
     print(f"f0_change_mhz = {max(abs(a['f0_mhz'] - b['f0_mhz']) for a, b in zip(w1, w4)):.3f}")
     print(f"vpp_change_mv = {1000 * max(abs(a['vpp_v'] - b['vpp_v']) for a, b in zip(w1, w4)):.3f}")
+
+
+def accuracy_wake(ctx, code):
+    """F12 for the wake deck, a hand run: the deck at a code as bench wake runs it (WAKE_FINE),
+    with trtol=1, and with trtol=1 and a four times smaller step, three runs side by side; prints
+    each run's settle_ns and early_frac, and the largest differences from the finest run."""
+    def one(case):
+        fine, div = case
+        run = Ctx.__new__(Ctx)
+        run.__dict__.update(ctx.__dict__, tstep_div=div)
+        deck, args = wake_deck(run, code, fine)
+        name = f"accuracy/wake_{'fine' if fine else 'bench'}_div{div}"
+        t0 = time.monotonic()
+        ctx.spice(name, deck)
+        got = figures(pulse_py([ctx.dir / name / "port.txt", *args]))
+        return case, got, time.monotonic() - t0
+
+    cases = [(WAKE_FINE, 1), (True, 1), (True, 4)]
+    with ThreadPoolExecutor(len(cases)) as pool:
+        done = list(pool.map(one, cases))
+    for (fine, div), got, seconds in done:
+        print(f"# wake at code {code}, trtol {'1' if fine else 'default'}, step / {div}: settle {got['settle_ns']:g} ns, "
+              f"early_frac {got['early_frac']:.4f}, settled f0 {got['settled_f0_mhz']:.2f} MHz, "
+              f"Vpp {got['settled_vpp_v']:.4f} V ({seconds:.0f} s)", flush=True)
+    ref = done[-1][1]
+    print(f"settle_change_ns = {max(abs(g['settle_ns'] - ref['settle_ns']) for _, g, _ in done):g}")
+    print(f"early_frac_change = {max(abs(g['early_frac'] - ref['early_frac']) for _, g, _ in done):.4f}")
 
 
 # ---------------------------------------------------------------- the model's parameters
@@ -1410,6 +1450,7 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
     ap.add_argument("--code", type=int, help="accuracy: the code (default: trim first)")
     ap.add_argument("--ring-only", action="store_true", help="accuracy: the ring check alone")
+    ap.add_argument("--wake", action="store_true", help="accuracy: the wake deck's check alone")
     a = ap.parse_args(argv)
     try:
         ctx = Ctx(a.corner, a.seed)
@@ -1422,7 +1463,11 @@ def main(argv=None):
                     f"{star:.3f}\n# f_ring* in MHz: written by `make fring` (python3 benches/bp_bench.py fring --corner tt),\n"
                     f"# {hsim.core_name()} at tt, estimated wire loads between blocks.\n")
         elif a.bench == "accuracy":
-            bench_accuracy(ctx, a.code if a.code is not None else trim(ctx)[0], not a.ring_only)
+            code = a.code if a.code is not None else trim(ctx)[0]
+            if a.wake:
+                accuracy_wake(ctx, code)
+            else:
+                bench_accuracy(ctx, code, not a.ring_only)
         else:
             {"pulse": bench_pulse, "burst": bench_burst, "wake": bench_wake, "ring": bench_ring,
              "idle": bench_idle, "range": bench_range, "model": bench_model, "modes": bench_modes}[a.bench](ctx)

@@ -7,21 +7,27 @@
 * bp_comb's RING hold-off keeps the output quiet, and RING falls at a moment not retimed to the
 * ring (harder than the trim logic, which retimes it and holds MUTE high as well).
 *   10 ns   EN rises (TRIG low)
-*   40 ns   RING rises, TRIG low           100 ns  RING falls
+*   40 ns   RING rises, TRIG low           40 ns + ring_w   RING falls
 *   130 ns  TRIG rises: the reference wavelet
-*   170 ns  RING rises, TRIG high          230 ns  RING falls
+*   170 ns  RING rises, TRIG high          170 ns + ring_w  RING falls
 *   260 ns  EN falls
+* ring_w, how long RING stays high: 60 ns at code 1023 (the slowest ring, 33 MHz at the slow
+* corners: two periods), 20 ns at code 0 (the fastest, 189 to 665 MHz: 3.8 to 13 periods). Entry
+* and exit are the two edges of RING; the steady ringing between them adds no case, and at code 0
+* it was most of the deck's time: 20 ns against 60 ns read the same spurious_frac within 0.0001
+* in half the time (tt and ss_hot, docs/design-notes.md 145).
 * spurious_frac = peak-to-peak at PORT inside 5..125 ns and 160..300 ns, over the peak-to-peak
 * of the reference wavelet.
 .include spice/bospulse.spice
 .param code_high=0
+.param ring_w={20n + 40n*code_high}
 * vdd and vref: from the corner's header (signoff, tools/hsim.py), never set here (a later .param wins)
 vdd vdd 0 {vdd}
 vref vref_s 0 {vref}
 rref vref_s vref 10
 ven en_s 0 pwl(0 0 10n 0 10.1n {vdd} 260n {vdd} 260.1n 0)
 ren en_s en 1k
-vring ring_s 0 pwl(0 0 40n 0 40.1n {vdd} 100n {vdd} 100.1n 0 170n 0 170.1n {vdd} 230n {vdd} 230.1n 0)
+vring ring_s 0 pwl(0 0 40n 0 40.1n {vdd} {40n+ring_w} {vdd} {40.1n+ring_w} 0 170n 0 170.1n {vdd} {170n+ring_w} {vdd} {170.1n+ring_w} 0)
 rring ring_s ring 100
 vtrig trig_s 0 pwl(0 0 130n 0 130.1n {vdd})
 rtrig trig_s trig 100
@@ -38,7 +44,7 @@ cp port 0 0.3p
 * the combiner's latch reset (q low) and its TRIG and idle filters settled (TRIG low, the P lines
 * idle), and VDD's nodes at {vdd}: with the line's alone, at 1.2 V at every corner, ss_cold's
 * failed in CI's run of e0677be, after the filters came (docs/design-notes.md 43)
-.nodeset v(xm.vctrl)=0 v(xm.xdac.enb)={vdd} v(xm.xdac.enbuf)=0 v(xm.xvcdl.lin)=0 v(xm.xvcdl.lb)={vdd}
+.nodeset v(xm.vctrl)=0 v(xm.xdac.enb)={vdd} v(xm.xvcdl.lin)=0 v(xm.xvcdl.lb)={vdd}
 .nodeset v(xm.xvcdl.n0)=0 v(xm.xvcdl.n1)=0 v(xm.xvcdl.n2)=0 v(xm.xvcdl.n3)=0 v(xm.xvcdl.n4)=0
 .nodeset v(xm.xvcdl.xc0.a)={vdd} v(xm.xvcdl.xc1.a)={vdd} v(xm.xvcdl.xc2.a)={vdd} v(xm.xvcdl.xc3.a)={vdd} v(xm.xvcdl.xc4.a)={vdd}
 .nodeset v(xm.xcomb.q)=0 v(xm.xcomb.qb)={vdd} v(xm.xcomb.trc)=0 v(xm.xcomb.trd)=0 v(xm.xcomb.quiet)={vdd} v(xm.xcomb.idr)={vdd} v(xm.xcomb.idld)={vdd}

@@ -1,10 +1,19 @@
 * bp_dac: 5-bit fine-trim DAC of bospulse (hand-written)
 *
 * An rppd string from VREF to a diode-connected replica of the delay line's fine switch; the
-* string's enable switch (pMOS) at the VREF end. A static 1-of-32 decoder of D[4:0] and EN
-* closes ONE transmission gate, between its tap and VCTRL (no tree of series switches, R8). No
-* buffer amplifier: VCTRL settles through the tap resistance and one switch into the line's
-* ten switch gates.
+* string's enable switch (pMOS) at the VREF end. A static 1-of-32 decoder of D[4:0] closes ONE
+* pMOS switch, between its tap and VCTRL (no tree of series switches, R8). No buffer amplifier:
+* VCTRL settles through the tap resistance and one switch into the line's ten switch gates.
+*
+* The decoder is a 4 x 8 array (docs/design-notes.md 144): four column lines from D1 D0 (a<i>
+* and its complement ab<i>), eight row lines from D4 D3 D2 (h<j>). Tap k = 4j + i has one
+* three-device gate, a NAND of h<j> and a<i> whose nMOS stack's lower device is the column
+* line's own driver: two pull-ups (gates h<j> and a<i>) and one nMOS from the gate node to ab<i>
+* (gate h<j>). Its output g<k> is low only at the selected tap, and full swing in every state
+* (with h<j> high and a<i> low, both ends of the nMOS are high). Four devices a tap, switch
+* included, against eight for a NAND2, an inverter and a transmission gate: the decoder is
+* static in every deck after EN, yet each of its devices costs a whole-circuit deck as much
+* time as a switching one (docs/design-notes.md 129).
 *
 * The window follows the switch's threshold (design review G2, G5): tap 0 is the gate of the
 * replica xrep (0.5u, the fine switch's length; the switch is 1.2u) carrying the string current,
@@ -23,13 +32,11 @@
 *
 * Ports: VREF EN D0 D1 D2 D3 D4 VCTRL VDD VSS (D0 the LSB). D = 0: tap 0, VCTRL lowest (fastest
 * ring); D = 31: tap 31, highest. EN = 0: string open at the VREF end (the replica then empties
-* it), every switch off, VCTRL pulled to VSS; only leakage flows.
+* it), VCTRL pulled to VSS; the decoder keeps the code's switch closed (its tap falls with the
+* string, so no current flows through it); only leakage flows.
 .subckt bp_dac VREF EN D0 D1 D2 D3 D4 VCTRL VDD VSS
-* enable: enb drives the EN switch and the VCTRL pull-down; enbuf, EN buffered, gates the high
-* predecoder (not named en: ngspice reads node names without case, so en would be the port EN
-* and the two inverters a latch driving the pin)
+* enable: enb drives the EN switch and the VCTRL pull-down
 xen1 enb EN VDD VSS bp_dac_inv
-xen2 enbuf enb VDD VSS bp_dac_inv
 * EN switch at the VREF end, w=16u ng=4: about 0.2 kOhm on (Vsg = VREF), a 6 mV drop at 30 uA;
 * in power-down its gate is at VDD, above VREF, and VREF draws only junction leakage
 xmen ttop enb VREF VDD sg13_lv_pmos w=16u l=0.13u ng=4
@@ -136,55 +143,56 @@ xj3 d3 d3b VDD VSS bp_dac_inv
 xi4 d4b D4 VDD VSS bp_dac_inv
 xj4 d4 d4b VDD VSS bp_dac_inv
 *
-* low predecoder: a<i> = (D1 D0 == i)
-xa0 a0 d1b d0b VDD VSS bp_dac_and2
-xa1 a1 d1b d0 VDD VSS bp_dac_and2
-xa2 a2 d1 d0b VDD VSS bp_dac_and2
-xa3 a3 d1 d0 VDD VSS bp_dac_and2
+* column lines: a<i> = (D1 D0 == i), ab<i> its complement (the NAND's output; it sinks the
+* selected tap's gate)
+xa0 a0 ab0 d1b d0b VDD VSS bp_dac_and2
+xa1 a1 ab1 d1b d0 VDD VSS bp_dac_and2
+xa2 a2 ab2 d1 d0b VDD VSS bp_dac_and2
+xa3 a3 ab3 d1 d0 VDD VSS bp_dac_and2
 *
-* high predecoder: h<j> = EN & (D4 D3 D2 == j); EN = 0 holds every h<j> low
-xh0 h0 enbuf d4b d3b d2b VDD VSS bp_dac_and4
-xh1 h1 enbuf d4b d3b d2 VDD VSS bp_dac_and4
-xh2 h2 enbuf d4b d3 d2b VDD VSS bp_dac_and4
-xh3 h3 enbuf d4b d3 d2 VDD VSS bp_dac_and4
-xh4 h4 enbuf d4 d3b d2b VDD VSS bp_dac_and4
-xh5 h5 enbuf d4 d3b d2 VDD VSS bp_dac_and4
-xh6 h6 enbuf d4 d3 d2b VDD VSS bp_dac_and4
-xh7 h7 enbuf d4 d3 d2 VDD VSS bp_dac_and4
+* row lines: h<j> = (D4 D3 D2 == j)
+xh0 h0 d4b d3b d2b VDD VSS bp_dac_and3
+xh1 h1 d4b d3b d2 VDD VSS bp_dac_and3
+xh2 h2 d4b d3 d2b VDD VSS bp_dac_and3
+xh3 h3 d4b d3 d2 VDD VSS bp_dac_and3
+xh4 h4 d4 d3b d2b VDD VSS bp_dac_and3
+xh5 h5 d4 d3b d2 VDD VSS bp_dac_and3
+xh6 h6 d4 d3 d2b VDD VSS bp_dac_and3
+xh7 h7 d4 d3 d2 VDD VSS bp_dac_and3
 *
-* tap switches: code k = 4j + i closes switch k when h<j> and a<i>
-xs0 t0 VCTRL h0 a0 VDD VSS bp_dac_sw
-xs1 t1 VCTRL h0 a1 VDD VSS bp_dac_sw
-xs2 t2 VCTRL h0 a2 VDD VSS bp_dac_sw
-xs3 t3 VCTRL h0 a3 VDD VSS bp_dac_sw
-xs4 t4 VCTRL h1 a0 VDD VSS bp_dac_sw
-xs5 t5 VCTRL h1 a1 VDD VSS bp_dac_sw
-xs6 t6 VCTRL h1 a2 VDD VSS bp_dac_sw
-xs7 t7 VCTRL h1 a3 VDD VSS bp_dac_sw
-xs8 t8 VCTRL h2 a0 VDD VSS bp_dac_sw
-xs9 t9 VCTRL h2 a1 VDD VSS bp_dac_sw
-xs10 t10 VCTRL h2 a2 VDD VSS bp_dac_sw
-xs11 t11 VCTRL h2 a3 VDD VSS bp_dac_sw
-xs12 t12 VCTRL h3 a0 VDD VSS bp_dac_sw
-xs13 t13 VCTRL h3 a1 VDD VSS bp_dac_sw
-xs14 t14 VCTRL h3 a2 VDD VSS bp_dac_sw
-xs15 t15 VCTRL h3 a3 VDD VSS bp_dac_sw
-xs16 t16 VCTRL h4 a0 VDD VSS bp_dac_sw
-xs17 t17 VCTRL h4 a1 VDD VSS bp_dac_sw
-xs18 t18 VCTRL h4 a2 VDD VSS bp_dac_sw
-xs19 t19 VCTRL h4 a3 VDD VSS bp_dac_sw
-xs20 t20 VCTRL h5 a0 VDD VSS bp_dac_sw
-xs21 t21 VCTRL h5 a1 VDD VSS bp_dac_sw
-xs22 t22 VCTRL h5 a2 VDD VSS bp_dac_sw
-xs23 t23 VCTRL h5 a3 VDD VSS bp_dac_sw
-xs24 t24 VCTRL h6 a0 VDD VSS bp_dac_sw
-xs25 t25 VCTRL h6 a1 VDD VSS bp_dac_sw
-xs26 t26 VCTRL h6 a2 VDD VSS bp_dac_sw
-xs27 t27 VCTRL h6 a3 VDD VSS bp_dac_sw
-xs28 t28 VCTRL h7 a0 VDD VSS bp_dac_sw
-xs29 t29 VCTRL h7 a1 VDD VSS bp_dac_sw
-xs30 t30 VCTRL h7 a2 VDD VSS bp_dac_sw
-xs31 t31 VCTRL h7 a3 VDD VSS bp_dac_sw
+* taps: code k = 4j + i closes switch k when h<j> and a<i>
+xs0 t0 VCTRL h0 a0 ab0 VDD VSS bp_dac_sw
+xs1 t1 VCTRL h0 a1 ab1 VDD VSS bp_dac_sw
+xs2 t2 VCTRL h0 a2 ab2 VDD VSS bp_dac_sw
+xs3 t3 VCTRL h0 a3 ab3 VDD VSS bp_dac_sw
+xs4 t4 VCTRL h1 a0 ab0 VDD VSS bp_dac_sw
+xs5 t5 VCTRL h1 a1 ab1 VDD VSS bp_dac_sw
+xs6 t6 VCTRL h1 a2 ab2 VDD VSS bp_dac_sw
+xs7 t7 VCTRL h1 a3 ab3 VDD VSS bp_dac_sw
+xs8 t8 VCTRL h2 a0 ab0 VDD VSS bp_dac_sw
+xs9 t9 VCTRL h2 a1 ab1 VDD VSS bp_dac_sw
+xs10 t10 VCTRL h2 a2 ab2 VDD VSS bp_dac_sw
+xs11 t11 VCTRL h2 a3 ab3 VDD VSS bp_dac_sw
+xs12 t12 VCTRL h3 a0 ab0 VDD VSS bp_dac_sw
+xs13 t13 VCTRL h3 a1 ab1 VDD VSS bp_dac_sw
+xs14 t14 VCTRL h3 a2 ab2 VDD VSS bp_dac_sw
+xs15 t15 VCTRL h3 a3 ab3 VDD VSS bp_dac_sw
+xs16 t16 VCTRL h4 a0 ab0 VDD VSS bp_dac_sw
+xs17 t17 VCTRL h4 a1 ab1 VDD VSS bp_dac_sw
+xs18 t18 VCTRL h4 a2 ab2 VDD VSS bp_dac_sw
+xs19 t19 VCTRL h4 a3 ab3 VDD VSS bp_dac_sw
+xs20 t20 VCTRL h5 a0 ab0 VDD VSS bp_dac_sw
+xs21 t21 VCTRL h5 a1 ab1 VDD VSS bp_dac_sw
+xs22 t22 VCTRL h5 a2 ab2 VDD VSS bp_dac_sw
+xs23 t23 VCTRL h5 a3 ab3 VDD VSS bp_dac_sw
+xs24 t24 VCTRL h6 a0 ab0 VDD VSS bp_dac_sw
+xs25 t25 VCTRL h6 a1 ab1 VDD VSS bp_dac_sw
+xs26 t26 VCTRL h6 a2 ab2 VDD VSS bp_dac_sw
+xs27 t27 VCTRL h6 a3 ab3 VDD VSS bp_dac_sw
+xs28 t28 VCTRL h7 a0 ab0 VDD VSS bp_dac_sw
+xs29 t29 VCTRL h7 a1 ab1 VDD VSS bp_dac_sw
+xs30 t30 VCTRL h7 a2 ab2 VDD VSS bp_dac_sw
+xs31 t31 VCTRL h7 a3 ab3 VDD VSS bp_dac_sw
 .ends bp_dac
 
 * Unit step of the string's fine section: rppd w=2u l=1u (164 Ohm tt). Its bulk terminal at VSS.
@@ -192,15 +200,20 @@ xs31 t31 VCTRL h7 a3 VDD VSS bp_dac_sw
 xr a b vss rppd w=2u l=1u b=0 m=1
 .ends bp_dac_u
 
-* Tap switch: s = h & a closes a transmission gate from the tap to VCTRL.
-* pMOS 4u ng=2, sized at ss_cold: at the bottom taps (0.73 V there) the nMOS has little Vgs and
-* the pMOS carries the tap; wider loses, as the 31 open switches' drains load VCTRL (ng=2 puts one
-* shared drain on VCTRL). nMOS 1u: pulls VCTRL up from VSS when EN rises.
-.subckt bp_dac_sw tap vctrl h a vdd vss
-xg sb h a vdd vss bp_dac_nand2
-xi s sb vdd vss bp_dac_inv
-xtn vctrl s tap vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtp vctrl sb tap vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* Tap switch: g = NAND(h, a) closes a pMOS from the tap to VCTRL.
+*   xph, xpa: the gate's pull-ups (row off, column off), 0.3u: static, and their leakage is the
+*   power-down current.
+*   xn: the pull-down to the column line ab (low only in the selected column), gate h.
+*   xsw: pMOS 4u ng=2, sized at ss_cold, where it carried the bottom taps (0.73 V) alone in the
+*   transmission gate it replaces (the nMOS there had 0.35 V of Vgs); its source is the tap,
+*   the higher end, from EN rising on, so Vsg is the tap's voltage whatever VCTRL is. Wider
+*   loses, as the 31 open switches' drains load VCTRL (ng=2 puts one shared drain on VCTRL;
+*   design notes 6).
+.subckt bp_dac_sw tap vctrl h a ab vdd vss
+xph g h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpa g a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xn g h ab vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsw vctrl g tap vdd sg13_lv_pmos w=4u l=0.13u ng=2
 .ends bp_dac_sw
 
 * Decoder gates. Every logic device near minimum: they switch in about 1 ns against a 50 ns
@@ -210,28 +223,22 @@ xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bp_dac_inv
 
-.subckt bp_dac_nand2 y a b vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xna y a n vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+* AND2 = NAND2 + inverter (column lines): y and its complement yb
+.subckt bp_dac_and2 y yb a b vdd vss
+xpa yb a vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xpb yb b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xna yb a n vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xnb n b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-.ends bp_dac_nand2
-
-* AND2 = NAND2 + inverter (low predecoder)
-.subckt bp_dac_and2 y a b vdd vss
-xg yb a b vdd vss bp_dac_nand2
 xi y yb vdd vss bp_dac_inv
 .ends bp_dac_and2
 
-* AND4 = NAND4 (series nMOS 0.6u) + inverter (high predecoder)
-.subckt bp_dac_and4 y a b c d vdd vss
+* AND3 = NAND3 (series nMOS 0.5u) + inverter (row lines)
+.subckt bp_dac_and3 y a b c vdd vss
 xpa yb a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xpb yb b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xpc yb c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xpd yb d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xna yb a n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xnb n1 b n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xnc n2 c n3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xnd n3 d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xna yb a n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb n1 b n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnc n2 c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xi y yb vdd vss bp_dac_inv
-.ends bp_dac_and4
+.ends bp_dac_and3

@@ -939,3 +939,47 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
       switch would save 96 MOS (R8's settling at ss_cold to be shown again).
     - The same commit's CI took 135.6 and 179.6 CPU-minutes 35 minutes apart (README): the
       machine's speed moves the figure by a third.
+
+## CI's CPU time, fourth cut (spice/bp_dac.spice, benches/modes.sp, benches/bp_bench.py)
+
+144. **bp_dac's decoder: four devices a tap.** Note 129 found the static decoder to be a third
+    of every whole-circuit deck. Each tap had a NAND2, an inverter and a transmission gate (eight
+    MOS), behind predecoders that took EN in: 387 MOS in bp_dac. Now the tap's switch is one pMOS
+    (4u ng=2, as the gate's pMOS was: at ss_cold it already carried the bottom taps alone), and
+    its gate a three-device NAND of the row line h<j> and the column line a<i> whose lower nMOS
+    is the column line's own driver (the nMOS goes from the gate node to ab<i>); EN no longer
+    enters the decoder, as the EN switch and the VCTRL pull-down alone make power-down. 241 MOS.
+    Hand runs, 2026-12-25, schematic, decks of `make pulse` and of benches/dac_settle.sp:
+    - pulse deck at tt, code 365, both decks side by side: 26.6 against 31.9 CPU-s; f0 498.15 /
+      Vpp 0.7040 V against 498.14 / 0.7040 V; the trim at tt found code 365 at 121.119 MHz, as
+      before the change (the tap resistance in the ring runs is the pMOS's alone now).
+    - benches/dac_settle.sp (`tools/hsim.py CORNER benches/dac_settle.sp`): settle_max 10.12 ns
+      at ss_cold, 8.03 at tt, 6.51 at ff_hot, against 11.31, 8.84 and 7.19 in CI's run of
+      651379a; the load 42.1 to 43.0 fF.
+    - bench sleep at ff_hot (`python3 benches/sleep.py --corner ff_hot`): idd_ua 4.364 against
+      4.459 in CI's run of 651379a (fewer devices leak).
+    The planted fault dac_enable_polarity now ties the EN switch's gate to the EN pin, since the
+    buffered enable that it used is gone.
+145. **The modes deck's ringing at code 0, and the wake deck's step.** Two decks spent most of
+    their time where their figures are not taken. Hand runs, 2026-12-25, schematic, the decoder
+    of note 144:
+    - benches/modes.sp at code 0 held RING high for 60 ns twice, ringing at 189 to 665 MHz:
+      about 240 of its time points in each 10 ns of ringing, 2900 of 3243. Entry and exit are
+      RING's two edges, and the ringing between them adds no case. RING now stays high 20 ns at
+      code 0 (3.8 to 13 periods) and 60 ns at code 1023 (two periods at 33 MHz). spurious_frac
+      0.03546 against 0.03551 at tt (48.2 against 104.5 CPU-s) and 0.03306 against 0.03298 at
+      ss_hot (35.4 against 67.5 s).
+    - The wake deck ran at trtol=1, as the decks that measure a wavelet do (F12). Its figures
+      are the first 10 ns window whose wavelet is within 10 % of the settled Vpp and 25 MHz of
+      the settled f0, and a ratio of peak-to-peak voltages. At ngspice's default truncation error
+      (`python3 benches/bp_bench.py accuracy --wake --corner C`: the deck as bench wake runs it,
+      with trtol=1, and with trtol=1 and a 4x smaller step, at the code its own trim found; five
+      corners at once, 15 runs on 8 cores): settle_ns the same at all five corners (tt 90, ss_cold
+      100, ss_hot 110, ff_cold 70, ff_hot 70 ns), early_frac within 0.0015 (ff_cold 0.0210 against
+      0.0225). The settled wavelet itself moves: f0 by 1.0 (tt) to 6.7 MHz (ss_cold 508.64 against
+      515.33), Vpp by up to 1.7 mV; each window is judged against the settled wavelet of the same
+      run, and the wavelets come out whole once the hold-off ends: in the default-step runs every
+      window with a wavelet was within 4.6 MHz (ff_hot) and 1 % of the settled one, against the
+      row's 25 MHz and 10 %. The deck took 116 to 143 s against 190 to 244
+      s with trtol=1 in those runs, and 79 against 165 s alone at tt. The pulse and burst decks
+      keep trtol=1: their f0 and Vpp are judged against the specification's limits.
