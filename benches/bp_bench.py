@@ -30,7 +30,9 @@ TARGET (benches/trim_search.py). The curve is measured where the search needs it
 runs on a curve interpolated from the codes measured so far; the first code on its path (in
 the order it visited them) that is not yet measured is run on transistors, and the search runs
 again, until every code it visits is a transistor figure. Its answer is then the answer of
-bp_trim on the transistor curve. Each ring run's code, frequency and seconds are printed to
+bp_trim on the transistor curve. Codes far from the target run coarse first, and a coarse
+figure steps the search only where its error cannot change the step (COARSE_DECIDES); the code
+found is a fine figure. Each ring run's code, frequency and seconds are printed to
 stderr as it ends (progress), and the bench prints ring_runs and ring_seconds.
 
 A ring run: EN high from DC, so the operating point has VCTRL settled and the line static;
@@ -592,20 +594,31 @@ cw_ro ro 0 15f
 """
 
 
-def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source, edge=True):
+def ring_deck(ctx, code, t_stop, meas=None, vctrl=dac_source, edge=True, coarse=False):
     """Ring run of ring_circuit at a code, VCTRL from `vctrl` (the DAC's output by default).
     meas: the deck's .meas lines (default: the period from the 1st to the 2nd rise of
-    RING_OUT); edge: bp_edge on the taps."""
+    RING_OUT); edge: bp_edge on the taps; coarse: ngspice's default truncation error and a
+    0.2 ns step (a coarse run, COARSE_DECIDES)."""
     meas = meas or RING_PERIOD_MEAS.format(h=ctx.vdd / 2)
-    return ring_circuit(ctx, code, vctrl(ctx, code), edge) + f""".save v(ro)
-* truncation error held 7x tighter than ngspice's default: with the default the period was
+    # the truncation error and the step as commands, so that fine and coarse runs of a bench
+    # share one ngspice session (Session: only values and commands differ between its runs)
+    step = (f"""* a coarse run (benches/bp_bench.py COARSE_DECIDES): ngspice's default truncation error
+* (trtol=7), the step up to 0.2 ns
+.control
+option trtol=7
+tran {0.2e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
+.endc""" if coarse else f"""* truncation error held 7x tighter than ngspice's default: with the default the period was
 * 0.17 % short of a run with a 4x smaller step (design review F12, docs/design-notes.md 120)
-.option trtol=1
+.control
+option trtol=1
+tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
+.endc""")
+    return ring_circuit(ctx, code, vctrl(ctx, code), edge) + f""".save v(ro)
 * the operating point straight by gmin stepping, as the DAC's (the same point, 0.6 s sooner)
 .option noopiter
 * the run ends once every measure has its value (the same period, 40 % sooner at code 992 at tt)
 .option autostop
-.tran {0.05e-9 / ctx.tstep_div:.4g} {t_stop:.4g}
+{step}
 {meas}
 """
 
@@ -616,9 +629,10 @@ class Progress:
     def __init__(self):
         self.runs = []
 
-    def add(self, code, mhz, seconds):
+    def add(self, code, mhz, seconds, coarse=False):
         self.runs.append((code, mhz, seconds))
-        print(f"ring run {len(self.runs)}: code {code} {mhz:.3f} MHz {seconds:.1f} s", file=sys.stderr, flush=True)
+        print(f"ring run {len(self.runs)}: code {code} {mhz:.3f} MHz {seconds:.1f} s{' (coarse)' if coarse else ''}",
+              file=sys.stderr, flush=True)
 
     def print_figures(self):
         print(f"ring_runs = {len(self.runs)}")
@@ -628,7 +642,7 @@ class Progress:
 PROGRESS = Progress()
 
 
-def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_source, edge=True):
+def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_source, edge=True, coarse=False):
     """Run the ring at a code for T_RING + `periods` periods of the guess, then 2.5 and 6 times
     longer while a measure finds too few edges (a slower ring than guessed); return the values
     of the measures in names and the seconds of the run that gave them. Other failures raise."""
@@ -636,7 +650,7 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
         t_stop = T_RING + stretch * periods / (guess_mhz * 1e6)
         t0 = time.monotonic()
         try:
-            log = ctx.spice(name, ring_deck(ctx, code, t_stop, meas, vctrl, edge), session=True)
+            log = ctx.spice(name, ring_deck(ctx, code, t_stop, meas, vctrl, edge, coarse), session=True)
             return [meas_value(log, n) for n in names], time.monotonic() - t0
         except BenchError as e:
             if "measure" not in str(e).lower() and "no figure" not in str(e):
@@ -644,19 +658,20 @@ def measured_ring(ctx, name, code, periods, guess_mhz, meas, names, vctrl=dac_so
     raise BenchError(f"the ring at code {code} gave too few edges in {t_stop * 1e9:.0f} ns")
 
 
-def ring_mhz(ctx, code, guess_mhz=130.0, vctrl=dac_source):
-    """Transistor ring frequency at a code, from the 1st to the 2nd rising edge of RING_OUT.
+def ring_mhz(ctx, code, guess_mhz=130.0, vctrl=dac_source, coarse=False):
+    """Transistor ring frequency at a code, from the 1st to the 2nd rising edge of RING_OUT
+    (coarse: a coarse run, for the trim's codes far from the target, COARSE_DECIDES).
     The run leaves bp_edge out: the taps' buffers isolate the line from it, and its XNORs cost
     40 % of a run (5.74 against 3.34 s at tt, code 365). Nine codes (0, 365, 1023) at tt,
     ss_cold and ff_cold read within 0.03 % of the run with bp_edge near f_ring*, and within
     0.1 % at the fastest codes (400 to 670 MHz), where the run without bp_edge takes fewer time
     points and reads a little slower; docs/design-notes.md 127."""
-    (tper,), seconds = measured_ring(ctx, f"ring/code{code:03d}", code, RING_PERIODS, guess_mhz, None, ["tper"], vctrl,
-                                     edge=False)
+    (tper,), seconds = measured_ring(ctx, f"ring/code{code:03d}{'_coarse' if coarse else ''}", code, RING_PERIODS,
+                                     guess_mhz, None, ["tper"], vctrl, edge=False, coarse=coarse)
     if not tper > 0:
         raise BenchError(f"the ring at code {code} gave a period of {tper} s")
     f = 1e-6 / tper
-    PROGRESS.add(code, f, seconds)
+    PROGRESS.add(code, f, seconds, coarse)
     return f
 
 
@@ -718,19 +733,43 @@ def search(ctx, curve, target, tag):
     return out, visited
 
 
+# A coarse ring run (ngspice's default truncation error, the step up to 0.2 ns) costs about a
+# third of a fine one and reads slow by at most 2.6 % (20 codes from 0 to 1023 at the five
+# corners against the fine runs, 2026-12-25, docs/design-notes.md 146). The search's step at a
+# code depends only on whether the code's count is above or below TARGET, so a coarse figure
+# that stands farther than COARSE_DECIDES from the target frequency steps the search as the fine
+# one would. The trim runs a code coarse first where nothing is measured yet (the search's
+# first code, 512: 56 to 170 MHz at the five corners) or where the curve's guess there is
+# farther than COARSE_FIRST from the target; a coarse figure within COARSE_DECIDES of the
+# target is run again fine.
+COARSE_DECIDES = 0.05
+COARSE_FIRST = 0.08
+
+
 def trim(ctx, measured=None):
-    """Returns (code, f_ring at code in MHz, count, range_err). measured: ring figures already
-    taken in this bench (code: MHz), added to."""
+    """Returns (code, f_ring at code in MHz, count, range_err). measured: fine ring figures
+    already taken in this bench (code: MHz), added to; the trim's coarse figures (the codes far
+    from the target) are kept apart, in ctx.coarse_mhz, and never returned in measured. The
+    search runs until every code it visits has a transistor figure, fine or deciding coarse,
+    and its code a fine one."""
     target = target_count()
+    f_target = (target - COUNT_OFFSET) * RING_DIV * F_REF_MHZ / WIN
     measured = {} if measured is None else measured
+    coarse = ctx.__dict__.setdefault("coarse_mhz", {})
     for step in range(MAX_RUNS + 1):
-        out, visited = search(ctx, interpolated_curve(measured), target, f"pass{step}")
-        todo = [c for c in visited if c not in measured]
-        if not todo:
+        curve = interpolated_curve({**coarse, **measured})
+        out, visited = search(ctx, curve, target, f"pass{step}")
+        todo = [c for c in visited if c not in measured and c not in coarse]
+        if not todo and out["code"] in measured:
             code = out["code"]
             return code, measured[code], out["count"], out["range_err"]
-        guess = interpolated_curve(measured)[todo[0]]
-        measured[todo[0]] = ring_mhz(ctx, todo[0], guess)
+        c = todo[0] if todo else out["code"]
+        if c not in coarse and (not (measured or coarse) or abs(curve[c] / f_target - 1) > COARSE_FIRST):
+            f = ring_mhz(ctx, c, curve[c], coarse=True)
+            if abs(f / f_target - 1) > COARSE_DECIDES:
+                coarse[c] = f
+                continue
+        measured[c] = ring_mhz(ctx, c, curve[c])
     raise BenchError(f"the trim needed more than {MAX_RUNS} ring runs")
 
 

@@ -26,7 +26,7 @@ bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring 
 
 | block | file | what it is |
 |---|---|---|
-| bp_dac | spice/bp_dac.spice | 5-bit rppd string from VREF to a diode-connected replica of the fine switch (the window's bottom follows its threshold at a set current), steps of 1, 2 and 3 units (finest at the bottom), one transmission gate to VCTRL (1-of-32 decoder), EN switch at the VREF end |
+| bp_dac | spice/bp_dac.spice | 5-bit rppd string from VREF to a diode-connected replica of the fine switch (the window's bottom follows its threshold at a set current), steps of 1, 2 and 3 units (finest at the bottom), one pMOS switch from the tap to VCTRL (1-of-32 decoder: a row and column array, a three-device gate a tap), EN switch at the VREF end |
 | bp_vcdl | spice/bp_vcdl.spice | the core: mux gated by EN, five cells (both outputs loaded by a fine shunt cell, MIM in series with one VCTRL nMOS, and a five-bit digital bank of binary MIMs behind transmission gates; every plate with a DC path in every state), balanced tap splitters (true and complement through equal depth), phantom loads, loopback, RING_OUT |
 | bp_edge | spice/bp_edge.spice | one symmetric XOR for all four pulses (XNOR by swapping an input's true and complement), buffered |
 | bp_comb | spice/bp_comb.spice | equal driver chains, each branch two equal halves switched one step apart (rounded lobes), rppd-set weights 0.26 : 1 by lobe area, enable with RING and EN hold-offs |
@@ -190,7 +190,10 @@ typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (do
 that another bench wrote): transistor ring runs of bp_vcdl (taps open: bp_edge leaves the period alone, design notes 127) give the ring
 frequency at each code that bp_trim's search visits in Icarus (the first code on its path not
 yet measured, then the search again), until every visited code is a transistor figure; the
-code found drives the whole circuit. In a ring run VCTRL comes from the DAC's output voltage
+code found drives the whole circuit. The search's first code and the codes far from the target
+run coarse first (ngspice's default step error, at most 2.6 % slow), and a coarse figure steps
+the search only where it stands more than 5 % from the target; the code found and its
+neighbours are fine runs (docs/design-notes.md 146). In a ring run VCTRL comes from the DAC's output voltage
 and output resistance, taken from an operating point of bp_dac at that code (of bp_vcdl,
 bp_edge and bp_dac at a mismatch sample; the DAC is static while the ring runs); the period is
 the first one of RING_OUT, with ngspice's truncation error held 7x tighter than its default,

@@ -75,7 +75,7 @@ trim.
 
 | block | file | function |
 |---|---|---|
-| bp_dac | spice/bp_dac.spice | 5-bit rppd string, window 0.746 to 0.995 VREF, steps 4 to 16 mV (finest at the bottom), one transmission gate to VCTRL; EN = 0 opens the string and pulls VCTRL to VSS |
+| bp_dac | spice/bp_dac.spice | 5-bit rppd string, window 0.746 to 0.995 VREF, steps 4 to 16 mV (finest at the bottom), one pMOS switch to VCTRL; EN = 0 opens the string and pulls VCTRL to VSS |
 | bp_vcdl | spice/bp_vcdl.spice | the core: ring mux, five shunt-capacitor cells with base section and coarse bank (1, 2, 4 units), tap splitters, phantom loads, loopback, RING_OUT; drawn by layout/bp_vcdl.py |
 | bp_edge | spice/bp_edge.spice | four symmetric XOR/XNOR gates, buffered |
 | bp_comb | spice/bp_comb.spice | push-pull combiner, weights by rppd, EN and RING hold-offs, MUTE |

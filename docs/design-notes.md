@@ -983,3 +983,18 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
       row's 25 MHz and 10 %. The deck took 116 to 143 s against 190 to 244
       s with trtol=1 in those runs, and 79 against 165 s alone at tt. The pulse and burst decks
       keep trtol=1: their f0 and Vpp are judged against the specification's limits.
+146. **The trim's first codes ran as finely as its last.** The search steps at a code only on the
+    sign of its count against TARGET, and its first codes are far from the target (code 512 at
+    56 to 170 MHz against 121.25). A coarse ring run (ngspice's default truncation error, the
+    step up to 0.2 ns) read slow by 0.27 to 2.59 % against the fine run, 20 codes (0, 100, 512,
+    1023 at the five corners; the largest at the fastest codes, ss_cold code 0 192.47 against
+    197.58 MHz), in about a third of the fine run's transient (code 512 at tt: 0.55 against
+    1.9 s; hand runs, 2026-12-25, schematic). The trim now runs the search's first code, and any
+    code whose guess is more than 8 % from the target, coarse first; a coarse figure more than
+    5 % from the target (twice the largest error) steps the search, and one within 5 % is run
+    again fine. The code found and its neighbours (trim_step) are always fine runs. The
+    truncation error and the step are now commands of the deck's control block, so the fine and
+    coarse runs share one session (the same period to the last digit printed: code 512 at tt,
+    9.985980 ns). `python3 benches/bp_bench.py trim` at tt, ss_cold and ff_cold (2026-12-25, side
+    by side): the same codes as before (365, 102, 807) with the same fine figures, 3, 4 and 1 of
+    the 10 runs coarse, at 1.0 to 2.3 s against 2.3 to 3.0 s for a fine run.
