@@ -959,7 +959,12 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     - bench sleep at ff_hot (`python3 benches/sleep.py --corner ff_hot`): idd_ua 4.364 against
       4.459 in CI's run of 651379a (fewer devices leak).
     The planted fault dac_enable_polarity now ties the EN switch's gate to the EN pin, since the
-    buffered enable that it used is gone.
+    buffered enable that it used is gone. CI's run of 48a04b6 (clean clone, every corner): every
+    row as before within its last digits (README's table), dac_settle 6.51 to 10.12 ns, and
+    the open row cell_idle_history a little worse at the slow corners, 3.315 % at ss_cold and
+    1.609 % at ss_hot against 3.272 and 1.586 % (651379a): the idle deck takes VCTRL from bp_dac
+    itself, and at the bottom tap the pMOS alone is a higher source resistance against the fine
+    switches' gate kick than the transmission gate was.
 145. **The modes deck's ringing at code 0, and the wake deck's step.** Two decks spent most of
     their time where their figures are not taken. Hand runs, 2026-12-25, schematic, the decoder
     of note 144:

@@ -17,7 +17,7 @@ run again unless the F section names the run.
 | R5 | the cell delay depends on idle history | order output - MIM - NMOS - VSS in every base section; bench `idle` (benches/vcdl_idle.sp): delay of four cells after 4 ns, 10 ns and 10 us, both edges; row `cell_idle_history` (<= 1 %) | unmet, pending: 2.37 % at tt in CI (1.31 % in a hand run without gmin=1e-11): a rising edge 4 ns after a falling one is faster than after 10 ns or 10 us, which agree within 0.12 % in the hand run | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic; `tools/hsim.py tt benches/vcdl_idle.sp` |
 | R6 | the count was cleared after the window and read as 0 | phases clear, run, stop, hold, read in rtl/bp_trim.sv; bench `trim_tb` and the planted fault tests/faults/trim_clear_after_window.patch | trim_tb: failures = 0 of 1428 checks; with the fault: 500 failures | `bash tb/run_tb.sh` (Icarus), and `signoff run` (faults) |
 | R7 | EN falling, REFCLK stopping, start or reset during a trim | EN gates the mux inside bp_vcdl; bp_trim aborts on en low and clears RING asynchronously; trim_tb cases; sleep case B (EN falls while RING = 1, RING from a source: with the logic driving it the deck does not run, design notes 94) | trim_tb passes its R7 cases; sleep at ff_hot: 2.23 uA, the larger of case A (EN low throughout) and case B | `bash tb/run_tb.sh`; CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
-| R8 | the DAC's switch tree has a dead band at ss_cold | one transmission gate between string and VCTRL (1-of-32 decoder); window 0.70 to 1.0 V; bench `dac` (benches/dac_settle.sp), row `dac_settle` (<= 50 ns) | ss_cold by hand (window then 0.65 V): 19.5 ns after EN, 21.9 ns for 31 -> 0; tt in CI (window 0.70 V): 18.6 ns | `tools/hsim.py ss_cold benches/dac_settle.sp`; CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
+| R8 | the DAC's switch tree has a dead band at ss_cold | one switch between string and VCTRL (1-of-32 decoder): a transmission gate at first, one pMOS since design notes 144; window 0.70 to 1.0 V; bench `dac` (benches/dac_settle.sp), row `dac_settle` (<= 50 ns) | ss_cold by hand (window then 0.65 V): 19.5 ns after EN, 21.9 ns for 31 -> 0; tt in CI (window 0.70 V): 18.6 ns; the pMOS switch in CI's run of 48a04b6, every corner: 6.51 (ff_hot) to 10.12 ns (ss_cold) | `tools/hsim.py ss_cold benches/dac_settle.sp`; CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic; CI run of 48a04b6 (clean clone, 2026-12-25), schematic |
 | R9 | power-down misses clocked flops and the keeper at ff_hot | clock gate sg13g2_lgcp_1 in bp_trim; rhigh keeper 2 x 1.1 MOhm; the trim logic in two supply domains (its core unpowered while EN is low, REFCLK through an AND with EN; design notes 92); the synthesised logic (spice/bp_trim_gates.spice, `make gates`) in the sleep deck's case A with REFCLK running; bench `sleep` at ff_hot (locked row `powerdown_current`) | 3.36 uA at ff_hot (limit 5), case A with the logic, its share 0.61 uA; case B (macro alone) 3.18 uA. Before the power domains: 9.21 uA with the logic all on VDD (hand run, design notes 92). Case B with the logic does not run in ngspice (design notes 94): pending sleep_logic | `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (2026-12-23), schematic and the logic's cells |
 | R10 | Vpp spread without margin | MOS at most about 20 % of each branch in bp_comb; rows `peak_to_peak` at every corner | 0.72 V at tt, 0.71 to 0.73 V over 8 mismatch samples, 0.83 to 0.86 V at ff_hot and ff_cold, 0.61 V at ss_hot (rising edge); ss_cold did not simulate | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
 | R11 | bias divider energy | 2 x 2 kOhm rppd divider, 300 uA; bench `burst` (energy_pj) | 15.9 pJ per pulse at tt (bias, DAC and all); 21 pJ at ff | CI run of `make test` on a clean clone of eb5e77e (signoff 1.6c), schematic |
@@ -64,6 +64,6 @@ drawn larger (docs/design-notes.md 25).
 | G5 | VREF pairs with the corners the way that widens the range; a window ratiometric to VREF moves the other way | the window's bottom follows the fine switch's threshold at a set current (replica), its top sits near VREF | crossings with VREF 1.02 V at ss and 0.98 V at ff (docs/crossings.md) | window bottom 0.7311 V (ss_hot_bcs, VREF 0.98) against 0.7305 V (ss_hot_vref102, 1.02) and 0.6797 V (ff_cold_vref098) against 0.6772 V (ff_cold_wcs): it follows the replica, not VREF; its top moved about 36 mV. At the four VREF crossings the trim found its code with range_err 0 and every wavelet met its rows (f0 492.9 to 515.1 MHz); range at ss_cold_vref102 target margin 50.0 % after its window deck was mended (design notes 44); cell_idle_history 1.48 % at ss_cold_vref102 (not met, as at ss_cold); modes met after its nodesets were mended (note 43); sleep at ss_cold and ss_cold_vref102 timed out (pending crossing_sleep_ss_cold). 30 mismatch samples at tt: f0 484.7 to 511.0 MHz, every wavelet within its rows (docs/mismatch.md) | tools/crossings.py and tools/mismatch.py at fe3f5d6, 2026-12-24, schematic (docs/crossings.md, docs/mismatch.md); the re-runs by hand |
 | G6 | the model's rows passed because its search failed | the model now takes its mux and loopback delay and its pulse-mode factor at the grid codes around f_ring* (note 136); the grid over CS {0, 16, 31} and D {0, 16, 31} is still quadratic, so two of its rows stay pending (signoff/pending: ring_model_error at tt, model_centre_frequency at ss_cold) | bench model at tt and every corner | model_centre_frequency 495.2, 524.09, 495.2, 504.58 and 488.81 MHz (tt, ss_cold, ss_hot, ff_cold, ff_hot; ss_cold 0.11 MHz inside its limit), model_agreement 10.9 MHz and model_net_area 2.55 % at tt: met; ring_model_error 2.62 % at tt: not met, pending (the grid is still quadratic) | CI run of e0677be, 2026-12-24, schematic; the model's parameters from the extracted core |
 | G7 | the idle deck ran one code at tt only | bench idle is a command bench at every corner, at the fastest and slowest band with D = 0, VCTRL from bp_dac; the short gap is the ring's half period at f_ring* (4.12 ns) or at the code where longer (the slow bands), then 10 ns (or 2.5 short gaps) and 10 us | bench idle (row cell_idle_history, every corner) | not met: 3.277 % at ss_cold and 1.590 % at ss_hot, code 0; 0.255 % (tt), 0.079 % (ff_cold), 0.071 % (ff_hot); the slowest band 0.014 to 0.027 %; three attempts recorded in signoff/pending (design notes 131, 137) | CI run of e0677be, 2026-12-24, schematic |
-| G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py; on the rebuilt line a ring run ends once measured (autostop), the DAC's operating point runs on bp_dac alone at a corner, the extraction's dummies leave the decks, and bench idle steps its 10 us idles at up to 10 ns (notes 123); since then the extraction's parallel fingers as one instance with m, bench modes one copy a run with its quiet stretches at up to 1 ns, ring runs and DAC operating points in one ngspice session a bench, ring runs without bp_edge, bench idle's idles at up to 100 ns (notes 124 to 128) | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | clean clone of 651379a: 23.2 min wall on 8 cores (met), 135.6 CPU-minutes (user 134.8, system 0.8; not met: at most 120), green, SIGNOFF OPEN and PASS, faults 4 of 4 caught. Per bench: modes 23.5, model 21.4 (3.9 of them the combiner fault's run), pulse 20.1, wake 20.0, burst 12.8, idle 8.5, ring 7.8 CPU-minutes; ring runs at tt 3 to 5 s under CI's load. The machine's speed moved by a third within an hour (the same ring deck 5.8 and 7.7 CPU-s), so the figure moves with it: the clean-clone run of 7d76770 (the same code, docs only), started 35 min later, took 30.0 min wall and 179.6 CPU-minutes, green, its wake decks 50 to 60 % longer. Runs before: 192.3 CPU-minutes (f2fcce8), 202.5 (67186f1), 335.7 (8ca476f) | clean clones of 651379a (2026-12-24, 23:21 UTC) and 7d76770 (23:56 UTC), empty HOME, nothing else running |
+| G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py; on the rebuilt line a ring run ends once measured (autostop), the DAC's operating point runs on bp_dac alone at a corner, the extraction's dummies leave the decks, and bench idle steps its 10 us idles at up to 10 ns (notes 123); since then the extraction's parallel fingers as one instance with m, bench modes one copy a run with its quiet stretches at up to 1 ns, ring runs and DAC operating points in one ngspice session a bench, ring runs without bp_edge, bench idle's idles at up to 100 ns (notes 124 to 128); then bp_dac's decoder at four devices a tap (241 MOS against 387, static in every whole-circuit deck), bench modes ringing 20 ns at code 0, the wake deck at ngspice's default truncation error with its own F12 check (`accuracy --wake`), and the trim's codes far from the target run coarse first (notes 144 to 146) | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | clean clone of 48a04b6: **15.3 min wall on 8 cores and 86.7 CPU-minutes** (user 85.4, system 1.3; met: at most 120), green, SIGNOFF OPEN and PASS, faults 4 of 4 caught. Per bench: model 16.2 (3.2 of them the combiner fault's run), pulse 14.8, burst 9.6, modes 9.5, wake 8.7, ring 6.3, idle 5.6 CPU-minutes. The machine's speed moves the figure: the same code took 135.6 and 179.6 CPU-minutes 35 minutes apart on 2026-12-24 (651379a, 7d76770), and benches unchanged since 651379a (flow, sleep, trim_tb) took 10 to 33 % less in the run of 48a04b6, so at the slowest hour seen it would be near 130. Runs before: 135.6 (651379a), 192.3 (f2fcce8), 202.5 (67186f1), 335.7 (8ca476f) | clean clone of 48a04b6 (2026-12-25, 04:36 UTC) beside a copy of shared/, empty HOME, CI=true, nothing else running; before it 651379a (2026-12-24, 23:21 UTC) and 7d76770 (23:56 UTC) |
 | G9 | sleep case B with the synthesised logic (EN falling while the logic holds RING = 1) stopped with 'timestep too small' (design notes 94), so the abort was shown only with RING from a source | case B's logic is rtl/bp_trim.sv in Icarus through ngspice's d_cosim (benches/bp_trim_cosim.sv, one input and one output vector; its .vvp built in each run's own folder; bridges 1 ps in, 100 ps out with 100 ps edges); the logic raises RING itself and EN falls 25 ns later; case A keeps the kit's cells with REFCLK running, and case B's figure adds their current from the same run; the two cases are two transients of one run, benches/sleep.py (design notes 97 to 101) | bench `sleep` (command bench, locked row powerdown_current at ff_hot); settling check `--long`; planted fault dac_enable_polarity on a patched copy; ss_cold by hand (docs/crossings.md) | ff_hot: idd_ua 3.923 uA (case B: macro 3.302 + logic 0.621; case A 3.366); RING rose at 203.4 ns, RING_OUT first rose at 206.8 ns (1.46 V peak-to-peak), RING fell at 228.25 ns with EN, RING, MUTE and busy at 0 V and RING_OUT still afterwards; 151 s by hand, 124 s under signoff (met). Settling: case A -0.15 %, case B -5.0 % and idd_ua -4.35 % over a ten times longer run (OUTD through the 40 pF DC block, about 14 us; design notes 100): within 2 % for case A only, the short figure the higher. Fault: 31.23 uA (limit 5), caught. ss_cold by hand: case B ran and stopped (macro 0.295 uA), but case A crawled (9 minutes of gmin stepping, then 40 ps of transient in 4 minutes), so no idd_ua there (design notes 102, pending crossing_sleep_ss_cold) | `python3 benches/sleep.py --corner ff_hot` (151 s), `... --long` (368 s), the fault with `patch -p1 < tests/faults/dac_enable_polarity.patch` on a copy (150 s), `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (124 s), all 2026-12-24; schematic, case A's logic on the kit's cells, case B's in Icarus |
 
