@@ -25,7 +25,8 @@ help:
 	@echo "make mismatch           pulse at tt on 30 mismatch samples (outside CI)"
 	@echo "make accuracy           F12: ring and wavelets at tt with 4x smaller time steps"
 	@echo "make layout             draw the core bp_vcdl with the kit's PCells: build/layout/bp_vcdl.gds"
-	@echo "make extract            the core's extraction for hand runs (BP_CORE=extracted make pulse)"
+	@echo "make extract            the core's extraction, which hand runs simulate (BP_CORE=schematic:"
+	@echo "                        the core's schematic, with no wire on its nodes)"
 	@echo "make datasheet          re-draw docs/ds_*.png from build/wavelet/tt-52/run and build/ring/tt"
 	@echo "                        (needs matplotlib; fails when a run folder is missing)"
 
@@ -48,16 +49,16 @@ signoff:
 	for n in $$confs; do echo "--- signoff run signoff/$$n.toml ---"; cat build/signoff-$$n.log; done; \
 	echo "--- signoff/pending (open items) ---"; cat signoff/pending; exit $$status
 
-pulse:
+pulse: extract
 	$(PYTHON) benches/bp_bench.py pulse --corner tt
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-trim:
+trim: extract
 	$(PYTHON) benches/bp_bench.py trim --corner $(CORNER)
 
-fring:
+fring: extract
 	$(PYTHON) benches/bp_bench.py fring --corner tt
 
 model: extract
@@ -77,23 +78,23 @@ flow:
 gates:
 	$(PYTHON) tools/gates_spice.py
 
-crossings:
+crossings: extract
 	$(PYTHON) tools/crossings.py -j $(JOBS)
 
-mismatch:
+mismatch: extract
 	$(PYTHON) tools/mismatch.py -n 30 -j $(JOBS)
 
-accuracy:
+accuracy: extract
 	$(PYTHON) benches/bp_bench.py accuracy --corner tt
 
 # The core's layout: a klayout.db script run by KLayout with the kit's PCell library (SG13_dev).
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bp_vcdl.py
 
-# The core's extraction for hand runs (build/extracted/bp_vcdl.spice): with BP_CORE=extracted,
-# pulse, trim, fring, accuracy, crossings, mismatch and tools/ring_sweep.py simulate it in place
-# of spice/bp_vcdl.spice (signoff/bp_vcdl.toml's bench range and bospulse.toml's bench model
-# simulate it under signoff).
+# The core's extraction for hand runs (build/extracted/bp_vcdl.spice): pulse, trim, fring,
+# accuracy, crossings, mismatch and tools/ring_sweep.py simulate it in place of
+# spice/bp_vcdl.spice (BP_CORE=schematic: the schematic, with no wire on its nodes); under
+# signoff, both configurations simulate signoff's own extraction of build/layout/bp_vcdl.gds.
 extract: layout
 	signoff extract signoff/bp_vcdl.toml bp_vcdl
 

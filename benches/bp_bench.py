@@ -118,8 +118,8 @@ class Ctx:
             self.header = self.dir / "header.spice"
             self.header.write_text(hsim.header(corner, seed, blocks=False))
             self.netlist = self.dir / "cells.spice"
-            # spice/, as signoff/bospulse.toml simulates it; the core's extraction with
-            # BP_CORE=extracted (tools/hsim.py leaf_path)
+            # as signoff/bospulse.toml simulates them: spice/ and the core's extraction
+            # (build/extracted/bp_vcdl.spice; its schematic with BP_CORE=schematic, tools/hsim.py)
             self.netlist.write_text("".join(hsim.leaf_path(leaf).read_text() + "\n" for leaf in hsim.LEAVES))
             self.env = hsim.environment(self.dir)
         self.mismatch = "_mismatch" in self.header.read_text()
@@ -133,16 +133,9 @@ class Ctx:
         return bool(re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", self.netlist.read_text()))
 
     def top(self):
-        """The top level to .include: spice/bospulse.spice, or where the core is its extraction
-        a copy in this run's folder without the estimated wire on the core's nodes (the
-        extraction carries its own)."""
-        src = ROOT / "spice/bospulse.spice"
-        if self.schematic_core():
-            return src
-        dst = self.dir / "bospulse_extracted_core.spice"
-        dst.write_text("* spice/bospulse.spice without its CORE WIRE lines (the core is extracted)\n" +
-                       "".join(ln + "\n" for ln in src.read_text().splitlines() if not CORE_WIRE.match(ln)))
-        return dst
+        """The top level to .include: spice/bospulse.spice (it estimates no wire on the core's
+        own nodes: the core's extraction carries that)."""
+        return ROOT / "spice/bospulse.spice"
 
     def loads(self):
         """The taps' next stage, bp_edge, from spice/ where the netlist does not hold it (the
@@ -153,12 +146,13 @@ class Ctx:
 
     def line_nodeset(self, line="xvcdl"):
         """The static line (TRIG low, RING low) as .nodeset values of the instance `line`:
-        every cell output and the mux output low, the loopback high, and where the netlist is
-        the schematic (whose hierarchy names them LINE.xcK.a) the cells' inner outputs high.
-        Without it the operating point needed source stepping (tt) or failed (ss_cold)."""
+        every cell output and the mux output low, the loopback high, and the cells' inner
+        outputs high (LINE.xcK.a in the schematic's hierarchy, LINE.xcK_a in the flat
+        extraction). Without it the operating point needed source stepping (tt) or failed
+        (ss_cold)."""
         v = [f"v({line}.n{i})=0" for i in range(5)] + [f"v({line}.lin)=0", f"v({line}.lb)={self.vdd}"]
-        if re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", self.netlist.read_text()):
-            v += [f"v({line}.xc{i}.a)={self.vdd}" for i in range(5)]
+        inner = "xc{}.a" if self.schematic_core() else "xc{}_a"
+        v += [f"v({line}.{inner.format(i)})={self.vdd}" for i in range(5)]
         return " ".join(v)
 
     def spice(self, name, body, session=False):
@@ -552,21 +546,6 @@ def window_source(ctx, code):
     return f"vwin vwin_s 0 {v:.6g}\nrwin vwin_s vctrl {r:.6g}"
 
 
-CORE_WIRE = re.compile(r"(?i)^cw_\w+\s+xvcdl\.")
-
-
-def core_wires(ctx, inst="xvcdl"):
-    """The estimated wire on the core's own nodes, as spice/bospulse.spice carries it (its lines
-    cw_* on xvcdl.NODE), for a deck whose bp_vcdl instance is `inst` and whose ground is 0; none
-    where the netlist's core is its extraction, which carries its own wire."""
-    if not ctx.schematic_core():
-        return ""
-    lines = [ln for ln in (ROOT / "spice/bospulse.spice").read_text().splitlines() if CORE_WIRE.match(ln)]
-    if not lines:
-        raise BenchError("spice/bospulse.spice has no wire on the core's nodes")
-    return "\n".join(re.sub(r"(?i)\bVSS\b", "0", ln).replace("xvcdl.", f"{inst}.") for ln in lines)
-
-
 def ring_circuit(ctx, code, vctrl_lines, edge=True):
     """bp_vcdl (taps on bp_edge, the top's wire on VCTRL and RING_OUT) at a code, EN high from
     DC, RING rising at T_RING, TRIG low; vctrl_lines drive VCTRL and stand after bp_edge, where
@@ -587,7 +566,6 @@ xvcdl trig en ring vctrl {" ".join(f"cs{i}" for i in range(NBITS - 5))} t1 t2 t3
 {vctrl_lines}
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
-{core_wires(ctx)}
 * the line is static in the operating point (TRIG low, RING low): every cell output low, the
 * loopback high; without this the operating point needed source stepping
 .nodeset {ctx.line_nodeset()} v(ro)=0
@@ -1008,7 +986,6 @@ xedge t1 t2 t3 t4 t5 t1b t2b t3b t4b t5b p1b p2 p3b p4 vdd 0 bp_edge
 xdac vref en d0 d1 d2 d3 d4 vctrl vdd 0 bp_dac
 cw_vctrl vctrl 0 20f
 cw_ro ro 0 15f
-{core_wires(ctx)}
 .nodeset {ctx.line_nodeset()} v(ro)=0
 * the edges stepped as the ring runs are (trtol=1); the idles at up to 100 ns a step: a 1 ns cap
 * made 20 000 steps of nothing and ran past the bench's 15 minutes at the slow band, and 10 ns
@@ -1191,31 +1168,33 @@ HELD_OUT_CODE = 52         # a code off the grid (band 1, D = 20): the curve's e
 
 
 def extracted_ctx(ctx):
-    """ctx with the core's extraction (build/extracted/bp_vcdl.spice, `make extract`) in place of
-    bp_vcdl's schematic and its inner subcircuits; the other blocks as ctx's netlist holds them.
-    Runs go to ctx.dir/model."""
-    ext = ROOT / "build/extracted/bp_vcdl.spice"
-    # `make test` and `make model` extract the core afresh before this runs; file times are not
-    # compared (a copied tree, as signoff's fault runs make, does not keep them in order)
-    if not ext.is_file():
-        raise BenchError("build/extracted/bp_vcdl.spice is missing: run `make extract`")
-    keep, drop = [], False
-    for line in ctx.netlist.read_text().splitlines():
-        m = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
-        if m:
-            drop = re.fullmatch(r"(?i)bp_vcdl(_\w+)?", m.group(1)) is not None
-        if not drop:
-            keep.append(line)
-        if re.match(r"(?i)^\s*\.ends\b", line):
-            drop = False
+    """ctx with the core as its extraction, runs in ctx.dir/model. Under signoff the netlist holds
+    signoff's extraction of the drawn core already; where it holds the core's schematic (a hand
+    run with BP_CORE=schematic) build/extracted/bp_vcdl.spice (`make extract`) takes the place
+    of bp_vcdl's schematic and its inner subcircuits; the other blocks as ctx's netlist holds
+    them."""
     m = Ctx.__new__(Ctx)
     m.__dict__.update(ctx.__dict__)
     m.dir = ctx.dir / "model"
     m.dir.mkdir(parents=True, exist_ok=True)
+    m.window = None
+    if not ctx.schematic_core():
+        return m
+    ext = ROOT / "build/extracted/bp_vcdl.spice"
+    if not ext.is_file():
+        raise BenchError("build/extracted/bp_vcdl.spice is missing: run `make extract`")
+    keep, drop = [], False
+    for line in ctx.netlist.read_text().splitlines():
+        mt = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
+        if mt:
+            drop = re.fullmatch(r"(?i)bp_vcdl(_\w+)?", mt.group(1)) is not None
+        if not drop:
+            keep.append(line)
+        if re.match(r"(?i)^\s*\.ends\b", line):
+            drop = False
     m.netlist = m.dir / "cells_extracted.spice"
     m.netlist.write_text("\n".join(keep) + "\n* bp_vcdl: the core's extraction\n" + ext.read_text() + "\n")
     m.netlist = compact_extraction(m.netlist, m.dir / "cells_extracted_run.spice")
-    m.window = None
     return m
 
 

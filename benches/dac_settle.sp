@@ -44,9 +44,10 @@ CW1 vl vss 20f
 VLO lo 0 0
 
 * the DACs are off in the operating point (EN low): VCTRL at VSS, enb high
-* and the lines static (every cell output low, the loopback high)
+* and the lines static (every cell output low, the loopback high; the core is its flat
+* extraction, where a cell's inner output xcK.a is the net xcK_a)
 .nodeset v(vctrl)=0 v(xdac.enb)=1.08
-+ v(xl1.n0)=0 v(xl1.xc0.a)=1.08 v(xl1.n1)=0 v(xl1.xc1.a)=1.08 v(xl1.n2)=0 v(xl1.xc2.a)=1.08 v(xl1.n3)=0 v(xl1.xc3.a)=1.08 v(xl1.n4)=0 v(xl1.xc4.a)=1.08 v(xl1.lb)=1.08
++ v(xl1.n0)=0 v(xl1.xc0_a)=1.08 v(xl1.n1)=0 v(xl1.xc1_a)=1.08 v(xl1.n2)=0 v(xl1.xc2_a)=1.08 v(xl1.n3)=0 v(xl1.xc3_a)=1.08 v(xl1.n4)=0 v(xl1.xc4_a)=1.08 v(xl1.lb)=1.08
 .control
 save v(vctrl) i(vml) v(en)
 tran 0.2n 820n

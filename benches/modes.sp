@@ -46,7 +46,8 @@ cp port 0 0.3p
 * failed in CI's run of e0677be, after the filters came (docs/design-notes.md 43)
 .nodeset v(xm.vctrl)=0 v(xm.xdac.enb)={vdd} v(xm.xvcdl.lin)=0 v(xm.xvcdl.lb)={vdd}
 .nodeset v(xm.xvcdl.n0)=0 v(xm.xvcdl.n1)=0 v(xm.xvcdl.n2)=0 v(xm.xvcdl.n3)=0 v(xm.xvcdl.n4)=0
-.nodeset v(xm.xvcdl.xc0.a)={vdd} v(xm.xvcdl.xc1.a)={vdd} v(xm.xvcdl.xc2.a)={vdd} v(xm.xvcdl.xc3.a)={vdd} v(xm.xvcdl.xc4.a)={vdd}
+* (the core is its flat extraction: a cell's inner output xcK.a is the net xcK_a)
+.nodeset v(xm.xvcdl.xc0_a)={vdd} v(xm.xvcdl.xc1_a)={vdd} v(xm.xvcdl.xc2_a)={vdd} v(xm.xvcdl.xc3_a)={vdd} v(xm.xvcdl.xc4_a)={vdd}
 .nodeset v(xm.xcomb.q)=0 v(xm.xcomb.qb)={vdd} v(xm.xcomb.trc)=0 v(xm.xcomb.trd)=0 v(xm.xcomb.quiet)={vdd} v(xm.xcomb.idr)={vdd} v(xm.xcomb.idld)={vdd}
 .save v(port)
 * ngspice's own truncation error, the step free up to 1 ns in the quiet stretches (a 0.1 ns cap

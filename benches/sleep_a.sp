@@ -41,8 +41,9 @@ cpa porta 0 0.3p
 * the operating point is the power-down state: VCTRL at VSS, the DAC's enable inverters, the
 * static line (TRIG and RING low); as in benches/modes.sp, without it ss_cold's failed
 * (docs/crossings.md)
-.nodeset v(xa.vctrl)=0 v(xa.xdac.enb)={vdd} v(xa.xvcdl.lin)=0 v(xa.xvcdl.lb)={vdd} v(xa.xvcdl.n0)=0 v(xa.xvcdl.xc0.a)={vdd}
-.nodeset v(xa.xvcdl.n1)=0 v(xa.xvcdl.xc1.a)={vdd} v(xa.xvcdl.n2)=0 v(xa.xvcdl.xc2.a)={vdd} v(xa.xvcdl.n3)=0 v(xa.xvcdl.xc3.a)={vdd} v(xa.xvcdl.n4)=0 v(xa.xvcdl.xc4.a)={vdd}
+* (the core is its flat extraction: a cell's inner output xcK.a is the net xcK_a)
+.nodeset v(xa.vctrl)=0 v(xa.xdac.enb)={vdd} v(xa.xvcdl.lin)=0 v(xa.xvcdl.lb)={vdd} v(xa.xvcdl.n0)=0 v(xa.xvcdl.xc0_a)={vdd}
+.nodeset v(xa.xvcdl.n1)=0 v(xa.xvcdl.xc1_a)={vdd} v(xa.xvcdl.n2)=0 v(xa.xvcdl.xc2_a)={vdd} v(xa.xvcdl.n3)=0 v(xa.xvcdl.xc3_a)={vdd} v(xa.xvcdl.n4)=0 v(xa.xvcdl.xc4_a)={vdd}
 * noopiter: the plain Newton start never converged here (about 9 000 devices from 0 V), so the
 * operating point goes straight to gmin stepping (76 s against 21 s at ff_hot with it, hand runs)
 * No .option klu: with the macro and the logic in one matrix KLU took 2 to 3 s a time step,

@@ -62,8 +62,9 @@ about [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dring dmute dbusy ddone drerr]
 .model bout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 * the operating point is the power-down state (EN low at t = 0): VCTRL at VSS, the DAC's enable
 * inverters, the static line (TRIG and RING low); as in benches/modes.sp
-.nodeset v(xb.vctrl)=0 v(xb.xdac.enb)={vdd} v(xb.xvcdl.lin)=0 v(xb.xvcdl.lb)={vdd} v(xb.xvcdl.n0)=0 v(xb.xvcdl.xc0.a)={vdd}
-.nodeset v(xb.xvcdl.n1)=0 v(xb.xvcdl.xc1.a)={vdd} v(xb.xvcdl.n2)=0 v(xb.xvcdl.xc2.a)={vdd} v(xb.xvcdl.n3)=0 v(xb.xvcdl.xc3.a)={vdd} v(xb.xvcdl.n4)=0 v(xb.xvcdl.xc4.a)={vdd}
+* (the core is its flat extraction: a cell's inner output xcK.a is the net xcK_a)
+.nodeset v(xb.vctrl)=0 v(xb.xdac.enb)={vdd} v(xb.xvcdl.lin)=0 v(xb.xvcdl.lb)={vdd} v(xb.xvcdl.n0)=0 v(xb.xvcdl.xc0_a)={vdd}
+.nodeset v(xb.xvcdl.n1)=0 v(xb.xvcdl.xc1_a)={vdd} v(xb.xvcdl.n2)=0 v(xb.xvcdl.xc2_a)={vdd} v(xb.xvcdl.n3)=0 v(xb.xvcdl.xc3_a)={vdd} v(xb.xvcdl.n4)=0 v(xb.xvcdl.xc4_a)={vdd}
 .save i(vb) i(vrefb) v(rob) v(ringb) v(muteb) v(busyb) v(xb.outd)
 .tran 1n {tstop} 0 15n
 .meas tran ib avg i(vb) from={tw0} to={tstop}

@@ -35,7 +35,8 @@
 //   count = f_ring x WIN / f_REFCLK / 2 + 1 (+ 1/4 on average from the ceiling, - f_ring x
 //   t0 / 2, about 0.1 at 130 MHz with t0 = 1.5 ns), within +/- 1/2 count;
 // the stop retiming's count offset is +1 count of the divided clock, and
-//   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (486.2, so 486, at f_ring* = 121.291 MHz).
+//   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (483.2, so 483, at f_ring* = 120.543 MHz, the
+//   extracted core's).
 // Counter width: a window of WIN = 256 cycles at 32 MHz is 8 us; at 770 MHz the count is
 // 770 MHz / 2 x 8 us + 1 = 3081, within 12 bits (4095 is reached at about 1024 MHz), so the
 // counter and the target stay 12 bits and the counter saturates only on a ring faster than that.

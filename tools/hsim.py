@@ -5,9 +5,9 @@
 
 Writes RUNDIR (default build/hsim/<deck>-<corner>) with a .spiceinit (one thread, the kit's
 OSDI models) and the deck with the kit's model sections for that corner, .temp, and the
-parameters vdd and vref ahead of it, plus every block in spice/ (as signoff's cells.spice
-would be; with BP_CORE=extracted the core's extraction, build/extracted/bp_vcdl.spice from
-`make extract`). The deck keeps its own .include of spice/bospulse.spice where it needs the top.
+parameters vdd and vref ahead of it, plus every block as signoff's cells.spice would be: spice/,
+with the core bp_vcdl as its extraction, build/extracted/bp_vcdl.spice from `make extract` (its
+schematic, with no wire on its nodes, with BP_CORE=schematic). The deck keeps its own .include of spice/bospulse.spice where it needs the top.
 Corners mirror signoff/bospulse.limits.toml. Prints ngspice's output; exits non-zero on an
 ngspice error or a failed run.
 """
@@ -45,10 +45,10 @@ TRANSIENT_OP = re.compile(r"Transient op started")
 
 
 def leaf_path(leaf):
-    """A block's netlist for hand runs: spice/, as signoff/bospulse.toml simulates it; with
-    BP_CORE=extracted the core, bp_vcdl, is its extraction (build/extracted/bp_vcdl.spice,
-    `make extract`)."""
-    if leaf == "bp_vcdl" and os.environ.get("BP_CORE", "schematic") == "extracted":
+    """A block's netlist for hand runs, as signoff/bospulse.toml simulates it: spice/, and for
+    the core, bp_vcdl, its extraction (build/extracted/bp_vcdl.spice, `make extract`); with
+    BP_CORE=schematic the core's schematic (spice/bp_vcdl.spice, with no wire on its nodes)."""
+    if leaf == "bp_vcdl" and core_extracted():
         f = ROOT / "build/extracted/bp_vcdl.spice"
         if not f.exists():
             raise SystemExit("build/extracted/bp_vcdl.spice is missing: run `make extract`")
@@ -56,8 +56,12 @@ def leaf_path(leaf):
     return ROOT / "spice" / f"{leaf}.spice"
 
 
+def core_extracted():
+    return os.environ.get("BP_CORE", "extracted") != "schematic"
+
+
 def core_name():
-    return "the extracted core" if os.environ.get("BP_CORE", "schematic") == "extracted" else "the schematic"
+    return "the extracted core" if core_extracted() else "the schematic"
 
 
 def header(corner, seed=None, blocks=True):

@@ -133,7 +133,7 @@ def ring_plot(folder, data, out, plt):
             ax.plot(codes[sel], f[sel], "o-", color="C0", ms=3.5, lw=1.0)
     for c in range(32, 256, 32):
         ax.axvline(c - 0.5, color="0.8", lw=0.6)
-    ax.axhline(F_RING_STAR, color="C3", lw=0.9, ls="--", label=f"f_ring* {F_RING_STAR:g} MHz (TARGET 486)")
+    ax.axhline(F_RING_STAR, color="C3", lw=0.9, ls="--", label=f"f_ring* {F_RING_STAR:g} MHz (TARGET {round(F_RING_STAR * 256 / 32 / 2) + 1})")
     ax.set_yscale("log")
     ax.set_yticks([60, 70, 80, 100, 120, 150])
     ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())

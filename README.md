@@ -31,8 +31,8 @@ bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring 
 | bp_edge | spice/bp_edge.spice | one symmetric XOR for all four pulses (XNOR by swapping an input's true and complement), buffered |
 | bp_comb | spice/bp_comb.spice | equal driver chains, each branch two equal halves switched one step apart (rounded lobes), rppd-set weights 0.26 : 1 by lobe area, enable with RING and EN hold-offs |
 | bp_bias | spice/bp_bias.spice | rhigh keeper, enabled 1 kOhm divider at VDD/2, 40 pF DC block |
-| top | spice/bospulse.spice | the five leaves and estimated wire loads |
-| layout | layout/bp_vcdl.py | the core drawn with the kit's PCells by one klayout.db script (`make layout`; docs/bp_vcdl_layout.png) |
+| top | spice/bospulse.spice | the five leaves and the estimated wire loads between them (none on the core's own nodes: its extraction carries them) |
+| layout | layout/bp_vcdl.py | the core drawn with the kit's PCells by one klayout.db script (`make layout`; docs/bp_vcdl_layout.png); every bench of both configurations simulates its extraction |
 | bp_trim | rtl/bp_trim.sv | the trim search (SystemVerilog), with tb/ and flow/; an always-on part (held code, isolation, REFCLK gated by EN) and a core that is unpowered while EN is low |
 | trim logic on cells | spice/bp_trim_gates.spice, spice/bp_trim_logic.spice | bp_trim synthesised onto the kit's standard cells by tools/gates_spice.py (`make gates`, generated), and the core's header switch and clamp (hand-written); the sleep deck simulates them with the macro |
 | model | model/bp_model.sv | real-number model of the macro (code to ring and tap delay, lobes, PORT as the 50 ohm / 40 pF high-pass of their sum), its parameters from block simulations of the extracted core at each corner (bench `model`, docs/model.md); the trim logic's benches run around it |
@@ -116,10 +116,10 @@ make pulse        # the main job: trim at tt, then one wavelet of each edge (f0,
 make test         # unit tests, the core's layout and extraction, then signoff run on each configuration
 ```
 
-`make test` runs the unit tests, draws and extracts the core (`make extract`; bench `model`
-simulates the extraction), then `signoff run` on each
-configuration in signoff/: signoff/bospulse.toml (kind models: every row of the specification
-on transistors, which includes the project's copy of the locked limits) and signoff/bp_vcdl.toml
+`make test` runs the unit tests, draws and extracts the core (`make extract`), then `signoff
+run` on each configuration in signoff/: signoff/bospulse.toml (kind models: every row of the
+specification on transistors, the core as signoff's extraction of its drawing and the other
+four blocks as their schematics; it includes the project's copy of the locked limits) and signoff/bp_vcdl.toml
 (kind analog: the drawn core alone, DRC, LVS, extraction and its trim-coverage row). It prints
 signoff/pending, the list of what is not met or not built yet. `signoff`'s last line is its
 verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
@@ -172,8 +172,9 @@ Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `
 `make trim CORNER=...`, `make fring` (f_ring*), `make model CORNER=...` (the model from the
 extracted core's blocks, the search on it, and at tt the extracted transistors at its code),
 `make datasheet` (the datasheet's plots from hand-run folders), `make tb`, `make reset`, `make flow`,
-`make layout`, `make extract` (the core's extraction for hand runs: `BP_CORE=extracted make
-pulse` simulates it in place of spice/bp_vcdl.spice), and outside CI `make crossings` (each block's shortest bench at the crossings),
+`make layout`, `make extract` (the core's extraction, which the hand runs simulate as signoff
+does; `BP_CORE=schematic make pulse` takes the core's schematic instead, with no wire on its
+nodes), and outside CI `make crossings` (each block's shortest bench at the crossings),
 `make mismatch` (30 samples) and `make accuracy` (time-step check, design review F12); their
 runs are in docs/crossings.md and docs/mismatch.md.
 
@@ -182,8 +183,7 @@ runs are in docs/crossings.md and docs/mismatch.md.
 TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1: bp_trim counts the ring divided by two in its
 first flop, and its stop retiming adds one count. f_ring* is the ring frequency at which the
 typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (docs/fring.md):
-121.291 MHz on the schematic with estimated wire loads (signoff/fring_mhz.txt), so TARGET =
-486. Every bench that needs a code trims on its own, at its own corner (no bench reads a file
+120.543 MHz on the extracted core (signoff/fring_mhz.txt), so TARGET = 483. Every bench that needs a code trims on its own, at its own corner (no bench reads a file
 that another bench wrote): transistor ring runs of bp_vcdl (taps open: bp_edge leaves the period alone, design notes 127) give the ring
 frequency at each code that bp_trim's search visits in Icarus (the first code on its path not
 yet measured, then the search again), until every visited code is a transistor figure; the

@@ -1003,3 +1003,30 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     9.985980 ns). `python3 benches/bp_bench.py trim` at tt, ss_cold and ff_cold (2026-12-25, side
     by side): the same codes as before (365, 102, 807) with the same fine figures, 3, 4 and 1 of
     the 10 runs coarse, at 1.0 to 2.3 s against 2.3 to 3.0 s for a fine run.
+
+## The core put back (signoff/bospulse.toml, spice/bospulse.spice, benches/)
+
+147. **Every bench on the extracted core.** bp_vcdl is a [[cell]] of signoff/bospulse.toml with
+    its layout (build/layout/bp_vcdl.gds, `make layout`), so signoff extracts it and every deck
+    of both configurations simulates the extraction; spice/bospulse.spice lost the estimated
+    wire on the core's own nodes (the CORE WIRE lines of note 26), and hand runs (tools/hsim.py)
+    take the extraction too (BP_CORE=schematic for the schematic). The plain decks' .nodeset
+    lines name the cells' inner outputs by the extraction's flat names (xcK_a). Hand runs under
+    `signoff sim`, 2026-12-25, the put-back tree, one bench at one corner, up to six at once:
+    - f_ring* found again (`make fring`, docs/fring.md): 120.543 MHz against 121.291 on the
+      schematic core, so TARGET 483 against 486. At the same code the extraction rings 0.9 %
+      slower and its wavelet centres 1.2 MHz lower.
+    - The drawn VCTRL is a 481 um bus: 145 fF of wire, 8 fF of it to VSS and the rest coupling
+      to the taps, the cell nodes and the CS lines; the DAC bench's load reads 181 fF against
+      42 fF on the schematic, and dac_settle 21.84 ns at ss_cold against 10.12 (limit 50).
+    - pulse at tt: f0 499.17 / 499.55 MHz, Vpp 0.704 V, net area 1.48 %, edge split 0.38 MHz;
+      the 8 mismatch samples at tt 494.58 to 520.21 MHz (485.5 to 506.2 on the schematic core).
+      pulse at ss_cold: 516.99 / 517.52 MHz, net area 3.07 %.
+    - ring at ss_hot: overlap +0.715 % (the MSB carry and carry 25), ring_step 0.206 %; model at
+      ss_cold: model_centre_frequency 520.16 MHz (524.15 before, 0.05 MHz inside its limit);
+      modes at ff_hot 0.0533; wake at ss_hot 110 ns, early_frac 0.0234; burst at ss_cold 8 of 8;
+      sleep at ff_hot 4.356 uA; idle at ss_cold 3.31 % (the open row, as on the schematic core).
+    - `signoff sim ... pulse --corner ss_cold` also ran the 8 mismatch samples at ss_cold (the
+      specification and CI take them at tt only): f0 up to 548.42 MHz, 4 of 16 edges over
+      524.2. The split of a part's two edges under mismatch is the next work's (design review H2,
+      H7); recorded here, not a row.

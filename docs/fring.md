@@ -6,8 +6,9 @@ centres on 499.2 MHz. bp_trim counts the ring divided by two over WIN = 256 REFC
 
     TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1
 
-Run: `make fring` (python3 benches/bp_bench.py fring --corner tt), on the schematic at tt with
-estimated wire loads and the project's simulator options (gmin=1e-11; the whole-circuit decks
+Run: `make fring` (python3 benches/bp_bench.py fring --corner tt), at tt on the extracted core
+(the other blocks' schematics with estimated wire loads between them; the runs before: the
+schematic core with estimated wire) and the project's simulator options (gmin=1e-11; the whole-circuit decks
 with trtol=1): the trim at tt with the f_ring* committed before, then at five codes around the
 code it found (four apart), a ring run (bp_vcdl with its taps open, bp_edge left out, design notes 127; VCTRL from the DAC's
 operating point, the first period of RING_OUT, trtol=1; docs/design-notes.md 120) and a
@@ -16,7 +17,26 @@ idle); f0 of each wavelet is measured by meas/pulse.py, and the mean of the two 
 interpolated to 499.2 MHz in log ring frequency between the two codes around it. The script
 wrote signoff/fring_mhz.txt.
 
-Run of 2026-12-24 at 23:15 UTC on the rebuilt line, after the complement taps' MIMs (design
+Run of 2026-12-25 at 05:00 UTC, the core put back: its extraction (layout/bp_vcdl.py, `make
+extract`) in every deck, spice/bospulse.spice without the estimated wire on the core's nodes, and
+bp_dac's decoder of design notes 144. The trim with the f_ring* committed before (121.291 MHz)
+found code 363; the five codes are band 11's at D = 0, 8, 16, 24 and 31. `BP_BENCH_DIR=/tmp/fring
+python3 benches/bp_bench.py fring --corner tt`, 67 s wall and 211 CPU-s, nothing else running.
+
+| code | ring (MHz) | f0 rising edge (MHz) | f0 falling edge (MHz) | mean (MHz) | Vpp rise / fall (V) |
+|---|---|---|---|---|---|
+| 352 | 125.615 | 517.39 | 518.22 | 517.81 | 0.701 / 0.701 |
+| 360 | 122.788 | 507.52 | 508.03 | 507.77 | 0.702 / 0.702 |
+| 368 | 117.892 | 488.88 | 488.86 | 488.87 | 0.706 / 0.705 |
+| 376 | 112.530 | 468.92 | 468.22 | 468.57 | 0.709 / 0.709 |
+| 383 | 110.112 | 460.56 | 459.49 | 460.02 | 0.711 / 0.711 |
+
+Result: f_ring* = 120.543 MHz, TARGET = round(120.543 x 256 / 32 / 2) + 1 = round(482.17) + 1 =
+483 counts (486 on the schematic core). At the same code the extracted core rings 0.9 % slower
+than the schematic with its estimated wire (code 360: 122.788 against 123.889 MHz) and its
+wavelet centres 1.2 MHz lower, so the wavelet per ring cycle moved by 0.6 %, and f_ring* with it.
+
+Run of 2026-12-24 at 23:15 UTC on the rebuilt line (schematic core), after the complement taps' MIMs (design
 notes 42), the sessions of ring runs (notes 125) and the ring runs without bp_edge (notes 127).
 The trim with the f_ring* committed before (121.310 MHz) found code 365; the five codes are band
 11's at D = 0, 8, 16, 24 and 31. Schematic at tt; `BP_BENCH_DIR=/tmp/fring python3
