@@ -891,8 +891,8 @@ WAKE_M = 2                #   times and polarities, a rise and a fall)
 # The wake deck runs at ngspice's default truncation error, not the 7x tighter one of the decks
 # that measure a wavelet: its figures are the first window (10 ns apart) whose wavelet is within
 # 10 % of the settled Vpp and 25 MHz of the settled f0, and a ratio of peak-to-peak voltages,
-# against which the default step's error (about 2 MHz and 2 mV on a wavelet at tt) is small. At
-# the five corners settle_ns read the same and early_frac within 0.001 as with trtol=1 and as
+# against which the default step's error (1 to 6.7 MHz and up to 2 mV on the settled wavelet) is
+# small. At the five corners settle_ns read the same and early_frac within 0.0015 as with trtol=1 and as
 # with trtol=1 and a 4x smaller step (`python3 benches/bp_bench.py accuracy --wake`), in half
 # the time (docs/design-notes.md 145).
 WAKE_FINE = False
