@@ -1030,3 +1030,8 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
       specification and CI take them at tt only): f0 up to 548.42 MHz, 4 of 16 edges over
       524.2. The split of a part's two edges under mismatch is the next work's (design review H2,
       H7); recorded here, not a row.
+    CI's run of 9d28cdb (clean clone, every corner, the extracted core): green, the same rows met
+    and open as on the schematic core (README's table). Narrower than before: net area at ss_hot
+    4.00 % against 2.68 % (limit 5), f0 at ss_cold 517.5 MHz against 516.1 (limit 524.2), ring
+    overlap at ss_hot +0.715 % against +0.821 %; model_centre_frequency at ss_cold 520.2 MHz
+    against 524.1.
