@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Hand-run sweep of the delay line's code-to-ring curve: bp_dac + bp_vcdl on transistors
-(the core's schematic, or its extraction with BP_CORE=extracted: tools/hsim.py leaf_path).
+(the core's extraction, build/extracted/bp_vcdl.spice, or its schematic with BP_CORE=schematic: tools/hsim.py leaf_path).
 
     python3 tools/ring_sweep.py CORNER CODES [--jobs N] [--out DIR] [--late]
 
@@ -13,8 +13,8 @@ guess; the period is the 2nd to the 4th rising edge of RING_OUT. A run whose ope
 fell back to a transient one is a failed run. With --late the deck runs 16 periods and also
 measures the 10th to the 14th edge (the check that the short window gives the settled ring).
 Prints: corner code f_mhz seconds op-method, then the largest step between adjacent codes run.
-The deck carries no estimated wire on the core's own nodes (spice/bospulse.spice's CORE WIRE
-lines, which the benches' ring runs carry), so its rings run faster than the benches'.
+The deck carries no estimated wire on the core's own nodes: the extraction has its own, and
+with BP_CORE=schematic the schematic's rings run faster than the drawn core's.
 """
 import argparse, re, subprocess, sys, time
 from concurrent.futures import ThreadPoolExecutor
@@ -38,10 +38,10 @@ def deck(corner, code, t_stop, late):
     pins = {f"d{i}": code >> i & 1 for i in range(5)} | {f"cs{i}": code >> (5 + i) & 1 for i in range(5)}
     src = "\n".join(f"v{p} {p}_s 0 {vdd if b else 0}\nr{p} {p}_s {p} 1k" for p, b in pins.items())
     h = vdd / 2
-    # the schematic's hierarchy names the cells' inner outputs xc{i}.a (bp_bench.py's
-    # Ctx.line_nodeset tells the same way); an extraction is flat
-    inner = re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", hsim.leaf_path("bp_vcdl").read_text())
-    ns = " ".join(f"v(xvcdl.n{i})=0" + (f" v(xvcdl.xc{i}.a)={vdd}" if inner else "") for i in range(5))
+    # the cells' inner outputs: xc{i}.a in the schematic's hierarchy, xc{i}_a in the flat
+    # extraction (bp_bench.py's Ctx.line_nodeset tells the same way)
+    schematic = re.search(r"(?mi)^\.subckt\s+bp_vcdl_cell\s", hsim.leaf_path("bp_vcdl").read_text())
+    ns = " ".join(f"v(xvcdl.n{i})=0 v(xvcdl.xc{i}{'.' if schematic else '_'}a)={vdd}" for i in range(5))
     meas = f".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=4\n.meas tran f_mhz param='2/tper/1e6'"
     if late:
         meas += (f"\n.meas tran tlate trig v(ro) val={h} rise=10 targ v(ro) val={h} rise=14"
