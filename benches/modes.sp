@@ -12,7 +12,7 @@
 *   170 ns  RING rises, TRIG high          170 ns + ring_w  RING falls
 *   260 ns  EN falls
 * ring_w, how long RING stays high: 60 ns at code 1023 (the slowest ring, 33 MHz at the slow
-* corners: two periods), 20 ns at code 0 (the fastest, 189 to 665 MHz: 3.8 to 13 periods). Entry
+* corners: two periods), 20 ns at code 0 (the fastest, 185 to 665 MHz: 3.7 to 13 periods). Entry
 * and exit are the two edges of RING; the steady ringing between them adds no case, and at code 0
 * it was most of the deck's time: 20 ns against 60 ns read the same spurious_frac within 0.0001
 * in half the time (tt and ss_hot, docs/design-notes.md 145).
