@@ -129,7 +129,10 @@ pending list.
 CI's time: `.ci/run` on a clean clone of 9d28cdb (the core put back) beside a copy of shared/,
 with an empty HOME and CI=true, nothing else running, timed with `/usr/bin/time` (2026-12-25,
 05:16 UTC): **13.9 min wall on 8 cores and 85.5 CPU-minutes** (user 84.4 min, system 1.1 min);
-green, bospulse SIGNOFF OPEN and bp_vcdl SIGNOFF PASS, faults 4 of 4 caught. The run before it,
+green, bospulse SIGNOFF OPEN and bp_vcdl SIGNOFF PASS, faults 4 of 4 caught. The same check on
+a clean clone of bd73170 (only comments, a hand tool and docs changed since 9d28cdb; 05:36 UTC):
+green with the same verdicts and faults, **14.4 min wall and 90.3 CPU-minutes** (user 89.2,
+system 1.1). The run before it,
 of 48a04b6 (the schematic core, 04:36 UTC): 15.3 min wall and 86.7 CPU-minutes, green. Design
 notes 144 to 146 give what was cut since the run of 651379a (135.6 CPU-minutes, 23.2 min wall):
 bp_dac's decoder at four devices a tap (241 MOS against 387; it is static in every
