@@ -11,8 +11,8 @@
 *   130 ns  TRIG rises: the reference wavelet
 *   170 ns  RING rises, TRIG high          170 ns + ring_w  RING falls
 *   260 ns  EN falls
-* ring_w, how long RING stays high: 60 ns at code 1023 (the slowest ring, 33 MHz at the slow
-* corners: two periods), 20 ns at code 0 (the fastest, 185 to 665 MHz: 3.7 to 13 periods). Entry
+* ring_w, how long RING stays high: 70 ns at code 1023 (the slowest ring, 29 MHz at the slow
+* corners: two periods), 20 ns at code 0 (the fastest, 192 to 731 MHz: 3.8 to 14.6 periods). Entry
 * and exit are the two edges of RING; the steady ringing between them adds no case, and at code 0
 * it was most of the deck's time: 20 ns against 60 ns read the same spurious_frac within 0.0001
 * in half the time (tt and ss_hot, docs/design-notes.md 145).
@@ -20,7 +20,7 @@
 * of the reference wavelet.
 .include spice/bospulse.spice
 .param code_high=0
-.param ring_w={20n + 40n*code_high}
+.param ring_w={20n + 50n*code_high}
 * vdd and vref: from the corner's header (signoff, tools/hsim.py), never set here (a later .param wins)
 vdd vdd 0 {vdd}
 vref vref_s 0 {vref}

@@ -2,17 +2,16 @@
 current_design bp_trim
 
 # The ring's fastest frequency, MHz: code 0 at ff_cold, the fastest ring of any corner.
-# 700 MHz, above what the line with five coarse bits gives there: 665.9 MHz on the schematic
-# (bench idle's ring run at ff_cold, code 0, hand run 2026-12-24) and 658.7 MHz on the
-# extraction (bench range). ring_clk is timed at this plus 10 % (design review F9): 770 MHz.
-set ring_fmax_mhz 700.0
+# 770 MHz, above what the line gives there: 731.4 MHz on the extraction (bench ring and bench
+# range, hand runs 2026-12-25). ring_clk is timed at this plus 10 % (design review F9): 847 MHz.
+set ring_fmax_mhz 770.0
 
 set ref_period 31.25
 set io_frac    0.2
 
 # REFCLK; the search runs on it through the clock gate sg13g2_lgcp_1.
 create_clock -name refclk -period $ref_period [get_ports clk]
-# Tap 5 of the ring: about 130 MHz at the trim point, up to ring_fmax_mhz at code 0 at ff_cold;
+# Tap 5 of the ring: about 110 MHz at the trim point, up to ring_fmax_mhz at code 0 at ff_cold;
 # timed at that plus 10 %. It clocks the toggle flop u_rdiv and the two stop retiming flops
 # (both in the core, u_core, which synthesis flattens: the names are matched with a leading *).
 set ring_period [expr {1000.0 / (1.10 * $ring_fmax_mhz)}]

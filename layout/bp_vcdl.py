@@ -7,10 +7,11 @@
 # Floor plan (um). Two device bands share one VSS rail at y = 0:
 #   main band (y > 0): nMOS row, a two-track channel (the half's input and plates; out), pMOS
 #     row, VDD rail; above it the MIMs of each loaded inverter on two shelves. From the left:
-#     ring select and mux, enb, coarse-line buffers, a dummy half, the ten halves of C0..C4 (one
-#     cell, one orientation, one pitch), a dummy half whose inverter is C4's next-cell phantom.
-#   tap band (y < 0, mirrored): one tap slot (phantom or loopback inverter and tap buffer) at
-#     the foot of each cell's output, RING_OUT; input and tap pins on Metal4 at its bottom edge.
+#     ring select, TRIG's buffer and the mux's transmission gates, enb, coarse-line buffers, a
+#     dummy half, the ten halves of C0..C4 and the loopback half, C4's next (one cell, one
+#     orientation, one pitch).
+#   tap band (y < 0, mirrored): one tap slot (the tap buffer) at the foot of each cell's output,
+#     RING_OUT; input and tap pins on Metal4 at its bottom edge.
 # A half, left to right: inverter, fine switch and its enb tie, then coarse bit k = 0..4 as its
 # own unit: the plate's tie, then the transmission gate (nMOS under pMOS, 2^k fingers each).
 # Wiring: Metal1 in devices and rails; Metal2 vertical stubs; Metal3 horizontal tracks; Metal4
@@ -337,19 +338,15 @@ while True:
 
 
 def half(cell, kind):
-    """A loaded inverter. kind 'dummy': every device on its rail, every plate on VSS; 'right':
-    the same with its inverter live on n4 (C4's next-cell phantom, with a cell input's jumper)."""
+    """A loaded inverter. kind 'dummy': every device on its rail, every plate on VSS."""
     pen = Pen(cell)
     live = kind == "live"
 
     xs = {}
 
     def dev(k, x, inst, S, D, G, comb=None):
-        on = live or (kind == "right" and inst in ("xn", "xp"))
-        S, D, G = (v if on or v in RAILNET.values() else RAILNET[k] for v in (S, D, G))
-        # the right dummy's live inverter is bp_vcdl_cellinv (xph4)
-        sub = "bp_vcdl_cellinv" if kind == "right" and inst in ("xn", "xp") else HALF
-        for net, v in mos(pen, k, x, *size(sub, inst)[:2], S, D, G, R, ng=size(sub, inst)[2], comb=comb if on else None).items():
+        S, D, G = (v if live or v in RAILNET.values() else RAILNET[k] for v in (S, D, G))
+        for net, v in mos(pen, k, x, *size(HALF, inst)[:2], S, D, G, R, ng=size(HALF, inst)[2], comb=comb if live else None).items():
             xs.setdefault(net, []).extend(v)
     for name, insts, x in COLS:
         if name == "inv":
@@ -368,9 +365,8 @@ def half(cell, kind):
             xt = x + pitch(HALF, "xpd%d" % k)
             dev("n", xt, "xtn%d" % k, y, "out", "c%d" % k, comb=y)
             dev("p", xt, "xtp%d" % k, y, "out", "c%db" % k, comb=y)
-    if live or kind == "right":
-        # the right dummy: only its phantom inverter's output (0.6 um, Metal3 minimum area)
-        track(pen, R["out"], min(xs["out"]), P + 0.3 if live else max(xs["out"]) + 0.6, "out")
+    if live:
+        track(pen, R["out"], min(xs["out"]), P + 0.3, "out")
         track(pen, R["loc"], -0.3, min(xs["in"]), "in")
         pen.via(3, 0.0, TY[R["loc"]])
         riser(pen, 0.0, TY[R["loc"]], TY[R["out"]], "in")
@@ -403,27 +399,27 @@ def caps(pen, kind, xs):
         pen.sq("v4", xr, yi + 0.145, 0.095)
     # out: to the fine MIM's bottom plate, at its lower margin
     x0, y0, s = MIMS["f"][:3]
-    if kind == "live":
-        HOLES.append((x0 - 0.6 - FGAP + 0.3, y0 - 0.6 - FGAP + 0.3, x0 + s + 0.6 + FGAP - 0.3, y0 + s + 0.6 + FGAP - 0.3))
-        taken = [v[3] for v in MIMS.values()] + [0.0, P - 0.6]
-        xo = next(x for x in [x0 + 0.1 * i for i in range(int(s * 10))] if all(abs(x - t) > 0.6 for t in taken))
-        pen.via(3, xo, TY[R["out"]])
-        riser(pen, xo, TY[R["out"]], y0 - 0.3, "out")
-        pen.sq("v4", xo, y0 - 0.3, 0.095)
+    HOLES.append((x0 - 0.6 - FGAP + 0.3, y0 - 0.6 - FGAP + 0.3, x0 + s + 0.6 + FGAP - 0.3, y0 + s + 0.6 + FGAP - 0.3))
+    pen.via(3, XO, TY[R["out"]])
+    riser(pen, XO, TY[R["out"]], y0 - 0.3, "out")
+    pen.sq("v4", XO, y0 - 0.3, 0.095)
 
 
-# ---- tap slot: the phantom (or loopback) inverter and the tap buffer, in the tap band ----
+# a half's Metal4 risers: the plates' (up from the loc row), the input's at 0, out's to the fine MIM
+RISERS = [v[3] for v in MIMS.values()] + [0.0, P - 0.6]
+XO = next(x for x in [MIMS["f"][0] + 0.1 * i for i in range(int(SIDE["f"] * 10))] if all(abs(x - t) > 0.6 for t in RISERS))
+
+
+# ---- tap slot: the tap buffer at the foot of a cell's output, in the tap band ----
 TAPSUB = subckt("bp_vcdl_tap")
 assert sorted(t.split()[0] for t in TAPSUB.splitlines() if t.split() and t[0] == "x") == sorted(
     "xpa xna xtn xtp xpt xnt xpz xnz xpb xnb xpc1 xnc1 xpc2 xnc2".split()), "tap buffer changed"
-TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, ph=7, tb=7, lo=8, t=8, ro=4, lb=6)
+TR_T = dict(hi=4, z=4, in_=5, y=5, x=6, tb=7, lo=8, t=8, ro=4, lb=6)
 YLB = TAP.YGP + 0.6                # lb's Metal5 run along the tap band, over its pMOS row
-# columns: the first holds the loopback inverter (or its phantom), bp_vcdl_invlb, as wide as
-# its fingers need; the tap buffer's one-finger devices 1.7 um apart after it
-LBN, LBP = size("bp_vcdl_invlb", "xn"), size("bp_vcdl_invlb", "xp")
-XTC = [1.0] + [1.0 + max(pitch("bp_vcdl_invlb", i) for i in ("xn", "xp")) + 1.7 * i for i in range(7)]
+# columns: the tap buffer's one-finger devices 1.7 um apart
+XTC = [1.0 + 1.7 * i for i in range(7)]
 XTIN = 0.5                         # the cell output's riser: the slot sits at its foot
-XPIN_T, XPIN_TB = XTC[4] + 0.66 + 5.34, XTC[5] + 0.66 + 5.34
+XPIN_T, XPIN_TB = XTC[3] + 0.66 + 5.34, XTC[4] + 0.66 + 5.34
 S_, D_, G_ = 0.15, 0.66, 1.2       # a column's source, drain and gate contact x
 INV = [size("bp_vcdl_inv", i)[0] for i in ("xn", "xp")]
 
@@ -432,20 +428,19 @@ def tapslot(cell):
     pen = Pen(cell, band=TAP)
     w = lambda inst: size("bp_vcdl_tap", inst)[0]
     c = XTC
-    inv(pen, c[0], "in_", "ph", LBN[0], LBP[0], TR_T, LBN[2], LBP[2])
-    mos(pen, "n", c[1], w("xna"), 0.13, "VSS", "x", "in_", TR_T)
-    mos(pen, "p", c[1], w("xpa"), 0.13, "VDD:hi", "x", "in_", TR_T)
-    mos(pen, "n", c[2], w("xtn"), 0.13, "x", "y", "hi", TR_T)
-    mos(pen, "p", c[2], w("xtp"), 0.13, "x", "y", "lo", TR_T)
-    mos(pen, "n", c[3], w("xnz"), 0.13, "VSS:lo", "z", "x", TR_T)
-    mos(pen, "p", c[3], w("xpz"), 0.13, "VDD", "z", "x", TR_T)
-    inv(pen, c[4], "y", "t", w("xnt"), w("xpt"), TR_T)
-    inv(pen, c[5], "z", "tb", w("xnb"), w("xpb"), TR_T)
-    inv(pen, c[6], "t", "tb", w("xnc1"), w("xpc1"), TR_T)
-    inv(pen, c[7], "tb", "t", w("xnc2"), w("xpc2"), TR_T)
-    for net, a, b in (("in_", XTIN, c[1] + G_), ("ph", c[0] + 0.46, c[0] + 0.86), ("hi", c[1] + S_, c[2] + G_),
-                      ("lo", c[2] + G_, c[3] + S_), ("x", c[1] + D_, c[3] + G_), ("y", c[2] + D_, c[4] + G_),
-                      ("z", c[3] + D_, c[5] + G_), ("t", c[4] + D_, XPIN_T), ("tb", c[5] + D_, XPIN_TB)):
+    mos(pen, "n", c[0], w("xna"), 0.13, "VSS", "x", "in_", TR_T)
+    mos(pen, "p", c[0], w("xpa"), 0.13, "VDD:hi", "x", "in_", TR_T)
+    mos(pen, "n", c[1], w("xtn"), 0.13, "x", "y", "hi", TR_T)
+    mos(pen, "p", c[1], w("xtp"), 0.13, "x", "y", "lo", TR_T)
+    mos(pen, "n", c[2], w("xnz"), 0.13, "VSS:lo", "z", "x", TR_T)
+    mos(pen, "p", c[2], w("xpz"), 0.13, "VDD", "z", "x", TR_T)
+    inv(pen, c[3], "y", "t", w("xnt"), w("xpt"), TR_T)
+    inv(pen, c[4], "z", "tb", w("xnb"), w("xpb"), TR_T)
+    inv(pen, c[5], "t", "tb", w("xnc1"), w("xpc1"), TR_T)
+    inv(pen, c[6], "tb", "t", w("xnc2"), w("xpc2"), TR_T)
+    for net, a, b in (("in_", XTIN, c[0] + G_), ("hi", c[0] + S_, c[1] + G_),
+                      ("lo", c[1] + G_, c[2] + S_), ("x", c[0] + D_, c[2] + G_), ("y", c[1] + D_, c[3] + G_),
+                      ("z", c[2] + D_, c[4] + G_), ("t", c[3] + D_, XPIN_T), ("tb", c[4] + D_, XPIN_TB)):
         track(pen, TR_T[net], a, b, net)
     for x, net in ((XPIN_TB, "tb"), (XPIN_T, "t")):
         pen.via(3, x, TAP.TY[TR_T[net]])
@@ -468,10 +463,9 @@ def rails(pen, xa, xb, taps):
 
 def build():
     top = ly.create_cell("bp_vcdl")
-    hc, dc, dr, tc = (ly.create_cell(n) for n in ("bp_vcdl_half", "bp_vcdl_dummy", "bp_vcdl_dummy_r", "bp_vcdl_tapslot"))
+    hc, dc, tc = (ly.create_cell(n) for n in ("bp_vcdl_half", "bp_vcdl_dummy", "bp_vcdl_tapslot"))
     half(hc, "live")
     half(dc, "dummy")
-    half(dr, "right")
     tapslot(tc)
     main, tap = Pen(top), Pen(top, flip=True, band=TAP)
     TT = TAP.TY
@@ -479,21 +473,26 @@ def build():
     wn, wp = size("bp_vcdl_nand2", "xna")[0], size("bp_vcdl_nand2", "xpa")[0]
 
     # ---- left end: ring select and mux, enb, coarse-line buffers ----
-    col = [1.0 + 1.7 * i for i in range(10 + 2 * NBITS)]
+    col = [1.0 + 1.7 * i for i in range(12 + 2 * NBITS)]
     X0 = col[-1] + 2.5                     # left dummy
     XEND = X0 + P * 12
-    tr = dict(R, RING=R["c0"], EN=R["c1"], ns1=R["c2"], nm1=R["c2"], nm2=R["c2"], nm3=R["c2"], lb=R["c3"],
-              TRIG=R["loc"], selb=R["out"], lin=R["out"], sel=R["c0b"], m1=R["c1b"], m2=R["c2b"])
+    tr = dict(R, RING=R["c0"], EN=R["c1"], ns1=R["c2"], trigb=R["c2"], trigd=R["c3"], lb=R["loc"],
+              TRIG=R["loc"], lin=R["out"], sel=R["c0b"], selb=R["c1b"])
     nand2(main, col[0], "RING", "EN", "selb", "ns1", tr, wn, wp)
     inv(main, col[2], "selb", "sel", *INV, tr)
-    nand2(main, col[3], "TRIG", "selb", "m1", "nm1", tr, wn, wp)
-    nand2(main, col[5], "lb", "sel", "m2", "nm2", tr, wn, wp)
-    nand2(main, col[7], "m1", "m2", "lin", "nm3", tr, wn, wp)
-    inv(main, col[9], "EN", "enb", *INV, tr)
-    track(main, R["enb"], col[9] + D, XEND - 0.6, "enb")
+    inv(main, col[3], "TRIG", "trigb", *INV, tr)
+    inv(main, col[4], "trigb", "trigd", *[size("bp_vcdl_invx2", i)[0] for i in ("xn", "xp")], tr)
+    # the mux's two transmission gates, one device a column (each gate contact alone at its x)
+    xtg = [col[5] + (pitch("bp_vcdl_tg", "xn") + 0.1) * i for i in range(4)]
+    for x, k, a, g_ in zip(xtg, "npnp", ("trigd", "trigd", "lb", "lb"), ("selb", "sel", "sel", "selb")):
+        w, l, ng = size("bp_vcdl_tg", "x" + k)
+        mos(main, k, x, w, l, a, "lin", g_, tr, ng=ng)
+    assert xtg[3] + pitch("bp_vcdl_tg", "xp") < col[11], "the mux's gates overlap enb's inverter"
+    inv(main, col[11], "EN", "enb", *INV, tr)
+    track(main, R["enb"], col[11] + D, XEND - 0.6, "enb")
     pins = [("RING", col[0] + G), ("EN", col[1] + G), ("TRIG", col[3] + G)]
     for k in range(NBITS):
-        c = col[10 + 2 * k]
+        c = col[12 + 2 * k]
         tr["CS%d" % k] = R["loc"]
         inv(main, c, "CS%d" % k, "c%db" % k, *INV, tr)
         inv(main, c + 1.7, "c%db" % k, "c%d" % k, *INV, tr)
@@ -505,23 +504,24 @@ def build():
         main.via(3, xg + 0.5, TY[tr[name]])
         riser(main, xg + 0.5, TY[tr[name]], -TAP.YPIN, name)
         main.text("m4", xg + 0.5, -TAP.YPIN + 0.15, name)
-    for net, a, b in (("EN", col[1] + G, col[9] + G), ("selb", col[0] + D, col[4] + G),
-                      ("ns1", col[0] + S, col[1] + D), ("sel", col[2] + D, col[6] + G), ("m1", col[3] + D, col[7] + G),
-                      ("lb", col[5] + G, col[5] + 1.6), ("m2", col[5] + D, col[8] + G), ("nm1", col[3] + S, col[4] + D),
-                      ("nm2", col[5] + S, col[6] + D), ("nm3", col[7] + S, col[8] + D), ("lin", col[7] + D, X0 + P + 0.3)):
+    xlb = col[11] - 0.4
+    xgc = [x + pitch("bp_vcdl_tg", "xn") - 1.04 + 0.54 for x in xtg]     # the gates' contacts
+    for net, a, b in (("EN", col[1] + G, col[11] + G), ("selb", col[0] + D, xgc[3]),
+                      ("ns1", col[0] + S, col[1] + D), ("sel", col[2] + D, xgc[2]), ("trigb", col[3] + D, col[4] + G),
+                      ("trigd", col[4] + D, xtg[1] + S + 0.51 * size("bp_vcdl_tg", "xp")[2]), ("lb", xtg[2] + S, xlb),
+                      ("lin", xtg[0] + D, X0 + P + 0.3)):
         track(main, tr[net], a, b, net)
-    xlb = col[5] + 1.6
     # VCTRL's bus, labelled at its left end
     track(main, R["vctrl"], X0 - 1.0, XEND - 0.6, "vctrl")
     main.text("m3", X0 - 1.0, TY[R["vctrl"]], "VCTRL")
 
     # ---- the row: dummy, ten halves, dummy; the VSS sheet under the coarse MIMs ----
     for i in range(12):
-        c = dc if i == 0 else dr if i == 11 else hc
+        c = dc if i == 0 else hc
         top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(g(X0 + P * i), 0))))
     sheet = db.Region(db.Box(int(g(X0 - 0.6) * 1000), int(YC * 1000), int(g(XEND + 0.6) * 1000), int(g(YTOP) * 1000)))
     holes = db.Region()
-    for i in range(1, 11):
+    for i in range(1, 12):
         for a, b, c_, d in HOLES:
             holes.insert(db.Box(*(int(round(v * 1000)) for v in (X0 + P * i + a, b, X0 + P * i + c_, d))))
     sheet = (sheet - holes.sized(300)).sized(-110).sized(110)
@@ -542,15 +542,17 @@ def build():
         tap.via(3, xr, TT[TR_T["in_"]])
         tap.text("m4", XS[k] + XPIN_T, TAP.YPIN - 0.15, "T%d" % (k + 1))
         tap.text("m4", XS[k] + XPIN_TB, TAP.YPIN - 0.15, "T%dB" % (k + 1))
-    # C4's slot: its first column is the loopback inverter; lb on Metal5 back to the mux
-    xj = XS[4] + XTC[0] + D
-    tap.via(3, xj, TT[TR_T["ph"]])
-    riser(tap, xj, TT[TR_T["ph"]], YLB, "lb")
-    tap.via(4, xj, YLB)
+    # the loopback half (the last of the row): its out track down to Metal5, back to the mux
     xro = XS[4] + XPIN_TB + 1.5
+    xh = X0 + P * 11
+    xj = xh + next(x for x in [g(xro + 3.8 - xh + 0.1 * i) for i in range(int(P * 10))]
+                   if all(abs(x - t) > 0.7 for t in RISERS + [XO]))
+    main.via(3, xj, TY[R["out"]])
+    riser(main, xj, TY[R["out"]], -YLB, "lb")
+    tap.via(4, xj, YLB)
     inv(tap, xro, "lb", "ro", *[size("bp_vcdl_invx2", i)[0] for i in ("xn", "xp")], TR_T)
     yl = TT[TR_T["lb"]]
-    tap.box("m5", xlb - 0.2, YLB - 0.15, xro + G + 0.8, YLB + 0.15)
+    tap.box("m5", xlb - 0.2, YLB - 0.15, xj + 0.2, YLB + 0.15)
     tap.box("m5", xro + G + 0.4, yl - 0.2, xro + G + 0.8, YLB + 0.15)
     track(tap, TR_T["lb"], xro + G, xro + G + 0.6, "lb")
     tap.via(3, xro + G + 0.6, yl, 0.2)

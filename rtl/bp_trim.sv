@@ -19,8 +19,8 @@
 // band, the target then lies inside that band's span, and the found code and its neighbour
 // bracket it one fine step apart.
 //
-// Ring clock, divider and count: the ring's fastest frequency (code 0 at ff_cold, 665.9 MHz on
-// the schematic) is taken as 700 MHz, and is timed at 770 MHz (+10 %)
+// Ring clock, divider and count: the ring's fastest frequency (code 0 at ff_cold, 731.4 MHz on
+// the extracted core) is taken as 770 MHz, and is timed at 847 MHz (+10 %)
 // in flow/bp_trim.sdc. The first ring_clk flop is a toggle flop (u_rdiv, the kit's
 // sg13g2_dfrbp_1 with Q_N into D, cleared like the other ring-side flops); the counter counts
 // rising edges of its output rdiv, half the ring frequency. The two stop flops stay on the
@@ -35,10 +35,10 @@
 //   count = f_ring x WIN / f_REFCLK / 2 + 1 (+ 1/4 on average from the ceiling, - f_ring x
 //   t0 / 2, about 0.1 at 130 MHz with t0 = 1.5 ns), within +/- 1/2 count;
 // the stop retiming's count offset is +1 count of the divided clock, and
-//   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (483.2, so 483, at f_ring* = 120.543 MHz, the
+//   TARGET = f_ring* x WIN / f_REFCLK / 2 + 1 (437.5, so 438, at f_ring* = 109.132 MHz, the
 //   extracted core's).
-// Counter width: a window of WIN = 256 cycles at 32 MHz is 8 us; at 770 MHz the count is
-// 770 MHz / 2 x 8 us + 1 = 3081, within 12 bits (4095 is reached at about 1024 MHz), so the
+// Counter width: a window of WIN = 256 cycles at 32 MHz is 8 us; at 847 MHz the count is
+// 847 MHz / 2 x 8 us + 1 = 3389, within 12 bits (4095 is reached at about 1024 MHz), so the
 // counter and the target stay 12 bits and the counter saturates only on a ring faster than that.
 //
 // Clocks and resets
@@ -92,7 +92,7 @@ module bp_trim #(
   input  logic        en,         // macro enable; low aborts a trim at once and unpowers the core
   input  logic        start,      // rising edge starts a trim (ignored while busy or en low)
   input  logic [11:0] target,     // wanted count, f_ring* x WIN / f_REFCLK / 2 + 1; sampled at start
-  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 700 MHz
+  input  logic        ring_clk,   // tap 5 of the line (true polarity, C4 buffered), up to 770 MHz
   output logic [9:0]  code,       // {CS[4:0], D[4:0]}
   output logic        ring,       // ring mode of the line
   output logic        mute,       // output devices off

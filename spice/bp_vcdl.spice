@@ -14,16 +14,15 @@
 *     strong inversion: bp_dac's window starts at the threshold of a replica of this switch
 *     carrying a set current (design review G2), so xf falls back to VSS within one ring half
 *     period after an edge (no idle history, design review R5) at every corner.
-* Code {CS4..CS0 D4..D0}: more code, more delay. Sizing runs (scratch decks of this line with
-* an ideal window of the same replica and string, taps on bp_edge, the wire below;
-* docs/design-notes.md 131 to 134): ring at code 0 / 1023 about 430 / 64 MHz at tt, 230 / 37
-* ss_cold, 220 / 36 ss_hot, 700 / 106 ff_cold, 640 / 97 ff_hot; every carry checked overlaps.
-* The cell nodes' wire (note 26's extraction of the drawn row) is carried by spice/bospulse.spice
-* on this block's nodes, so the sizes below hold against it.
-* Mux (R7): the line's input is TRIG, or ~C4 when RING=1 and EN=1; EN=0 makes the ring
-* impossible. Taps T1..T5 are C0..C4 through equal tap buffers (bp_vcdl_tap);
-* phantom loads make every cell output see the same load: C0..C3 each carry a copy of the
-* loopback inverter's input, C4 carries a copy of a cell's input.
+* Code {CS4..CS0 D4..D0}: more code, more delay. Ring at code 0 / 1023 on the extracted core
+* (bench ring, hand runs 2026-12-25; docs/design-notes.md 131 to 135 and 148): 424.8 / 51.3 MHz
+* at tt, 200.2 / 29.2 ss_cold, 191.8 / 29.0 ss_hot, 731.4 / 87.0 ff_cold, 666.9 / 80.3 ff_hot.
+* Sizes hold against the drawn row's wire (layout/bp_vcdl.py), which its extraction carries.
+* Ring (R7, design review J6): the line's input is TRIG, or ~C4 when RING=1 and EN=1 (EN=0
+* makes the ring impossible). The inversion is C4's next half (xlb), loaded like every half, so
+* the ring is five cells and a half whose delays the trim sets alike; the mux is two
+* transmission gates. Taps T1..T5 are C0..C4 through equal tap buffers (bp_vcdl_tap); every
+* cell output drives the next half (C4's: the loopback half) and its tap, the same load.
 * RING_OUT = C4 polarity, buffered for the trim logic's ring_clk.
 *
 * Ports: TRIG EN RING VCTRL CS0 CS1 CS2 CS3 CS4 T1 T2 T3 T4 T5 T1B T2B T3B T4B T5B RING_OUT VDD VSS
@@ -46,25 +45,26 @@ xcs3a cs3b CS3 VDD VSS bp_vcdl_inv
 xcs3b cs3t cs3b VDD VSS bp_vcdl_inv
 xcs4a cs4b CS4 VDD VSS bp_vcdl_inv
 xcs4b cs4t cs4b VDD VSS bp_vcdl_inv
-* mux: lin = TRIG when sel=0, ~C4 (lb) when sel=1; NAND-NAND so both edges pass two gates
-xm1 m1 TRIG selb VDD VSS bp_vcdl_nand2
-xm2 m2 lb sel VDD VSS bp_vcdl_nand2
-xm3 lin m1 m2 VDD VSS bp_vcdl_nand2
+* mux: lin = TRIG when sel=0, lb (~C4) when sel=1, each through one transmission gate. TRIG
+* through two inverters (the pin sees a small one; the second drives lin through its gate)
+xtg1 trigb TRIG VDD VSS bp_vcdl_inv
+xtg2 trigd trigb VDD VSS bp_vcdl_invx2
+xgt trigd lin selb sel VDD VSS bp_vcdl_tg
+xgl lb lin sel selb VDD VSS bp_vcdl_tg
 * the five cells
 xc0 lin n0 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
 xc1 n0 n1 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
 xc2 n1 n2 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
 xc3 n2 n3 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
 xc4 n3 n4 VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_cell
-* loopback from C4 only, and RING_OUT
-xlb lb n4 VDD VSS bp_vcdl_invlb
+* loopback from C4: C4's next half, drawn as the row's last half. Its output lb drives the
+* loop's wire back to the mux (about 440 um on Metal5: 59 fF of wire on lb in all, against 26 fF
+* on a cell's inner node), the mux's gate and RING_OUT's inverter. With an
+* unloaded inverter here (and a NAND-NAND mux) the gates outside the cells took 2.0 % of the
+* ring's half period at tt and 6.8 % at ss_cold, so the trim set the slow corners' cells 5 %
+* fast and their wavelets high (527.9 MHz at ss with best-case passives; docs/design-notes.md 148)
+xlb n4 lb VCTRL enb cs0t cs0b cs1t cs1b cs2t cs2b cs3t cs3b cs4t cs4b VDD VSS bp_vcdl_half
 xro RING_OUT lb VDD VSS bp_vcdl_invx2
-* phantom loads: the loopback inverter's input on C0..C3, a cell's input on C4
-xph0 ph0 n0 VDD VSS bp_vcdl_invlb
-xph1 ph1 n1 VDD VSS bp_vcdl_invlb
-xph2 ph2 n2 VDD VSS bp_vcdl_invlb
-xph3 ph3 n3 VDD VSS bp_vcdl_invlb
-xph4 ph4 n4 VDD VSS bp_vcdl_cellinv
 * taps
 xt1 n0 T1 T1B VDD VSS bp_vcdl_tap
 xt2 n1 T2 T2B VDD VSS bp_vcdl_tap
@@ -165,27 +165,20 @@ xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bp_vcdl_inv
 
-* Loopback inverter 2u/4.8u (two fingers each), and its phantoms on C0..C3. The mux and the
-* loopback are the ring's fixed part, which the cells' trimmed delay does not see: with the
-* 0.5u/1.2u inverter driving the loop's wire the ring at f_ring* gave f0 6.9 % higher at ss_cold
-* than at ff_cold (the slow corner's fixed part longer, so its cells shorter); 2u/4.8u halved
-* that (docs/design-notes.md 136).
-.subckt bp_vcdl_invlb y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-.ends bp_vcdl_invlb
-
 * Inverter 1u/2.4u: RING_OUT drives the wire to the trim logic.
 .subckt bp_vcdl_invx2 y a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends bp_vcdl_invx2
 
-* A cell's input inverter without its load: the phantom of a next cell on C4.
-.subckt bp_vcdl_cellinv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-.ends bp_vcdl_cellinv
+* Transmission gate a-b, on while gn is high (gp its complement). Two fingers each, as wide as
+* the mux's rows hold them: lb's edge reaches lin 49 ps later at tt, 151 ps at ss_cold with
+* best-case passives and 26 ps at ff_cold (hand runs of the ring near the trimmed codes); with
+* lb's extra wire and C0's answer to lin's edge, the part of the ring that the trim does not set.
+.subckt bp_vcdl_tg a b gn gp vdd vss
+xn a gn b vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+xp a gp b vdd sg13_lv_pmos w=5u l=0.13u ng=2
+.ends bp_vcdl_tg
 
 * NAND2 0.8u/1.2u (series NMOS doubled).
 .subckt bp_vcdl_nand2 y a b vdd vss

@@ -5,8 +5,8 @@ specification's ranges allow beyond signoff's five, and at ss_cold.
     python3 tools/crossings.py [-j JOBS] [--corners C ...] [--benches B ...]
 
 Corners (tools/hsim.py): ss_cold (slow and cold), ff_hot_lowv (fast, 85 C, 1.08 V), ss_hot_bcs
-(slow MOS with best-case resistors and capacitors), ff_cold_wcs (fast MOS with worst-case
-ones), and the four slow and fast corners with VREF at the other end of its +/- 2 % (design
+and ss_cold_bcs (slow MOS with best-case resistors and capacitors, hot and cold), ff_cold_wcs
+(fast MOS with worst-case ones), and the four slow and fast corners with VREF at the other end of its +/- 2 % (design
 review G5): ss_cold_vref102 and ss_hot_vref102 (VREF 1.02 V), ff_cold_vref098 and
 ff_hot_vref098 (0.98 V). Benches, by block: bp_dac `dac` (benches/dac_settle.sp); bp_vcdl
 `idle` (python3 benches/bp_bench.py idle: codes 0 and 992 after short and long idles) and
@@ -33,7 +33,7 @@ from pathlib import Path
 import results_table  # tools/results_table.py: the configurations' rows
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ff_cold_wcs",
+CORNERS = ["ss_cold", "ff_hot_lowv", "ss_hot_bcs", "ss_cold_bcs", "ff_cold_wcs",
            "ss_cold_vref102", "ss_hot_vref102", "ff_cold_vref098", "ff_hot_vref098"]
 DECKS = {"dac": "benches/dac_settle.sp"}
 SCRIPTS = {"sleep": "benches/sleep.py"}   # command benches of their own: --corner C --dir FOLDER

@@ -27,7 +27,7 @@ bp_trim (REFCLK 32 MHz, gated): per step clear, RING=1 for 256 cycles, the ring 
 | block | file | what it is |
 |---|---|---|
 | bp_dac | spice/bp_dac.spice | 5-bit rppd string from VREF to a diode-connected replica of the fine switch (the window's bottom follows its threshold at a set current), steps of 1, 2 and 3 units (finest at the bottom), one pMOS switch from the tap to VCTRL (1-of-32 decoder: a row and column array, a three-device gate a tap), EN switch at the VREF end |
-| bp_vcdl | spice/bp_vcdl.spice | the core: mux gated by EN, five cells (both outputs loaded by a fine shunt cell, MIM in series with one VCTRL nMOS, and a five-bit digital bank of binary MIMs behind transmission gates; every plate with a DC path in every state), balanced tap splitters (true and complement through equal depth), phantom loads, loopback, RING_OUT |
+| bp_vcdl | spice/bp_vcdl.spice | the core: a transmission-gate mux gated by EN, five cells (both outputs loaded by a fine shunt cell, MIM in series with one VCTRL nMOS, and a five-bit digital bank of binary MIMs behind transmission gates; every plate with a DC path in every state), the loopback inversion a sixth loaded half (the ring is five and a half cells, each trimmed), balanced tap splitters (true and complement through equal depth), RING_OUT |
 | bp_edge | spice/bp_edge.spice | one symmetric XOR for all four pulses (XNOR by swapping an input's true and complement), buffered |
 | bp_comb | spice/bp_comb.spice | equal driver chains, each branch two equal halves switched one step apart (rounded lobes), rppd-set weights 0.26 : 1 by lobe area, enable with RING and EN hold-offs |
 | bp_bias | spice/bp_bias.spice | rhigh keeper, enabled 1 kOhm divider at VDD/2, 40 pF DC block |
