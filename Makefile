@@ -27,7 +27,7 @@ help:
 	@echo "make layout             draw the core bp_vcdl with the kit's PCells: build/layout/bp_vcdl.gds"
 	@echo "make extract            the core's extraction, which hand runs simulate (BP_CORE=schematic:"
 	@echo "                        the core's schematic, with no wire on its nodes)"
-	@echo "make datasheet          re-draw docs/ds_*.png from build/wavelet/tt-52/run and build/ring/tt"
+	@echo "make datasheet          re-draw docs/ds_*.png from build/wavelet/tt-385/run and build/ring/tt"
 	@echo "                        (needs matplotlib; fails when a run folder is missing)"
 
 # the model bench (signoff/bospulse.toml) reads the core's extraction
@@ -99,8 +99,8 @@ extract: layout
 	signoff extract signoff/bp_vcdl.toml bp_vcdl
 
 # The datasheet's plots (docs/datasheet.md) from hand-run folders, made first by
-#   python3 tools/wavelet.py tt 52
-#   python3 tools/ring_sweep.py tt 0,31,32,52,63,64,95,96,127,128,159,160,191,192,223,224,255
+#   python3 tools/wavelet.py tt 385                (385: the code the trim finds at tt)
+#   python3 tools/ring_sweep.py tt CODES --jobs 3  (CODES: each band's ends, 32k and 32k+31, and 385)
 # tools/plot_datasheet.py exits non-zero when an input is missing or a run failed.
 datasheet:
 	$(PYTHON) tools/plot_datasheet.py

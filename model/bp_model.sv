@@ -7,14 +7,15 @@
 // f_mhz[] is the bench's to fill (the trim logic's self-checking bench sets its own curves) and
 // no wavelet is made.
 //
-// Line (five equal cells of delay tau, a mux and loopback of fixed delay t_fix):
+// Line (five equal cells of delay tau; the rest of the ring, t_fix, is the loopback half, which
+// follows tau, and the mux):
 //   ph(code)     half ring period, from ring runs on a 3 x 3 grid of codes, CS in {0, 16, 31}
 //                and D in {0, 16, 31}, interpolated by quadratics in CS and in D:
 //                  ph(cs, d) = sum_i sum_j PH[i][j] L_i(cs) M_j(d)
 //                (L_i, M_j the Lagrange polynomials of the grid, cs = code / 32, d = code % 32;
 //                file lines `ph i j value`, i the CS index, j the D index), so ph is exact on
 //                the grid;
-//   t_fix(code)  mux and loopback, from one tap-timing run at two codes of half periods PH_FAST
+//   t_fix(code)  mux and loopback half, from one tap-timing run at two codes of half periods PH_FAST
 //                and PH_SLOW (keys ph_fast_ns, ph_slow_ns; without them codes 0 and 1023),
 //                linear in ph between them:
 //                  t_fix = TFIX_FAST + (TFIX_SLOW - TFIX_FAST) (ph - PH_FAST) / (PH_SLOW - PH_FAST)

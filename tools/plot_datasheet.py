@@ -4,13 +4,14 @@
     python3 tools/plot_datasheet.py [--wavelet RUNDIR] [--ring DIR] [--out DOCS]
 
 Inputs (each must exist; a missing or failed run stops the script with exit 1, nothing drawn):
-  --wavelet  the run folder of `python3 tools/wavelet.py tt 52` (default
-             build/wavelet/tt-52/run): its port.txt (PORT into 50 ohm and 0.3 pF, the
-             schematic of spice/ with estimated wire loads; TRIG rises at 300 ns and falls at
-             400 ns) and deck.sp. Each wavelet is cut and measured by meas/pulse.py over
+  --wavelet  the run folder of `python3 tools/wavelet.py tt 385` (default
+             build/wavelet/tt-385/run; 385 is the code the trim finds at tt): its port.txt
+             (PORT into 50 ohm and 0.3 pF, the extracted core with the other blocks' schematics
+             and estimated wire loads between them; TRIG rises at 300 ns and falls at 400 ns)
+             and deck.sp. Each wavelet is cut and measured by meas/pulse.py over
              [edge - 1 ns, edge + 15 ns], as that script does.
   --ring     the folder of `python3 tools/ring_sweep.py tt CODES` (default build/ring/tt): one
-             codeNNN/run.log per code (bp_dac + bp_vcdl schematic with taps on bp_edge), f_mhz
+             codeNNN/run.log per code (bp_dac + the extracted bp_vcdl, taps on bp_edge), f_mhz
              from its .meas. A run whose operating point fell back to a transient one is refused.
 Outputs (small PNGs in --out, default docs/):
   ds_wavelet.png    the two edges' wavelets at PORT and their energy spectra with the IEEE
@@ -94,7 +95,7 @@ def wavelet_plot(run, out, plt):
     ax2.legend(fontsize=6.5, loc="lower center")
     ax2.grid(alpha=0.3)
     corner = run.parent.name.split("-")[0]
-    fig.suptitle(f"Wavelet at PORT, schematic, {corner}, code {run.parent.name.split('-')[1]}: "
+    fig.suptitle(f"Wavelet at PORT, extracted core, {corner}, code {run.parent.name.split('-')[1]}: "
                  f"python3 tools/wavelet.py {corner} {run.parent.name.split('-')[1]}, run of {stamp(port)}",
                  fontsize=8)
     fig.tight_layout(rect=(0, 0, 1, 0.94))
@@ -127,23 +128,23 @@ def ring_plot(folder, data, out, plt):
     codes, f, when = data
     corner = folder.name
     fig, ax = plt.subplots(figsize=(6.0, 3.2), dpi=100)
-    for band in range(8):
+    for band in range(32):
         sel = (codes >> 5) == band
         if sel.any():
-            ax.plot(codes[sel], f[sel], "o-", color="C0", ms=3.5, lw=1.0)
-    for c in range(32, 256, 32):
-        ax.axvline(c - 0.5, color="0.8", lw=0.6)
+            ax.plot(codes[sel], f[sel], "o-", color="C0", ms=2.5, lw=1.0)
+    for c in range(32, 1024, 32):
+        ax.axvline(c - 0.5, color="0.85", lw=0.4)
     ax.axhline(F_RING_STAR, color="C3", lw=0.9, ls="--", label=f"f_ring* {F_RING_STAR:g} MHz (TARGET {round(F_RING_STAR * 256 / 32 / 2) + 1})")
     ax.set_yscale("log")
-    ax.set_yticks([60, 70, 80, 100, 120, 150])
+    ax.set_yticks([50, 70, 100, 150, 200, 300, 400])
     ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    ax.set_xlim(-4, 259)
-    ax.set_xlabel("code {CS[2:0], D[4:0]} (0 fastest; grey lines: coarse bands)")
+    ax.set_xlim(-10, 1034)
+    ax.set_xlabel("code {CS[4:0], D[4:0]} (0 fastest; grey lines: coarse bands)")
     ax.set_ylabel("ring frequency (MHz)")
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7)
-    ax.set_title(f"Ring frequency at RING_OUT, schematic bp_dac + bp_vcdl, {corner}\n"
+    ax.set_title(f"Ring frequency at RING_OUT, bp_dac + the extracted bp_vcdl, {corner}\n"
                  f"python3 tools/ring_sweep.py {corner} (codes shown), runs of {when[:10]}; "
                  f"lines join the codes run in one band", fontsize=7.5)
     fig.tight_layout()
@@ -155,7 +156,7 @@ def ring_plot(folder, data, out, plt):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--wavelet", default=str(ROOT / "build/wavelet/tt-52/run"))
+    ap.add_argument("--wavelet", default=str(ROOT / "build/wavelet/tt-385/run"))
     ap.add_argument("--ring", default=str(ROOT / "build/ring/tt"))
     ap.add_argument("--out", default=str(ROOT / "docs"))
     a = ap.parse_args(argv)

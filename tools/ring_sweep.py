@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import hsim  # noqa: E402
 
 # rough ring frequency at codes 0 and 1023 (MHz), only to size the transient
-GUESS = {"tt": (370, 58), "ss_cold": (200, 33), "ss_hot": (190, 33), "ff_cold": (610, 98), "ff_hot": (560, 90)}
+GUESS = {"tt": (425, 51), "ss_cold": (200, 29), "ss_hot": (192, 29), "ff_cold": (731, 87), "ff_hot": (667, 80)}
 
 
 def guess(corner, code):

@@ -14,7 +14,7 @@ whenever temperature or supply has moved, and the code is held between bursts.
   |   |   |      |                             |    |     |
 TRIG -> bp_vcdl: mux - C0 - C1 - C2 - C3 - C4   bp_dac -- VCTRL --> fine shunt NMOS of C0..C4
         (EN gates RING)  |T1   |T2   |T3   |T4  |T5          (window on a replica of that switch)
-                         v     v     v     v    v   loopback ~C4 -> mux ; RING_OUT -> bp_trim
+                         v     v     v     v    v   loopback half ~C4 -> mux ; RING_OUT -> bp_trim
         bp_edge:  P1=T1^T2  P2=T2^T3  P3=T3^T4  P4=T4^T5
         bp_comb:  weak buffers -> MP1(+0.26) MN2(-1) MP3(+1) MN4(-0.26) -> OUTD
                   (on: EN settled & ~MUTE & RING low >= 10 ns, taking effect between wavelets)
@@ -174,7 +174,7 @@ against 2.6 on the schematic core.
 Where things are: benches/ holds every bench, the plain ngspice decks (`*.sp`) and the command
 benches' script (benches/bp_bench.py, with benches/trim_search.py for the search in Icarus);
 tools/ keeps the hand-run helpers (hand simulations, crossings, mismatch, plots, the results
-table); meas/ the wavelet measurement; tb/ the logic's test benches.
+table, and tools/f0_split.py, which splits what sets f0 at one ring frequency); meas/ the wavelet measurement; tb/ the logic's test benches.
 
 Other targets: `make bench BENCH=ring CORNER=ss_hot` (one bench at one corner, `signoff sim`),
 `make trim CORNER=...`, `make fring` (f_ring*), `make model CORNER=...` (the model from the
@@ -191,7 +191,7 @@ runs are in docs/crossings.md and docs/mismatch.md.
 TARGET = round(f_ring* x 256 / 32 MHz / 2) + 1: bp_trim counts the ring divided by two in its
 first flop, and its stop retiming adds one count. f_ring* is the ring frequency at which the
 typical transistor wavelet centres on 499.2 MHz; `make fring` finds it at tt (docs/fring.md):
-120.543 MHz on the extracted core (signoff/fring_mhz.txt), so TARGET = 483. Every bench that needs a code trims on its own, at its own corner (no bench reads a file
+109.132 MHz on the extracted core (signoff/fring_mhz.txt), so TARGET = 438. Every bench that needs a code trims on its own, at its own corner (no bench reads a file
 that another bench wrote): transistor ring runs of bp_vcdl (taps open: bp_edge leaves the period alone, design notes 127) give the ring
 frequency at each code that bp_trim's search visits in Icarus (the first code on its path not
 yet measured, then the search again), until every visited code is a transistor figure; the

@@ -1035,3 +1035,51 @@ units, VCTRL and enb in the tap band), which is gone; what they taught is kept i
     4.00 % against 2.68 % (limit 5), f0 at ss_cold 517.5 MHz against 516.1 (limit 524.2), ring
     overlap at ss_hot +0.715 % against +0.821 %; model_centre_frequency at ss_cold 520.2 MHz
     against 524.1.
+
+## The ring's inversion a loaded half (spice/bp_vcdl.spice, layout/bp_vcdl.py)
+
+Hand runs of 2026-12-25 on the extracted core (`make extract`), each bench at one corner
+(benches/bp_bench.py, tools/hsim.py's corners); the split of what sets f0 at one ring frequency
+by tools/f0_split.py (a ring run and a whole-circuit pulse run at one code, n0 and n4 saved).
+
+148. **The trimmed f0 over its limit at slow, cold MOS with best-case passives.** At ss, -40 C,
+    1.08 V, VREF 0.98 V, res and cap bcs (crossing ss_cold_bcs) the trim found code 129 (ring
+    120.556 MHz against f_ring* 120.543) and the wavelets centred at 527.19 / 527.92 MHz against
+    524.2 (pulse bench). Cause, from the split at the codes the trim found: the ring's half
+    period held the loopback inverter and a NAND-NAND mux, which the trim does not set. Its
+    non-cell part (half period less five ring-mode cell delays, C0's gain from the mux's sharp
+    edge included) was 2.01 % of the half period at tt, 6.78 % at ss_cold, 6.81 % at ss_cold_bcs,
+    6.61 % at ss_hot, -0.02 % at ff_cold and 0.57 % at ff_hot, so the slow corners trimmed their
+    cells 4.9 % fast. The pulse path adds its own drift for one cell delay (f0 x 4 tau_pulse:
+    1.621 at tt, 1.634 at ss_cold_bcs, 1.544 at ss_hot, 1.665 at ff_cold; design review H1 b),
+    and the ring against pulse cell delay 0.2 to 1.0 %. In the ring at tt / ss_cold_bcs /
+    ff_cold: the loopback inverter with the loop's wire 150 / 229 / 110 ps, the two NANDs
+    169 / 261 / 115 ps, C0 578 / 569 / 604 ps against cells of 812 / 772 / 829 ps.
+149. **Attempt 1: a faster loop, and the idle history worse.** The mux as two transmission gates
+    (2.4u/5u) and the loopback inverter and its phantoms at 4u/9.6u: the non-cell part fell to
+    -1.60 % (tt) and 1.06 % (ss_cold_bcs); f_ring* 125.010 MHz, TARGET 501; f0 517.38 / 515.84
+    MHz at ss_cold_bcs, 484.91 / 485.61 at ss_hot, 509.39 / 508.27 at ff_cold. But bench idle's
+    short gap is the ring's half period at f_ring*, 4.00 ns against 4.15, and the history at
+    code 0 rose to 4.544 % at ss_cold and 2.194 % at ss_hot (3.31 and 1.67 % before): a listed
+    miss worse by over a tenth, so not kept.
+150. **Attempt 2: the loopback a loaded half, the NAND-NAND mux kept.** C4's next half, with the
+    fine section and coarse bank of every half, drawn as the row's last half in place of the
+    right dummy; the cell-node phantoms go (every cell output drives the next half and its
+    tap). The ring is five and a half trimmed cells; its half period at tt 4.51 ns (trim to an
+    estimated f_ring* of 111.2 MHz). Idle history 1.737 % at ss_cold, 0.891 % at ss_hot. But
+    f0 at ss_cold_bcs 524.30 / 524.79 MHz, still over: the NANDs now took the loaded half's slow
+    edge, 246 ps at tt and 403 ps at ss_cold_bcs (169 and 261 before).
+151. **Attempt 3, kept: the loaded loopback half and the transmission-gate mux.** lb's edge
+    reaches lin 49 ps later at tt, 151 ps at ss_cold_bcs and 26 ps at ff_cold; C0 takes lin's
+    edge as a cell's. f_ring* 109.132 MHz (`make fring`, docs/fring.md), TARGET 438. Trimmed
+    f0 (pulse bench): tt 499.02 / 499.64, ss_cold 509.24 / 509.37, ss_hot 489.05 / 489.18,
+    ff_cold 507.76 / 507.84, ff_hot 496.69 / 496.74, ss_cold_bcs 515.71 / 516.09 MHz. Idle
+    history (the short gap now 4.58 ns): 1.489 % at ss_cold, 0.772 % at ss_hot, 0.205 % at tt.
+    ring_model_error at tt 1.307 % (2.32 before), model_agreement 2.91 MHz. Code 0 at ff_cold
+    rings at 731.4 MHz (the phantoms gone), so ring_clk is timed at 770 MHz + 10 %
+    (flow/bp_trim.sdc; flow: setup 0.353 ns, hold 0.116 ns). With one-finger gates (1.2u/2.5u)
+    f0 at ss_hot came out 2.7 MHz lower against tt's: not kept. What remains: at one ring
+    frequency the ss_cold and ss_hot wavelets lie about 20 MHz apart (the pulse path's shaping,
+    H1 b), more than the stretch row centre_frequency_tight's window of +/- 10 MHz allows both
+    of them; ss_hot's 489.05 MHz also leans on where its search landed (count 440 against
+    TARGET 438, the ring 0.5 % fast).
