@@ -6,8 +6,8 @@ specification's ranges allow beyond signoff's five, and at ss_cold.
 
 Corners (tools/hsim.py): ss_cold (slow and cold), ff_hot_lowv (fast, 85 C, 1.08 V), ss_hot_bcs
 and ss_cold_bcs (slow MOS with best-case resistors and capacitors, hot and cold), ff_cold_wcs
-(fast MOS with worst-case ones), and the four slow and fast corners with VREF at the other end of its +/- 2 % (design
-review G5): ss_cold_vref102 and ss_hot_vref102 (VREF 1.02 V), ff_cold_vref098 and
+(fast MOS with worst-case ones), and the four slow and fast corners with VREF at the other end
+of its +/- 2 % (design review G5): ss_cold_vref102 and ss_hot_vref102 (VREF 1.02 V), ff_cold_vref098 and
 ff_hot_vref098 (0.98 V). Benches, by block: bp_dac `dac` (benches/dac_settle.sp); bp_vcdl
 `idle` (python3 benches/bp_bench.py idle: codes 0 and 992 after short and long idles) and
 `range` (the core at the window's ends); bp_edge, bp_comb and bp_bias `pulse` (trim, then one

@@ -23,8 +23,9 @@ CORNERS = {  # name: (process, vdd, temp, passives, vref)
     "ff_cold": ("ff", 1.32, -40, "bcs", 1.02),
     "ff_hot": ("ff", 1.32, 85, "bcs", 1.02),
     # crossings, outside CI (tools/crossings.py): fast and hot at low supply; passives against
-    # transistors (slow MOS with best-case passives, hot and cold; fast MOS with worst-case ones); VREF at the
-    # other end of its +/- 2 % (1.02 V at the slow corners, 0.98 V at the fast ones; design review G5)
+    # transistors (slow MOS with best-case passives, hot and cold; fast MOS with worst-case
+    # ones); VREF at the other end of its +/- 2 % (1.02 V at the slow corners, 0.98 V at the
+    # fast ones; design review G5)
     "ff_hot_lowv": ("ff", 1.08, 85, "bcs", 0.98),
     "ss_hot_bcs": ("ss", 1.08, 85, "bcs", 0.98),
     "ss_cold_bcs": ("ss", 1.08, -40, "bcs", 0.98),
