@@ -482,11 +482,14 @@ def build():
     inv(main, col[2], "selb", "sel", *INV, tr)
     inv(main, col[3], "TRIG", "trigb", *INV, tr)
     inv(main, col[4], "trigb", "trigd", *[size("bp_vcdl_invx2", i)[0] for i in ("xn", "xp")], tr)
-    # the mux's two transmission gates, one device a column (each gate contact alone at its x)
+    # the mux's two transmission gates, one device a column (each gate contact alone at its x);
+    # at: the x of each of their nets' stubs, which the tracks below join
     xtg = [col[5] + (pitch("bp_vcdl_tg", "xn") + 0.1) * i for i in range(4)]
+    at = {}
     for x, k, a, g_ in zip(xtg, "npnp", ("trigd", "trigd", "lb", "lb"), ("selb", "sel", "sel", "selb")):
         w, l, ng = size("bp_vcdl_tg", "x" + k)
-        mos(main, k, x, w, l, a, "lin", g_, tr, ng=ng)
+        for net, xs in mos(main, k, x, w, l, a, "lin", g_, tr, ng=ng).items():
+            at.setdefault(net, []).extend(xs)
     assert xtg[3] + pitch("bp_vcdl_tg", "xp") < col[11], "the mux's gates overlap enb's inverter"
     inv(main, col[11], "EN", "enb", *INV, tr)
     track(main, R["enb"], col[11] + D, XEND - 0.6, "enb")
@@ -505,11 +508,10 @@ def build():
         riser(main, xg + 0.5, TY[tr[name]], -TAP.YPIN, name)
         main.text("m4", xg + 0.5, -TAP.YPIN + 0.15, name)
     xlb = col[11] - 0.4
-    xgc = [x + pitch("bp_vcdl_tg", "xn") - 1.04 + 0.54 for x in xtg]     # the gates' contacts
-    for net, a, b in (("EN", col[1] + G, col[11] + G), ("selb", col[0] + D, xgc[3]),
-                      ("ns1", col[0] + S, col[1] + D), ("sel", col[2] + D, xgc[2]), ("trigb", col[3] + D, col[4] + G),
-                      ("trigd", col[4] + D, xtg[1] + S + 0.51 * size("bp_vcdl_tg", "xp")[2]), ("lb", xtg[2] + S, xlb),
-                      ("lin", xtg[0] + D, X0 + P + 0.3)):
+    for net, a, b in (("EN", col[1] + G, col[11] + G), ("selb", col[0] + D, max(at["selb"])),
+                      ("ns1", col[0] + S, col[1] + D), ("sel", col[2] + D, max(at["sel"])), ("trigb", col[3] + D, col[4] + G),
+                      ("trigd", col[4] + D, max(at["trigd"])), ("lb", min(at["lb"]), xlb),
+                      ("lin", min(at["lin"]), X0 + P + 0.3)):
         track(main, tr[net], a, b, net)
     # VCTRL's bus, labelled at its left end
     track(main, R["vctrl"], X0 - 1.0, XEND - 0.6, "vctrl")

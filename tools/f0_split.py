@@ -17,20 +17,12 @@ whose centre is the tap rate's, about 1.3 here). Exits non-zero on a failed run.
 """
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bp_bench as bb  # noqa: E402
-
-
-def when(log, name):
-    v = bb.meas_value(log, name)
-    if not v == v:
-        raise bb.BenchError(f"measure {name} failed")
-    return v
 
 
 def main(argv=None):
@@ -44,14 +36,15 @@ def main(argv=None):
     h = ctx.vdd / 2
     n0, n4 = "v(xvcdl.n0)", "v(xvcdl.n4)"
     meas = "\n".join([
+        f".save {n0} {n4}",
         f".meas tran tper trig v(ro) val={h} rise=2 targ v(ro) val={h} rise=3",
         f".meas tran r0 when {n0}={h} rise=2", f".meas tran r4 when {n4}={h} rise=2",
         f".meas tran f0t when {n0}={h} fall=2", f".meas tran f4t when {n4}={h} fall=2"])
-    guess = 120.0
-    deck = bb.ring_deck(ctx, a.code, bb.T_RING + 4.5 / (guess * 1e6), meas).replace(".save v(ro)", f".save v(ro) {n0} {n4}")
-    log = ctx.spice("ring", deck)
-    half = when(log, "tper") / 2
-    tau_ring = ((when(log, "r4") - when(log, "r0")) + (when(log, "f4t") - when(log, "f0t"))) / 8
+    # the ring as bench model's ring runs take it (longer runs while too few edges came)
+    (tper, r0, r4, f0t, f4t), _ = bb.measured_ring(ctx, "ring", a.code, 4.5, 120.0, meas,
+                                                   ["tper", "r0", "r4", "f0t", "f4t"])
+    half = tper / 2
+    tau_ring = ((r4 - r0) + (f4t - f0t)) / 8
     t_rise, t_fall = 500e-9, 600e-9
     d = bb.top_deck(ctx, a.code, [t_rise, t_fall], 5e-9, t_fall + 20e-9)
     p0, p4 = "v(xdut.xvcdl.n0)", "v(xdut.xvcdl.n4)"
@@ -67,7 +60,7 @@ def main(argv=None):
     print(f"noncell_pct = {100 * (half - 5 * tau_ring) / half:.2f}")
     f_ring = 1 / (2 * half)
     for e, t in (("rise", t_rise), ("fall", t_fall)):
-        tau_p = (when(plog, f"p4{e[0]}") - when(plog, f"p0{e[0]}")) / 4
+        tau_p = (bb.meas_value(plog, f"p4{e[0]}") - bb.meas_value(plog, f"p0{e[0]}")) / 4
         f0 = bb.figures(bb.pulse_py([wave, "--from", t - 1e-9, "--to", t + 15e-9]))["f0_mhz"]
         print(f"# {e} edge")
         print(f"tau_pulse_ps = {tau_p * 1e12:.2f}")
