@@ -13,7 +13,7 @@ default), each in its own folder under RUNDIR (default build/split/<corner>-<cod
          pulse-mode cell delay tau_pulse after a long idle (each edge) and f0 at PORT.
 Prints H, tau_ring, the ring's non-cell part H - 5 tau_ring (ps and % of H), tau_pulse / tau_ring
 per edge, f0 per edge, f0 / f_ring and the shaping product f0 x 4 tau_pulse (1 for a wavelet
-whose centre is the tap rate's, about 1.3 here). Exits non-zero on a failed run.
+whose centre is the tap rate's; 1.54 to 1.67 here, design notes 148). Exits non-zero on a failed run.
 """
 import argparse
 import os

@@ -7,11 +7,11 @@ this sheet says so; signoff/pending holds each open item with its reason.
 (layout/bp_vcdl.py as signoff extracts it) with the **schematics** of the other four blocks
 (spice/) and the estimated wire loads between them, unless a figure says otherwise:
 
-- **CI**: `.ci/run` on a clean clone of commit 4057300, 2026-12-25 (README.md, "Results"):
+- **CI**: `.ci/run` on a clean clone of commit fcc5d30, 2026-12-25 (README.md, "Results"):
   every specification row at the five corners, each bench trimmed on its own by bp_trim's
   search on transistor ring runs; the logic's bench (trim_tb) in Icarus.
 - **Outside CI**: docs/fring.md (f_ring*), docs/crossings.md (nine crossing corners),
-  docs/mismatch.md (30 mismatch samples at tt), run on f250a7d, whose circuit 4057300 keeps;
+  docs/mismatch.md (30 mismatch samples at tt), run on f250a7d, whose circuit fcc5d30 keeps;
   hand runs named where they are used.
 
 Corners (signoff/bospulse.limits.toml): tt (27 C, 1.20 V, VREF 1.00 V, typical passives),
@@ -253,7 +253,7 @@ to 45 % low (no row is taken on it).
 
 ## What is missed
 
-From CI's run of 4057300 and signoff/pending:
+From CI's run of fcc5d30 and signoff/pending:
 - **cell_idle_history** at ss_cold: 1.489 % against 1 %: a cell's delay at the fastest code
   4.6 ns after an edge differs from its delay after a long idle (design notes 131, 137, 151).
 - **ring_model_error** at tt: 1.307 % against 0.3 %: the model's ring curve is a 3 x 3 grid and

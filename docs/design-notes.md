@@ -1082,7 +1082,8 @@ by tools/f0_split.py (a ring run and a whole-circuit pulse run at one code, n0 a
     frequency the ss_cold and ss_hot wavelets lie about 20 MHz apart (the pulse path's shaping,
     H1 b), more than the stretch row centre_frequency_tight's window of +/- 10 MHz allows both
     of them; ss_hot's 489.05 MHz also leans on where its search landed (count 440 against
-    TARGET 438, the ring 0.5 % fast). CI's run of 4057300 (clean clone): green with these
-    figures, 114.4 CPU-minutes against 85.5 for 9d28cdb's: the extra half in every deck and the
-    10 % slower ring (bench ring 9.4 against 5.8 CPU-minutes), and the machine's speed (trim_tb,
-    untouched, 2.0 against 1.7; README). Crossings of f250a7d (docs/crossings.md): every row met but idle at ss_cold.
+    TARGET 438, the ring 0.5 % fast). CI's runs of 4057300 and fcc5d30 (clean clones, the
+    same figures): green, 114.4 and 90.2 CPU-minutes an hour apart, against 85.5 for 9d28cdb's.
+    In fcc5d30's run the benches cost 86.5 CPU-minutes against 82.1 for 9d28cdb's (bench ring
+    5.8 in both), so the extra half costs about 5 %; the rest of 4057300's figure was the
+    machine's speed (README). Crossings of f250a7d (docs/crossings.md): every row met but idle at ss_cold.

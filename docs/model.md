@@ -39,7 +39,7 @@ measures it as it measures the transistors.
 
 ## Figures
 
-CI's run of 4057300 (`.ci/run` on a clean clone, 2026-12-25; README, "Results"), bench `model`
+CI's run of fcc5d30 (`.ci/run` on a clean clone, 2026-12-25; README, "Results"), bench `model`
 at each corner: the **model's** search and wavelet, against the **extracted core** at tt.
 
 | corner | code found on the model | model ring (MHz) | model f0 rise / fall (MHz) | model Vpp rise / fall (V) | model net area |

@@ -64,7 +64,7 @@ drawn larger (docs/design-notes.md 25).
 | G5 | VREF pairs with the corners the way that widens the range; a window ratiometric to VREF moves the other way | the window's bottom follows the fine switch's threshold at a set current (replica), its top sits near VREF | crossings with VREF 1.02 V at ss and 0.98 V at ff (docs/crossings.md) | window bottom 0.7311 V (ss_hot_bcs, VREF 0.98) against 0.7305 V (ss_hot_vref102, 1.02) and 0.6797 V (ff_cold_vref098) against 0.6772 V (ff_cold_wcs): it follows the replica, not VREF; its top moved about 36 mV. At the four VREF crossings the trim found its code with range_err 0 and every wavelet met its rows (f0 492.9 to 515.1 MHz); range at ss_cold_vref102 target margin 50.0 % after its window deck was mended (design notes 44); cell_idle_history 1.48 % at ss_cold_vref102 (not met, as at ss_cold); modes met after its nodesets were mended (note 43); sleep at ss_cold and ss_cold_vref102 timed out (pending crossing_sleep_ss_cold). 30 mismatch samples at tt: f0 484.7 to 511.0 MHz, every wavelet within its rows (docs/mismatch.md) | tools/crossings.py and tools/mismatch.py at fe3f5d6, 2026-12-24, schematic (docs/crossings.md, docs/mismatch.md); the re-runs by hand |
 | G6 | the model's rows passed because its search failed | the model now takes its mux and loopback delay and its pulse-mode factor at the grid codes around f_ring* (note 136); the grid over CS {0, 16, 31} and D {0, 16, 31} is still quadratic, so two of its rows stay pending (signoff/pending: ring_model_error at tt, model_centre_frequency at ss_cold) | bench model at tt and every corner | model_centre_frequency 495.2, 524.09, 495.2, 504.58 and 488.81 MHz (tt, ss_cold, ss_hot, ff_cold, ff_hot; ss_cold 0.11 MHz inside its limit), model_agreement 10.9 MHz and model_net_area 2.55 % at tt: met; ring_model_error 2.62 % at tt: not met, pending (the grid is still quadratic) | CI run of e0677be, 2026-12-24, schematic; the model's parameters from the extracted core |
 | G7 | the idle deck ran one code at tt only | bench idle is a command bench at every corner, at the fastest and slowest band with D = 0, VCTRL from bp_dac; the short gap is the ring's half period at f_ring* (4.12 ns) or at the code where longer (the slow bands), then 10 ns (or 2.5 short gaps) and 10 us | bench idle (row cell_idle_history, every corner) | not met: 3.277 % at ss_cold and 1.590 % at ss_hot, code 0; 0.255 % (tt), 0.079 % (ff_cold), 0.071 % (ff_hot); the slowest band 0.014 to 0.027 %; three attempts recorded in signoff/pending (design notes 131, 137) | CI run of e0677be, 2026-12-24, schematic |
-| G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py; on the rebuilt line a ring run ends once measured (autostop), the DAC's operating point runs on bp_dac alone at a corner, the extraction's dummies leave the decks, and bench idle steps its 10 us idles at up to 10 ns (notes 123); since then the extraction's parallel fingers as one instance with m, bench modes one copy a run with its quiet stretches at up to 1 ns, ring runs and DAC operating points in one ngspice session a bench, ring runs without bp_edge, bench idle's idles at up to 100 ns (notes 124 to 128); then bp_dac's decoder at four devices a tap (241 MOS against 387, static in every whole-circuit deck), bench modes ringing 20 ns at code 0, the wake deck at ngspice's default truncation error with its own F12 check (`accuracy --wake`), and the trim's codes far from the target run coarse first (notes 144 to 146) | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | clean clone of 48a04b6: **15.3 min wall on 8 cores and 86.7 CPU-minutes** (user 85.4, system 1.3; met: at most 120), green, SIGNOFF OPEN and PASS, faults 4 of 4 caught; then with the core put back (note 147), clean clone of 9d28cdb: **13.9 min wall, 85.5 CPU-minutes** (user 84.4, system 1.1), green, the same verdicts and faults. Per bench: model 16.2 (3.2 of them the combiner fault's run), pulse 14.8, burst 9.6, modes 9.5, wake 8.7, ring 6.3, idle 5.6 CPU-minutes. The machine's speed moves the figure: the same code took 135.6 and 179.6 CPU-minutes 35 minutes apart on 2026-12-24 (651379a, 7d76770), and benches unchanged since 651379a (flow, sleep, trim_tb) took 10 to 33 % less in the run of 48a04b6, so at the slowest hour seen it would be near 130. Runs before: 135.6 (651379a), 192.3 (f2fcce8), 202.5 (67186f1), 335.7 (8ca476f). Since: 4057300 (the loopback a loaded half, design notes 151): **18.0 min wall, 114.4 CPU-minutes**, green (the extra loaded half and a 10 % slower ring; trim_tb, untouched, took 2.0 against 1.7 CPU-minutes) | clean clones of 48a04b6 (2026-12-25, 04:36 UTC) and 9d28cdb (05:16 UTC) beside a copy of shared/, empty HOME, CI=true, nothing else running; before it 651379a (2026-12-24, 23:21 UTC) and 7d76770 (23:56 UTC); 4057300 (2026-12-25, 16:25 UTC) |
+| G8 | benches shared a trim through build/trim_shared/, and CI took 91.7 min wall and 420.5 CPU-minutes | each bench trims on its own (trim_shared, its key and lock gone; no bench reads another's file); ring runs with VCTRL from the DAC's operating point at the code, the first period of RING_OUT, trtol=1 (design notes 120); the whole-circuit decks step at up to 1 ns in quiet stretches (notes 121); the wake deck cut to 16 contiguous windows and two reference ones (notes 110, 122); the sleep bench as two short transients (notes 97 to 101); the two configurations run side by side; the benches print cpu_s, summed per bench by tools/bench_cost.py; on the rebuilt line a ring run ends once measured (autostop), the DAC's operating point runs on bp_dac alone at a corner, the extraction's dummies leave the decks, and bench idle steps its 10 us idles at up to 10 ns (notes 123); since then the extraction's parallel fingers as one instance with m, bench modes one copy a run with its quiet stretches at up to 1 ns, ring runs and DAC operating points in one ngspice session a bench, ring runs without bp_edge, bench idle's idles at up to 100 ns (notes 124 to 128); then bp_dac's decoder at four devices a tap (241 MOS against 387, static in every whole-circuit deck), bench modes ringing 20 ns at code 0, the wake deck at ngspice's default truncation error with its own F12 check (`accuracy --wake`), and the trim's codes far from the target run coarse first (notes 144 to 146) | `time bash .ci/run` on a clean clone; README's table per bench; one wake run at tt and one sleep run at ff_hot under `signoff sim`; `make accuracy` (F12) | clean clone of 48a04b6: **15.3 min wall on 8 cores and 86.7 CPU-minutes** (user 85.4, system 1.3; met: at most 120), green, SIGNOFF OPEN and PASS, faults 4 of 4 caught; then with the core put back (note 147), clean clone of 9d28cdb: **13.9 min wall, 85.5 CPU-minutes** (user 84.4, system 1.1), green, the same verdicts and faults. Per bench: model 16.2 (3.2 of them the combiner fault's run), pulse 14.8, burst 9.6, modes 9.5, wake 8.7, ring 6.3, idle 5.6 CPU-minutes. The machine's speed moves the figure: the same code took 135.6 and 179.6 CPU-minutes 35 minutes apart on 2026-12-24 (651379a, 7d76770), and benches unchanged since 651379a (flow, sleep, trim_tb) took 10 to 33 % less in the run of 48a04b6, so at the slowest hour seen it would be near 130. Runs before: 135.6 (651379a), 192.3 (f2fcce8), 202.5 (67186f1), 335.7 (8ca476f). Since: the loopback a loaded half (design notes 151): 4057300 **18.0 min wall, 114.4 CPU-minutes**, and an hour later fcc5d30, the same circuit, **15.0 min wall, 90.2 CPU-minutes**, both green (benches 86.5 against 82.1 CPU-minutes for 9d28cdb; the rest the machine's speed) | clean clones of 48a04b6 (2026-12-25, 04:36 UTC) and 9d28cdb (05:16 UTC) beside a copy of shared/, empty HOME, CI=true, nothing else running; before it 651379a (2026-12-24, 23:21 UTC) and 7d76770 (23:56 UTC); 4057300 (2026-12-25, 16:25 UTC) and fcc5d30 (17:24 UTC) |
 | G9 | sleep case B with the synthesised logic (EN falling while the logic holds RING = 1) stopped with 'timestep too small' (design notes 94), so the abort was shown only with RING from a source | case B's logic is rtl/bp_trim.sv in Icarus through ngspice's d_cosim (benches/bp_trim_cosim.sv, one input and one output vector; its .vvp built in each run's own folder; bridges 1 ps in, 100 ps out with 100 ps edges); the logic raises RING itself and EN falls 25 ns later; case A keeps the kit's cells with REFCLK running, and case B's figure adds their current from the same run; the two cases are two transients of one run, benches/sleep.py (design notes 97 to 101) | bench `sleep` (command bench, locked row powerdown_current at ff_hot); settling check `--long`; planted fault dac_enable_polarity on a patched copy; ss_cold by hand (docs/crossings.md) | ff_hot: idd_ua 3.923 uA (case B: macro 3.302 + logic 0.621; case A 3.366); RING rose at 203.4 ns, RING_OUT first rose at 206.8 ns (1.46 V peak-to-peak), RING fell at 228.25 ns with EN, RING, MUTE and busy at 0 V and RING_OUT still afterwards; 151 s by hand, 124 s under signoff (met). Settling: case A -0.15 %, case B -5.0 % and idd_ua -4.35 % over a ten times longer run (OUTD through the 40 pF DC block, about 14 us; design notes 100): within 2 % for case A only, the short figure the higher. Fault: 31.23 uA (limit 5), caught. ss_cold by hand: case B ran and stopped (macro 0.295 uA), but case A crawled (9 minutes of gmin stepping, then 40 ps of transient in 4 minutes), so no idd_ua there (design notes 102, pending crossing_sleep_ss_cold) | `python3 benches/sleep.py --corner ff_hot` (151 s), `... --long` (368 s), the fault with `patch -p1 < tests/faults/dac_enable_polarity.patch` on a copy (150 s), `signoff sim signoff/bospulse.toml sleep --corner ff_hot` (124 s), all 2026-12-24; schematic, case A's logic on the kit's cells, case B's in Icarus |
 
 
@@ -72,5 +72,5 @@ drawn larger (docs/design-notes.md 25).
 
 | id | finding | what was done | shown by | result | run |
 |---|---|---|---|---|---|
-| H1 | f0 at one ring frequency moved with the corner | loopback a loaded half, mux two transmission gates (design notes 148 to 151) | pulse bench at crossing ss_cold_bcs | 515.7 / 516.1 MHz, was 527.9 | crossings of f250a7d |
-| H3 | datasheet's trim section from an earlier line | TARGET, steps, reset code, re-trim rule and corner figures from the delivered line's runs | docs/datasheet.md | TARGET 438, 12 steps, 3192 cycles, reset code 512 | CI of 4057300 |
+| H1 | f0 at one ring frequency moved with the corner | (a) loopback a loaded half, transmission-gate mux (design notes 148-151); (b) not done | pulse bench at ss_cold_bcs | 515.7, 516.1 MHz, was 527.9; centre_frequency_tight missed at ss_cold, ss_hot | crossings of f250a7d |
+| H3 | datasheet's trim section from an earlier line | TARGET, steps, reset code, re-trim rule, corner figures typed in from the delivered line's runs; no generator or unit test | docs/datasheet.md | TARGET 438, 12 steps, 3192 cycles, reset 512 | CI of fcc5d30 |
