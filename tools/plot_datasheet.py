@@ -32,10 +32,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from meas import pulse  # noqa: E402
+import bp_bench  # noqa: E402  (f_ring* and TARGET as the benches take them)
 
 EDGES = (("rising edge", 300e-9), ("falling edge", 400e-9))   # tools/wavelet.py's TRIG edges
-F_RING_STAR = float((ROOT / "signoff/fring_mhz.txt").read_text().split()[0])
+F_RING_STAR = bp_bench.F_RING_STAR_MHZ
 
 
 class Missing(Exception):
@@ -134,7 +136,7 @@ def ring_plot(folder, data, out, plt):
             ax.plot(codes[sel], f[sel], "o-", color="C0", ms=2.5, lw=1.0)
     for c in range(32, 1024, 32):
         ax.axvline(c - 0.5, color="0.85", lw=0.4)
-    ax.axhline(F_RING_STAR, color="C3", lw=0.9, ls="--", label=f"f_ring* {F_RING_STAR:g} MHz (TARGET {round(F_RING_STAR * 256 / 32 / 2) + 1})")
+    ax.axhline(F_RING_STAR, color="C3", lw=0.9, ls="--", label=f"f_ring* {F_RING_STAR:g} MHz (TARGET {bp_bench.target_count()})")
     ax.set_yscale("log")
     ax.set_yticks([50, 70, 100, 150, 200, 300, 400])
     ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
